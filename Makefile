@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile  set-up, sign-off run, tests and design benches
+# ----------------------------------------------------------------------------
+
+PYTHON      ?= python3
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER      ?= tt
+BENCH       ?= tuning
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: setup signoff test unit sim plots lock clean
+
+# ============================================================================
+# Set-up
+# ============================================================================
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# ============================================================================
+# Sign-off run
+# ============================================================================
+signoff:
+	signoff run signoff/dolac.toml
+
+# ============================================================================
+# Tests
+# ============================================================================
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	@mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "sign-off of $$name did not pass: $$verdict"; status=1 ;; \
+	  esac; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	exit $$status
+
+# ============================================================================
+# Design benches
+# ============================================================================
+sim:
+	signoff sim signoff/dolac.toml $(BENCH) --corner $(CORNER)
+
+plots:
+	$(PYTHON) doc/plots.py
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build
