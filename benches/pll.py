@@ -33,6 +33,7 @@ N_DIVIDE = 32
 LOAD_SERIALIZER = "60f"
 SETTLE_TOLERANCE = 5e-12
 FINAL_WINDOW = 100e-9
+MODEL_TEMPERATURES = (-40, 0, 40, 85, 125)
 
 
 # ============================================================================
@@ -55,8 +56,8 @@ def top_netlist(aids) -> Path:
 # Held control voltage
 # ============================================================================
 
-def held_vctrl(aids) -> float:
-    """vctrl with the bias and pump in hold, at the corner."""
+def held_vctrl(aids, temp=None) -> float:
+    """vctrl with the bias and pump in hold, at the corner or at temp."""
     def name(block):
         return f"{block}_aid" if block in aids else block
 
@@ -67,9 +68,10 @@ xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 {name("bias")}
 xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vdd 0 {name("cp")}
 xlpf   vctrl 0 {name("lpf")}
 Rl_aac ib_aac 0 10k
+{"" if temp is None else f".temp {temp}"}
 .op
 """
-    result = spice.run("held_vctrl", body, save=["v(vctrl)", "v(vpreset)"],
+    result = spice.run("held_vctrl" if temp is None else f"held_vctrl_{temp}", body, save=["v(vctrl)", "v(vpreset)"],
                        includes=aid_includes(aids))
     return float(result["v(vctrl)"][0])
 
@@ -146,6 +148,11 @@ def aid_includes(aids):
     return [AIDS] if aids else []
 
 
+def write_trace(path, header, *columns) -> None:
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=",".join(header),
+               comments="", fmt="%.6g")
+
+
 def time_average(time, values) -> float:
     if time.size < 2 or time[-1] <= time[0]:
         raise ValueError("no locked interval to average over")
@@ -159,6 +166,7 @@ def time_average(time, values) -> float:
 def loop(stop_ns: float, aids, band=None, trim=None) -> dict:
     corner = spice.corner()
     vctrl = held_vctrl(aids)
+    held = {temp: held_vctrl(aids, temp) for temp in MODEL_TEMPERATURES}
     if band is None:
         band, f_band = pick_band(vctrl)
     else:
@@ -181,6 +189,12 @@ def loop(stop_ns: float, aids, band=None, trim=None) -> dict:
                                              SETTLE_TOLERANCE, FINAL_WINDOW)
     settle += paired.times[0]
 
+    write_trace(corner.folder / "loop_phase.csv", ["time_ns", "phase_error_ps"],
+                paired.times * 1e9, paired.errors * 1e12)
+    step = max(1, time.size // 4000)
+    write_trace(corner.folder / "loop_vctrl.csv", ["time_ns", "vctrl_v"],
+                time[::step] * 1e9, result["v(xdolac.vctrl)"][::step])
+
     locked = time >= settle
     power = corner.vdd * -result["i(vvdd)"] + corner.vcc * -result["i(vvcc)"]
     power_mw = time_average(time[locked], power[locked]) * 1e3
@@ -194,6 +208,7 @@ def loop(stop_ns: float, aids, band=None, trim=None) -> dict:
         "loop.vctrl_final_v": float(result["v(xdolac.vctrl)"][-1]),
         "loop.first_error_ps": paired.errors[0] * 1e12,
         "loop.stop_ns": stop_ns,
+        **{f"loop.vhold_{str(temp).replace('-', 'm')}_v": value for temp, value in held.items()},
     }
 
 

@@ -96,7 +96,10 @@ def _spiceinit(folder: Path) -> None:
 
 def read_raw(path: Path) -> dict:
     """Vectors of the first plot of an ngspice raw file, binary or ascii."""
-    data = Path(path).read_bytes()
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise SpiceError(f"{path}: {error}") from None
     names, points, count, complex_data = [], 0, 0, False
     position, in_variables, body, binary = 0, False, None, True
     while position < len(data):
@@ -126,6 +129,8 @@ def read_raw(path: Path) -> dict:
     width = len(names)
     if binary:
         dtype = np.complex128 if complex_data else np.float64
+        if len(data) - body < points * width * np.dtype(dtype).itemsize:
+            raise SpiceError(f"{path}: cut short inside its data")
         array = np.frombuffer(data, dtype=dtype, count=points * width, offset=body)
     else:
         tokens = data[body:].decode("latin-1").split()
