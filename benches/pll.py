@@ -1,18 +1,24 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pll.py  whole-loop lock run of the transistor PLL
+# pll.py  lock runs of the PLL at one corner
 # ----------------------------------------------------------------------------
-"""Usage: pll.py loop [--stop-ns N] [--aid BLOCK,...]
+"""Usage: pll.py loop
+       pll.py whole [--stop-ns N]
+       pll.py timing [--stop-ns N]
 
-loop   measures the oscillator and the held control voltage at the corner, picks
-       the band for 16 GHz and runs the whole transistor deck from that band and
-       the held vctrl with the reference 200 ps late.
---aid  swaps the named blocks for the behavioural stand-ins of
-       benches/aids/behavioural.spice (design aid, never used by sign-off).
+loop    measures the oscillator, the feedback chain and the held control voltage at
+        the corner, trims the amplitude set point and picks the band for 16 GHz, then
+        makes the specification's two runs: the settling run (transistor bias, pfd,
+        cp and lpf around a stand-in for the oscillator and dividers fitted to those
+        measurements, reference 200 ps late) and ten reference cycles of the whole
+        transistor deck started in lock.
+whole   runs the whole transistor deck from the same start for stop-ns (a make
+        target: about 8 CPU seconds a simulated ns at tt).
+timing  runs the first stop-ns of the whole deck and prints its CPU time.
 """
 
 import argparse
-import re
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -20,75 +26,69 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from dolac import measure, spice  # noqa: E402
+from dolac import measure, oscillator, spice  # noqa: E402
 
 ROOT = spice.ROOT
 TOP = ROOT / "top" / "dolac.spice"
 AIDS = ROOT / "benches" / "aids" / "behavioural.spice"
 
-F_TARGET = 16e9
-F_REF = 500e6
-REF_LATE = 200e-12
-N_DIVIDE = 32
-LOAD_SERIALIZER = "60f"
+F_TARGET         = 16e9
+F_REF            = 500e6
+RATIO            = 32
+REF_LATE         = 200e-12
+LOCK_NUDGE       = 20e-12     # reference late in the transistor cycles
+LOCK_CYCLES      = 10
+LOAD_SERIALIZER  = "60f"
 SETTLE_TOLERANCE = 5e-12
-FINAL_WINDOW = 100e-9
+FINAL_WINDOW     = 100e-9
+SETTLE_STOP      = 1.5e-6
+WHOLE_STEP       = 2e-12
+LOCK_STEP        = oscillator.STEP
 MODEL_TEMPERATURES = (-40, 0, 40, 85, 125)
+CURVE_POINTS     = (0.2, 0.35, 0.6, 0.85, 1.0)
 
 
-# ============================================================================
-# Netlist with optional stand-ins
-# ============================================================================
-
-def top_netlist(aids) -> Path:
-    """The top level, with the named blocks swapped for their stand-ins."""
-    text = TOP.read_text()
-    for block in aids:
-        text = re.sub(rf"^(x\S+\s.*\s){block}(\s*)$", rf"\g<1>{block}_aid\g<2>", text,
-                      flags=re.MULTILINE)
-    folder = spice.corner().folder
-    path = folder / "dolac_top.spice"
-    path.write_text(text)
-    return path
+def bench_module(name: str):
+    """Another bench of benches/ as a module, for its measurement functions."""
+    path = ROOT / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ============================================================================
 # Held control voltage
 # ============================================================================
 
-def held_vctrl(aids, temp=None) -> float:
-    """vctrl with the bias and pump in hold, at the corner or at temp."""
-    def name(block):
-        return f"{block}_aid" if block in aids else block
-
+def held_vctrl(temp=None) -> float:
+    """vctrl with the transistor bias and pump in hold, at the corner or at temp."""
     body = f"""
 Vvdd   vdd 0 {{vdd}}
 Vvcc   vcc 0 {{vcc}}
-xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 {name("bias")}
-xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vdd 0 {name("cp")}
-xlpf   vctrl 0 {name("lpf")}
-Rl_aac ib_aac 0 10k
+xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vdd 0 cp
+xlpf   vctrl 0 lpf
+xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
 {"" if temp is None else f".temp {temp}"}
 .op
 """
-    result = spice.run("held_vctrl" if temp is None else f"held_vctrl_{temp}", body, save=["v(vctrl)", "v(vpreset)"],
-                       includes=aid_includes(aids))
+    name = "held_vctrl" if temp is None else f"held_vctrl_{temp}"
+    result = spice.run(name, body, save=["v(vctrl)", "v(vpreset)"])
     return float(result["v(vctrl)"][0])
 
 
 # ============================================================================
-# Band choice
+# Trim and band, as the logic's TRIM and SEARCH states choose them
 # ============================================================================
 
-def pick_band(vctrl: float) -> tuple[int, float]:
+def pick_band(vctrl: float, trim: int) -> tuple[int, float]:
     """Binary search on the band at vctrl, then the nearer of the two neighbours."""
-    from dolac import oscillator
-
     cache = {}
 
     def frequency(band):
         if band not in cache:
-            cache[band] = oscillator.frequency(band, vctrl)
+            cache[band] = oscillator.frequency(band, vctrl, trim)
         return cache[band]
 
     rising = frequency(31) > frequency(0)
@@ -105,10 +105,105 @@ def pick_band(vctrl: float) -> tuple[int, float]:
 
 
 # ============================================================================
-# Whole-loop deck
+# Fits for the settling run
 # ============================================================================
 
-def loop_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float) -> str:
+def fit_oscillator(band: int, trim: int) -> dict:
+    """Cubic frequency curve about 0.6 V and vctrl capacitance of the chosen band."""
+    points, result = oscillator.run(band, CURVE_POINTS, trim, save=["v(vctrl_set)"],
+                                    name=f"curve_b{band:02d}")
+    vctrl = np.array([point.vctrl for point in points])
+    freq = np.array([point.frequency for point in points])
+    k3, k2, k1, f0 = np.polyfit(vctrl - 0.6, freq, 3)
+    capacitance = bench_module("tuning").vctrl_capacitance(result, CURVE_POINTS, (0.6,))[0]
+    if not (np.all(np.diff(freq) > 0) or np.all(np.diff(freq) < 0)):
+        raise spice.SpiceError(f"band {band}: frequency not monotonic in vctrl: {freq}")
+    return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "cvar": capacitance,
+            "curve": (vctrl, freq)}
+
+
+def chain_delay() -> float:
+    """Delay of the feedback chain from the 16 GHz tank to the fb edge, from its bench."""
+    chain = bench_module("divchain")
+    corner = spice.corner()
+    body = chain.deck(F_TARGET, chain.stop_time(F_TARGET))
+    result = spice.run("chain_delay", body)
+    return chain.nominal_figures(result, corner)["delay_ps"] * 1e-12
+
+
+def lock_vctrl(fit: dict) -> float:
+    """Control voltage at which the fitted curve gives 16 GHz."""
+    vctrl, freq = fit["curve"]
+    if not freq.min() <= F_TARGET <= freq.max():
+        raise spice.SpiceError(f"16 GHz lies outside the band's {freq.min() / 1e9:.3f} "
+                               f"to {freq.max() / 1e9:.3f} GHz")
+    grid = np.linspace(vctrl.min(), vctrl.max(), 801)
+    curve = fit["f0"] + fit["k1"] * (grid - 0.6) + fit["k2"] * (grid - 0.6) ** 2 \
+        + fit["k3"] * (grid - 0.6) ** 3
+    return float(grid[np.argmin(np.abs(curve - F_TARGET))])
+
+
+# ============================================================================
+# Settling run
+# ============================================================================
+
+def settling_run(fit: dict, delay: float, vctrl: float) -> dict:
+    """Transistor bias, pfd, cp and lpf around the fitted oscillator and divider."""
+    # fb is high at t = 0, so its first rising edge is the one at first_fb
+    first_fb = 1.5e-9
+    period = 1 / F_REF
+    phase0 = -2 * np.pi * F_REF * first_fb
+    body = f"""
+Vvdd   vdd 0 {{vdd}}
+Vvcc   vcc 0 {{vcc}}
+Vhold  hold 0 0
+Vref   refsrc 0 pulse(0 {{vdd}} {first_fb + REF_LATE:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+Rref   refsrc ref 50
+xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+xpfd   ref fb up upb dn dnb vdd 0 pfd
+xcp    up upb dn dnb hold vctrl vpreset ib_cp vdd 0 cp
+xlpf   vctrl 0 lpf
+xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
+xosc   vctrl fb vdd 0 vcofb_aid fref={F_REF:.6e} ratio={RATIO} f0={fit["f0"]:.6e}
++ k1={fit["k1"]:.6e} k2={fit["k2"]:.6e} k3={fit["k3"]:.6e} cvar={fit["cvar"]:.4e}
++ delay={delay:.4e} phase0={phase0:.6f}
+Crefdiv ref 0 3f
+Cfbin   fb 0 3f
+.ic v(vctrl)={vctrl:.4f} v(xlpf.mid)={vctrl:.4f}
+.save v(ref) v(fb) v(vctrl)
+.tran 5p {SETTLE_STOP:.4e} 0 20p
+"""
+    result = spice.run("settling", body, includes=[AIDS])
+    corner = spice.corner()
+    time = result["time"]
+    ref_edges = measure.edge_times(time, result["v(ref)"], corner.vdd / 2)
+    fb_edges = measure.edge_times(time, result["v(fb)"], corner.vdd / 2)
+    paired = measure.phase_error(ref_edges, fb_edges)
+    settle, final_mean = measure.settle_time(paired.times, paired.errors,
+                                             SETTLE_TOLERANCE, FINAL_WINDOW)
+    write_trace(corner.folder / "loop_phase.csv", ["time_ns", "phase_error_ps"],
+                paired.times * 1e9, paired.errors * 1e12)
+    step = max(1, time.size // 4000)
+    write_trace(corner.folder / "loop_vctrl.csv", ["time_ns", "vctrl_v"],
+                time[::step] * 1e9, result["v(vctrl)"][::step])
+    return {"loop.settle_ns": (paired.times[0] + settle) * 1e9,
+            "loop.phase_offset_ps": final_mean * 1e12,
+            "loop.first_error_ps": paired.errors[0] * 1e12,
+            "loop.vctrl_final_v": float(result["v(vctrl)"][-1])}
+
+
+# ============================================================================
+# Whole transistor deck
+# ============================================================================
+
+def top_netlist() -> Path:
+    path = spice.corner().folder / "dolac_top.spice"
+    path.write_text(TOP.read_text())
+    return path
+
+
+def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float,
+               step: float) -> str:
     vdd = spice.corner().vdd
     bits = " ".join(f"b{index}" for index in range(5))
     trims = " ".join(f"t{index}" for index in range(4))
@@ -128,25 +223,71 @@ def loop_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float)
         f"Cl_in oin 0 {LOAD_SERIALIZER}",
         f"Cl_qp oqp 0 {LOAD_SERIALIZER}",
         f"Cl_qn oqn 0 {LOAD_SERIALIZER}",
-        f".ic v(xdolac.vctrl)={vctrl:.4f} v(xdolac.tp)={{vcc+0.3}} v(xdolac.tn)={{vcc-0.3}}",
-        ".save v(ref) v(xdolac.fb) v(xdolac.vctrl) i(vvdd) i(vvcc)",
-        f".tran 2p {stop:.6e} 0 3p",
+        f".ic v(xdolac.vctrl)={vctrl:.4f} v(xdolac.xlpf.mid)={vctrl:.4f}",
+        ".ic v(xdolac.tp)={vcc+0.3} v(xdolac.tn)={vcc-0.3}",
+        ".save v(ref) v(xdolac.fb) v(xdolac.vctrl) v(xdolac.tp) v(xdolac.tn) i(vvdd) i(vvcc)",
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
     ]
     return "\n".join(lines)
 
 
-def first_feedback_edge(band, vctrl, trim, aids) -> float:
-    """First rising fb edge of the deck with the reference held off."""
-    deck = loop_deck(band, vctrl, trim, ref_delay=1.0, stop=6e-9)
-    result = spice.run("loop_start", deck, includes=[top_netlist(aids), *aid_includes(aids)])
-    vdd = spice.corner().vdd
-    edges = measure.edge_times(result["time"], result["v(xdolac.fb)"], vdd / 2)
+def first_feedback_edge(band, vctrl, trim, step) -> float:
+    """First rising fb edge of the whole deck with the reference held off."""
+    deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=6e-9, step=step)
+    result = spice.run("lock_start", deck, includes=[top_netlist()])
+    edges = measure.edge_times(result["time"], result["v(xdolac.fb)"], spice.corner().vdd / 2)
     return float(edges[0])
 
 
-def aid_includes(aids):
-    return [AIDS] if aids else []
+def edges_and_power(result, start):
+    corner = spice.corner()
+    time = result["time"]
+    ref_edges = measure.edge_times(time, result["v(ref)"], corner.vdd / 2)
+    fb_edges = measure.edge_times(time, result["v(xdolac.fb)"], corner.vdd / 2)
+    keep = time >= start
+    power = corner.vdd * -result["i(vvdd)"] + corner.vcc * -result["i(vvcc)"]
+    return ref_edges, fb_edges, time_average(time[keep], power[keep])
 
+
+def lock_cycles(band: int, vctrl: float, trim: int) -> dict:
+    """Ten reference cycles of the whole transistor deck started in lock."""
+    first_fb = first_feedback_edge(band, vctrl, trim, LOCK_STEP)
+    ref_delay = first_fb + LOCK_NUDGE
+    stop = ref_delay + (LOCK_CYCLES + 0.5) / F_REF
+    deck = whole_deck(band, vctrl, trim, ref_delay, stop, LOCK_STEP)
+    result = spice.run("lock_cycles", deck, includes=[top_netlist()])
+    time = result["time"]
+    ref_edges, fb_edges, power = edges_and_power(result, ref_delay)
+    in_run = fb_edges[fb_edges > ref_delay - 0.5 / F_REF]
+    tank = result["v(xdolac.tp)"] - result["v(xdolac.tn)"]
+    counts = []
+    for start, end in zip(fb_edges[:-1], fb_edges[1:]):
+        chosen = (time >= start) & (time < end)
+        counts.append(measure.crossings(time[chosen], tank[chosen]).size)
+
+    # Each pump pulse must move vctrl the way its phase error asks: down for an early fb
+    paired = measure.phase_error(ref_edges, fb_edges)
+    vctrl_trace = result["v(xdolac.vctrl)"]
+    steps = np.interp(paired.times + 0.5e-9, time, vctrl_trace) \
+        - np.interp(paired.times - 0.2e-9, time, vctrl_trace)
+    judged = np.abs(paired.errors) > 3e-12
+    agree = np.sign(steps[judged]) == np.sign(paired.errors[judged])
+    count_ok = in_run.size == ref_edges.size and set(counts) == {RATIO}
+    return {"loop.lock_fb_edges": in_run.size,
+            "loop.lock_ref_edges": ref_edges.size,
+            "loop.lock_vco_cycles_min": min(counts),
+            "loop.lock_vco_cycles_max": max(counts),
+            "loop.lock_count_ok": int(count_ok),
+            "loop.lock_first_error_ps": paired.errors[0] * 1e12,
+            "loop.lock_last_error_ps": paired.errors[-1] * 1e12,
+            "loop.lock_edges_judged": int(np.count_nonzero(judged)),
+            "loop.lock_correction_ok": int(judged.any() and agree.all()),
+            "loop.power_mw": power * 1e3}
+
+
+# ============================================================================
+# Modes
+# ============================================================================
 
 def write_trace(path, header, *columns) -> None:
     np.savetxt(path, np.column_stack(columns), delimiter=",", header=",".join(header),
@@ -155,74 +296,83 @@ def write_trace(path, header, *columns) -> None:
 
 def time_average(time, values) -> float:
     if time.size < 2 or time[-1] <= time[0]:
-        raise ValueError("no locked interval to average over")
+        raise ValueError("no interval to average over")
     return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
-# ============================================================================
-# Loop mode
-# ============================================================================
+def start_point() -> dict:
+    """Held vctrl at the corner and five temperatures, trim and band as the logic picks them."""
+    held = held_vctrl()
+    trim = oscillator.trim_search(16, held)[0]
+    band, f_band = pick_band(held, trim)
+    figures = {"loop.vctrl_hold_v": held, "loop.trim": trim, "loop.band": band,
+               "loop.f_band_ghz": f_band / 1e9}
+    for temp in MODEL_TEMPERATURES:
+        figures[f"loop.vhold_{str(temp).replace('-', 'm')}_v"] = held_vctrl(temp)
+    return figures
 
-def loop(stop_ns: float, aids, band=None, trim=None) -> dict:
-    corner = spice.corner()
-    vctrl = held_vctrl(aids)
-    held = {temp: held_vctrl(aids, temp) for temp in MODEL_TEMPERATURES}
-    if band is None:
-        band, f_band = pick_band(vctrl)
-    else:
-        f_band = float("nan")
-    if trim is None:
-        from dolac import oscillator
 
-        trim = oscillator.default_trim()
-    first_fb = first_feedback_edge(band, vctrl, trim, aids)
+def loop() -> dict:
+    figures = start_point()
+    band, trim, held = figures["loop.band"], figures["loop.trim"], figures["loop.vctrl_hold_v"]
+    fit = fit_oscillator(band, trim)
+    delay = chain_delay()
+    figures.update({"loop.kvco_mhz_per_v": fit["k1"] / 1e6, "loop.cvar_ff": fit["cvar"] * 1e15,
+                    "loop.chain_delay_ps": delay * 1e12})
+    figures.update(settling_run(fit, delay, held))
+    figures.update(lock_cycles(band, lock_vctrl(fit), trim))
+    return figures
+
+
+def whole(stop_ns: float) -> dict:
+    figures = start_point()
+    band, trim, held = figures["loop.band"], figures["loop.trim"], figures["loop.vctrl_hold_v"]
+    first_fb = first_feedback_edge(band, held, trim, WHOLE_STEP)
     ref_delay = first_fb + REF_LATE
-
-    stop = stop_ns * 1e-9
-    deck = loop_deck(band, vctrl, trim, ref_delay, stop)
-    result = spice.run("loop", deck, includes=[top_netlist(aids), *aid_includes(aids)])
-    time = result["time"]
-    ref_edges = measure.edge_times(time, result["v(ref)"], corner.vdd / 2)
-    fb_edges = measure.edge_times(time, result["v(xdolac.fb)"], corner.vdd / 2)
+    deck = whole_deck(band, held, trim, ref_delay, stop_ns * 1e-9, WHOLE_STEP)
+    result = spice.run("whole", deck, includes=[top_netlist()])
+    ref_edges, fb_edges, _ = edges_and_power(result, 0.0)
     paired = measure.phase_error(ref_edges, fb_edges)
-    settle, final_mean = measure.settle_time(paired.times, paired.errors,
-                                             SETTLE_TOLERANCE, FINAL_WINDOW)
-    settle += paired.times[0]
-
-    write_trace(corner.folder / "loop_phase.csv", ["time_ns", "phase_error_ps"],
+    corner = spice.corner()
+    time = result["time"]
+    write_trace(corner.folder / "whole_phase.csv", ["time_ns", "phase_error_ps"],
                 paired.times * 1e9, paired.errors * 1e12)
     step = max(1, time.size // 4000)
-    write_trace(corner.folder / "loop_vctrl.csv", ["time_ns", "vctrl_v"],
+    write_trace(corner.folder / "whole_vctrl.csv", ["time_ns", "vctrl_v"],
                 time[::step] * 1e9, result["v(xdolac.vctrl)"][::step])
+    settle, final_mean = measure.settle_time(paired.times, paired.errors,
+                                             SETTLE_TOLERANCE, FINAL_WINDOW)
+    settled = paired.times[0] + settle
+    _, _, power = edges_and_power(result, settled)
+    figures.update({"whole.settle_ns": settled * 1e9,
+                    "whole.phase_offset_ps": final_mean * 1e12,
+                    "whole.power_mw": power * 1e3,
+                    "whole.stop_ns": stop_ns})
+    return figures
 
-    locked = time >= settle
-    power = corner.vdd * -result["i(vvdd)"] + corner.vcc * -result["i(vvcc)"]
-    power_mw = time_average(time[locked], power[locked]) * 1e3
-    return {
-        "loop.settle_ns": settle * 1e9,
-        "loop.phase_offset_ps": final_mean * 1e12,
-        "loop.power_mw": power_mw,
-        "loop.band": band,
-        "loop.f_band_ghz": f_band / 1e9,
-        "loop.vctrl_hold_v": vctrl,
-        "loop.vctrl_final_v": float(result["v(xdolac.vctrl)"][-1]),
-        "loop.first_error_ps": paired.errors[0] * 1e12,
-        "loop.stop_ns": stop_ns,
-        **{f"loop.vhold_{str(temp).replace('-', 'm')}_v": value for temp, value in held.items()},
-    }
+
+def timing(stop_ns: float) -> dict:
+    held = held_vctrl()
+    deck = whole_deck(16, held, oscillator.default_trim(), ref_delay=1.0,
+                      stop=stop_ns * 1e-9, step=WHOLE_STEP)
+    result = spice.run("timing", deck, includes=[top_netlist()])
+    return {"timing.stop_ns": stop_ns,
+            "timing.points": result["time"].size,
+            "timing.cpu_s": spice.CPU.runs["timing"]}
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("mode", choices=["loop"])
-    parser.add_argument("--stop-ns", type=float, default=1200.0)
-    parser.add_argument("--aid", default="")
-    parser.add_argument("--band", type=int)
-    parser.add_argument("--trim", type=int)
+    parser.add_argument("mode", choices=["loop", "whole", "timing"])
+    parser.add_argument("--stop-ns", type=float, default=700.0)
     args = parser.parse_args(argv)
-    aids = [name for name in args.aid.split(",") if name]
-    figures = loop(args.stop_ns, aids, args.band, args.trim)
+    if args.mode == "loop":
+        figures = loop()
+    elif args.mode == "whole":
+        figures = whole(args.stop_ns)
+    else:
+        figures = timing(args.stop_ns)
     spice.report(figures)
     return 0
 

@@ -1,0 +1,665 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# jitter.py  estimated rms jitter at the 8 GHz outputs
+# ----------------------------------------------------------------------------
+"""ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every figure printed here is an estimate built from simulated
+impulse sensitivity and .noise at held operating points."""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from dolac import measure, noise, oscillator, spice  # noqa: E402
+
+F_VCO        = 16e9
+F_OUT        = 8e9
+F_REF        = 500e6
+DIVIDE       = 32
+BAND         = 16
+VCTRL        = 0.6
+
+ICP          = 100e-6
+R1           = 16e3
+C1           = 7.5e-12
+C2           = 0.33e-12
+LOOP_DELAY   = 1.3e-9
+
+INBAND_OFFSET = 100e3
+F_LOW        = 1e4
+F_HIGH       = 1e8
+OFFSETS      = np.logspace(3, 9, 121)
+
+L_TANK       = 0.35e-9
+SETTLE       = 3e-9
+KICKS        = 20
+HALF_KICKS   = 8
+KICK_CYCLES  = 5 + 1 / 20
+KICK_WIDTH   = 2e-12
+KICK_SHARE   = 0.01
+LINEARITY    = 0.10
+HARMONICS    = 6
+INSTANTS     = 16
+STEPS        = 100
+TAIL_STEP    = 0.02
+
+TRAN_OPTIONS = "reltol=1e-5"
+HOLD_HENRY   = 1e6
+UNHELD       = ("xcoil.",)
+TANK_BLOCKS  = ("xbias", "xcoil", "xvco", "xaac", "xdivq")
+TAIL_BLOCKS  = ("xbias", "xaac")
+DETECTOR     = "xaac.de"
+
+REF_EDGE     = 30e-12
+CLOCK_SOURCE = 200
+PFD_STOP     = 12e-9
+
+Q_TANK       = 10
+SERIALIZER   = 60e-15
+PFD_INPUT    = 3e-15
+FEEDBACK_STAGES = ("div8", "div4", "c2c", "fbdiv")
+CHAIN_STOP   = 8e-9
+CHAIN_STAGES = {"divq":   ("ip",  "in",  None, 8e9),
+                "obufi":  ("oip", "oin", None, 8e9),
+                "div8":   ("d4p", "d4n", None, 4e9),
+                "div4":   ("d2p", "d2n", None, 2e9),
+                "c2c":    ("f2g", None,  0.5,  2e9),
+                "fbdiv":  ("fb",  None,  0.5,  F_REF)}
+FLICKER_TAGS = ("1overf", "_flicker")
+ADD_UP       = 0.10
+
+
+# ============================================================================
+# Held operating points
+# ============================================================================
+
+def driven_nodes(body) -> set:
+    """Nodes on a voltage source or an inductor, which a hold would join in a loop."""
+    nodes = set()
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "vVeEhHlL":
+            nodes.update(field.lower() for field in fields[1:3])
+    return nodes
+
+
+def node_values(vectors, time) -> dict:
+    """Every circuit node of a transient, interpolated at one instant."""
+    values = {}
+    for name, vector in vectors.items():
+        match = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if match:
+            values[match.group(1)] = float(np.interp(time, vectors["time"], vector))
+    return values
+
+
+def holds(values, skip) -> str:
+    """Ties each node to its value through an inductor, open at every noise frequency.
+
+    The operating point is then exactly the transient's state at that instant,
+    coupling capacitors included, while the small-signal circuit stays free.
+    """
+    lines = []
+    for k, (node, value) in enumerate(sorted(values.items())):
+        if node in skip or node == "0" or any(part in node for part in UNHELD):
+            continue
+        lines.append(f"Lhold{k} {node} hold{k} {HOLD_HENRY:g}")
+        lines.append(f"Vhold{k} hold{k} 0 {value:.9g}")
+    return "\n".join(lines)
+
+
+def strip_analysis(body) -> str:
+    """The circuit of a deck without its analysis, initial conditions or control lines."""
+    kept = []
+    for line in body.splitlines():
+        word = line.strip().lower()
+        if word.startswith((".tran", ".ic", ".op", ".ac", ".noise", ".save", ".meas")):
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def noise_leaves(result) -> dict:
+    """Output noise power density of each generator, device totals left out."""
+    spectra = {name[len("onoise_"):]: np.asarray(vector, dtype=float) ** 2
+               for name, vector in result.vectors.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    leaves = {name: power for name, power in spectra.items()
+              if not any(other.startswith(name + "_") for other in spectra)}
+    if not leaves:
+        raise spice.SpiceError(f"{result.name}: no noise generators in the noise plot")
+    total = np.asarray(result["onoise_spectrum"], dtype=float) ** 2
+    summed = sum(leaves.values())
+    if np.max(np.abs(summed - total) / total) > ADD_UP:
+        raise spice.SpiceError(f"{result.name}: generators do not add up to the output noise")
+    return leaves
+
+
+def split_noise(leaves, instances) -> tuple:
+    """White and flicker power of the generators inside the named instances."""
+    white, flicker = 0.0, 0.0
+    for name, power in leaves.items():
+        if not inside(name, instances):
+            continue
+        if any(tag in name for tag in FLICKER_TAGS):
+            flicker = flicker + power
+        else:
+            white = white + power
+    return np.asarray(white, dtype=float), np.asarray(flicker, dtype=float)
+
+
+def inside(name, instances) -> bool:
+    """Whether a noise generator belongs to one of the named top-level instances."""
+    path = name.split(".", 1)[1] if "." in name else ""
+    return any(path.startswith(instance + ".") for instance in instances)
+
+
+def noise_sweep(start, stop, points=2) -> str:
+    return f"dec {points} {start:.6g} {stop:.6g} 1"
+
+
+# ============================================================================
+# Impulse sensitivity of the oscillator
+# ============================================================================
+
+def oscillator_circuit() -> str:
+    """coil, vco, aac, bias and the divq load at band 16 and vctrl 0.6 V, tank and vtail preset."""
+    return oscillator.deck(band=BAND, vctrl=VCTRL)
+
+
+def kick_times(count):
+    return SETTLE + 0.5 / F_VCO + KICK_CYCLES / F_VCO * np.arange(count)
+
+
+def kick_source(times, charge) -> str:
+    """Triangular current pulses from tn into tp, one at each time."""
+    peak = 2 * charge / KICK_WIDTH
+    points = ["0 0"]
+    for start in times:
+        points += [f"{start:.9e} 0", f"{start + KICK_WIDTH / 2:.9e} {peak:.6e}",
+                   f"{start + KICK_WIDTH:.9e} 0"]
+    return f"Iisf tn tp PWL({' '.join(points)})"
+
+
+def kicked_run(name, circuit, times, charge, save=("v(tp)", "v(tn)")):
+    """Tank crossings of one run from the preset state, kicked at times with charge."""
+    step = 1 / (F_VCO * STEPS)
+    start = SETTLE - 2 / F_VCO
+    stop = times[-1] + KICK_CYCLES / F_VCO
+    body = (f"{circuit}\n{kick_source(times, charge)}\n"
+            f".tran {step:.4e} {stop:.4e} {start:.4e} {step:.4e}\n")
+    result = spice.run(name, body, save=list(save), options=TRAN_OPTIONS)
+    t = result["time"]
+    tank = result["v(tp)"] - result["v(tn)"]
+    crossings = (measure.crossings(t, tank, 0.0, rising=True),
+                 measure.crossings(t, tank, 0.0, rising=False))
+    return crossings, result
+
+
+def phase_steps(reference, kicked, times, period):
+    """Phase step of each kick in radians, from crossing shifts just before the next kick."""
+    shifts, when = [], []
+    for edges_ref, edges_kick in zip(reference, kicked):
+        count = edges_kick.size
+        if count > edges_ref.size or np.any(np.abs(edges_kick - edges_ref[:count]) > period / 4):
+            raise spice.SpiceError("a kick added or removed a tank crossing")
+        shifts.append(edges_kick - edges_ref[:count])
+        when.append(edges_ref[:count])
+    shift, when = np.concatenate(shifts), np.concatenate(when)
+    settled = []
+    for start, end in zip(times, list(times[1:]) + [when.max() + 0.2 * period]):
+        chosen = (when > max(start, end - 2.2 * period)) & (when < end - 0.1 * period)
+        if np.count_nonzero(chosen) < 3:
+            raise spice.SpiceError("too few tank crossings between kicks")
+        settled.append(np.mean(shift[chosen]))
+    before = np.concatenate(([0.0], settled[:-1]))
+    return -2 * np.pi * (np.array(settled) - before) / period
+
+
+def kick_phases(rises, times):
+    """Phase of each kick's centre against the unkicked tank's rising zero crossing."""
+    centres = np.asarray(times) + KICK_WIDTH / 2
+    index = np.searchsorted(rises, centres) - 1
+    if np.any(index < 0) or np.any(index + 1 >= rises.size):
+        raise spice.SpiceError("a kick falls outside the measured cycles")
+    return 2 * np.pi * (centres - rises[index]) / (rises[index + 1] - rises[index])
+
+
+def impulse_sensitivity(circuit):
+    """Gamma of the tank from kicked runs against an unkicked run with every node saved."""
+    times = kick_times(KICKS)
+    reference, state = kicked_run("jitter_kick_none", circuit, times, 0.0, save=())
+    rises = reference[0]
+    if rises.size < KICKS * KICK_CYCLES:
+        raise spice.SpiceError("jitter_kick_none: the tank does not oscillate")
+    t = state["time"]
+    tank = state["v(tp)"] - state["v(tn)"]
+    first = rises[0]
+    period = float(np.mean(np.diff(rises)))
+    early = (t >= first) & (t < first + 4 * period)
+    late = t > t[-1] - 4 * period
+    amplitude = (np.max(tank[early]) - np.min(tank[early])) / 2
+    drift = (np.max(tank[late]) - np.min(tank[late])) / 2 / amplitude - 1
+    q_max = amplitude / ((2 * np.pi / period) ** 2 * L_TANK)
+    charge = KICK_SHARE * q_max
+
+    full = kicked_run("jitter_kick_full", circuit, times, charge)[0]
+    half = kicked_run("jitter_kick_half", circuit, times[:HALF_KICKS], charge / 2)[0]
+
+    phases = kick_phases(rises, times)
+    gamma = noise.isf_from_kicks(phases, phase_steps(reference, full, times, period), charge, q_max)
+    gamma_half = noise.isf_from_kicks(phases[:HALF_KICKS],
+                                      phase_steps(reference, half, times[:HALF_KICKS], period),
+                                      charge / 2, q_max)
+    linearity = float(np.sqrt(np.mean((gamma_half - gamma[:HALF_KICKS]) ** 2)
+                              / np.mean(gamma[:HALF_KICKS] ** 2)))
+    if linearity > LINEARITY:
+        raise spice.SpiceError(f"phase steps are not linear in the kick charge ({100 * linearity:.0f} %)")
+    return dict(isf=noise.fit_isf(phases, gamma, HARMONICS), q_max=q_max, charge=charge,
+                period=period, amplitude=amplitude, drift=drift, linearity=linearity,
+                vectors=state.vectors, first=first,
+                vtail=float(np.mean(state["v(vtail)"])))
+
+
+# ============================================================================
+# Noise current into the tank
+# ============================================================================
+
+def held_tank(plain, values, analysis) -> str:
+    """The oscillator at one instant, tank held by sources that sense its current."""
+    skip = driven_nodes(plain) | {"tp", "tn"}
+    return "\n".join([
+        plain,
+        f"Vsense_p tp 0 {values['tp']:.9g} ac 1",
+        f"Vsense_n tn 0 {values['tn']:.9g}",
+        "Hsense_p sense_p 0 Vsense_p 0.5",
+        "Hsense_n sense_n 0 Vsense_n 0.5",
+        holds(values, skip),
+        analysis,
+    ])
+
+
+def tank_noise(circuit, state):
+    """White density and flicker coefficient of each generator into the tank, at instants of one cycle.
+
+    Half the difference of the two sense currents is the differential current
+    that the kicks stand for. The white part is read at the carrier, the
+    flicker part as density times frequency below a thousandth of it.
+    """
+    plain = strip_analysis(circuit)
+    f0 = 1 / state["period"]
+    phases = 2 * np.pi * np.arange(INSTANTS) / INSTANTS
+    white = np.zeros(INSTANTS)
+    flicker = {}
+    for k, phase in enumerate(phases):
+        values = node_values(state["vectors"], state["first"] + phase / (2 * np.pi) * state["period"])
+        body = held_tank(plain, values, ".noise v(sense_p,sense_n) Vsense_p "
+                         + noise_sweep(f0 * 1e-6, f0 * 1.01))
+        result = spice.run(f"jitter_tank_{k:02d}", body, save=["noise1.all"])
+        f = result["frequency"]
+        low = f < f0 * 1e-3
+        for name, power in noise_leaves(result).items():
+            if not inside(name, TANK_BLOCKS):
+                continue
+            if any(tag in name for tag in FLICKER_TAGS):
+                if not inside(name, TAIL_BLOCKS):
+                    flicker.setdefault(name, np.zeros(INSTANTS))[k] = np.median(power[low] * f[low])
+            else:
+                white[k] += np.interp(np.log(f0), np.log(f), power)
+    return phases, white, flicker
+
+
+def tail_noise(circuit, state):
+    """Noise voltage density on vtail from the amplitude loop and bias, with that loop open."""
+    plain = strip_analysis(circuit)
+    values = node_values(state["vectors"], state["first"])
+    analysis = f".noise v(vtail) Vsense_p {noise_sweep(F_LOW / 10, F_HIGH * 10, 10)}"
+    result = spice.run("jitter_vtail", held_tank(plain, values, analysis), save=["noise1.all"])
+    white, flicker = split_noise(noise_leaves(result), TAIL_BLOCKS)
+    return np.interp(np.log(OFFSETS), np.log(result["frequency"]), white + flicker)
+
+
+def tail_pushing(vtail):
+    """Frequency and detector output against vtail frozen either side of its settled value."""
+    readings = []
+    for side, sign in (("low", -1), ("high", 1)):
+        points, result = oscillator.run(BAND, [VCTRL], vtail=vtail + sign * TAIL_STEP,
+                                        save=[f"v({DETECTOR})"], name=f"jitter_tail_{side}")
+        start, end = oscillator.window(0)
+        t = result["time"]
+        chosen = (t >= start) & (t <= end)
+        readings.append((points[0].frequency, float(np.mean(result[f"v({DETECTOR})"][chosen]))))
+    (f_low, d_low), (f_high, d_high) = readings
+    return (f_high - f_low) / (2 * TAIL_STEP), (d_high - d_low) / (2 * TAIL_STEP)
+
+
+def amplitude_loop(circuit, state, detector_gain):
+    """Loop gain of the amplitude loop at each offset.
+
+    The OTA's gain from the detector node to vtail comes from an AC run at the
+    held state, and the tank and detector close the loop with the measured
+    quasi-static detector gain, which holds well below the tank's 800 MHz
+    envelope bandwidth.
+    """
+    plain = strip_analysis(circuit)
+    values = node_values(state["vectors"], state["first"])
+    body = held_tank(plain, values, f"Iprobe 0 {DETECTOR} dc 0 ac 1\n"
+                                    f".ac dec 10 {F_LOW / 10:.4g} {F_HIGH * 10:.4g}")
+    result = spice.run("jitter_aac_loop", body, save=["v(vtail)", f"v({DETECTOR})"])
+    gain = result["v(vtail)"] / result[f"v({DETECTOR})"]
+    f = result["frequency"]
+    real = np.interp(np.log(OFFSETS), np.log(f), gain.real)
+    imaginary = np.interp(np.log(OFFSETS), np.log(f), gain.imag)
+    return (real + 1j * imaginary) * detector_gain
+
+
+def oscillator_noise(circuit):
+    """Phase noise of the oscillator alone at 16 GHz, by mechanism, with the figures behind it."""
+    state = impulse_sensitivity(circuit)
+    phases, white, flicker = tank_noise(circuit, state)
+    gamma = state["isf"](phases)
+    zero = np.zeros(INSTANTS)
+    tank = noise.oscillator_phase_noise(OFFSETS, gamma, white, zero, state["q_max"])
+    upconverted = sum(noise.oscillator_phase_noise(OFFSETS, gamma, zero, coefficient, state["q_max"])
+                      for coefficient in flicker.values())
+    pushing, detector_gain = tail_pushing(state["vtail"])
+    loop_gain = amplitude_loop(circuit, state, detector_gain)
+    if loop_gain[0].real > 0:
+        raise spice.SpiceError("the amplitude loop reads as positive feedback at the held state")
+    closed = tail_noise(circuit, state) / np.abs(1 - loop_gain) ** 2
+    tail = noise.phase_noise_of(pushing / OFFSETS, closed)
+    state.update(pushing=pushing, detector_gain=detector_gain,
+                 aac_gain_db=float(20 * np.log10(np.abs(loop_gain[0]))),
+                 corner=float(OFFSETS[0] * upconverted[0] / tank[0]))
+    return dict(tank=tank, flicker=upconverted, tail=tail), state
+
+
+# ============================================================================
+# Loop sources
+# ============================================================================
+
+def pump_on_time() -> float:
+    """Share of each reference period in which both pump sources conduct, in lock."""
+    corner = spice.corner()
+    period = 1 / F_REF
+    edge = REF_EDGE
+    clock = (f"PULSE(0 {corner.vdd:.4f} {period / 4:.4e} {edge:.3e} {edge:.3e} "
+             f"{period / 2 - edge:.4e} {period:.4e})")
+    body = f"""
+Vvdd      vdd   0  {{vdd}}
+Vvcc      vcc   0  {{vcc}}
+xbias     vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+Rl_aac    ib_aac 0 10k
+Vref      ref_src 0 {clock}
+Vfb       fb_src  0 {clock}
+Rref      ref_src ref {CLOCK_SOURCE:g}
+Rfb       fb_src  fb  {CLOCK_SOURCE:g}
+xpfd      ref fb up upb dn dnb vdd 0 pfd
+xcp       up upb dn dnb 0 vctrl vpreset ib_cp vdd 0 cp
+xlpf      vctrl 0 lpf
+.ic v(vctrl)={VCTRL}
+.tran 1p {PFD_STOP:.4e} 0 2p
+"""
+    result = spice.run("jitter_pfd", body, save=["v(up)", "v(dn)"], options=TRAN_OPTIONS)
+    t = result["time"]
+    start = PFD_STOP / 2
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.edge_times(t, result[name], corner.vdd / 2, rising=True, start=start)
+        falls = measure.edge_times(t, result[name], corner.vdd / 2, rising=False, start=start)
+        if rises.size < 2 or falls.size < 2:
+            raise spice.SpiceError(f"jitter_pfd: no {name} pulses in lock")
+        falls = falls[falls > rises[0]]
+        count = min(rises.size, falls.size)
+        widths.append(np.mean(falls[:count] - rises[:count]))
+    return float(np.mean(widths)) * F_REF
+
+
+def control_node(pump):
+    """Pump, filter and varactors at vctrl 0.6 V, with the pump sources on or idle.
+
+    The tail is held off so that the tank rests at vcc, which leaves the varactor
+    at its static bias while its gates and the control node stay free.
+    """
+    steer = "vdd 0 vdd 0" if pump == "on" else "0 vdd 0 vdd"
+    bits = " ".join("vdd" if (BAND >> k) & 1 else "0" for k in range(5))
+    return f"""
+Vvdd      vdd   0  {{vdd}}
+Vvcc      vcc   0  {{vcc}}
+xbias     vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+Rl_aac    ib_aac 0 10k
+xcp       {steer} 0 vctrl vpreset ib_cp vdd 0 cp
+xlpf      vctrl 0 lpf
+xcoil     tp tn vcc coil
+xvco      tp tn vctrl {bits} 0 vbvar vcc 0 vco
+Cw_vctrl  vctrl 0 6f
+Lhold     vctrl vctrl_hold {HOLD_HENRY:g}
+Vhold     vctrl_hold 0 {VCTRL}
+"""
+
+
+def varactor_gates() -> list:
+    """Gate nodes of the rfmode=1 devices in the vco, as nodes of the xvco instance."""
+    text = (spice.ROOT / "blocks" / "vco.spice").read_text()
+    gates = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and any(w.lower() == "rfmode=1" for w in words):
+            gates.append(f"xvco.{words[2].lower()}")
+    if not gates:
+        raise spice.SpiceError("no varactor (rfmode=1) found in blocks/vco.spice")
+    return sorted(set(gates))
+
+
+def vctrl_capacitance() -> float:
+    """Capacitance of the control node without the loop filter, from an AC run at 1 MHz."""
+    body = control_node("idle").replace("xlpf      vctrl 0 lpf", "")
+    body += "Iprobe 0 vctrl dc 0 ac 1\n.ac lin 1 1e6 1e6\n"
+    result = spice.run("jitter_vctrl_c", body, save=["v(vctrl)"])
+    impedance = np.abs(result["v(vctrl)"][0])
+    return float(1 / (2 * np.pi * 1e6 * impedance))
+
+
+def control_noise(state, output, instances):
+    """Open-loop noise voltage density at a node of the control path, per group of instances."""
+    sweep = noise_sweep(F_LOW / 10, F_HIGH * 10, 10)
+    body = control_node(state) + f"Vnoise_in nin 0 dc 0 ac 1\nRnoise_in nin 0 1 noisy=0\n.noise v({output}) Vnoise_in {sweep}\n"
+    result = spice.run(f"jitter_{state}_{output.replace('.', '_')}", body, save=["noise1.all"])
+    leaves = noise_leaves(result)
+    f = result["frequency"]
+    parts = {}
+    for group, members in instances.items():
+        white, flicker = split_noise(leaves, members)
+        parts[group] = np.interp(np.log(OFFSETS), np.log(f), white + flicker)
+    return parts
+
+
+def loop_sources():
+    on_time = pump_on_time()
+    idle = control_noise("idle", "vctrl", {"pump": ["xcp", "xbias"], "filter": ["xlpf"]})
+    both = control_noise("on", "vctrl", {"pump": ["xcp", "xbias"]})
+    gates = varactor_gates()
+    gate = control_noise("idle", gates[0], {"bias": ["xbias"], "own": ["xvco"]})
+
+    # The bias noise is common to every varactor gate, while each gate's own
+    # resistor noise moves only its share of the tuning capacitance.
+    return dict(on_time=on_time,
+                pump=on_time * both["pump"] + (1 - on_time) * idle["pump"],
+                filter=idle["filter"],
+                varactor=gate["bias"] + gate["own"] / len(gates),
+                vctrl_c=vctrl_capacitance())
+
+# ============================================================================
+# Divider chain edges
+# ============================================================================
+
+def chain_circuit(tank_peak, vcc) -> str:
+    """divq and the feedback chain driven by a tank-like source, outputs loaded."""
+    l_side = L_TANK / 2
+    c_tank = 1 / ((2 * np.pi * F_VCO) ** 2 * l_side)
+    r_tank = Q_TANK * 2 * np.pi * F_VCO * l_side
+    drive = tank_peak / r_tank
+    return f"""
+Vvcc      vcc   0  {{vcc}}
+Vvdd      vdd   0  {{vdd}}
+xbias     vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+Rl_cp     ib_cp 0 10k
+Rl_aac    ib_aac 0 10k
+
+Ltp       vcc  tp  {l_side:.4e}
+Ltn       vcc  tn  {l_side:.4e}
+Rtp       vcc  tp  {r_tank:.4f}
+Rtn       vcc  tn  {r_tank:.4f}
+Ctp       tp   0   {c_tank:.4e}
+Ctn       tn   0   {c_tank:.4e}
+Itp       tp   0   dc 0 sin(0 {drive:.4e} {F_VCO:.6e} 0 0 0)
+Itn       tn   0   dc 0 sin(0 {drive:.4e} {F_VCO:.6e} 0 0 180)
+
+xdivq     tp tn ip in qp qn vb_cml vcc 0 divq
+xobufi    ip in oip oin vb_cml vcc 0 obuf
+xobufq    qp qn oqp oqn vb_cml vcc 0 obuf
+Coip      oip 0 {SERIALIZER:.3e}
+Coin      oin 0 {SERIALIZER:.3e}
+Coqp      oqp 0 {SERIALIZER:.3e}
+Coqn      oqn 0 {SERIALIZER:.3e}
+xdiv8     ip in d4p d4n vb_cml vcc 0 div2
+xdiv4     d4p d4n d2p d2n vb_cml vcc 0 div2
+xc2c      d2p d2n f2g vb_cml vcc vdd 0 cml2cmos
+xfbdiv    f2g fb vdd 0 tspc4
+xcountdiv fb fbclk vdd 0 tspc4
+Cfb       fb 0 {PFD_INPUT:.3e}
+
+.ic v(ip)={vcc:.4f} v(in)={vcc - 0.3:.4f} v(qp)={vcc - 0.15:.4f} v(qn)={vcc - 0.15:.4f}
+"""
+
+
+def chain_edges(tank_peak):
+    """Added rms jitter of each divider stage at one output edge, from .noise at that edge."""
+    corner = spice.corner()
+    circuit = chain_circuit(tank_peak, corner.vcc)
+    step = 1 / (F_VCO * STEPS / 2)
+    result = spice.run("jitter_chain", f"{circuit}\n.tran {step:.4e} {CHAIN_STOP:.4e} 0 {step:.4e}\n",
+                       options=TRAN_OPTIONS)
+    t = result["time"]
+    plain = strip_analysis(circuit)
+    skip = driven_nodes(plain)
+    sigma = {}
+    for stage, (plus, minus, level, rate) in CHAIN_STAGES.items():
+        wave = result[f"v({plus})"] - (result[f"v({minus})"] if minus else 0.0)
+        threshold = level * corner.vdd if minus is None else 0.0
+        edges = measure.crossings(t, wave, threshold, rising=True, start=CHAIN_STOP / 2)
+        if edges.size == 0:
+            raise spice.SpiceError(f"jitter_chain: no {stage} output edge after {CHAIN_STOP / 2 * 1e9:.1f} ns")
+        edge = edges[-1]
+        slope = float(np.interp(edge, t[1:], np.diff(wave) / np.diff(t)))
+        values = node_values(result.vectors, edge)
+        output = f"v({plus},{minus})" if minus else f"v({plus})"
+        body = "\n".join([plain, "Vnoise_in nin 0 dc 0 ac 1", "Rnoise_in nin 0 1 noisy=0",
+                          holds(values, skip),
+                          f".noise {output} Vnoise_in {noise_sweep(1e8, 1e11, 10)}"])
+        noisy = spice.run(f"jitter_edge_{stage}", body, save=["noise1.all"])
+        white, flicker = split_noise(noise_leaves(noisy), [f"x{stage}"])
+
+        # Noise slower than one output cycle is left out. The held state of a
+        # switching latch has a quasi-static gain there that the edge never sees.
+        f = noisy["frequency"]
+        fast = f >= rate
+        sigma[stage] = noise.edge_jitter((white + flicker)[fast], f[fast], slope)
+    return sigma
+
+# ============================================================================
+# Closed loop
+# ============================================================================
+
+def integrate(level, carrier):
+    return measure.integrated_jitter(OFFSETS, noise.to_dbc(level), F_LOW, F_HIGH, carrier)
+
+
+def write_sources(path, parts):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz"] + [f"{name}_dbc" for name in parts])
+        for i, offset in enumerate(OFFSETS):
+            writer.writerow([f"{offset:.6g}"] + [f"{noise.to_dbc(parts[name][i]):.3f}"
+                                                  for name in parts])
+
+
+def oscillator_gain() -> float:
+    """Kvco in Hz/V at band 16 and vctrl 0.6 V at the corner."""
+    return float(oscillator.kvco(band=BAND, vctrl=VCTRL))
+
+
+def main():
+    corner = spice.corner()
+    circuit = oscillator_circuit()
+    mechanisms, state = oscillator_noise(circuit)
+    vco_level = sum(mechanisms.values())
+    sources = loop_sources()
+    edges = chain_edges(state["amplitude"] / 2)
+    kvco = oscillator_gain()
+    loop = noise.Loop(icp=ICP, r1=R1, c1=C1, c2=C2 + sources["vctrl_c"],
+                      kvco=kvco, divide=DIVIDE, delay=LOOP_DELAY)
+
+    # phase noise at the 8 GHz outputs, by source
+    halve = 0.25
+    to_output = loop.oscillator_transfer(OFFSETS)
+    to_control = loop.control_transfer(OFFSETS)
+    from_feedback = loop.feedback_transfer(OFFSETS)
+    chain = np.sqrt(sum(edges[stage] ** 2 for stage in FEEDBACK_STAGES))
+    parts = {
+        "vco":      halve * np.abs(to_output) ** 2 * (mechanisms["tank"] + mechanisms["flicker"]),
+        "tail":     halve * np.abs(to_output) ** 2 * mechanisms["tail"],
+        "pump":     halve * noise.phase_noise_of(to_control, sources["pump"]),
+        "filter":   halve * noise.phase_noise_of(to_control, sources["filter"]),
+        "varactor": halve * noise.phase_noise_of(to_control, sources["varactor"]),
+        "divq":     noise.phase_noise_of(to_output, 2 * noise.jitter_floor(edges["divq"], F_OUT)),
+        "chain":    halve * noise.phase_noise_of(from_feedback, 2 * noise.jitter_floor(chain, F_REF)),
+        "obuf":     np.full(OFFSETS.size, noise.jitter_floor(edges["obufi"], F_OUT)),
+    }
+    total = sum(parts.values())
+    write_sources(corner.folder / "jitter_sources.csv", dict(parts, total=total))
+
+    def at(level, offset):
+        return float(noise.to_dbc(np.exp(np.interp(np.log(offset), np.log(OFFSETS), np.log(level)))))
+
+    figures = {
+        "rms_ps":          integrate(total, F_OUT) * 1e12,
+        "vco_pn_1mhz_dbc": at(vco_level, 1e6),
+        "inband_pn_dbc":   at(total, INBAND_OFFSET),
+    }
+    for name, level in parts.items():
+        figures[f"part_{name}_ps"] = integrate(level, F_OUT) * 1e12
+    figures.update({
+        "isf_rms":             state["isf"].rms,
+        "isf_mean":            state["isf"].mean,
+        "isf_linearity_pct":   100 * state["linearity"],
+        "amplitude_drift_pct": 100 * state["drift"],
+        "flicker_corner_khz":  state["corner"] / 1e3,
+        "tail_pushing_mhz_per_v": state["pushing"] / 1e6,
+        "detector_gain":          state["detector_gain"],
+        "aac_loop_gain_db":       state["aac_gain_db"],
+        "tank_amplitude_v":    state["amplitude"],
+        "pump_on_pct":         100 * sources["on_time"],
+        "vctrl_node_ff":       sources["vctrl_c"] * 1e15,
+        "kvco_mhz_per_v":      kvco / 1e6,
+        "loop_bw_mhz":         loop.bandwidth() / 1e6,
+        "loop_pm_deg":         loop.phase_margin(),
+    })
+    for stage, sigma in edges.items():
+        figures[f"edge_{stage}_fs"] = sigma * 1e15
+    print("jitter: every jitter.* figure is an estimate from impulse-sensitivity runs and "
+          ".noise at held operating points, not a noisy transient")
+    spice.report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        sys.exit(1)

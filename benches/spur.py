@@ -1,0 +1,310 @@
+# ----------------------------------------------------------------------------
+# spur.py  reference spur, offset, hold and range of the pump
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dolac import measure, oscillator, spice  # noqa: E402
+
+F_REF          = 500e6
+PERIOD         = 1 / F_REF
+EDGE           = 50e-12          # 10 to 90 % of the bench clocks
+R_SOURCE       = 50              # reference source impedance
+STEP           = 2e-12
+RANGE_POINTS   = (0.2, 0.35, 0.6, 0.85, 1.0)
+OFFSET_POINTS  = (0.35, 0.6, 0.85)
+SKEWS          = (-5e-12, 5e-12) # fb late by this much in the two offset runs
+OFFSET_CYCLES  = 10
+OFFSET_AVERAGE = 5               # last cycles averaged for the pump charge
+LOCK_CYCLES    = 20
+LOCK_MEASURE   = 10              # last cycles for the ripple tone
+HOLD_TIME      = 40e-9
+HOLD_SETTLE    = 10e-9
+HOLD_FB        = F_REF * 0.98
+# The replica loop shapes the pump's input admittance above about 50 MHz, so the
+# capacitance is read well inside the loop filter's range.
+AC_FREQUENCY   = 20e6
+KVCO_BAND      = 16
+KVCO_VCTRL     = 0.6
+VCTRL_START    = 0.6
+
+
+# Skewed clock edges put two source breakpoints a few ps apart, where ngspice can stall
+# with a zero time step. minbreak merges such breakpoints.
+TRAN_OPTIONS   = "minbreak=1e-14"
+
+
+def tag(volts: float) -> str:
+    return f"{round(volts * 100):03d}"
+
+
+# ============================================================================
+# Stimulus and cells
+# ============================================================================
+
+def bias(suffix: str) -> str:
+    """Bias block of its own for each pump; ib_aac is loaded by a resistor."""
+    return (f"xbias{suffix} vdd ib_cp{suffix} ib_aac{suffix} vb_cml{suffix} vbvar{suffix} "
+            f"vbdet{suffix} vpreset{suffix} vcc vdd 0 bias\n"
+            f"Rl_aac{suffix} ib_aac{suffix} 0 10k\n")
+
+
+def clocks(suffix: str, fb_delay: float, fb_frequency: float = F_REF) -> str:
+    """ref through the source impedance, fb through two inverters like the divider's output stage."""
+    high = PERIOD / 2 - EDGE
+    fb_period = 1 / fb_frequency
+    rise = EDGE / 0.8
+    return f"""
+Vref{suffix}  refs{suffix} 0 pulse(0 {{vdd}} {PERIOD / 2:.6g} {rise:.6g} {rise:.6g} {high:.6g} {PERIOD:.6g})
+Rref{suffix}  refs{suffix} ref{suffix} {R_SOURCE}
+Vfb{suffix}   fbs{suffix} 0 pulse(0 {{vdd}} {PERIOD / 2 + fb_delay:.6g} {rise:.6g} {rise:.6g} {fb_period / 2 - EDGE:.6g} {fb_period:.6g})
+xfp1{suffix}  fbm{suffix} fbs{suffix} vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfn1{suffix}  fbm{suffix} fbs{suffix} 0 0 sg13_lv_nmos w=1u l=0.13u
+xfp2{suffix}  fb{suffix} fbm{suffix} vdd vdd sg13_lv_pmos w=4u l=0.13u
+xfn2{suffix}  fb{suffix} fbm{suffix} 0 0 sg13_lv_nmos w=2u l=0.13u
+"""
+
+
+SUPPLIES = """
+Vvdd   vdd  0 {vdd}
+Vvcc   vcc  0 {vcc}
+Vpump  vddp 0 {vdd}
+"""
+
+
+# ============================================================================
+# Pump currents over the output range
+# ============================================================================
+
+def range_currents() -> dict:
+    """Static up and down currents over vctrl, from one DC sweep of two pumps."""
+    body = SUPPLIES + bias("u") + bias("d") + """
+Vset   vset 0 0.6
+Vup    vset vctrl_u 0
+Vdn    vset vctrl_d 0
+xcpu   vdd 0 0 vdd 0 vctrl_u vpresetu ib_cpu vddp 0 cp
+xcpd   0 vdd vdd 0 0 vctrl_d vpresetd ib_cpd vddp 0 cp
+.dc Vset 0.15 1.05 0.05
+"""
+    result = spice.run("range", body, save=["v(vset)", "i(vup)", "i(vdn)"])
+    vset = result["v(vset)"]
+    up = -result["i(vup)"]
+    down = result["i(vdn)"]
+    figures = {}
+    for volts in RANGE_POINTS:
+        iup = float(np.interp(volts, vset, up)) * 1e6
+        idn = float(np.interp(volts, vset, down)) * 1e6
+        if iup <= 0 or idn <= 0:
+            raise spice.SpiceError(f"pump current not positive at vctrl {volts} V: up {iup:.3g}, down {idn:.3g} uA")
+        figures[f"iup_ua_{tag(volts)}"] = iup
+        figures[f"idn_ua_{tag(volts)}"] = idn
+        figures[f"mismatch_pct_{tag(volts)}"] = 200 * (iup - idn) / (iup + idn)
+    return figures
+
+
+# ============================================================================
+# Pump capacitance at vctrl
+# ============================================================================
+
+def vctrl_capacitance() -> dict:
+    """Capacitance of the idle pump at vctrl, from the current of an AC source."""
+    body = SUPPLIES
+    for volts in OFFSET_POINTS:
+        s = tag(volts)
+        body += bias(s)
+        body += f"Vc{s} vctrl{s} 0 dc {volts} ac 1\n"
+        body += f"xcp{s} 0 vdd 0 vdd 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
+    body += f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}\n"
+    save = [f"i(vc{tag(volts)})" for volts in OFFSET_POINTS]
+    result = spice.run("capacitance", body, save=save)
+    omega = 2 * np.pi * AC_FREQUENCY
+    figures = {}
+    for volts in OFFSET_POINTS:
+        current = complex(result[f"i(vc{tag(volts)})"][0])
+        farads = -current.imag / omega
+        if not farads > 0:
+            raise spice.SpiceError(f"no capacitive current at vctrl {volts} V ({current})")
+        figures[f"cvctrl_ff_{tag(volts)}"] = farads * 1e15
+    return figures
+
+
+# ============================================================================
+# Static phase offset and overlap
+# ============================================================================
+
+def skew_and_charge(result, suffix: str, start: float) -> tuple[float, float]:
+    """Mean fb-minus-ref crossing time and pump charge per cycle into vctrl."""
+    t = result["time"]
+    half = spice.corner().vdd / 2
+    ref_edges = measure.crossings(t, result[f"v(ref{suffix})"], half, rising=True, start=start)
+    fb_edges = measure.crossings(t, result[f"v(fb{suffix})"], half, rising=True, start=start)
+    count = min(len(ref_edges), len(fb_edges))
+    if count < OFFSET_AVERAGE - 1:
+        raise spice.SpiceError(f"too few clock edges after {start:g} s ({count})")
+    skew = float(np.mean(fb_edges[:count] - ref_edges[:count]))
+    current = -result[f"i(vm{suffix})"]
+    inside = t >= start
+    charge = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]) * PERIOD
+    return skew, float(charge)
+
+
+def overlap(result, suffix: str, start: float) -> float:
+    """Mean time for which up and dn are both high, per reference cycle."""
+    t = result["time"]
+    half = spice.corner().vdd / 2
+    up, dn = result[f"v(up{suffix})"], result[f"v(dn{suffix})"]
+    both = ((up > half) & (dn > half)).astype(float)
+    inside = t >= start
+    span = t[inside][-1] - t[inside][0]
+    return float(np.trapezoid(both[inside], t[inside]) / span * PERIOD)
+
+
+def offset_runs() -> tuple[dict, float]:
+    """Fb skew of zero net charge at each control voltage, from two skews."""
+    points = {volts: [] for volts in OFFSET_POINTS}
+    overlaps = []
+    stop = OFFSET_CYCLES * PERIOD
+    start = stop - OFFSET_AVERAGE * PERIOD
+    for index, delay in enumerate(SKEWS):
+        body = SUPPLIES
+        save = []
+        for volts in OFFSET_POINTS:
+            s = tag(volts)
+            body += bias(s) + clocks(s, delay)
+            body += f"Vc{s} vset{s} 0 {volts}\nVm{s} vset{s} vctrl{s} 0\n"
+            body += f"xpfd{s} ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vddp 0 pfd\n"
+            body += f"xcp{s} up{s} upb{s} dn{s} dnb{s} 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
+            save += [f"v(ref{s})", f"v(fb{s})", f"v(up{s})", f"v(dn{s})", f"i(vm{s})"]
+        body += f".tran {STEP:g} {stop:g} 0 {STEP:g}\n"
+        result = spice.run(f"offset{index}", body, save=save, options=TRAN_OPTIONS)
+        for volts in OFFSET_POINTS:
+            points[volts].append(skew_and_charge(result, tag(volts), start))
+            overlaps.append(overlap(result, tag(volts), start))
+
+    figures = {}
+    for volts, pairs in points.items():
+        (skew_a, charge_a), (skew_b, charge_b) = pairs
+        slope = (charge_b - charge_a) / (skew_b - skew_a)
+        if not slope > 0:
+            raise spice.SpiceError(f"pump charge does not rise with fb lag at vctrl {volts} V")
+        zero = skew_a - charge_a / slope
+        figures[f"offset_ps_{tag(volts)}"] = zero * 1e12
+        figures[f"icp_ua_{tag(volts)}"] = slope * 1e6
+    if min(overlaps) <= 0:
+        raise spice.SpiceError("up and dn never overlap")
+    figures["overlap_ps"] = float(np.mean(overlaps)) * 1e12
+    return figures, figures["offset_ps_060"] * 1e-12
+
+
+# ============================================================================
+# Lock ripple
+# ============================================================================
+
+def lock_ripple(skew: float) -> dict:
+    """vctrl ripple at 500 MHz with fb at the skew of zero net charge."""
+    # The fb chain adds its own delay, so the source is moved by the skew measured at the pins.
+    insertion = fb_insertion()
+    stop = LOCK_CYCLES * PERIOD
+    start = stop - LOCK_MEASURE * PERIOD
+    body = SUPPLIES + bias("") + clocks("", skew - insertion) + f"""
+xpfd   ref fb up upb dn dnb vddp 0 pfd
+xcp    up upb dn dnb 0 vctrl vpreset ib_cp vddp 0 cp
+xlpf   vctrl 0 lpf
+.ic v(vctrl)={VCTRL_START} v(xlpf.mid)={VCTRL_START}
+.tran {STEP:g} {stop:g} 0 {STEP:g}
+"""
+    result = spice.run("lock", body, save=["v(vctrl)", "v(ref)", "v(fb)", "i(vpump)"],
+                       options=TRAN_OPTIONS)
+    t = result["time"]
+    vctrl = result["v(vctrl)"]
+    inside = t >= start
+    trend = np.polyval(np.polyfit(t[inside], vctrl[inside], 1), t)
+    ripple = measure.tone_amplitude(t, vctrl - trend, F_REF, start=start)
+    current = -result["i(vpump)"]
+    power = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]) * spice.corner().vdd
+    drift = (trend[-1] - trend[np.argmax(inside)]) / (t[-1] - start) * PERIOD
+    return {"ripple_mv": ripple * 1e3,
+            "drift_uv_per_cycle": drift * 1e6,
+            "power_uw": power * 1e6}
+
+
+
+def fb_insertion() -> float:
+    """Delay of the fb inverters, from a short run of the same clocks."""
+    body = SUPPLIES + clocks("", 0.0) + f"""
+xpfd   ref fb up upb dn dnb vddp 0 pfd
+.tran {STEP:g} {6 * PERIOD:g} 0 {STEP:g}
+"""
+    result = spice.run("insertion", body, save=["v(ref)", "v(fb)", "v(fbs)"], options=TRAN_OPTIONS)
+    t = result["time"]
+    half = spice.corner().vdd / 2
+    ref_edges = measure.crossings(t, result["v(ref)"], half, rising=True, start=2 * PERIOD)
+    fb_edges = measure.crossings(t, result["v(fb)"], half, rising=True, start=2 * PERIOD)
+    count = min(len(ref_edges), len(fb_edges))
+    if count < 2:
+        raise spice.SpiceError("no clock edges in the insertion run")
+    return float(np.mean(fb_edges[:count] - ref_edges[:count]))
+
+
+# ============================================================================
+# Hold
+# ============================================================================
+
+def hold() -> dict:
+    """vctrl held from vpreset while the detector sees fb 2 % slow."""
+    body = SUPPLIES + bias("") + """
+xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vddp 0 cp
+xlpf   vctrl 0 lpf
+.op
+"""
+    held = spice.run("held", body, save=["v(vctrl)", "v(vpreset)"])
+    vhold = float(held["v(vctrl)"][0])
+
+    stop = HOLD_TIME
+    body = SUPPLIES + bias("") + clocks("", 0.0, HOLD_FB) + f"""
+Vhold  hold 0 {{vdd}}
+xpfd   ref fb up upb dn dnb vddp 0 pfd
+xcp    up upb dn dnb hold vctrl vpreset ib_cp vddp 0 cp
+xlpf   vctrl 0 lpf
+.ic v(vctrl)={vhold:.6f} v(xlpf.mid)={vhold:.6f}
+.tran {STEP:g} {stop:g} 0 {STEP:g}
+"""
+    result = spice.run("hold", body, save=["v(vctrl)", "v(vpreset)", "v(up)", "v(dn)"],
+                       options=TRAN_OPTIONS)
+    t = result["time"]
+    inside = t >= HOLD_SETTLE
+    error = np.max(np.abs(result["v(vctrl)"][inside] - result["v(vpreset)"][inside]))
+    pulses = measure.crossings(t, result["v(up)"], spice.corner().vdd / 2, rising=True, start=HOLD_SETTLE)
+    if len(pulses) < 5:
+        raise spice.SpiceError("the detector did not run during hold")
+    return {"vhold_v": vhold,
+            "vpreset_v": float(held["v(vpreset)"][0]),
+            "hold_error_mv": float(error) * 1e3}
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main() -> None:
+    figures = {}
+    figures.update(range_currents())
+    figures.update(vctrl_capacitance())
+    offsets, skew = offset_runs()
+    figures.update(offsets)
+    figures.update(lock_ripple(skew))
+    figures.update(hold())
+
+    kvco = abs(oscillator.kvco(KVCO_BAND, KVCO_VCTRL))
+    figures["kvco_mhz_per_v"] = kvco / 1e6
+    figures["ref_dbc"] = measure.spur_dbc(figures["ripple_mv"] / 1e3, kvco, F_REF)
+    spice.report(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* bias.spice  reference mirror and bias voltages of the oscillator
+* ----------------------------------------------------------------------------
+
+.subckt bias en ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd vss
+
+* ============================================================================
+* Reference
+* ============================================================================
+
+xr0    vdd   nr    vss   rppd  w=0.5u l=50u                ; 26 kohm, 20 uA
+xmr    nr    nr    ns    vss   sg13_lv_nmos  w=2u l=1u
+xmen   ns    en    vss   vss   sg13_lv_nmos  w=4u l=0.13u
+xmf    pr    nr    vss   vss   sg13_lv_nmos  w=2u l=1u
+xmp0   pr    pr    vdd   vdd   sg13_lv_pmos  w=4u l=1u
+
+* ============================================================================
+* Currents
+* ============================================================================
+
+xmcp   ib_cp  pr   vdd   vdd   sg13_lv_pmos  w=4u l=1u     ; 20 uA into the pump
+xmaac  ib_aac pr   vdd   vdd   sg13_lv_pmos  w=4u l=1u     ; 20 uA into the amplitude loop
+
+* CML reference, 100 uA in the diode that every tail copies
+xmcml  vb_cml pr   vdd   vdd   sg13_lv_pmos  w=20u l=1u ng=4
+xmcd   vb_cml vb_cml vss vss   sg13_lv_nmos  w=2u l=0.5u
+xccml  vb_cml vss  cap_cmim    w=20u l=20u
+
+* ============================================================================
+* Voltages
+* ============================================================================
+
+* Pump preset, a third of vdd plus the reference current in 10 kohm. The
+* current rises as the reference diode's Vgs falls, which gives about
+* +0.5 mV/C to follow the locked vctrl over temperature.
+xmpp   vpreset pr  vdd   vdd   sg13_lv_pmos  w=4u l=1u
+xrp1   vdd   vpreset vss rppd  w=0.5u l=58u                ; 30 kohm
+xrp2   vpreset vss vss   rppd  w=0.5u l=29u                ; 15 kohm
+xcpp   vpreset vss cap_cmim    w=20u l=20u
+
+* Varactor gate bias. The diode copies the varactor's threshold with its source
+* raised, so the C-V slope stays centred as the threshold moves with process.
+xrb1   vcc   vbvar vss   rppd  w=0.5u l=19u                ; 10 kohm
+xmv    vbvar vbvar xs    vss   sg13_lv_nmos  w=2u l=1u
+xrb2   xs    vss   vss   rppd  w=0.5u l=10u                ; 5 kohm
+xcbv   vbvar vss   cap_cmim    w=30u l=30u
+xrdt   vbvar vbdet vss   rppd  w=0.5u l=4u
+
+.ends bias

@@ -1,0 +1,150 @@
+* ----------------------------------------------------------------------------
+* cp.spice  current-steering charge pump with replica balance and hold
+* ----------------------------------------------------------------------------
+
+.subckt cp up upb dn dnb hold vctrl vpreset ibias vdd vss
+
+* ============================================================================
+* Bias
+* ============================================================================
+
+* input diode for the 20 uA from the bias block
+xm1   ibias  ibias  vss    vss  sg13_lv_nmos w=2u  l=1u
+
+* copy into a pmos diode, then back into a wide nmos diode
+* The port diode runs at about 0.28 V overdrive, too much for a sink that must work at vctrl 0.2 V.
+* The wide diode sets 20 uA at about 0.1 V overdrive for the sink and the amplifier tails.
+xm2   vbp    ibias  vss    vss  sg13_lv_nmos w=2u  l=1u
+xm3   vbp    vbp    vdd    vdd  sg13_lv_pmos w=8u  l=1u
+xm4   vbn    vbp    vdd    vdd  sg13_lv_pmos w=7u  l=1u
+xm5   vbn    vbn    vss    vss  sg13_lv_nmos w=48u l=2u ng=12
+xcbn  vbn    vss    cap_cmim w=10u l=10u
+
+* ============================================================================
+* Sources and switches
+* ============================================================================
+
+* up source, gate from the replica amplifier
+xm10  sp     vgp    vdd    vdd  sg13_lv_pmos w=100u l=0.5u ng=20
+xm11  vctrl  gpo    sp     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+xm12  idle   gpi    sp     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+
+* down sink, 5 times the wide diode
+xm13  sn     vbn    vss    vss  sg13_lv_nmos w=240u l=2u  ng=60
+xm14  vctrl  gno    sn     vss  sg13_lv_nmos w=4u   l=0.13u ng=4
+xm15  idle   gni    sn     vss  sg13_lv_nmos w=4u   l=0.13u ng=4
+
+* idle node reservoir
+xcid  idle   vss    cap_cmim w=26u l=26u
+
+* ============================================================================
+* Replica branch, quarter size
+* ============================================================================
+
+xm20  rp     vgp    vdd    vdd  sg13_lv_pmos w=25u  l=0.5u ng=5
+xm21  rep    vss    rp     vdd  sg13_lv_pmos w=2u   l=0.13u
+xm22  rep    vdd    rn     vss  sg13_lv_nmos w=1u   l=0.13u
+xm23  rn     vbn    vss    vss  sg13_lv_nmos w=60u  l=2u  ng=15
+
+* Miller capacitor across the replica source
+* The replica source is the second gain stage of this loop, so the capacitor splits its poles.
+xccr  vgp    rep    cap_cmim w=18u l=18u
+
+* ============================================================================
+* Replica amplifier, rep against vctrl, output vgp
+* ============================================================================
+
+* nmos input half
+xm30  ta     vbn    vss    vss  sg13_lv_nmos w=24u l=2u ng=6
+xm31  la     rep    ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
+xm32  vgp    vctrl  ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
+xm33  la     la     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
+xm34  vgp    la     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
+
+* pmos input half, folded into both sides of the pmos mirror
+* Each pmos drain goes to its own nmos diode, so the pair keeps its headroom with vgp near 0.7 V and
+* still works at vctrl 0.2 V.
+xm35  tb     vbp    vdd    vdd  sg13_lv_pmos w=4u  l=1u
+xm36  pr     rep    tb     tb   sg13_lv_pmos w=8u  l=0.5u ng=2
+xm37  pc     vctrl  tb     tb   sg13_lv_pmos w=8u  l=0.5u ng=2
+xm38  pr     pr     vss    vss  sg13_lv_nmos w=4u  l=1u
+xm39  vgp    pr     vss    vss  sg13_lv_nmos w=4u  l=1u
+xm58  pc     pc     vss    vss  sg13_lv_nmos w=4u  l=1u
+xm59  la     pc     vss    vss  sg13_lv_nmos w=4u  l=1u
+
+* ============================================================================
+* Follower, input vctrl or vpreset, output idle
+* ============================================================================
+
+* nmos input half
+xm40  tc     vbn    vss    vss  sg13_lv_nmos w=24u l=2u ng=6
+xm41  lc     fin    tc     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
+xm42  idle   idle   tc     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
+xm43  lc     lc     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
+xm44  idle   lc     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
+
+* pmos input half
+xm45  td     vbp    vdd    vdd  sg13_lv_pmos w=4u  l=1u
+xm46  ld     fin    td     td   sg13_lv_pmos w=8u  l=0.5u ng=2
+xm47  idle   idle   td     td   sg13_lv_pmos w=8u  l=0.5u ng=2
+xm48  ld     ld     vss    vss  sg13_lv_nmos w=2u  l=1u
+xm49  idle   ld     vss    vss  sg13_lv_nmos w=2u  l=1u
+
+* ============================================================================
+* Hold
+* ============================================================================
+
+xm50  holdb  hold   vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
+xm51  holdb  hold   vss    vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* follower input select
+xm52  fin    holdb  vctrl  vss  sg13_lv_nmos w=1u  l=0.13u
+xm53  fin    hold   vctrl  vdd  sg13_lv_pmos w=1u  l=0.13u
+xm54  fin    hold   vpreset vss sg13_lv_nmos w=1u  l=0.13u
+xm55  fin    holdb  vpreset vdd sg13_lv_pmos w=1u  l=0.13u
+
+* follower onto vctrl
+xm56  vctrl  hold   idle   vss  sg13_lv_nmos w=4u  l=0.13u
+xm57  vctrl  holdb  idle   vdd  sg13_lv_pmos w=8u  l=0.13u ng=2
+
+* ============================================================================
+* Switch drivers
+* ============================================================================
+
+* gpo = nand(up, holdb)
+xm60  gpo    up     vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
+xm61  gpo    holdb  vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
+xm62  gpo    up     g1     vss  sg13_lv_nmos w=2u  l=0.13u
+xm63  g1     holdb  vss    vss  sg13_lv_nmos w=2u  l=0.13u
+
+* gpi = nor(upb, hold)
+xm64  gpi    upb    g2     vdd  sg13_lv_pmos w=4u  l=0.13u
+xm65  g2     hold   vdd    vdd  sg13_lv_pmos w=4u  l=0.13u
+xm66  gpi    upb    vss    vss  sg13_lv_nmos w=1u  l=0.13u
+xm67  gpi    hold   vss    vss  sg13_lv_nmos w=1u  l=0.13u
+
+* gno = nor(dnb, hold)
+xm68  gno    dnb    g3     vdd  sg13_lv_pmos w=4u  l=0.13u
+xm69  g3     hold   vdd    vdd  sg13_lv_pmos w=4u  l=0.13u
+xm70  gno    dnb    vss    vss  sg13_lv_nmos w=1u  l=0.13u
+xm71  gno    hold   vss    vss  sg13_lv_nmos w=1u  l=0.13u
+
+* gni = nand(dn, holdb)
+xm72  gni    dn     vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
+xm73  gni    holdb  vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
+xm74  gni    dn     g4     vss  sg13_lv_nmos w=2u  l=0.13u
+xm75  g4     holdb  vss    vss  sg13_lv_nmos w=2u  l=0.13u
+
+* ============================================================================
+* Wire loads
+* ============================================================================
+
+Cw_vctrl  vctrl  vss  10f  ; wire estimate, 60 um of Metal3 to the filter and varactors
+Cw_idle   idle   vss  4f   ; wire estimate, 25 um of Metal2
+Cw_vgp    vgp    vss  5f   ; wire estimate, 30 um of Metal2 over the source array
+Cw_gates  gpo    vss  2f   ; wire estimate, 15 um of Metal1 for each switch gate
+Cw_gpi    gpi    vss  2f   ; wire estimate, 15 um of Metal1
+Cw_gno    gno    vss  2f   ; wire estimate, 15 um of Metal1
+Cw_gni    gni    vss  2f   ; wire estimate, 15 um of Metal1
+
+.ends cp

@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* obuf.spice  CML output buffer into the serializer clock input
+* ----------------------------------------------------------------------------
+
+.subckt obuf inp inn outp outn vb_cml vcc vss
+
+* ============================================================================
+* Input pair and tail
+* ============================================================================
+
+xm_tail   tail    vb_cml  vss   vss  sg13_lv_nmos  w=48u  l=0.5u  ng=12
+xq_p      outn    inp     tail  vss  npn13G2  Nx=2
+xq_n      outp    inn     tail  vss  npn13G2  Nx=2
+
+* ============================================================================
+* Loads
+* ============================================================================
+
+xrl_p     vcc     outp    vss   rppd  w=4u  l=1.7u  b=0
+xrl_n     vcc     outn    vss   rppd  w=4u  l=1.7u  b=0
+
+* ============================================================================
+* Wire loads
+* ============================================================================
+
+cw_outp   outp    vss   6f      ; wire estimate, 40 um of Metal5 to the serializer
+cw_outn   outn    vss   6f      ; wire estimate, 40 um of Metal5 to the serializer
+cw_tail   tail    vss   2f      ; wire estimate, 10 um of Metal1
+
+.ends obuf

@@ -1,0 +1,78 @@
+* ----------------------------------------------------------------------------
+* pfd.spice  tri-state phase detector with resistor-timed reset
+* ----------------------------------------------------------------------------
+
+.subckt pfd ref fb up upb dn dnb vdd vss
+
+* ============================================================================
+* Reference flip-flop
+* ============================================================================
+
+* precharge and evaluate
+xa1   pa    rst   vdd   vdd   sg13_lv_pmos w=0.7u l=0.13u
+xa2   xa    ref   pa    vdd   sg13_lv_pmos w=0.7u l=0.13u
+xa3   xa    rst   vss   vss   sg13_lv_nmos w=1u   l=0.13u
+xa4   ya    xa    vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
+xa5   ya    ref   na    vss   sg13_lv_nmos w=1.5u l=0.13u
+xa6   na    xa    vss   vss   sg13_lv_nmos w=1.5u l=0.13u
+
+* output gate, up = nor(ya, rst)
+* The reset acts on the output gate directly, so the overlap does not wait for the flip-flop to clear.
+xa7   up    ya    qa    vdd   sg13_lv_pmos w=4u   l=0.13u
+xa8   qa    rst   vdd   vdd   sg13_lv_pmos w=4u   l=0.13u
+xa9   up    ya    vss   vss   sg13_lv_nmos w=2u   l=0.13u
+xa10  up    rst   vss   vss   sg13_lv_nmos w=3u   l=0.13u
+xa11  upb   up    vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
+xa12  upb   up    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+
+* ============================================================================
+* Feedback flip-flop
+* ============================================================================
+
+* precharge and evaluate
+xb1   pb    rst   vdd   vdd   sg13_lv_pmos w=0.7u l=0.13u
+xb2   xb    fb    pb    vdd   sg13_lv_pmos w=0.7u l=0.13u
+xb3   xb    rst   vss   vss   sg13_lv_nmos w=1u   l=0.13u
+xb4   yb    xb    vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
+xb5   yb    fb    nb    vss   sg13_lv_nmos w=1.5u l=0.13u
+xb6   nb    xb    vss   vss   sg13_lv_nmos w=1.5u l=0.13u
+
+* output gate, dn = nor(yb, rst)
+xb7   dn    yb    qb    vdd   sg13_lv_pmos w=4u   l=0.13u
+xb8   qb    rst   vdd   vdd   sg13_lv_pmos w=4u   l=0.13u
+xb9   dn    yb    vss   vss   sg13_lv_nmos w=2u   l=0.13u
+xb10  dn    rst   vss   vss   sg13_lv_nmos w=3u   l=0.13u
+xb11  dnb   dn    vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
+xb12  dnb   dn    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+
+* ============================================================================
+* Reset path
+* ============================================================================
+
+* and of up and dn
+xr1   both  up    vdd   vdd   sg13_lv_pmos w=0.5u l=0.13u
+xr2   both  dn    vdd   vdd   sg13_lv_pmos w=0.5u l=0.13u
+xr3   both  up    sr    vss   sg13_lv_nmos w=3u   l=0.13u
+xr4   sr    dn    vss   vss   sg13_lv_nmos w=3u   l=0.13u
+
+* delay
+* Both edges that start the reset charge through rhigh rather than through a transistor. Its -2300 ppm/K
+* coefficient cancels most of the slow corner's sheet resistance, so the overlap moves far less across
+* corners than a plain inverter chain would (150 to 250 ps is needed at every corner).
+xr5   both  late  vss   rhigh w=2u   l=0.9u b=0
+xr6   rst   late  sp    vdd   sg13_lv_pmos w=6u   l=0.13u
+xr7   vdd   sp    vss   rhigh w=2u   l=0.8u b=0
+xr8   rst   late  vss   vss   sg13_lv_nmos w=1u   l=0.13u
+
+* ============================================================================
+* Wire loads
+* ============================================================================
+
+Cw_rst   rst   vss  4f   ; wire estimate, 30 um of Metal2 to both flip-flops
+Cw_both  both  vss  1f   ; wire estimate, 8 um of Metal1
+Cw_up    up    vss  2f   ; wire estimate, 15 um of Metal2 to the pump
+Cw_upb   upb   vss  2f   ; wire estimate, 15 um of Metal2 to the pump
+Cw_dn    dn    vss  2f   ; wire estimate, 15 um of Metal2 to the pump
+Cw_dnb   dnb   vss  2f   ; wire estimate, 15 um of Metal2 to the pump
+
+.ends pfd
