@@ -8,7 +8,7 @@ CORNER      ?= tt
 BENCH       ?= tuning
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup signoff test unit sim plots lock clean
+.PHONY: setup signoff test unit sim whole quad200 plots lock clean
 
 # ============================================================================
 # Set-up
@@ -48,6 +48,14 @@ test: unit
 # ============================================================================
 sim:
 	signoff sim signoff/dolac.toml $(BENCH) --corner $(CORNER)
+
+# Longer runs, outside CI; their results are recorded in doc/design_review.rst
+whole:
+	signoff sim signoff/dolac.toml whole --corner tt
+
+quad200:
+	signoff sim signoff/dolac.toml quad --corner slow --samples 200 --out build/signoff/quad200
+	$(PYTHON) benches/quad.py --statistics build/signoff/quad200/spec/quad
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -35,17 +35,17 @@ def state(corner, point, result) -> dict:
     t = result["time"]
     chosen = t >= t[-1] - oscillator.MEASURE
     low, high = oscillator.flags(result, corner)
-    supply = (corner.vcc * -np.mean(result["i(vvcc)"][chosen] - result["i(vdivider)"][chosen])
-              + corner.vdd * -np.mean(result["i(vvdd)"][chosen]))
+    vcc_current = -np.mean(result["i(vvcc)"][chosen] + result["i(vdivider)"][chosen])
+    supply = corner.vcc * vcc_current + corner.vdd * -np.mean(result["i(vvdd)"][chosen])
     return {
-        "amplitude": point.amplitude,
-        "vtail":     point.vtail,
-        "amp_lo":    low,
-        "amp_hi":    high,
-        "detector":  float(np.min(result["v(xaac.de)"][chosen])),
-        "replica":   float(np.min(result["v(xaac.re)"][chosen])),
-        "power":     supply,
-        "vcc_current": -np.mean(result["i(vvcc)"][chosen] - result["i(vdivider)"][chosen]),
+        "amplitude":                 point.amplitude,
+        "vtail":                     point.vtail,
+        "amp_lo":                    low,
+        "amp_hi":                    high,
+        "detector":                  float(np.min(result["v(xaac.de)"][chosen])),
+        "replica":                   float(np.min(result["v(xaac.re)"][chosen])),
+        "power":                     supply,
+        "vcc_current":               vcc_current,
     }
 
 
@@ -99,13 +99,13 @@ def main():
 
     by_trim = {code: operate(corner, code, name=f"aac_trim_{code:02d}") for code in TRIMS}
     for code, found in by_trim.items():
-        figures[f"aac.amplitude_t{code:02d}_v"] = found["amplitude"]
-        figures[f"aac.vtail_t{code:02d}_v"] = found["vtail"]
-        figures[f"aac.amp_lo_t{code:02d}"] = found["amp_lo"]
-        figures[f"aac.amp_hi_t{code:02d}"] = found["amp_hi"]
+        figures[f"amplitude_t{code:02d}_v"] = found["amplitude"]
+        figures[f"vtail_t{code:02d}_v"] = found["vtail"]
+        figures[f"amp_lo_t{code:02d}"] = found["amp_lo"]
+        figures[f"amp_hi_t{code:02d}"] = found["amp_hi"]
     nominal = by_trim[oscillator.TRIM_DEFAULT]
-    figures["aac.power_mw"] = nominal["power"] * 1e3
-    figures["aac.vcc_current_ma"] = nominal["vcc_current"] * 1e3
+    figures["power_mw"] = nominal["power"] * 1e3
+    figures["vcc_current_ma"] = nominal["vcc_current"] * 1e3
 
     cold_code, cold = searched(corner, COLD)
     hot_code, hot = searched(corner, HOT)
@@ -114,23 +114,23 @@ def main():
 
     emitters = list(by_trim.values()) + [cold, hot, cold_at_hot, hot_at_cold]
     figures.update({
-        "aac.det_emitter_min_v":      min(s["detector"] for s in emitters),
-        "aac.rep_emitter_min_v":      min(s["replica"] for s in emitters),
-        "aac.det_emitter_cold_v":     cold["detector"],
-        "aac.rep_emitter_cold_v":     cold["replica"],
-        "aac.det_emitter_hot_v":      hot["detector"],
-        "aac.rep_emitter_hot_v":      hot["replica"],
-        "aac.trim_cold":              cold_code,
-        "aac.trim_cold_clear":        int(regulates(cold)),
-        "aac.trim_hot":               hot_code,
-        "aac.trim_hot_clear":         int(regulates(hot)),
-        "aac.vtail_cold_v":           cold["vtail"],
-        "aac.vtail_hot_v":            hot["vtail"],
-        "aac.case1_cold_to_hot_vtail_v": cold_at_hot["vtail"],
-        "aac.case1_cold_to_hot_ok":   int(regulates(cold) and regulates(cold_at_hot)),
-        "aac.case1_hot_to_cold_vtail_v": hot_at_cold["vtail"],
-        "aac.case1_hot_to_cold_ok":   int(regulates(hot) and regulates(hot_at_cold)),
-        "aac.settle_ns":              settling_time(corner) * 1e9,
+        "det_emitter_min_v":         min(s["detector"] for s in emitters),
+        "rep_emitter_min_v":         min(s["replica"] for s in emitters),
+        "det_emitter_cold_v":        cold["detector"],
+        "rep_emitter_cold_v":        cold["replica"],
+        "det_emitter_hot_v":         hot["detector"],
+        "rep_emitter_hot_v":         hot["replica"],
+        "trim_cold":                 cold_code,
+        "trim_cold_clear":           int(regulates(cold)),
+        "trim_hot":                  hot_code,
+        "trim_hot_clear":            int(regulates(hot)),
+        "vtail_cold_v":              cold["vtail"],
+        "vtail_hot_v":               hot["vtail"],
+        "case1_cold_to_hot_vtail_v": cold_at_hot["vtail"],
+        "case1_cold_to_hot_ok":      int(regulates(cold) and regulates(cold_at_hot)),
+        "case1_hot_to_cold_vtail_v": hot_at_cold["vtail"],
+        "case1_hot_to_cold_ok":      int(regulates(hot) and regulates(hot_at_cold)),
+        "settle_ns":                 settling_time(corner) * 1e9,
     })
     spice.report(figures)
 

@@ -31,6 +31,11 @@ FLOOR        = 8e9
 RESOLUTION   = 0.1e9
 MAX_RUNS     = 40
 
+NODESET = """
+.nodeset v(ip)={vcc-0.1} v(in)={vcc-0.1} v(qp)={vcc-0.1} v(qn)={vcc-0.1}
+.nodeset v(ap)={vcc-0.1} v(an)={vcc-0.1} v(bp)={vcc-0.1} v(bn)={vcc-0.1}
+"""
+
 CML = {"xdivq": "divq", "xdiv2a": "div2", "xdiv2b": "div2",
        "xobuf_i": "obuf", "xobuf_q": "obuf"}
 CMOS = {"xconv": "cml2cmos", "xfbdiv": "tspc4"}
@@ -72,7 +77,7 @@ def bench_net(instance, ports, cell, node):
 # Deck
 # ============================================================================
 
-def deck(frequency, stop):
+def deck(frequency, stop, nodeset):
     r_source = Q_TANK * 2 * np.pi * F_NOMINAL * L_SIDE
     step = 1 / (POINTS * frequency)
     return f"""
@@ -106,7 +111,7 @@ coqp      oqp 0 {SERIALIZER}
 coqn      oqn 0 {SERIALIZER}
 cpfd      fb  0 {PFD_INPUT}
 xcountdiv fb fbclk vdd_load 0 tspc4
-
+{NODESET if nodeset else ""}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
 """
 
@@ -262,8 +267,17 @@ class Search:
         if self.runs >= MAX_RUNS:
             raise spice.SpiceError(f"fmax search took over {MAX_RUNS} runs")
         self.runs += 1
-        body = deck(frequency, stop_time(frequency))
-        result = spice.run(f"divchain_{frequency / 1e6:.0f}mhz", body, save=save)
+        name = f"divchain_{frequency / 1e6:.0f}mhz"
+
+        # From zero, the first Newton step of the operating point can send an HBT
+        # self-heating node to NaN, and which start avoids it changes with corner. A
+        # failed plain start is retried with every CML output near its level.
+        try:
+            result = spice.run(name, deck(frequency, stop_time(frequency), False), save=save)
+        except spice.SpiceError as error:
+            if "operating point" not in str(error):
+                raise
+            result = spice.run(name, deck(frequency, stop_time(frequency), True), save=save)
         ok = divides(result, frequency, self.corner.vdd)
         self.log.append((frequency, ok))
         return ok, result
@@ -312,8 +326,7 @@ def main():
     if missing:
         raise spice.SpiceError("netlist lacks " + ", ".join(sorted(missing)))
 
-    body = deck(F_NOMINAL, stop_time(F_NOMINAL))
-    ports = ports_of(body)
+    ports = ports_of(deck(F_NOMINAL, stop_time(F_NOMINAL), False))
     nodes = set(TRACE)
     for instance, cell_name in {**CML, **CMOS}.items():
         cell = cells[cell_name]

@@ -37,21 +37,24 @@ def main():
     nominal = active[TEMPERATURES.index(NOMINAL)]
     frozen = sweep(corner, trim, vtail=nominal.vtail)
 
+    loop_drift = measure.drift_ppm_per_c(TEMPERATURES, [p.frequency for p in active])
+    frozen_drift = measure.drift_ppm_per_c(TEMPERATURES, [p.frequency for p in frozen])
+
     figures = {
-        "drift.ppm_per_c":        measure.drift_ppm_per_c(TEMPERATURES, [p.frequency for p in active]),
-        "drift.frozen_ppm_per_c": measure.drift_ppm_per_c(TEMPERATURES, [p.frequency for p in frozen]),
-        "drift.trim":             trim,
-        "drift.trim_clear":       clear,
-        "drift.f_27c_ghz":        nominal.frequency / 1e9,
-        "drift.vtail_27c_v":      nominal.vtail,
+        "ppm_per_c":                 loop_drift,
+        "frozen_ppm_per_c":          frozen_drift,
+        "trim":                      trim,
+        "trim_clear":                clear,
+        "f_27c_ghz":                 nominal.frequency / 1e9,
+        "vtail_27c_v":               nominal.vtail,
     }
     for temp, loop, held in zip(TEMPERATURES, active, frozen):
         tag = f"{'m' if temp < 0 else 'p'}{abs(temp):03d}c"
-        figures[f"drift.f_{tag}_ghz"] = loop.frequency / 1e9
-        figures[f"drift.amplitude_{tag}_v"] = loop.amplitude
-        figures[f"drift.vtail_{tag}_v"] = loop.vtail
-        figures[f"drift.frozen_f_{tag}_ghz"] = held.frequency / 1e9
-        figures[f"drift.frozen_amplitude_{tag}_v"] = held.amplitude
+        figures[f"f_{tag}_ghz"] = loop.frequency / 1e9
+        figures[f"amplitude_{tag}_v"] = loop.amplitude
+        figures[f"vtail_{tag}_v"] = loop.vtail
+        figures[f"frozen_f_{tag}_ghz"] = held.frequency / 1e9
+        figures[f"frozen_amplitude_{tag}_v"] = held.amplitude
     spice.report(figures)
 
 

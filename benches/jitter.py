@@ -30,7 +30,7 @@ C1           = 7.5e-12
 C2           = 0.33e-12
 LOOP_DELAY   = 1.3e-9
 
-INBAND_OFFSET = 100e3
+INBAND       = 100e3
 F_LOW        = 1e4
 F_HIGH       = 1e8
 OFFSETS      = np.logspace(3, 9, 121)
@@ -53,6 +53,9 @@ HOLD_HENRY   = 1e6
 UNHELD       = ("xcoil.",)
 TANK_BLOCKS  = ("xbias", "xcoil", "xvco", "xaac", "xdivq")
 TAIL_BLOCKS  = ("xbias", "xaac")
+
+# Detector node at the OTA input inside aac. A renamed node makes the AC run
+# fail rather than read a wrong loop gain.
 DETECTOR     = "xaac.de"
 
 REF_EDGE     = 30e-12
@@ -62,8 +65,9 @@ PFD_STOP     = 12e-9
 Q_TANK       = 10
 SERIALIZER   = 60e-15
 PFD_INPUT    = 3e-15
-FEEDBACK_STAGES = ("div8", "div4", "c2c", "fbdiv")
+FEEDBACK     = ("div8", "div4", "c2c", "fbdiv")
 CHAIN_STOP   = 8e-9
+SUPPLY_RAMP  = 0.5e-9
 CHAIN_STAGES = {"divq":   ("ip",  "in",  None, 8e9),
                 "obufi":  ("oip", "oin", None, 8e9),
                 "div8":   ("d4p", "d4n", None, 4e9),
@@ -498,18 +502,23 @@ def loop_sources():
 # Divider chain edges
 # ============================================================================
 
-def chain_circuit(tank_peak, vcc) -> str:
-    """divq and the feedback chain driven by a tank-like source, outputs loaded."""
+def chain_circuit(tank_peak) -> str:
+    """divq and the feedback chain driven by a tank-like source, outputs loaded.
+
+    The supplies ramp up from zero because the operating point of the whole
+    chain, TSPC stages included, does not converge from the full supplies. The
+    bias block does not start up under that ramp, so vb_cml comes from a bench
+    copy of its reference diode at 100 uA.
+    """
     l_side = L_TANK / 2
     c_tank = 1 / ((2 * np.pi * F_VCO) ** 2 * l_side)
     r_tank = Q_TANK * 2 * np.pi * F_VCO * l_side
     drive = tank_peak / r_tank
     return f"""
-Vvcc      vcc   0  {{vcc}}
-Vvdd      vdd   0  {{vdd}}
-xbias     vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
-Rl_cp     ib_cp 0 10k
-Rl_aac    ib_aac 0 10k
+Vvcc      vcc   0  PWL(0 0 {SUPPLY_RAMP:.3e} {{vcc}})
+Vvdd      vdd   0  PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
+Iref      vcc vb_cml 100u
+xref      vb_cml vb_cml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 Ltp       vcc  tp  {l_side:.4e}
 Ltn       vcc  tn  {l_side:.4e}
@@ -533,15 +542,13 @@ xc2c      d2p d2n f2g vb_cml vcc vdd 0 cml2cmos
 xfbdiv    f2g fb vdd 0 tspc4
 xcountdiv fb fbclk vdd 0 tspc4
 Cfb       fb 0 {PFD_INPUT:.3e}
-
-.ic v(ip)={vcc:.4f} v(in)={vcc - 0.3:.4f} v(qp)={vcc - 0.15:.4f} v(qn)={vcc - 0.15:.4f}
 """
 
 
 def chain_edges(tank_peak):
     """Added rms jitter of each divider stage at one output edge, from .noise at that edge."""
     corner = spice.corner()
-    circuit = chain_circuit(tank_peak, corner.vcc)
+    circuit = chain_circuit(tank_peak)
     step = 1 / (F_VCO * STEPS / 2)
     result = spice.run("jitter_chain", f"{circuit}\n.tran {step:.4e} {CHAIN_STOP:.4e} 0 {step:.4e}\n",
                        options=TRAN_OPTIONS)
@@ -553,8 +560,9 @@ def chain_edges(tank_peak):
         wave = result[f"v({plus})"] - (result[f"v({minus})"] if minus else 0.0)
         threshold = level * corner.vdd if minus is None else 0.0
         edges = measure.crossings(t, wave, threshold, rising=True, start=CHAIN_STOP / 2)
-        if edges.size == 0:
-            raise spice.SpiceError(f"jitter_chain: no {stage} output edge after {CHAIN_STOP / 2 * 1e9:.1f} ns")
+        if edges.size < 2 or abs(np.mean(np.diff(edges)) * rate - 1) > 0.05:
+            raise spice.SpiceError(f"jitter_chain: {stage} does not run at {rate / 1e9:g} GHz "
+                                   f"after {CHAIN_STOP / 2 * 1e9:.1f} ns")
         edge = edges[-1]
         slope = float(np.interp(edge, t[1:], np.diff(wave) / np.diff(t)))
         values = node_values(result.vectors, edge)
@@ -610,7 +618,7 @@ def main():
     to_output = loop.oscillator_transfer(OFFSETS)
     to_control = loop.control_transfer(OFFSETS)
     from_feedback = loop.feedback_transfer(OFFSETS)
-    chain = np.sqrt(sum(edges[stage] ** 2 for stage in FEEDBACK_STAGES))
+    chain = np.sqrt(sum(edges[stage] ** 2 for stage in FEEDBACK))
     parts = {
         "vco":      halve * np.abs(to_output) ** 2 * (mechanisms["tank"] + mechanisms["flicker"]),
         "tail":     halve * np.abs(to_output) ** 2 * mechanisms["tail"],
@@ -628,27 +636,27 @@ def main():
         return float(noise.to_dbc(np.exp(np.interp(np.log(offset), np.log(OFFSETS), np.log(level)))))
 
     figures = {
-        "rms_ps":          integrate(total, F_OUT) * 1e12,
-        "vco_pn_1mhz_dbc": at(vco_level, 1e6),
-        "inband_pn_dbc":   at(total, INBAND_OFFSET),
+        "rms_ps":                 integrate(total, F_OUT) * 1e12,
+        "vco_pn_1mhz_dbc":        at(vco_level, 1e6),
+        "inband_pn_dbc":          at(total, INBAND),
     }
     for name, level in parts.items():
         figures[f"part_{name}_ps"] = integrate(level, F_OUT) * 1e12
     figures.update({
-        "isf_rms":             state["isf"].rms,
-        "isf_mean":            state["isf"].mean,
-        "isf_linearity_pct":   100 * state["linearity"],
-        "amplitude_drift_pct": 100 * state["drift"],
-        "flicker_corner_khz":  state["corner"] / 1e3,
+        "isf_rms":                state["isf"].rms,
+        "isf_mean":               state["isf"].mean,
+        "isf_linearity_pct":      100 * state["linearity"],
+        "amplitude_drift_pct":    100 * state["drift"],
+        "flicker_corner_khz":     state["corner"] / 1e3,
         "tail_pushing_mhz_per_v": state["pushing"] / 1e6,
         "detector_gain":          state["detector_gain"],
         "aac_loop_gain_db":       state["aac_gain_db"],
-        "tank_amplitude_v":    state["amplitude"],
-        "pump_on_pct":         100 * sources["on_time"],
-        "vctrl_node_ff":       sources["vctrl_c"] * 1e15,
-        "kvco_mhz_per_v":      kvco / 1e6,
-        "loop_bw_mhz":         loop.bandwidth() / 1e6,
-        "loop_pm_deg":         loop.phase_margin(),
+        "tank_amplitude_v":       state["amplitude"],
+        "pump_on_pct":            100 * sources["on_time"],
+        "vctrl_node_ff":          sources["vctrl_c"] * 1e15,
+        "kvco_mhz_per_v":         kvco / 1e6,
+        "loop_bw_mhz":            loop.bandwidth() / 1e6,
+        "loop_pm_deg":            loop.phase_margin(),
     })
     for stage, sigma in edges.items():
         figures[f"edge_{stage}_fs"] = sigma * 1e15

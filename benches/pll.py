@@ -45,6 +45,7 @@ SETTLE_STOP      = 1.5e-6
 WHOLE_STEP       = 2e-12
 LOCK_STEP        = oscillator.STEP
 MODEL_TEMPERATURES = (-40, 0, 40, 85, 125)
+TRAN_OPTIONS     = "minbreak=1e-14"
 CURVE_POINTS     = (0.2, 0.35, 0.6, 0.85, 1.0)
 
 
@@ -126,7 +127,7 @@ def chain_delay() -> float:
     """Delay of the feedback chain from the 16 GHz tank to the fb edge, from its bench."""
     chain = bench_module("divchain")
     corner = spice.corner()
-    body = chain.deck(F_TARGET, chain.stop_time(F_TARGET))
+    body = chain.deck(F_TARGET, chain.stop_time(F_TARGET), True)
     result = spice.run("chain_delay", body)
     return chain.nominal_figures(result, corner)["delay_ps"] * 1e-12
 
@@ -149,8 +150,8 @@ def lock_vctrl(fit: dict) -> float:
 
 def settling_run(fit: dict, delay: float, vctrl: float) -> dict:
     """Transistor bias, pfd, cp and lpf around the fitted oscillator and divider."""
-    # fb is high at t = 0, so its first rising edge is the one at first_fb
-    first_fb = 1.5e-9
+    # fb is low at t = 0 and its first rising edge is at first_fb
+    first_fb = 0.5e-9
     period = 1 / F_REF
     phase0 = -2 * np.pi * F_REF * first_fb
     body = f"""
@@ -169,11 +170,11 @@ xosc   vctrl fb vdd 0 vcofb_aid fref={F_REF:.6e} ratio={RATIO} f0={fit["f0"]:.6e
 + delay={delay:.4e} phase0={phase0:.6f}
 Crefdiv ref 0 3f
 Cfbin   fb 0 3f
-.ic v(vctrl)={vctrl:.4f} v(xlpf.mid)={vctrl:.4f}
+.ic v(vctrl)={vctrl:.4f} v(xlpf.mid)={vctrl:.4f} v(xosc.phi)=0 v(xosc.phid)=0
 .save v(ref) v(fb) v(vctrl)
-.tran 5p {SETTLE_STOP:.4e} 0 20p
+.tran 5p {SETTLE_STOP:.4e} 0 50p
 """
-    result = spice.run("settling", body, includes=[AIDS])
+    result = spice.run("settling", body, includes=[AIDS], options=TRAN_OPTIONS)
     corner = spice.corner()
     time = result["time"]
     ref_edges = measure.edge_times(time, result["v(ref)"], corner.vdd / 2)
@@ -234,7 +235,7 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
 def first_feedback_edge(band, vctrl, trim, step) -> float:
     """First rising fb edge of the whole deck with the reference held off."""
     deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=6e-9, step=step)
-    result = spice.run("lock_start", deck, includes=[top_netlist()])
+    result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
     edges = measure.edge_times(result["time"], result["v(xdolac.fb)"], spice.corner().vdd / 2)
     return float(edges[0])
 
@@ -255,7 +256,7 @@ def lock_cycles(band: int, vctrl: float, trim: int) -> dict:
     ref_delay = first_fb + LOCK_NUDGE
     stop = ref_delay + (LOCK_CYCLES + 0.5) / F_REF
     deck = whole_deck(band, vctrl, trim, ref_delay, stop, LOCK_STEP)
-    result = spice.run("lock_cycles", deck, includes=[top_netlist()])
+    result = spice.run("lock_cycles", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
     time = result["time"]
     ref_edges, fb_edges, power = edges_and_power(result, ref_delay)
     in_run = fb_edges[fb_edges > ref_delay - 0.5 / F_REF]
@@ -330,7 +331,7 @@ def whole(stop_ns: float) -> dict:
     first_fb = first_feedback_edge(band, held, trim, WHOLE_STEP)
     ref_delay = first_fb + REF_LATE
     deck = whole_deck(band, held, trim, ref_delay, stop_ns * 1e-9, WHOLE_STEP)
-    result = spice.run("whole", deck, includes=[top_netlist()])
+    result = spice.run("whole", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
     ref_edges, fb_edges, _ = edges_and_power(result, 0.0)
     paired = measure.phase_error(ref_edges, fb_edges)
     corner = spice.corner()

@@ -152,31 +152,31 @@ def main():
     middle = full[KVCO_BAND][0][oscillator.VCTRL_POINTS.index(0.6)]
 
     figures = {
-        "tuning.f_low_ghz":            bottom.min() / 1e9,
-        "tuning.f_high_ghz":           top.max() / 1e9,
-        "tuning.overlap_min_pct":      min(overlap),
-        "tuning.step_mhz_min":         min(steps) / 1e6,
-        "tuning.step_mhz_max":         max(steps) / 1e6,
-        "tuning.kvco_035":             gains[KVCO_BAND][0] / 1e6,
-        "tuning.kvco_060":             gains[KVCO_BAND][1] / 1e6,
-        "tuning.kvco_085":             gains[KVCO_BAND][2] / 1e6,
-        "tuning.kvco_min":             min(every_gain) / 1e6,
-        "tuning.kvco_max":             max(every_gain) / 1e6,
-        "tuning.trim":                 trim,
-        "tuning.trim_clear":           clear,
-        "tuning.amplitude_v":          middle.amplitude,
-        "tuning.vtail_v":              middle.vtail,
-        "tuning.varactor_peak_v":      varactor,
-        "tuning.switch_peak_v":        switch,
-        "tuning.lv_peak_v":            lv_peak,
-        "tuning.core_vce_peak_v":      vce,
-        "tuning.cvctrl_035_ff":        capacitance[0] * 1e15,
-        "tuning.cvctrl_060_ff":        capacitance[1] * 1e15,
-        "tuning.cvctrl_085_ff":        capacitance[2] * 1e15,
+        "f_low_ghz":                 bottom.min() / 1e9,
+        "f_high_ghz":                top.max() / 1e9,
+        "overlap_min_pct":           min(overlap),
+        "step_mhz_min":              min(steps) / 1e6,
+        "step_mhz_max":              max(steps) / 1e6,
+        "kvco_035":                  gains[KVCO_BAND][0] / 1e6,
+        "kvco_060":                  gains[KVCO_BAND][1] / 1e6,
+        "kvco_085":                  gains[KVCO_BAND][2] / 1e6,
+        "kvco_min":                  min(every_gain) / 1e6,
+        "kvco_max":                  max(every_gain) / 1e6,
+        "trim":                      trim,
+        "trim_clear":                clear,
+        "amplitude_v":               middle.amplitude,
+        "vtail_v":                   middle.vtail,
+        "varactor_peak_v":           varactor,
+        "switch_peak_v":             switch,
+        "lv_peak_v":                 lv_peak,
+        "core_vce_peak_v":           vce,
+        "cvctrl_035_ff":             capacitance[0] * 1e15,
+        "cvctrl_060_ff":             capacitance[1] * 1e15,
+        "cvctrl_085_ff":             capacitance[2] * 1e15,
     }
     for band in FULL_BANDS:
         for x, gain in zip(KVCO_AT, gains[band]):
-            figures[f"tuning.kvco_b{band:02d}_{round(x * 100):03d}"] = gain / 1e6
+            figures[f"kvco_b{band:02d}_{round(x * 100):03d}"] = gain / 1e6
     spice.report(figures)
 
 

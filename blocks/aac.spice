@@ -28,10 +28,10 @@ xcvb   vbd   vss   cap_cmim    w=15u l=15u
 * ============================================================================
 
 * The detector bases sit below the replica base by Voff, which sets the
-* amplitude. Each high trim bit lifts dbias and lowers the amplitude by about
-* 13 mV a step, from about 0.33 V at code 0 to 0.13 V at code 15.
+* amplitude. Each high trim bit lifts dbias and lowers Voff by about 14 mV a
+* step, from about 0.31 V at code 0 to 0.10 V at code 15.
 xrt    vbd   dbias vss   rppd  w=0.5u l=57u                ; 30 kohm
-xrf    dbias vss   vss   rhigh w=0.5u l=57u                ; 155 kohm
+xrf    dbias vss   vss   rhigh w=0.5u l=76u                ; 208 kohm
 xrt0   trim0 dbias vss   rhigh w=0.5u l=690u               ; 1.9 Mohm
 xrt1   trim1 dbias vss   rhigh w=0.5u l=345u
 xrt2   trim2 dbias vss   rhigh w=0.5u l=172u

@@ -30,19 +30,18 @@ xccml  vb_cml vss  cap_cmim    w=20u l=20u
 * Voltages
 * ============================================================================
 
-* Pump preset, a third of vdd plus the reference current in 10 kohm. The
-* current rises as the reference diode's Vgs falls, which gives about
-* +0.5 mV/C to follow the locked vctrl over temperature.
+* Pump preset, a third of vdd plus the reference current in 7.8 kohm. It is
+* flat within 10 mV from -40 to 125 C at tt.
 xmpp   vpreset pr  vdd   vdd   sg13_lv_pmos  w=4u l=1u
-xrp1   vdd   vpreset vss rppd  w=0.5u l=58u                ; 30 kohm
-xrp2   vpreset vss vss   rppd  w=0.5u l=29u                ; 15 kohm
+xrp1   vdd   vpreset vss rppd  w=0.5u l=44.7u              ; 23 kohm
+xrp2   vpreset vss vss   rppd  w=0.5u l=22.3u              ; 12 kohm
 xcpp   vpreset vss cap_cmim    w=20u l=20u
 
 * Varactor gate bias. The diode copies the varactor's threshold with its source
 * raised, so the C-V slope stays centred as the threshold moves with process.
 xrb1   vcc   vbvar vss   rppd  w=0.5u l=19u                ; 10 kohm
 xmv    vbvar vbvar xs    vss   sg13_lv_nmos  w=2u l=1u
-xrb2   xs    vss   vss   rppd  w=0.5u l=10u                ; 5 kohm
+xrb2   xs    vss   vss   rppd  w=0.5u l=9u                 ; 4.7 kohm
 xcbv   vbvar vss   cap_cmim    w=30u l=30u
 xrdt   vbvar vbdet vss   rppd  w=0.5u l=4u
 

@@ -13,11 +13,12 @@ xm1   ibias  ibias  vss    vss  sg13_lv_nmos w=2u  l=1u
 
 * copy into a pmos diode, then back into a wide nmos diode
 * The port diode runs at about 0.28 V overdrive, too much for a sink that must work at vctrl 0.2 V.
-* The wide diode sets 20 uA at about 0.1 V overdrive for the sink and the amplifier tails.
+* The wide diode sets 20 uA at about 0.1 V overdrive for the sink and the amplifier tails. Every
+* device on vbn has 6 um fingers at 1 um length, so the replica sink copies the main sink exactly.
 xm2   vbp    ibias  vss    vss  sg13_lv_nmos w=2u  l=1u
 xm3   vbp    vbp    vdd    vdd  sg13_lv_pmos w=8u  l=1u
 xm4   vbn    vbp    vdd    vdd  sg13_lv_pmos w=7u  l=1u
-xm5   vbn    vbn    vss    vss  sg13_lv_nmos w=48u l=2u ng=12
+xm5   vbn    vbn    vss    vss  sg13_lv_nmos w=24u l=1u ng=4
 xcbn  vbn    vss    cap_cmim w=10u l=10u
 
 * ============================================================================
@@ -30,7 +31,9 @@ xm11  vctrl  gpo    sp     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 xm12  idle   gpi    sp     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * down sink, 5 times the wide diode
-xm13  sn     vbn    vss    vss  sg13_lv_nmos w=240u l=2u  ng=60
+* The sink is kept at 1 um length because its drain node sn follows the switch gates at high vctrl,
+* and every femtofarad there turns into charge on vctrl at each edge.
+xm13  sn     vbn    vss    vss  sg13_lv_nmos w=120u l=1u  ng=20
 xm14  vctrl  gno    sn     vss  sg13_lv_nmos w=4u   l=0.13u ng=4
 xm15  idle   gni    sn     vss  sg13_lv_nmos w=4u   l=0.13u ng=4
 
@@ -44,7 +47,7 @@ xcid  idle   vss    cap_cmim w=26u l=26u
 xm20  rp     vgp    vdd    vdd  sg13_lv_pmos w=25u  l=0.5u ng=5
 xm21  rep    vss    rp     vdd  sg13_lv_pmos w=2u   l=0.13u
 xm22  rep    vdd    rn     vss  sg13_lv_nmos w=1u   l=0.13u
-xm23  rn     vbn    vss    vss  sg13_lv_nmos w=60u  l=2u  ng=15
+xm23  rn     vbn    vss    vss  sg13_lv_nmos w=30u  l=1u  ng=5
 
 * Miller capacitor across the replica source
 * The replica source is the second gain stage of this loop, so the capacitor splits its poles.
@@ -55,7 +58,7 @@ xccr  vgp    rep    cap_cmim w=18u l=18u
 * ============================================================================
 
 * nmos input half
-xm30  ta     vbn    vss    vss  sg13_lv_nmos w=24u l=2u ng=6
+xm30  ta     vbn    vss    vss  sg13_lv_nmos w=12u l=1u ng=2
 xm31  la     rep    ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
 xm32  vgp    vctrl  ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
 xm33  la     la     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
@@ -77,7 +80,7 @@ xm59  la     pc     vss    vss  sg13_lv_nmos w=4u  l=1u
 * ============================================================================
 
 * nmos input half
-xm40  tc     vbn    vss    vss  sg13_lv_nmos w=24u l=2u ng=6
+xm40  tc     vbn    vss    vss  sg13_lv_nmos w=12u l=1u ng=2
 xm41  lc     fin    tc     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
 xm42  idle   idle   tc     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
 xm43  lc     lc     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
@@ -111,26 +114,31 @@ xm57  vctrl  holdb  idle   vdd  sg13_lv_pmos w=8u  l=0.13u ng=2
 * Switch drivers
 * ============================================================================
 
+* Each pair breaks the old path only after the new one conducts. The pmos gates fall fast and rise
+* slowly, the nmos gates rise fast and fall slowly, so sp and sn hardly move at an edge. The two weak
+* edges (xm60, xm61 up and xm70, xm71 down) set the balance of up and down charge, and with it the
+* static phase offset.
+
 * gpo = nand(up, holdb)
-xm60  gpo    up     vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
-xm61  gpo    holdb  vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
-xm62  gpo    up     g1     vss  sg13_lv_nmos w=2u  l=0.13u
-xm63  g1     holdb  vss    vss  sg13_lv_nmos w=2u  l=0.13u
+xm60  gpo    up     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xm61  gpo    holdb  vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xm62  gpo    up     g1     vss  sg13_lv_nmos w=3u  l=0.13u
+xm63  g1     holdb  vss    vss  sg13_lv_nmos w=3u  l=0.13u
 
 * gpi = nor(upb, hold)
-xm64  gpi    upb    g2     vdd  sg13_lv_pmos w=4u  l=0.13u
-xm65  g2     hold   vdd    vdd  sg13_lv_pmos w=4u  l=0.13u
-xm66  gpi    upb    vss    vss  sg13_lv_nmos w=1u  l=0.13u
+xm64  gpi    upb    g2     vdd  sg13_lv_pmos w=2u  l=0.13u
+xm65  g2     hold   vdd    vdd  sg13_lv_pmos w=2u  l=0.13u
+xm66  gpi    upb    vss    vss  sg13_lv_nmos w=1.5u  l=0.13u
 xm67  gpi    hold   vss    vss  sg13_lv_nmos w=1u  l=0.13u
 
 * gno = nor(dnb, hold)
-xm68  gno    dnb    g3     vdd  sg13_lv_pmos w=4u  l=0.13u
-xm69  g3     hold   vdd    vdd  sg13_lv_pmos w=4u  l=0.13u
-xm70  gno    dnb    vss    vss  sg13_lv_nmos w=1u  l=0.13u
-xm71  gno    hold   vss    vss  sg13_lv_nmos w=1u  l=0.13u
+xm68  gno    dnb    g3     vdd  sg13_lv_pmos w=6u  l=0.13u
+xm69  g3     hold   vdd    vdd  sg13_lv_pmos w=6u  l=0.13u
+xm70  gno    dnb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u
+xm71  gno    hold   vss    vss  sg13_lv_nmos w=2.5u  l=0.13u
 
 * gni = nand(dn, holdb)
-xm72  gni    dn     vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
+xm72  gni    dn     vdd    vdd  sg13_lv_pmos w=2u  l=0.13u
 xm73  gni    holdb  vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
 xm74  gni    dn     g4     vss  sg13_lv_nmos w=2u  l=0.13u
 xm75  g4     holdb  vss    vss  sg13_lv_nmos w=2u  l=0.13u

@@ -33,8 +33,8 @@ xq_mt1    in      qn      etm  vss   npn13G2  Nx=2                        ; near
 xq_mt2    ip      qp      etm  vss   npn13G2  Nx=2
 xq_mh1    in      ip      ehm  vss   npn13G2  Nx=2
 xq_mh2    ip      in      ehm  vss   npn13G2  Nx=2
-xrl_mp    vcc     ip      vss  rppd  w=2u  l=0.9u  b=0                    ; 150 ohm, 0.3 V swing
-xrl_mn    vcc     in      vss  rppd  w=2u  l=0.9u  b=0
+xrl_mp    vcc     ip      vss  rppd  w=6u  l=3.2u  b=0                    ; 150 ohm, 0.3 V swing, wide for matching
+xrl_mn    vcc     in      vss  rppd  w=6u  l=3.2u  b=0
 
 * ============================================================================
 * Slave latch, Q outputs
@@ -47,8 +47,8 @@ xq_st1    qn      ip      ets  vss   npn13G2  Nx=2
 xq_st2    qp      in      ets  vss   npn13G2  Nx=2
 xq_sh1    qn      qp      ehs  vss   npn13G2  Nx=2
 xq_sh2    qp      qn      ehs  vss   npn13G2  Nx=2
-xrl_sp    vcc     qp      vss  rppd  w=2u  l=0.9u  b=0
-xrl_sn    vcc     qn      vss  rppd  w=2u  l=0.9u  b=0
+xrl_sp    vcc     qp      vss  rppd  w=6u  l=3.2u  b=0
+xrl_sn    vcc     qn      vss  rppd  w=6u  l=3.2u  b=0
 
 * ============================================================================
 * Q dummy load
@@ -66,25 +66,25 @@ xmd_rep   dvcm    dvcm    dvrep vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 xrd_bot   dvrep   vss     vss  rppd  w=0.5u  l=6u   b=0
 xcd_vcm   dvcm    vss     cap_cmim  w=10u  l=10u
 
-xmd_tail1 ds1     vb_cml  vss  vss   sg13_lv_nmos  w=15u  l=0.5u   ng=5
+xmd_tail1 ds1     vb_cml  vss  vss   sg13_lv_nmos  w=10u  l=0.5u   ng=4
 xmd_ck1t  de1t    dgp     ds1  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xmd_ck1h  de1h    dgn     ds1  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xqd_1t1   dmn     don     de1t vss   npn13G2  Nx=1
 xqd_1t2   dmp     dop     de1t vss   npn13G2  Nx=1
 xqd_1h1   dmn     dmp     de1h vss   npn13G2  Nx=1
 xqd_1h2   dmp     dmn     de1h vss   npn13G2  Nx=1
-xrd_mp    vcc     dmp     vss  rppd  w=1u  l=1.6u   b=0
-xrd_mn    vcc     dmn     vss  rppd  w=1u  l=1.6u   b=0
+xrd_mp    vcc     dmp     vss  rppd  w=1u  l=2.58u  b=0
+xrd_mn    vcc     dmn     vss  rppd  w=1u  l=2.58u  b=0
 
-xmd_tail2 ds2     vb_cml  vss  vss   sg13_lv_nmos  w=15u  l=0.5u   ng=5
+xmd_tail2 ds2     vb_cml  vss  vss   sg13_lv_nmos  w=10u  l=0.5u   ng=4
 xmd_ck2t  de2t    dgn     ds2  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xmd_ck2h  de2h    dgp     ds2  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xqd_2t1   don     dmp     de2t vss   npn13G2  Nx=1
 xqd_2t2   dop     dmn     de2t vss   npn13G2  Nx=1
 xqd_2h1   don     dop     de2h vss   npn13G2  Nx=1
 xqd_2h2   dop     don     de2h vss   npn13G2  Nx=1
-xrd_sp    vcc     dop     vss  rppd  w=1u  l=1.6u   b=0
-xrd_sn    vcc     don     vss  rppd  w=1u  l=1.6u   b=0
+xrd_sp    vcc     dop     vss  rppd  w=1u  l=2.58u  b=0
+xrd_sn    vcc     don     vss  rppd  w=1u  l=2.58u  b=0
 
 xcd_lp    dop     vss     cap_cmim  w=4.5u l=4.5u                 ; next div2 clock input
 xcd_ln    don     vss     cap_cmim  w=4.5u l=4.5u

@@ -18,12 +18,16 @@ xa6   na    xa    vss   vss   sg13_lv_nmos w=1.5u l=0.13u
 
 * output gate, up = nor(ya, rst)
 * The reset acts on the output gate directly, so the overlap does not wait for the flip-flop to clear.
-xa7   up    ya    qa    vdd   sg13_lv_pmos w=4u   l=0.13u
+* The pass gate delays up by about one inverter, so up and upb switch together and the pump's
+* true and complement drivers start at the same instant.
+xa7   upi   ya    qa    vdd   sg13_lv_pmos w=4u   l=0.13u
 xa8   qa    rst   vdd   vdd   sg13_lv_pmos w=4u   l=0.13u
-xa9   up    ya    vss   vss   sg13_lv_nmos w=2u   l=0.13u
-xa10  up    rst   vss   vss   sg13_lv_nmos w=3u   l=0.13u
-xa11  upb   up    vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
-xa12  upb   up    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+xa9   upi   ya    vss   vss   sg13_lv_nmos w=2u   l=0.13u
+xa10  upi   rst   vss   vss   sg13_lv_nmos w=3u   l=0.13u
+xa11  upb   upi   vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
+xa12  upb   upi   vss   vss   sg13_lv_nmos w=1u   l=0.13u
+xa13  up    vdd   upi   vss   sg13_lv_nmos w=1u   l=0.13u
+xa14  up    vss   upi   vdd   sg13_lv_pmos w=2u   l=0.13u
 
 * ============================================================================
 * Feedback flip-flop
@@ -37,31 +41,34 @@ xb4   yb    xb    vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
 xb5   yb    fb    nb    vss   sg13_lv_nmos w=1.5u l=0.13u
 xb6   nb    xb    vss   vss   sg13_lv_nmos w=1.5u l=0.13u
 
-* output gate, dn = nor(yb, rst)
-xb7   dn    yb    qb    vdd   sg13_lv_pmos w=4u   l=0.13u
+* output gate, dn = nor(yb, rst), with the same pass gate
+xb7   dni   yb    qb    vdd   sg13_lv_pmos w=4u   l=0.13u
 xb8   qb    rst   vdd   vdd   sg13_lv_pmos w=4u   l=0.13u
-xb9   dn    yb    vss   vss   sg13_lv_nmos w=2u   l=0.13u
-xb10  dn    rst   vss   vss   sg13_lv_nmos w=3u   l=0.13u
-xb11  dnb   dn    vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
-xb12  dnb   dn    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+xb9   dni   yb    vss   vss   sg13_lv_nmos w=2u   l=0.13u
+xb10  dni   rst   vss   vss   sg13_lv_nmos w=3u   l=0.13u
+xb11  dnb   dni   vdd   vdd   sg13_lv_pmos w=2u   l=0.13u
+xb12  dnb   dni   vss   vss   sg13_lv_nmos w=1u   l=0.13u
+xb13  dn    vdd   dni   vss   sg13_lv_nmos w=1u   l=0.13u
+xb14  dn    vss   dni   vdd   sg13_lv_pmos w=2u   l=0.13u
 
 * ============================================================================
 * Reset path
 * ============================================================================
 
 * and of up and dn
-xr1   both  up    vdd   vdd   sg13_lv_pmos w=0.5u l=0.13u
-xr2   both  dn    vdd   vdd   sg13_lv_pmos w=0.5u l=0.13u
-xr3   both  up    sr    vss   sg13_lv_nmos w=3u   l=0.13u
-xr4   sr    dn    vss   vss   sg13_lv_nmos w=3u   l=0.13u
+xr1   both  upi   vdd   vdd   sg13_lv_pmos w=0.5u l=0.13u
+xr2   both  dni   vdd   vdd   sg13_lv_pmos w=0.5u l=0.13u
+xr3   both  upi   sr    vss   sg13_lv_nmos w=3u   l=0.13u
+xr4   sr    dni   vss   vss   sg13_lv_nmos w=3u   l=0.13u
 
 * delay
 * Both edges that start the reset charge through rhigh rather than through a transistor. Its -2300 ppm/K
 * coefficient cancels most of the slow corner's sheet resistance, so the overlap moves far less across
-* corners than a plain inverter chain would (150 to 250 ps is needed at every corner).
-xr5   both  late  vss   rhigh w=2u   l=0.9u b=0
+* corners than a plain inverter chain would (150 to 250 ps is needed at every corner). The lengths
+* centre the overlap between the fast and slow corners with the pump's drivers as the load.
+xr5   both  late  vss   rhigh w=2u   l=1.5u b=0
 xr6   rst   late  sp    vdd   sg13_lv_pmos w=6u   l=0.13u
-xr7   vdd   sp    vss   rhigh w=2u   l=0.8u b=0
+xr7   vdd   sp    vss   rhigh w=2u   l=1.2u b=0
 xr8   rst   late  vss   vss   sg13_lv_nmos w=1u   l=0.13u
 
 * ============================================================================

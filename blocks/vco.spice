@@ -74,9 +74,9 @@ xmcn   vtc   hn    vtc   vss   sg13_lv_nmos  w=8u l=2u ng=16 rfmode=1
 
 * Each bit is a pair of cap_cmim with one NMOS switch between them. A high bit
 * turns the switch off, so band 31 is the highest frequency. The switch gates
-* swing between vss and vsw (0.8 vcc) to stay within 1.32 V.
-xrw1   vcc   vsw   vss   rppd  w=0.5u l=12u                ; 6 kohm
-xrw2   vsw   vss   vss   rppd  w=0.5u l=48u                ; 25 kohm
+* swing between vss and vsw (0.75 vcc) to stay within 1.32 V.
+xrw1   vcc   vsw   vss   rppd  w=0.5u l=15u                ; 8 kohm
+xrw2   vsw   vss   vss   rppd  w=0.5u l=45u                ; 23 kohm
 xcsw   vsw   vss   cap_cmim    w=10u l=10u
 
 * bit 0, 71 MHz
@@ -116,8 +116,8 @@ xmi3p  g3    b3    vsw   vsw   sg13_lv_pmos  w=0.5u l=0.13u
 xmi3n  g3    b3    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
 
 * bit 4
-xcb4p  tp    sx4   cap_cmim    w=8.44u l=8.44u
-xcb4n  tn    sy4   cap_cmim    w=8.44u l=8.44u
+xcb4p  tp    sx4   cap_cmim    w=8.31u l=8.31u
+xcb4n  tn    sy4   cap_cmim    w=8.31u l=8.31u
 xms4   sx4   g4    sy4   vss   sg13_lv_nmos  w=48u l=0.13u ng=12
 xrx4   sx4   vss   vss   rppd  w=0.5u l=20u
 xry4   sy4   vss   vss   rppd  w=0.5u l=20u

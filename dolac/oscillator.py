@@ -160,7 +160,8 @@ def _point(result, vctrl, start, stop) -> Point:
     swing = tank[chosen]
     amplitude = (swing.max() - swing.min()) / 4
     if amplitude < 0.05:
-        raise spice.SpiceError(f"{result.name}: tank amplitude {amplitude:.3f} V at vctrl {vctrl} V")
+        raise spice.SpiceError(f"{result.name}: tank amplitude {amplitude:.3f} V "
+                               f"at vctrl {vctrl} V")
     return Point(vctrl=vctrl, frequency=f, amplitude=amplitude,
                  vtail=float(np.mean(result["v(vtail)"][chosen])))
 

@@ -229,7 +229,11 @@ CPU = _CpuLedger()
 
 
 def report(figures: dict) -> None:
-    """Print figures as sign-off reads them, then the CPU time of the bench."""
+    """Print figures as sign-off reads them, then the CPU time of the bench.
+
+    The sign-off command names a figure BENCH.NAME itself and reads only plain
+    names, so a key given as BENCH.NAME is printed as NAME.
+    """
     for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        print(f"{key.split('.', 1)[-1]} = {value:.6g}")
     print(f"cpu_s = {CPU.total:.1f}")

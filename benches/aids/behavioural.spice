@@ -121,7 +121,9 @@ bon   outn vss v = v(vcc) - 0.15 - 2 * (v(inp) - v(inn)) / 4
 * the feedback tspc4. Its frequency curve (f0 + k1 x + k2 x^2 + k3 x^3 about
 * vmid), vctrl capacitance and chain delay are fitted to the transistor benches
 * at the corner. Only the phase deviation from 32 x fref is integrated, so the
-* integrator node stays near the loop's own phase error.
+* integrator node stays near the loop's own phase error. The chain delay is a
+* first-order lag, which matches a pure delay's phase well below 1 / delay and
+* keeps the time step free of a delay line's breakpoints.
 .subckt vcofb_aid vctrl fb vdd vss fref=500meg ratio=32 f0=16g k1=700meg k2=0 k3=0
 + vmid=0.6 cvar=100f delay=1n phase0=0
 cvar   vctrl vss {cvar}
@@ -129,7 +131,7 @@ cphi   phi   vss 1
 bphi   vss   phi i = 6.283185307 / {ratio} * ({f0} + {k1} * (v(vctrl) - {vmid})
 + + {k2} * (v(vctrl) - {vmid})^2 + {k3} * (v(vctrl) - {vmid})^3 - {ratio} * {fref})
 rphi   phi   vss 1e15
-tdelay phi vss phid vss z0=50 td={delay}
-rterm  phid  vss 50
+rdelay phi   phid 1k
+cdelay phid  vss  {delay / 1k}
 bfb    fb    vss v = v(vdd) * 0.5 * (1 + tanh(sin(6.283185307 * {fref} * time + v(phid) + {phase0}) / 0.05))
 .ends vcofb_aid

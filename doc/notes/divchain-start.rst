@@ -20,10 +20,21 @@ stages to move the latches off their balanced operating point. After divq was
 revised, the operating point with those conditions no longer converged
 (timestep too small in the divq latch) at tt.
 
+Without initial conditions, the operating point failed at the fast corner
+once cml2cmos drew more current. The first Newton step from zero drove the
+self-heating node of a divq HBT to NaN, and gmin stepping, source stepping and
+the transient operating point all started from that NaN. A nodeset of every
+CML output near its level cured the fast corner but made tt and slow fail in
+the same way.
+
 3. Fix
 ------
 
 The deck sets no initial conditions. The loads of I and Q, the Q dummy and the
 converter input are not symmetric, and the latches leave the balanced point
-within the 1.5 ns before counting starts. The chain divides by exactly 32 at
-14 and 16 GHz at tt without them.
+within the 1.5 ns before counting starts.
+
+Each run starts the operating point from zero. If that fails, the run is
+repeated with a nodeset of every CML output at vcc - 0.1 V. Both outputs of
+each latch get the same value, so the search still finds the balanced point.
+A run that fails both ways stops the testbench.

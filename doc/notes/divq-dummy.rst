@@ -26,14 +26,14 @@ change roles every half cycle. A fixed emitter bias does not reproduce that.
 
 The dummy is now a whole copy of div2, biased from vb_cml like div2, with
 its outputs loaded by cap_cmim capacitors that stand for the next clock input.
-It draws the same 1.5 mA as the clock stage alone, because the tail current
-flows through the latches in either case. The results of the quad testbench
+It draws the same 1 mA as div2, because the tail current flows through the
+latches in either case. The results of the quad testbench
 with mismatch off are given in the table below (schematic).
 
 ===========  ==============  =================
 corner       error at divq   error at obuf
 ===========  ==============  =================
-tt           0.03 deg        0.005 deg
-slow         0.12 deg        0.12 deg
-fast         0.09 deg        0.11 deg
+tt           0.11 deg        0.13 deg
+slow         0.008 deg       0.013 deg
+fast         0.10 deg        0.10 deg
 ===========  ==============  =================
