@@ -46,6 +46,7 @@ def state(corner, point, result) -> dict:
         "replica":                   float(np.min(result["v(xaac.re)"][chosen])),
         "power":                     supply,
         "vcc_current":               vcc_current,
+        "pump_current":              float(np.mean(result["i(vcp_sense)"][chosen])),
     }
 
 
@@ -106,6 +107,7 @@ def main():
     nominal = by_trim[oscillator.TRIM_DEFAULT]
     figures["power_mw"] = nominal["power"] * 1e3
     figures["vcc_current_ma"] = nominal["vcc_current"] * 1e3
+    figures["ib_cp_ua"] = nominal["pump_current"] * 1e6
 
     cold_code, cold = searched(corner, COLD)
     hot_code, hot = searched(corner, HOT)

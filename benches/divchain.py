@@ -145,8 +145,15 @@ def division(result, frequency, vdd):
 
 
 def divides(result, frequency, vdd):
-    counts = division(result, frequency, vdd)
-    return len(counts) >= OUTPUT_EDGES - 1 and all(n == RATIO for n in counts)
+    """Every output period lasts 32 input periods, within half an input period."""
+    division(result, frequency, vdd)
+    t = result["time"]
+    edges = measure.crossings(t, result["v(fb)"], vdd / 2, True, SETTLE)
+    cycles = np.diff(edges) * frequency
+
+    # The chain delay still drifts by a few picoseconds a period while its biases
+    # settle, so cycle counts between edges can read 31 and 33 on a correct chain.
+    return cycles.size >= OUTPUT_EDGES - 1 and bool(np.all(np.abs(cycles - RATIO) < 0.5))
 
 
 # ============================================================================

@@ -19,6 +19,7 @@ timing  runs the first stop-ns of the whole deck and prints its CPU time.
 
 import argparse
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -123,13 +124,26 @@ def fit_oscillator(band: int, trim: int) -> dict:
             "curve": (vctrl, freq)}
 
 
-def chain_delay() -> float:
-    """Delay of the feedback chain from the 16 GHz tank to the fb edge, from its bench."""
-    chain = bench_module("divchain")
-    corner = spice.corner()
-    body = chain.deck(F_TARGET, chain.stop_time(F_TARGET), True)
-    result = spice.run("chain_delay", body)
-    return chain.nominal_figures(result, corner)["delay_ps"] * 1e-12
+def chain_delay(result, start: float) -> float:
+    """Tank-to-fb delay of the feedback chain, stage by stage as the divchain bench times it."""
+    latency = bench_module("divchain").latency
+    time = result["time"]
+    half = spice.corner().vdd / 2
+
+    def pair(node):
+        return result[f"v(xdolac.{node}p)"] - result[f"v(xdolac.{node}n)"]
+
+    tank = result["v(xdolac.tp)"] - result["v(xdolac.tn)"]
+    f2g, c2, fb = (result[f"v(xdolac.{node})"] for node in ("f2g", "xfbdiv.c2", "fb"))
+    stages = [latency(time, (tank, 0.0), (pair("i"), 0.0), start=start),
+              latency(time, (pair("i"), 0.0), (pair("d4"), 0.0), start=start),
+              latency(time, (pair("d4"), 0.0), (pair("d2"), 0.0), start=start),
+              latency(time, (pair("d2"), 0.0), (f2g, half), source_rising=False,
+                      target_rising=(True,), start=start),
+              latency(time, (f2g, half), (c2, half), source_rising=True, start=start),
+              latency(time, (c2, half), (fb, half), source_rising=True, target_rising=(True,),
+                      start=start)]
+    return float(sum(stages))
 
 
 def lock_vctrl(fit: dict) -> float:
@@ -197,10 +211,61 @@ Cfbin   fb 0 3f
 # Whole transistor deck
 # ============================================================================
 
-def top_netlist() -> Path:
-    path = spice.corner().folder / "dolac_top.spice"
-    path.write_text(TOP.read_text())
+def top_netlist(aids=()) -> Path:
+    """The top level, with the named blocks swapped for their behavioural stand-ins."""
+    text = TOP.read_text()
+    for block in aids:
+        text = re.sub(rf"^(x\S+\s.*\s){block}(\s*)$", rf"\g<1>{block}_aid\g<2>", text,
+                      flags=re.MULTILINE)
+    name = "dolac_top" + "".join(f"_{block}" for block in aids)
+    path = spice.corner().folder / f"{name}.spice"
+    path.write_text(text)
     return path
+
+
+# The whole deck's operating point does not converge from scratch: with every CML
+# latch and TSPC stage present, Newton loses an HBT's thermal node. The point is
+# solved twice, once with the CMOS clock stages and once with the CML dividers as
+# stand-ins, and each half's node voltages seed the whole deck through .nodeset.
+CML_BLOCKS = ("divq", "div2", "obuf")
+CMOS_BLOCKS = ("cml2cmos", "tspc4")
+CMOS_INSTANCES = ("xc2c", "xfbdiv", "xrefdiv", "xcountdiv")
+
+
+_SEEDS = {}
+
+
+def seeded(deck: str) -> str:
+    """nodeset() of the deck, solved once for each start state."""
+    key = "\n".join(line for line in deck.splitlines()
+                    if not line.startswith(("Vref", ".tran")))
+    if key not in _SEEDS:
+        _SEEDS[key] = nodeset(deck)
+    return _SEEDS[key]
+
+
+def nodeset(deck: str) -> str:
+    """.nodeset lines for the whole deck, from the two half-behavioural operating points."""
+    analysis = re.compile(r"^\.tran .*$", re.MULTILINE)
+    points = {}
+    for label, aids in (("cml", CMOS_BLOCKS), ("cmos", CML_BLOCKS)):
+        body = analysis.sub(".op", deck.replace(".save ", "* .save "))
+        result = spice.run(f"nodeset_{label}", body, includes=[top_netlist(aids), AIDS])
+        points[label] = result.vectors
+    lines = []
+    for name, values in points["cml"].items():
+        if not name.startswith("v(") or "#" in name:
+            continue
+        node = name[2:-1]
+        parts = node.split(".")
+        in_cmos = len(parts) > 1 and parts[0] == "xdolac" and parts[1] in CMOS_INSTANCES
+        source = points["cmos"] if in_cmos or node in ("xdolac.f2g", "xdolac.fb", "xdolac.clk",
+                                                      "xdolac.fbclk") else points["cml"]
+        if name in source:
+            lines.append(f".nodeset v({node})={float(np.real(source[name][0])):.6g}")
+    if not lines:
+        raise spice.SpiceError("no node voltages for the whole deck's .nodeset")
+    return "\n".join(lines) + "\n"
 
 
 def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float,
@@ -227,6 +292,8 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
         f".ic v(xdolac.vctrl)={vctrl:.4f} v(xdolac.xlpf.mid)={vctrl:.4f}",
         ".ic v(xdolac.tp)={vcc+0.3} v(xdolac.tn)={vcc-0.3}",
         ".save v(ref) v(xdolac.fb) v(xdolac.vctrl) v(xdolac.tp) v(xdolac.tn) i(vvdd) i(vvcc)",
+        ".save v(xdolac.ip) v(xdolac.in) v(xdolac.d4p) v(xdolac.d4n) v(xdolac.d2p) v(xdolac.d2n)",
+        ".save v(xdolac.f2g) v(xdolac.xfbdiv.c2)",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
     ]
     return "\n".join(lines)
@@ -235,7 +302,7 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
 def first_feedback_edge(band, vctrl, trim, step) -> float:
     """First rising fb edge of the whole deck with the reference held off."""
     deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=6e-9, step=step)
-    result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
+    result = spice.run("lock_start", deck + "\n" + seeded(deck), includes=[top_netlist()], options=TRAN_OPTIONS)
     edges = measure.edge_times(result["time"], result["v(xdolac.fb)"], spice.corner().vdd / 2)
     return float(edges[0])
 
@@ -256,7 +323,7 @@ def lock_cycles(band: int, vctrl: float, trim: int) -> dict:
     ref_delay = first_fb + LOCK_NUDGE
     stop = ref_delay + (LOCK_CYCLES + 0.5) / F_REF
     deck = whole_deck(band, vctrl, trim, ref_delay, stop, LOCK_STEP)
-    result = spice.run("lock_cycles", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
+    result = spice.run("lock_cycles", deck + "\n" + seeded(deck), includes=[top_netlist()], options=TRAN_OPTIONS)
     time = result["time"]
     ref_edges, fb_edges, power = edges_and_power(result, ref_delay)
     in_run = fb_edges[fb_edges > ref_delay - 0.5 / F_REF]
@@ -274,7 +341,9 @@ def lock_cycles(band: int, vctrl: float, trim: int) -> dict:
     judged = np.abs(paired.errors) > 3e-12
     agree = np.sign(steps[judged]) == np.sign(paired.errors[judged])
     count_ok = in_run.size == ref_edges.size and set(counts) == {RATIO}
-    return {"loop.lock_fb_edges": in_run.size,
+    delay = chain_delay(result, ref_delay)
+    return {"loop.chain_delay_ps": delay * 1e12,
+            "loop.lock_fb_edges": in_run.size,
             "loop.lock_ref_edges": ref_edges.size,
             "loop.lock_vco_cycles_min": min(counts),
             "loop.lock_vco_cycles_max": max(counts),
@@ -317,11 +386,9 @@ def loop() -> dict:
     figures = start_point()
     band, trim, held = figures["loop.band"], figures["loop.trim"], figures["loop.vctrl_hold_v"]
     fit = fit_oscillator(band, trim)
-    delay = chain_delay()
-    figures.update({"loop.kvco_mhz_per_v": fit["k1"] / 1e6, "loop.cvar_ff": fit["cvar"] * 1e15,
-                    "loop.chain_delay_ps": delay * 1e12})
-    figures.update(settling_run(fit, delay, held))
+    figures.update({"loop.kvco_mhz_per_v": fit["k1"] / 1e6, "loop.cvar_ff": fit["cvar"] * 1e15})
     figures.update(lock_cycles(band, lock_vctrl(fit), trim))
+    figures.update(settling_run(fit, figures["loop.chain_delay_ps"] * 1e-12, held))
     return figures
 
 
@@ -331,7 +398,7 @@ def whole(stop_ns: float) -> dict:
     first_fb = first_feedback_edge(band, held, trim, WHOLE_STEP)
     ref_delay = first_fb + REF_LATE
     deck = whole_deck(band, held, trim, ref_delay, stop_ns * 1e-9, WHOLE_STEP)
-    result = spice.run("whole", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
+    result = spice.run("whole", deck + "\n" + seeded(deck), includes=[top_netlist()], options=TRAN_OPTIONS)
     ref_edges, fb_edges, _ = edges_and_power(result, 0.0)
     paired = measure.phase_error(ref_edges, fb_edges)
     corner = spice.corner()
@@ -356,7 +423,7 @@ def timing(stop_ns: float) -> dict:
     held = held_vctrl()
     deck = whole_deck(16, held, oscillator.default_trim(), ref_delay=1.0,
                       stop=stop_ns * 1e-9, step=WHOLE_STEP)
-    result = spice.run("timing", deck, includes=[top_netlist()])
+    result = spice.run("timing", deck + "\n" + seeded(deck), includes=[top_netlist()])
     return {"timing.stop_ns": stop_ns,
             "timing.points": result["time"].size,
             "timing.cpu_s": spice.CPU.runs["timing"]}

@@ -112,6 +112,13 @@ def main():
             points, _ = oscillator.run(band, EDGES, trim=trim, corner_=corner)
         curves[band] = {p.vctrl: p for p in points}
 
+    # curves for the datasheet
+    with open(corner.folder / "tuning_curves.csv", "w") as table:
+        table.write("band,vctrl_v,f_ghz\n")
+        for band in BANDS:
+            for vctrl, point in sorted(curves[band].items()):
+                table.write(f"{band},{vctrl:.3f},{point.frequency / 1e9:.5f}\n")
+
     # coverage and overlap
     bottom = np.array([curves[b][EDGES[0]].frequency for b in BANDS])
     top = np.array([curves[b][EDGES[1]].frequency for b in BANDS])
@@ -150,6 +157,7 @@ def main():
 
     capacitance = vctrl_capacitance(full[KVCO_BAND][1], oscillator.VCTRL_POINTS, KVCO_AT)
     middle = full[KVCO_BAND][0][oscillator.VCTRL_POINTS.index(0.6)]
+    pump = full[KVCO_BAND][1]["i(vcp_sense)"]
 
     figures = {
         "f_low_ghz":                 bottom.min() / 1e9,
@@ -170,6 +178,7 @@ def main():
         "switch_peak_v":             switch,
         "lv_peak_v":                 lv_peak,
         "core_vce_peak_v":           vce,
+        "ib_cp_ua":                  float(np.mean(pump[-pump.size // 4:])) * 1e6,
         "cvctrl_035_ff":             capacitance[0] * 1e15,
         "cvctrl_060_ff":             capacitance[1] * 1e15,
         "cvctrl_085_ff":             capacitance[2] * 1e15,

@@ -15,10 +15,25 @@ xmf    pr    nr    vss   vss   sg13_lv_nmos  w=2u l=1u
 xmp0   pr    pr    vdd   vdd   sg13_lv_pmos  w=4u l=1u
 
 * ============================================================================
+* Pump reference
+* ============================================================================
+
+* The pump current comes from its own npn13G2 reference, (vdd - 1.13 Vbe)/R.
+* Vbe rises at the cold, fast corner as vdd rises and rppd falls, which holds
+* ib_cp within 3 % of 20 uA at tt, slow and fast. The other currents keep
+* the plain mirror because the blocks they feed were sized against it.
+xrq0   vdd   nq    vss   rppd  w=0.5u l=30u                ; 16 kohm
+xrqs   nq    nqe   vss   rppd  w=0.5u l=155u               ; 81 kohm, sets the 1.13 Vbe
+xqq0   nq    nq    nqe   vss   npn13G2       Nx=1
+xqq1   pq    nq    nqe   vss   npn13G2       Nx=1
+xmqe   nqe   en    vss   vss   sg13_lv_nmos  w=4u l=0.13u
+xmq0   pq    pq    vdd   vdd   sg13_lv_pmos  w=4u l=1u
+xmcp   ib_cp pq    vdd   vdd   sg13_lv_pmos  w=4u l=1u     ; 20 uA into the pump
+
+* ============================================================================
 * Currents
 * ============================================================================
 
-xmcp   ib_cp  pr   vdd   vdd   sg13_lv_pmos  w=4u l=1u     ; 20 uA into the pump
 xmaac  ib_aac pr   vdd   vdd   sg13_lv_pmos  w=4u l=1u     ; 20 uA into the amplitude loop
 
 * CML reference, 100 uA in the diode that every tail copies

@@ -31,8 +31,8 @@ xm11  vctrl  gpo    sp     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 xm12  idle   gpi    sp     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * down sink, 5 times the wide diode
-* The sink is kept at 1 um length because its drain node sn follows the switch gates at high vctrl,
-* and every femtofarad there turns into charge on vctrl at each edge.
+* The sink is 1 um long rather than 2 um, which halves the drain area on sn. At high vctrl sn follows
+* the switch gates, so its capacitance turns into charge on vctrl at each edge.
 xm13  sn     vbn    vss    vss  sg13_lv_nmos w=120u l=1u  ng=20
 xm14  vctrl  gno    sn     vss  sg13_lv_nmos w=4u   l=0.13u ng=4
 xm15  idle   gni    sn     vss  sg13_lv_nmos w=4u   l=0.13u ng=4
@@ -122,26 +122,26 @@ xm57  vctrl  holdb  idle   vdd  sg13_lv_pmos w=8u  l=0.13u ng=2
 * gpo = nand(up, holdb)
 xm60  gpo    up     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xm61  gpo    holdb  vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u
-xm62  gpo    up     g1     vss  sg13_lv_nmos w=3u  l=0.13u
-xm63  g1     holdb  vss    vss  sg13_lv_nmos w=3u  l=0.13u
+xm62  gpo    up     g1     vss  sg13_lv_nmos w=3u    l=0.13u
+xm63  g1     holdb  vss    vss  sg13_lv_nmos w=3u    l=0.13u
 
 * gpi = nor(upb, hold)
-xm64  gpi    upb    g2     vdd  sg13_lv_pmos w=2u  l=0.13u
-xm65  g2     hold   vdd    vdd  sg13_lv_pmos w=2u  l=0.13u
+xm64  gpi    upb    g2     vdd  sg13_lv_pmos w=2u    l=0.13u
+xm65  g2     hold   vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
 xm66  gpi    upb    vss    vss  sg13_lv_nmos w=1.5u  l=0.13u
-xm67  gpi    hold   vss    vss  sg13_lv_nmos w=1u  l=0.13u
+xm67  gpi    hold   vss    vss  sg13_lv_nmos w=1u    l=0.13u
 
 * gno = nor(dnb, hold)
-xm68  gno    dnb    g3     vdd  sg13_lv_pmos w=6u  l=0.13u
-xm69  g3     hold   vdd    vdd  sg13_lv_pmos w=6u  l=0.13u
+xm68  gno    dnb    g3     vdd  sg13_lv_pmos w=6u    l=0.13u
+xm69  g3     hold   vdd    vdd  sg13_lv_pmos w=6u    l=0.13u
 xm70  gno    dnb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u
 xm71  gno    hold   vss    vss  sg13_lv_nmos w=2.5u  l=0.13u
 
 * gni = nand(dn, holdb)
-xm72  gni    dn     vdd    vdd  sg13_lv_pmos w=2u  l=0.13u
-xm73  gni    holdb  vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
-xm74  gni    dn     g4     vss  sg13_lv_nmos w=2u  l=0.13u
-xm75  g4     holdb  vss    vss  sg13_lv_nmos w=2u  l=0.13u
+xm72  gni    dn     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+xm73  gni    holdb  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+xm74  gni    dn     g4     vss  sg13_lv_nmos w=2u    l=0.13u
+xm75  g4     holdb  vss    vss  sg13_lv_nmos w=2u    l=0.13u
 
 * ============================================================================
 * Wire loads

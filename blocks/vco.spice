@@ -74,7 +74,9 @@ xmcn   vtc   hn    vtc   vss   sg13_lv_nmos  w=8u l=2u ng=16 rfmode=1
 
 * Each bit is a pair of cap_cmim with one NMOS switch between them. A high bit
 * turns the switch off, so band 31 is the highest frequency. The switch gates
-* swing between vss and vsw (0.75 vcc) to stay within 1.32 V.
+* swing between vss and vsw (0.75 vcc) to stay within 1.32 V. A cap_cmim of
+* about twice the switch's gate capacitance holds each gate, because the
+* switch couples the tank onto it and pulls an off gate below vss.
 xrw1   vcc   vsw   vss   rppd  w=0.5u l=15u                ; 8 kohm
 xrw2   vsw   vss   vss   rppd  w=0.5u l=45u                ; 23 kohm
 xcsw   vsw   vss   cap_cmim    w=10u l=10u
@@ -87,6 +89,7 @@ xrx0   sx0   vss   vss   rppd  w=0.5u l=20u
 xry0   sy0   vss   vss   rppd  w=0.5u l=20u
 xmi0p  g0    b0    vsw   vsw   sg13_lv_pmos  w=0.5u l=0.13u
 xmi0n  g0    b0    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xcg0   g0    vss   cap_cmim    w=2.5u l=2.5u
 
 * bit 1
 xcb1p  tp    sx1   cap_cmim    w=2.98u l=2.98u
@@ -96,6 +99,7 @@ xrx1   sx1   vss   vss   rppd  w=0.5u l=20u
 xry1   sy1   vss   vss   rppd  w=0.5u l=20u
 xmi1p  g1    b1    vsw   vsw   sg13_lv_pmos  w=0.5u l=0.13u
 xmi1n  g1    b1    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xcg1   g1    vss   cap_cmim    w=3.5u l=3.5u
 
 * bit 2
 xcb2p  tp    sx2   cap_cmim    w=4.22u l=4.22u
@@ -105,6 +109,7 @@ xrx2   sx2   vss   vss   rppd  w=0.5u l=20u
 xry2   sy2   vss   vss   rppd  w=0.5u l=20u
 xmi2p  g2    b2    vsw   vsw   sg13_lv_pmos  w=0.5u l=0.13u
 xmi2n  g2    b2    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xcg2   g2    vss   cap_cmim    w=5u l=5u
 
 * bit 3
 xcb3p  tp    sx3   cap_cmim    w=5.97u l=5.97u
@@ -114,6 +119,7 @@ xrx3   sx3   vss   vss   rppd  w=0.5u l=20u
 xry3   sy3   vss   vss   rppd  w=0.5u l=20u
 xmi3p  g3    b3    vsw   vsw   sg13_lv_pmos  w=0.5u l=0.13u
 xmi3n  g3    b3    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xcg3   g3    vss   cap_cmim    w=7u l=7u
 
 * bit 4
 xcb4p  tp    sx4   cap_cmim    w=8.31u l=8.31u
@@ -123,6 +129,7 @@ xrx4   sx4   vss   vss   rppd  w=0.5u l=20u
 xry4   sy4   vss   vss   rppd  w=0.5u l=20u
 xmi4p  g4    b4    vsw   vsw   sg13_lv_pmos  w=0.5u l=0.13u
 xmi4n  g4    b4    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xcg4   g4    vss   cap_cmim    w=10u l=10u
 
 * ============================================================================
 * Wire loads

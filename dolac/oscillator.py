@@ -31,7 +31,7 @@ VTAIL_PRESET   = 0.8
 DIVIDER_LOAD   = 20e-15       # next stage on each divq output
 
 SAVE = ["v(tp)", "v(tn)", "v(vtail)", "v(vctrl)", "v(vctrl_set)", "v(amp_lo)", "v(amp_hi)",
-        "i(vvcc)", "i(vvdd)", "i(vdivider)"]
+        "i(vvcc)", "i(vvdd)", "i(vdivider)", "i(vcp_sense)"]
 
 
 class TrimError(spice.SpiceError):
@@ -119,7 +119,8 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
         f"xaac tp tn trim0 trim1 trim2 trim3 en {tail_node} amp_lo amp_hi ib_aac vcc vdd 0 aac",
         "",
         "* loads",
-        "xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u",
+        "Vcp_sense ib_cp cp_load 0",
+        "xcp_load cp_load cp_load 0 0 sg13_lv_nmos w=2u l=1u",
         "Vdivider vcc vcc_divider 0",
         "xdivq tp tn ip in qp qn vb_cml vcc_divider 0 divq",
         *[f"Cdiv_{node} {node} 0 {DIVIDER_LOAD:.3g}" for node in ("ip", "in", "qp", "qn")],

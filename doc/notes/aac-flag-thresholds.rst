@@ -26,3 +26,6 @@ narrow amp_hi sensor runs at a large overdrive, so its threshold rises about
 0.7 mV/C, close to the rise of vtail at a fixed trim code. amp_hi switches at
 0.89 V or less at 125 C in every corner, below the highest vtail that the OTA
 can drive with vdd at 1.14 V. The amp_lo threshold rises only about 0.2 mV/C.
+
+The amp_hi sensor was later degenerated to bring that slope down to about
+0.35 mV/C, as described in the note on trim codes carried across temperature.

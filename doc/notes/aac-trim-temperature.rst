@@ -22,7 +22,21 @@ threshold.
 3. Fix
 ------
 
-Not yet made. The amp_hi sensor must follow vtail more closely: a wider sensor
-at a lower overdrive, or the same sensor as amp_lo fed from a PTAT share of the
-loop's bias current, brings its slope towards 0.35 mV/C. The window must then
-stay at least 0.06 V wide at every corner, so that some code lands inside it.
+The amp_hi sensor is now a 0.2/1 um NMOS over a 13 kohm rppd in its source,
+still loaded by the 5 uA PMOS copy. The degeneration lowers the overdrive at
+which it switches, so its threshold rises about as fast as vtail does. A DC
+sweep of the flags with vtail forced (schematic, scratch deck) gave the
+thresholds below.
+
+=========  =================  =================  =================
+corner     -40 C              27 C               125 C
+=========  =================  =================  =================
+tt         0.783 V            0.802 V            0.846 V
+slow       0.824 V            0.839 V            0.878 V
+fast       0.747 V            0.769 V            0.820 V
+=========  =================  =================  =================
+
+The old sensor read 0.775, 0.811 and 0.889 V at tt. amp_lo is unchanged
+(0.612 to 0.644 V at tt), so the window stays at least 0.17 V wide.
+
+RESULTS_PLACEHOLDER

@@ -49,40 +49,72 @@ carry that block's spread of ib_cp across corners.
      - up, fast
      - down, fast
    * - 0.2
-     - 110.0
-     - 110.0
-     - 84.8
-     - 84.8
-     - 146.1
-     - 146.1
+     - 107.3
+     - 107.3
+     - 82.8
+     - 82.8
+     - 91.0
+     - 91.0
    * - 0.35
-     - 120.1
-     - 120.0
-     - 92.1
-     - 92.1
-     - 160.1
-     - 160.0
+     - 119.3
+     - 119.3
+     - 91.7
+     - 91.6
+     - 103.0
+     - 103.0
    * - 0.6
-     - 129.6
-     - 129.7
-     - 97.9
-     - 97.9
-     - 175.6
-     - 175.6
+     - 130.8
+     - 130.8
+     - 98.7
+     - 98.7
+     - 117.7
+     - 117.7
    * - 0.85
-     - 131.4
-     - 131.5
-     - 99.0
-     - 99.2
-     - 179.2
-     - 179.3
+     - 133.0
+     - 133.1
+     - 100.1
+     - 100.2
+     - 121.3
+     - 121.3
    * - 1.0
-     - 131.5
-     - 132.1
-     - 93.2
-     - 99.6
-     - 179.8
-     - 180.1
+     - 133.2
+     - 133.8
+     - 94.2
+     - 100.8
+     - 121.9
+     - 122.0
 
-The up current falls 6.7 % short of the down current at 1.0 V at the slow
+The up current falls 6.5 % short of the down current at 1.0 V at the slow
 corner, where the amplifier output reaches the bottom of its range.
+
+With an ideal 20 uA into ibias in place of the bias block, scratch DC sweeps
+give the up currents below. The down currents agree within 0.13 % from 0.2 to
+0.85 V, and the slow corner keeps the same shortfall of 6.5 % at 1.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vctrl (V)
+     - tt
+     - slow
+     - fast
+   * - 0.2
+     - 84.6
+     - 82.5
+     - 89.0
+   * - 0.35
+     - 94.8
+     - 91.3
+     - 100.9
+   * - 0.6
+     - 105.2
+     - 98.4
+     - 115.3
+   * - 0.85
+     - 107.1
+     - 99.7
+     - 118.9
+   * - 1.0
+     - 107.4
+     - 93.9
+     - 119.5

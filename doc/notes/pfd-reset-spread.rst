@@ -7,7 +7,8 @@ Spread of the reset delay in pfd
 pfd holds two single-phase flip-flops with their D input tied high, one clocked
 by ref and one by fb. The up and dn outputs are NOR gates of the inverted
 flip-flop state and the reset, so a reset clears up and dn in one gate delay
-while the flip-flops clear behind it. A NAND of up and dn starts the reset
+while the flip-flops clear behind it. A pass gate after each NOR gate delays up
+and dn to line up with upb and dnb. A NAND of up and dn starts the reset
 through a detector inverter whose two critical edges are charged through rhigh
 resistors. The overlap of up and dn must lie between 150 and 250 ps at every
 corner.
@@ -54,7 +55,27 @@ The reset edges are charged through rhigh, whose -2300 ppm/K coefficient cancels
 most of its corner spread. It is 0.99 of its typical value at the slow corner
 and 0.87 at the fast corner. The reset also acts on the output NOR gates
 directly, which removes two gate delays from the overlap, so the resistor part
-is a larger share of it. With ideal 8 fF loads the overlap is 193 ps at tt,
-237 ps at slow and 154 ps at fast. With the pump's switch drivers as the load,
-the spur bench measures 179 ps at tt and 225 ps at slow. The margin at the fast
-corner is the smaller one.
+is a larger share of it.
+
+With the first lengths (xr5 0.9 um, xr7 0.8 um) the spur bench measured 179 ps
+at tt, 225 ps at slow and 141 ps at fast, so the fast corner missed the window.
+The pass gates added on up and dn later took about 7 ps off. Both resistors are
+now longer (xr5 1.5 um, xr7 1.2 um), which raises the resistor share and with it
+the fast corner more than the slow one in proportion. Scratch runs with an ideal
+20 uA pump bias placed xr7 between 0.8 um (slow 217 ps, fast 142 ps) and 1.3 um
+(slow 245 ps, fast 166 ps).
+
+The spur bench gives the overlaps below from the schematic, with the pump's
+switch drivers as the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - overlap (ps)
+   * - tt
+     - 200
+   * - slow
+     - 240
+   * - fast
+     - 161

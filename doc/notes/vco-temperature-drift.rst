@@ -47,3 +47,9 @@ capacitance of the pair then falls as the temperature rises. The pair is twice
 the tuning pair, and vtc was lowered to about 0.57 V at 27 C so that the hot
 end stays on the steep part of its C-V curve. Three-temperature checks at tt
 gave 59, 51, 44 and 36 ppm/C as vtc was lowered in steps of about 20 mV.
+
+The drift testbench on the final blocks (seven temperatures, trim from the
+TRIM search) reads 36.7 ppm/C active and 38.4 ppm/C frozen at tt, and
+47.6 ppm/C active and 47.7 ppm/C frozen at the slow corner. The stretch goal
+of 25 ppm/C is not met. The compensation is weakest above 85 C, where the
+frequency falls fastest.
