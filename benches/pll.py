@@ -19,7 +19,6 @@ timing  runs the first stop-ns of the whole deck and prints its CPU time.
 
 import argparse
 import importlib.util
-import re
 import sys
 from pathlib import Path
 
@@ -39,6 +38,7 @@ RATIO            = 32
 REF_LATE         = 200e-12
 LOCK_NUDGE       = 20e-12     # reference late in the transistor cycles
 LOCK_CYCLES      = 10
+RELAXED_EDGE     = 6
 LOAD_SERIALIZER  = "60f"
 SETTLE_TOLERANCE = 5e-12
 FINAL_WINDOW     = 100e-9
@@ -211,61 +211,10 @@ Cfbin   fb 0 3f
 # Whole transistor deck
 # ============================================================================
 
-def top_netlist(aids=()) -> Path:
-    """The top level, with the named blocks swapped for their behavioural stand-ins."""
-    text = TOP.read_text()
-    for block in aids:
-        text = re.sub(rf"^(x\S+\s.*\s){block}(\s*)$", rf"\g<1>{block}_aid\g<2>", text,
-                      flags=re.MULTILINE)
-    name = "dolac_top" + "".join(f"_{block}" for block in aids)
-    path = spice.corner().folder / f"{name}.spice"
-    path.write_text(text)
+def top_netlist() -> Path:
+    path = spice.corner().folder / "dolac_top.spice"
+    path.write_text(TOP.read_text())
     return path
-
-
-# The whole deck's operating point does not converge from scratch: with every CML
-# latch and TSPC stage present, Newton loses an HBT's thermal node. The point is
-# solved twice, once with the CMOS clock stages and once with the CML dividers as
-# stand-ins, and each half's node voltages seed the whole deck through .nodeset.
-CML_BLOCKS = ("divq", "div2", "obuf")
-CMOS_BLOCKS = ("cml2cmos", "tspc4")
-CMOS_INSTANCES = ("xc2c", "xfbdiv", "xrefdiv", "xcountdiv")
-
-
-_SEEDS = {}
-
-
-def seeded(deck: str) -> str:
-    """nodeset() of the deck, solved once for each start state."""
-    key = "\n".join(line for line in deck.splitlines()
-                    if not line.startswith(("Vref", ".tran")))
-    if key not in _SEEDS:
-        _SEEDS[key] = nodeset(deck)
-    return _SEEDS[key]
-
-
-def nodeset(deck: str) -> str:
-    """.nodeset lines for the whole deck, from the two half-behavioural operating points."""
-    analysis = re.compile(r"^\.tran .*$", re.MULTILINE)
-    points = {}
-    for label, aids in (("cml", CMOS_BLOCKS), ("cmos", CML_BLOCKS)):
-        body = analysis.sub(".op", deck.replace(".save ", "* .save "))
-        result = spice.run(f"nodeset_{label}", body, includes=[top_netlist(aids), AIDS])
-        points[label] = result.vectors
-    lines = []
-    for name, values in points["cml"].items():
-        if not name.startswith("v(") or "#" in name:
-            continue
-        node = name[2:-1]
-        parts = node.split(".")
-        in_cmos = len(parts) > 1 and parts[0] == "xdolac" and parts[1] in CMOS_INSTANCES
-        source = points["cmos"] if in_cmos or node in ("xdolac.f2g", "xdolac.fb", "xdolac.clk",
-                                                      "xdolac.fbclk") else points["cml"]
-        if name in source:
-            lines.append(f".nodeset v({node})={float(np.real(source[name][0])):.6g}")
-    if not lines:
-        raise spice.SpiceError("no node voltages for the whole deck's .nodeset")
-    return "\n".join(lines) + "\n"
 
 
 def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float,
@@ -291,6 +240,10 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
         f"Cl_qn oqn 0 {LOAD_SERIALIZER}",
         f".ic v(xdolac.vctrl)={vctrl:.4f} v(xdolac.xlpf.mid)={vctrl:.4f}",
         ".ic v(xdolac.tp)={vcc+0.3} v(xdolac.tn)={vcc-0.3}",
+        # The TSPC stages keep their state on floating nodes, and the whole deck's
+        # operating point fails unless the feedback divider's clock and output are
+        # pinned low while it is solved.
+        ".ic v(xdolac.f2g)=0 v(xdolac.fb)=0",
         ".save v(ref) v(xdolac.fb) v(xdolac.vctrl) v(xdolac.tp) v(xdolac.tn) i(vvdd) i(vvcc)",
         ".save v(xdolac.ip) v(xdolac.in) v(xdolac.d4p) v(xdolac.d4n) v(xdolac.d2p) v(xdolac.d2n)",
         ".save v(xdolac.f2g) v(xdolac.xfbdiv.c2)",
@@ -302,7 +255,7 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
 def first_feedback_edge(band, vctrl, trim, step) -> float:
     """First rising fb edge of the whole deck with the reference held off."""
     deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=6e-9, step=step)
-    result = spice.run("lock_start", deck + "\n" + seeded(deck), includes=[top_netlist()], options=TRAN_OPTIONS)
+    result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
     edges = measure.edge_times(result["time"], result["v(xdolac.fb)"], spice.corner().vdd / 2)
     return float(edges[0])
 
@@ -323,22 +276,44 @@ def lock_cycles(band: int, vctrl: float, trim: int) -> dict:
     ref_delay = first_fb + LOCK_NUDGE
     stop = ref_delay + (LOCK_CYCLES + 0.5) / F_REF
     deck = whole_deck(band, vctrl, trim, ref_delay, stop, LOCK_STEP)
-    result = spice.run("lock_cycles", deck + "\n" + seeded(deck), includes=[top_netlist()], options=TRAN_OPTIONS)
+    result = spice.run("lock_cycles", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
+    return lock_figures(result, ref_delay)
+
+
+def lock_figures(result, ref_delay: float) -> dict:
+    """Count, correction sign, chain delay and power of the transistor cycles."""
     time = result["time"]
     ref_edges, fb_edges, power = edges_and_power(result, ref_delay)
     in_run = fb_edges[fb_edges > ref_delay - 0.5 / F_REF]
     tank = result["v(xdolac.tp)"] - result["v(xdolac.tn)"]
     counts = []
-    for start, end in zip(fb_edges[:-1], fb_edges[1:]):
+    # The first fb edge is the chain leaving its pinned start, so counting starts at
+    # the second.
+    for start, end in zip(fb_edges[1:-1], fb_edges[2:]):
         chosen = (time >= start) & (time < end)
         counts.append(measure.crossings(time[chosen], tank[chosen]).size)
 
-    # Each pump pulse must move vctrl the way its phase error asks: down for an early fb
+    # Each pump pulse must move vctrl the way its phase error asks: down for an early
+    # fb. vctrl carries several mV of tank ripple through the varactors and relaxes
+    # through R1 from the preset, so each step is a difference of window means less
+    # the drift before the edge. Only the edges after the first six are judged: the
+    # preset relaxes through R1 into the vctrl node with a time constant of about
+    # 10 ns, and by then it has faded.
     paired = measure.phase_error(ref_edges, fb_edges)
     vctrl_trace = result["v(xdolac.vctrl)"]
-    steps = np.interp(paired.times + 0.5e-9, time, vctrl_trace) \
-        - np.interp(paired.times - 0.2e-9, time, vctrl_trace)
+
+    def mean(start, end):
+        chosen = (time >= start) & (time <= end)
+        return time_average(time[chosen], vctrl_trace[chosen])
+
+    first = RELAXED_EDGE
+    steps = np.zeros(paired.times.size)
+    for index, edge in enumerate(paired.times[first:], start=first):
+        earlier, before = mean(edge - 1.3e-9, edge - 0.7e-9), mean(edge - 0.7e-9, edge - 0.1e-9)
+        after = mean(edge + 0.4e-9, edge + 1.0e-9)
+        steps[index] = (after - before) - (before - earlier) * 1.1 / 0.6
     judged = np.abs(paired.errors) > 3e-12
+    judged[:first] = False
     agree = np.sign(steps[judged]) == np.sign(paired.errors[judged])
     count_ok = in_run.size == ref_edges.size and set(counts) == {RATIO}
     delay = chain_delay(result, ref_delay)
@@ -398,7 +373,7 @@ def whole(stop_ns: float) -> dict:
     first_fb = first_feedback_edge(band, held, trim, WHOLE_STEP)
     ref_delay = first_fb + REF_LATE
     deck = whole_deck(band, held, trim, ref_delay, stop_ns * 1e-9, WHOLE_STEP)
-    result = spice.run("whole", deck + "\n" + seeded(deck), includes=[top_netlist()], options=TRAN_OPTIONS)
+    result = spice.run("whole", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
     ref_edges, fb_edges, _ = edges_and_power(result, 0.0)
     paired = measure.phase_error(ref_edges, fb_edges)
     corner = spice.corner()
@@ -423,7 +398,7 @@ def timing(stop_ns: float) -> dict:
     held = held_vctrl()
     deck = whole_deck(16, held, oscillator.default_trim(), ref_delay=1.0,
                       stop=stop_ns * 1e-9, step=WHOLE_STEP)
-    result = spice.run("timing", deck + "\n" + seeded(deck), includes=[top_netlist()])
+    result = spice.run("timing", deck, includes=[top_netlist()])
     return {"timing.stop_ns": stop_ns,
             "timing.points": result["time"].size,
             "timing.cpu_s": spice.CPU.runs["timing"]}

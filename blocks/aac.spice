@@ -72,12 +72,12 @@ xrof   vtail vss   vss   rhigh w=0.5u l=370u               ; 1 Mohm, holds vtail
 
 * Each flag compares vtail with the threshold of a starved NMOS, which follows
 * the tail device over process and temperature. The amp_hi sensor is
-* degenerated so that its threshold rises about 0.35 mV/C, as vtail does at a
+* degenerated so that its threshold rises about 0.4 mV/C, as vtail does at a
 * fixed trim code. An undegenerated sensor at that threshold rises twice as
 * fast and drops a code found hot out of range when cold.
 xmlh   fh    pb    vdd   vdd   sg13_lv_pmos  w=1u l=1u     ; 5 uA
 xmsh   fh    vtail sh    vss   sg13_lv_nmos  w=0.2u l=1u
-xrsh   sh    vss   vss   rppd  w=0.5u l=25u                ; 13 kohm
+xrsh   sh    vss   vss   rppd  w=0.5u l=43u                ; 22 kohm
 xmll   fl    pb    vdd   vdd   sg13_lv_pmos  w=1u l=1u
 xmsl   fl    vtail vss   vss   sg13_lv_nmos  w=0.3u l=1u
 xmih   amp_hi fh   vss   vss   sg13_lv_nmos  w=0.3u l=0.13u

@@ -20,7 +20,7 @@ xmp0   pr    pr    vdd   vdd   sg13_lv_pmos  w=4u l=1u
 
 * The pump current comes from its own npn13G2 reference, (vdd - 1.13 Vbe)/R.
 * Vbe rises at the cold, fast corner as vdd rises and rppd falls, which holds
-* ib_cp within 3 % of 20 uA at tt, slow and fast. The other currents keep
+* ib_cp within 3 % of 20 uA at tt, slow and fast. ib_aac and vb_cml keep
 * the plain mirror because the blocks they feed were sized against it.
 xrq0   vdd   nq    vss   rppd  w=0.5u l=30u                ; 16 kohm
 xrqs   nq    nqe   vss   rppd  w=0.5u l=155u               ; 81 kohm, sets the 1.13 Vbe
@@ -45,9 +45,11 @@ xccml  vb_cml vss  cap_cmim    w=20u l=20u
 * Voltages
 * ============================================================================
 
-* Pump preset, a third of vdd plus the reference current in 7.8 kohm. It is
-* flat within 10 mV from -40 to 125 C at tt.
-xmpp   vpreset pr  vdd   vdd   sg13_lv_pmos  w=4u l=1u
+* Pump preset, a third of vdd plus about 26 uA in 7.8 kohm. The share from
+* the pump reference rises with temperature and gives vpreset about
+* +0.42 mV/C at tt, the slope of the locked control voltage over the drift.
+xmpp   vpreset pr  vdd   vdd   sg13_lv_pmos  w=1.5u l=1u   ; 10 uA, flat
+xmpq   vpreset pq  vdd   vdd   sg13_lv_pmos  w=3u l=1u     ; 15 uA, rising
 xrp1   vdd   vpreset vss rppd  w=0.5u l=44.7u              ; 23 kohm
 xrp2   vpreset vss vss   rppd  w=0.5u l=22.3u              ; 12 kohm
 xcpp   vpreset vss cap_cmim    w=20u l=20u

@@ -54,7 +54,8 @@ def plot_lock(run: Path) -> None:
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True)
-    top.set_title("Lock from preset band and vctrl, reference 200 ps late (schematic, tt)")
+    top.set_title("Settling run, tt: transistor pfd, cp, lpf and bias around the\n"
+                  "fitted oscillator and dividers, reference 200 ps late (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "lock.png", dpi=90)
     plt.close(figure)

@@ -22,21 +22,39 @@ threshold.
 3. Fix
 ------
 
-The amp_hi sensor is now a 0.2/1 um NMOS over a 13 kohm rppd in its source,
+The amp_hi sensor is now a 0.2/1 um NMOS over a 22 kohm rppd in its source,
 still loaded by the 5 uA PMOS copy. The degeneration lowers the overdrive at
-which it switches, so its threshold rises about as fast as vtail does. A DC
-sweep of the flags with vtail forced (schematic, scratch deck) gave the
-thresholds below.
+which it switches, so its threshold rises about 0.4 mV/C, close to vtail at a
+fixed code. The threshold was also raised by about 60 mV, because in the
+oscillator runs at the slow corner the flag switches up to 40 mV below its DC
+threshold. A DC sweep of the flags with vtail forced
+(schematic, scratch deck) gave the thresholds below.
 
 =========  =================  =================  =================
 corner     -40 C              27 C               125 C
 =========  =================  =================  =================
-tt         0.783 V            0.802 V            0.846 V
-slow       0.824 V            0.839 V            0.878 V
-fast       0.747 V            0.769 V            0.820 V
+tt         0.855 V            0.874 V            0.923 V
+slow       0.889 V            0.906 V            0.949 V
+fast       0.825 V            0.847 V            0.902 V
 =========  =================  =================  =================
 
 The old sensor read 0.775, 0.811 and 0.889 V at tt. amp_lo is unchanged
-(0.612 to 0.644 V at tt), so the window stays at least 0.17 V wide.
+(0.612 to 0.644 V at tt).
 
-RESULTS_PLACEHOLDER
+The aac testbench on the final blocks gave the results below (schematic).
+
+=====================  ==========  ==========
+figure                 tt          slow
+=====================  ==========  ==========
+trim_cold, trim_hot    8, 8        8, 8
+vtail at -40 C         0.796 V     0.832 V
+vtail at 125 C         0.859 V     0.892 V
+case1_cold_to_hot_ok   1           1
+case1_hot_to_cold_ok   1           1
+=====================  ==========  ==========
+
+The testbench was not run at the fast corner. Note that at tt no code from 0
+to 15 sets amp_hi at 27 C (vtail 0.859 V at code 0), so the flag now trips
+only when the tank needs more tail current than trim 0 asks for. An earlier
+sensor with 13 kohm kept the tt threshold at 0.802 V, but left no code clear
+at -40 C at the slow corner.

@@ -24,8 +24,8 @@ ib_cp now has its own reference. A diode-connected npn13G2 is fed from vdd
 through rppd, with a second rppd across its base and emitter, so the mirrored
 current is (vdd - 1.13 Vbe)/R. Vbe is higher at the cold, fast corner, which
 cancels the higher vdd and the lower resistance. An npn13G2 copy drives the
-PMOS mirror that sources ib_cp. ib_aac, vb_cml and vpreset keep the plain
-mirror, because the amplitude loop and the dividers were sized against it.
+PMOS mirror that sources ib_cp. ib_aac and vb_cml keep the plain mirror,
+because the amplitude loop and the dividers were sized against it.
 
 The operating point of the bias block with the pump's diode load gave the
 currents below (schematic, scratch deck).

@@ -25,5 +25,20 @@ current in the divider's 7.8 kohm. Only the current part (about 0.2 V) follows
 and at tt it stays within 5 mV from -40 to 125 C.
 
 The drift sweeps call for the locked vctrl to rise about 0.45 mV/C at tt and
-1 mV/C at the slow corner. That slope is not yet in vpreset and needs a PTAT
-share in the current part.
+1 mV/C at the slow corner. About 15 uA of the current part now comes from the
+pump reference added for ib_cp, which rises with temperature, and 10 uA from
+the plain mirror. The operating point of the bias block (schematic, scratch
+deck) gave the values below.
+
+==========  =========  =========  =========  =========
+process     -40 C      27 C       42 C       125 C
+==========  =========  =========  =========  =========
+tt          0.566 V    0.594 V    0.600 V    0.636 V
+ss          0.512 V    0.540 V    0.546 V    0.582 V
+ff          0.621 V    0.648 V    0.654 V    0.688 V
+==========  =========  =========  =========  =========
+
+The slope is 0.42 mV/C at tt. At the sign-off corners vpreset reads 0.594 V
+(tt), 0.582 V (slow, 125 C) and 0.621 V (fast, -40 C). The slope of 1 mV/C
+wanted at the slow corner is not reached. The loop testbench has not been run
+with this preset.

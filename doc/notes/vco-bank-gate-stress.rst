@@ -25,4 +25,6 @@ capacitance (2.5 um sides for bit 0 up to 10 um for bit 4). The coupled dip
 falls by about a factor of three, and the gates still settle within a few
 nanoseconds of a band change.
 
-RESULTS_PLACEHOLDER
+The tuning testbench at the fast corner (trim 8, bands 0 to 24 before it
+reached its time limit) read a highest bank inverter stress of 1.280 V (bit 3,
+band 24) and a switch peak of 1.230 V, from the schematic.

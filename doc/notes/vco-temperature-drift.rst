@@ -48,8 +48,17 @@ the tuning pair, and vtc was lowered to about 0.57 V at 27 C so that the hot
 end stays on the steep part of its C-V curve. Three-temperature checks at tt
 gave 59, 51, 44 and 36 ppm/C as vtc was lowered in steps of about 20 mV.
 
-The drift testbench on the final blocks (seven temperatures, trim from the
-TRIM search) reads 36.7 ppm/C active and 38.4 ppm/C frozen at tt, and
-47.6 ppm/C active and 47.7 ppm/C frozen at the slow corner. The stretch goal
-of 25 ppm/C is not met. The compensation is weakest above 85 C, where the
-frequency falls fastest.
+The drift testbench on the final blocks (seven temperatures, trim 8 from the
+TRIM search at every corner) gave the figures below, from the schematic.
+
+=========  ===============  ===============
+corner     active, ppm/C    frozen, ppm/C
+=========  ===============  ===============
+tt         35.0             38.3
+slow       43.3             46.1
+fast       30.1             29.9
+=========  ===============  ===============
+
+Every corner is within the 50 ppm/C limit. The stretch goal of 25 ppm/C is
+not met. The compensation is weakest above 85 C, where the frequency falls
+fastest.

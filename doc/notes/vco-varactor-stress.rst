@@ -29,3 +29,14 @@ amplitude set point was lowered to about 0.3 V per side, and the gate resistors
 were cut to 5 kohm so that a control step settles on the gate within 0.6 ns.
 The tuning testbench prints the peak terminal-pair voltage of every LV device
 over the settled part of each control voltage.
+
+The tuning testbench on the final blocks read a varactor peak of 1.256 V at tt
+(trim 12, found with an earlier amp_hi sensor, bands 0 to 29) and 1.314 V at
+the fast corner (trim 8, bands 0 to 24), from the schematic. The fast peak is
+from gate to vss in band 0 at vctrl 0.85 V, where the amplitude is highest.
+With the final flags the trim search at tt ends at code 8, and two runs of
+bands 0 and 31 at that code over all five control voltages (scratch deck, same
+measurement) read 1.310 and 1.297 V. Neither testbench run finished its last
+bands within the 30-minute limit it then had, and the slow corner, whose
+supply is lowest, was not run. The margin at tt and fast is 6 to 10 mV, so a
+lower trim code or a higher vbvar could exceed the limit.
