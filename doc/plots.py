@@ -94,6 +94,7 @@ def plot_phase_noise(run: Path) -> None:
         axis.semilogx(offset, values, label=name.replace("_", " "))
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) at 8 GHz (dBc/Hz)")
+    axis.set_ylim(bottom=-200)
     axis.set_title("Estimated closed-loop phase noise by source (schematic, tt)")
     axis.legend(fontsize=8)
     axis.grid(True, which="both")
