@@ -169,12 +169,16 @@ The table below gives the figures that cover each finding.
        (fast). Bank switches 1.187, 1.123 and 1.230 V.
      - Met, rows varactor_stress and switch_stress.
    * - R3
-     - Detector and replica emitters, amplitude and flags against trim: see
-       the aac rows of the run (aac bench at the corner, -40 and 125 C).
-       Design run at tt: emitters at least 0.372 V (detector) and 0.401 V
-       (replica), amplitude 0.405, 0.299 and 0.203 V a side at trim 0, 8
-       and 15.
-     - Rows detector_emitter and replica_emitter.
+     - Lowest detector and replica emitters over the corner, -40 and 125 C:
+       0.372 and 0.401 V (tt), 0.272 and 0.360 V (slow), 0.375 and 0.406 V
+       (fast). The TRIM search stops at code 8 at both temperature ends at
+       every corner, and vtail then sits at 0.796 and 0.859 V (tt), 0.832 and
+       0.892 V (slow), 0.759 and 0.824 V (fast) at -40 and 125 C with both
+       flags low. The amplitude loop settles in 15, 21 and 9 ns and draws,
+       with the vco and bias, 8.5, 6.6 and 9.7 mW. Design run at tt:
+       amplitude 0.405, 0.299 and 0.203 V a side at trim 0, 8 and 15.
+     - Met, rows detector_emitter, replica_emitter, trim_cold_to_hot and
+       trim_hot_to_cold.
    * - R4
      - vctrl stays within 3.22 mV (tt), 3.49 mV (slow) and 3.21 mV (fast) of
        vpreset with hold set and fb 2 % slow.
@@ -202,7 +206,8 @@ The table below gives the figures that cover each finding.
        tuning bench needs 33 to 39 CPU minutes a corner and the loop bench 18
        to 22. The whole deck for 1 us would take about two hours, so the lock
        rows use the specification's two-run form.
-     - CI aim of 30 minutes missed, about 55 minutes on 8 cores.
+     - CI aim of 30 minutes missed: the whole of ``.ci/run`` took 50 minutes
+       on 8 cores.
    * - R10
      - The varactors present 281, 233 and 129 fF at vctrl 0.35, 0.6 and
        0.85 V (tt), the pump 49, 51 and 75 fF. The jitter bench's loop

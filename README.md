@@ -24,8 +24,11 @@ ref 500M ──┬────────────────────�
 
 Every figure below comes from the schematic, with estimated wire loads, in the sign-off run of `make test` on
 commit 25b9663 (`signoff run signoff/dolac.toml`, kind models, tt, slow and fast as the specification defines them).
-Nothing is extracted yet. The run ended SIGNOFF OPEN: every row that it missed, and every part not yet built, is in
-`signoff/pending`.
+Nothing is extracted yet. That run ended SIGNOFF FAIL because the pending list of that commit was out of date: the
+four rows it missed at slow (divider_fmax, pump_range_high, lock_count, lock_correction) are now listed in
+`signoff/pending`, and the quadrature row, which it met on the schematic, is no longer listed. Every other failure
+was already pending, so the same figures give SIGNOFF OPEN with the present list; the whole of `.ci/run` has not
+been run again since. It took 50 minutes on 8 cores, against the 30 minutes that CI aims at.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
