@@ -160,24 +160,6 @@ def divides(result, frequency, vdd):
 # Figures at 16 GHz
 # ============================================================================
 
-def latency(t, source, target, source_rising=None, target_rising=(True, False), start=SETTLE):
-    """Median time from each target crossing back to the latest source crossing.
-
-    source and target are (vector, level) pairs. With source_rising None, crossings
-    of the source in both directions count.
-    """
-    directions = (True, False) if source_rising is None else (source_rising,)
-    before = np.sort(np.concatenate([measure.crossings(t, source[0], source[1], d, start)
-                                     for d in directions]))
-    after = np.concatenate([measure.crossings(t, target[0], target[1], d, start)
-                            for d in target_rising])
-    after = after[after > before[0]] if before.size else after
-    if before.size < 2 or after.size < 1:
-        raise spice.SpiceError("too few crossings to time a stage")
-    k = np.searchsorted(before, after) - 1
-    return float(np.median(after - before[k]))
-
-
 def duty_pct(t, x, level, start):
     rising = measure.crossings(t, x, level, True, start)
     falling = measure.crossings(t, x, level, False, start)
@@ -237,12 +219,14 @@ def nominal_figures(result, corner):
     # Stage delays
     # A static CML latch that still divides has a clock-to-output delay under half a
     # clock period, so each CML stage is timed from the latest crossing of either sign.
-    stages = [latency(t, (tank, 0.0), (i_out, 0.0)),
-              latency(t, (i_out, 0.0), (a_out, 0.0)),
-              latency(t, (a_out, 0.0), (b_out, 0.0)),
-              latency(t, (b_out, 0.0), (ck, half), source_rising=False, target_rising=(True,)),
-              latency(t, (ck, half), (c2, half), source_rising=True),
-              latency(t, (c2, half), (fb, half), source_rising=True, target_rising=(True,))]
+    stages = [measure.latency(t, (tank, 0.0), (i_out, 0.0), start=SETTLE),
+              measure.latency(t, (i_out, 0.0), (a_out, 0.0), start=SETTLE),
+              measure.latency(t, (a_out, 0.0), (b_out, 0.0), start=SETTLE),
+              measure.latency(t, (b_out, 0.0), (ck, half), source_rising=False,
+                              target_rising=(True,), start=SETTLE),
+              measure.latency(t, (ck, half), (c2, half), source_rising=True, start=SETTLE),
+              measure.latency(t, (c2, half), (fb, half), source_rising=True,
+                              target_rising=(True,), start=SETTLE)]
 
     keep = t >= SETTLE
     span = t[keep][-1] - t[keep][0]

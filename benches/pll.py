@@ -18,7 +18,6 @@ timing  runs the first stop-ns of the whole deck and prints its CPU time.
 """
 
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -48,15 +47,6 @@ LOCK_STEP        = oscillator.STEP
 MODEL_TEMPERATURES = (-40, 0, 40, 85, 125)
 TRAN_OPTIONS     = "minbreak=1e-14"
 CURVE_POINTS     = (0.2, 0.35, 0.6, 0.85, 1.0)
-
-
-def bench_module(name: str):
-    """Another bench of benches/ as a module, for its measurement functions."""
-    path = ROOT / "benches" / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # ============================================================================
@@ -117,7 +107,7 @@ def fit_oscillator(band: int, trim: int) -> dict:
     vctrl = np.array([point.vctrl for point in points])
     freq = np.array([point.frequency for point in points])
     k3, k2, k1, f0 = np.polyfit(vctrl - 0.6, freq, 3)
-    capacitance = bench_module("tuning").vctrl_capacitance(result, CURVE_POINTS, (0.6,))[0]
+    capacitance = oscillator.vctrl_capacitance(result, CURVE_POINTS, (0.6,))[0]
     if not (np.all(np.diff(freq) > 0) or np.all(np.diff(freq) < 0)):
         raise spice.SpiceError(f"band {band}: frequency not monotonic in vctrl: {freq}")
     return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "cvar": capacitance,
@@ -126,7 +116,7 @@ def fit_oscillator(band: int, trim: int) -> dict:
 
 def chain_delay(result, start: float) -> float:
     """Tank-to-fb delay of the feedback chain, stage by stage as the divchain bench times it."""
-    latency = bench_module("divchain").latency
+    latency = measure.latency
     time = result["time"]
     half = spice.corner().vdd / 2
 

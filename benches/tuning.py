@@ -75,20 +75,6 @@ def peak_pair(result, names, chosen) -> float:
 # Runs
 # ============================================================================
 
-def vctrl_capacitance(result, points, at) -> list:
-    """Capacitance at vctrl in F from the charge through the source resistor at each step."""
-    t = result["time"]
-    current = (result["v(vctrl_set)"] - result["v(vctrl)"]) / oscillator.VCTRL_SOURCE
-    chords, middles = [], []
-    for k in range(1, len(points)):
-        start = oscillator.SETTLE + k * oscillator.DWELL
-        chosen = (t >= start) & (t <= start + oscillator.DWELL)
-        charge = np.trapezoid(current[chosen], t[chosen])
-        chords.append(charge / (points[k] - points[k - 1]))
-        middles.append((points[k] + points[k - 1]) / 2)
-    return [float(np.interp(x, middles, chords)) for x in at]
-
-
 def main():
     corner = spice.corner()
     netlist = corner.netlist.read_text()
@@ -155,7 +141,7 @@ def main():
                   float(np.max(result["v(tn)"][chosen] - emitter)))
     print(f"worst LV device: {worst}", file=sys.stderr)
 
-    capacitance = vctrl_capacitance(full[KVCO_BAND][1], oscillator.VCTRL_POINTS, KVCO_AT)
+    capacitance = oscillator.vctrl_capacitance(full[KVCO_BAND][1], oscillator.VCTRL_POINTS, KVCO_AT)
     middle = full[KVCO_BAND][0][oscillator.VCTRL_POINTS.index(0.6)]
     pump = full[KVCO_BAND][1]["i(vcp_sense)"]
 

@@ -98,6 +98,24 @@ def edge_times(t, x, level, rising=True, start=0.0) -> np.ndarray:
     return crossings(t, x, level=level, rising=rising, start=start)
 
 
+def latency(t, source, target, source_rising=None, target_rising=(True, False), start=0.0) -> float:
+    """Median time from each target crossing back to the latest source crossing.
+
+    source and target are (vector, level) pairs. With source_rising None, crossings
+    of the source in both directions count.
+    """
+    directions = (True, False) if source_rising is None else (source_rising,)
+    before = np.sort(np.concatenate([crossings(t, source[0], source[1], d, start)
+                                     for d in directions]))
+    after = np.concatenate([crossings(t, target[0], target[1], d, start)
+                            for d in target_rising])
+    after = after[after > before[0]] if before.size else after
+    if before.size < 2 or after.size < 1:
+        raise ValueError("too few crossings to time a stage")
+    k = np.searchsorted(before, after) - 1
+    return float(np.median(after - before[k]))
+
+
 # ============================================================================
 # Frequency and phase
 # ============================================================================

@@ -194,6 +194,20 @@ def run(band: int, vctrl_points=VCTRL_POINTS, trim: int = TRIM_DEFAULT,
     return measured, result
 
 
+def vctrl_capacitance(result, points, at) -> list:
+    """Capacitance at vctrl in F from the charge through the source resistor at each step."""
+    t = result["time"]
+    current = (result["v(vctrl_set)"] - result["v(vctrl)"]) / VCTRL_SOURCE
+    chords, middles = [], []
+    for k in range(1, len(points)):
+        start = SETTLE + k * DWELL
+        chosen = (t >= start) & (t <= start + DWELL)
+        charge = np.trapezoid(current[chosen], t[chosen])
+        chords.append(charge / (points[k] - points[k - 1]))
+        middles.append((points[k] + points[k - 1]) / 2)
+    return [float(np.interp(x, middles, chords)) for x in at]
+
+
 def window(k: int, settle: float = SETTLE) -> tuple:
     """Start and end in s of the timed part of the k-th control voltage."""
     end = settle + (k + 1) * DWELL
