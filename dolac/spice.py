@@ -7,7 +7,8 @@ import os
 import re
 import resource
 import subprocess
-from dataclasses import dataclass, field
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -237,3 +238,38 @@ def report(figures: dict) -> None:
     for key, value in figures.items():
         print(f"{key.split('.', 1)[-1]} = {value:.6g}")
     print(f"cpu_s = {CPU.total:.1f}")
+
+
+# ============================================================================
+# Parallel workers
+# ============================================================================
+
+WORKERS = 4
+
+
+def _work(task):
+    index, function, args, kwargs, corner_ = task
+    CPU.runs.clear()
+    worker = replace(corner_, folder=corner_.folder / f"worker{index:02d}")
+    value = function(*args, corner_=worker, **kwargs)
+    return value, dict(CPU.runs)
+
+
+def pool(function, jobs, corner_: Corner | None = None, workers: int = WORKERS) -> list:
+    """function(*args, corner_=..., **kwargs) for each (args, kwargs) of jobs, in worker processes.
+
+    Each job runs in a folder of its own under the corner's folder, one ngspice
+    thread each, and the CPU time of its runs joins this process's ledger. The
+    results come back in the order of jobs; the first job that raises stops the bench.
+    """
+    corner_ = corner_ or corner()
+    tasks = [(index, function, tuple(args), dict(kwargs), corner_)
+             for index, (args, kwargs) in enumerate(jobs)]
+    if not tasks:
+        return []
+    with ProcessPoolExecutor(max_workers=min(workers, len(tasks))) as executor:
+        done = list(executor.map(_work, tasks))
+    for _, runs in done:
+        for name, seconds in runs.items():
+            CPU.add(name, seconds)
+    return [value for value, _ in done]
