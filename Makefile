@@ -41,6 +41,10 @@ test: unit
 	  esac; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
+	echo "---- CPU ----"; \
+	for config in $(CONFIGS); do \
+	  $(PYTHON) -m dolac.cputable build/signoff/$$(basename $$config .toml) || status=1; \
+	done; \
 	exit $$status
 
 # ============================================================================
