@@ -8,7 +8,7 @@ CORNER      ?= tt
 BENCH       ?= tuning
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup signoff test unit sim whole quad200 plots lock clean
+.PHONY: setup signoff test unit sim whole quad200 plots lock clean model-cases
 
 # ============================================================================
 # Set-up
@@ -63,6 +63,16 @@ quad200:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# Fits of the edge model for the logic testbench; tests/cases/ keeps them
+model-cases:
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/dolac.toml model --corner $$corner --out build/model-cases/$$corner || exit 1; \
+	  fit=$$(find build/model-cases/$$corner -name model_fit.txt | head -n 1); \
+	  test -n "$$fit" || { echo "model-cases: no fit at $$corner"; exit 1; }; \
+	  { echo "# tests/cases/model_$$corner.txt: written by make model-cases from $$fit"; cat "$$fit"; } \
+	    > tests/cases/model_$$corner.txt; \
+	done
 
 lock:
 	signoff lock

@@ -7,6 +7,7 @@ transient, so every figure printed here is an estimate built from simulated
 impulse sensitivity and .noise at held operating points."""
 
 import csv
+import os
 import re
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from dolac import measure, noise, oscillator, spice  # noqa: E402
+from dolac import measure, netlist, noise, oscillator, spice  # noqa: E402
 
 F_VCO        = 16e9
 F_OUT        = 8e9
@@ -24,22 +25,18 @@ DIVIDE       = 32
 BAND         = 16
 VCTRL        = 0.6
 
-ICP          = 100e-6
-R1           = 16e3
-C1           = 7.5e-12
-C2           = 0.33e-12
-LOOP_DELAY   = 1.3e-9
-
 INBAND       = 100e3
 F_LOW        = 1e4
 F_HIGH       = 1e8
 OFFSETS      = np.logspace(3, 9, 121)
+FOM_OFFSET   = 1e6
 
 L_TANK       = 0.35e-9
 SETTLE       = 3e-9
 KICKS        = 20
 HALF_KICKS   = 8
 KICK_CYCLES  = 5 + 1 / 20
+PERIOD_SPAN  = 0.1
 KICK_WIDTH   = 2e-12
 KICK_SHARE   = 0.01
 LINEARITY    = 0.10
@@ -54,10 +51,6 @@ UNHELD       = ("xcoil.",)
 TANK_BLOCKS  = ("xbias", "xcoil", "xvco", "xaac", "xdivq")
 TAIL_BLOCKS  = ("xbias", "xaac")
 
-# Detector node at the OTA input inside aac. A renamed node makes the AC run
-# fail rather than read a wrong loop gain.
-DETECTOR     = "xaac.de"
-
 REF_EDGE     = 30e-12
 CLOCK_SOURCE = 200
 PFD_STOP     = 12e-9
@@ -66,8 +59,14 @@ Q_TANK       = 10
 SERIALIZER   = 60e-15
 PFD_INPUT    = 3e-15
 FEEDBACK     = ("div8", "div4", "c2c", "fbdiv")
-CHAIN_STOP   = 8e-9
-SUPPLY_RAMP  = 0.5e-9
+CHAIN_STOP   = 6e-9
+CHAIN_START  = 2.5e-9
+
+# From zero, the chain's operating point sends an HBT self-heating node to NaN
+# at the fast corner. A 1 Gohm shunt on every node lets it converge. At tt it
+# moved vb_cml by 29 uV and the chain delay by 0.1 %.
+CHAIN_OPTIONS = TRAN_OPTIONS + " rshunt=1e9"
+DRIVE_ERROR  = 0.05
 CHAIN_STAGES = {"divq":   ("ip",  "in",  None, 8e9),
                 "obufi":  ("oip", "oin", None, 8e9),
                 "div8":   ("d4p", "d4n", None, 4e9),
@@ -76,6 +75,8 @@ CHAIN_STAGES = {"divq":   ("ip",  "in",  None, 8e9),
                 "fbdiv":  ("fb",  None,  0.5,  F_REF)}
 FLICKER_TAGS = ("1overf", "_flicker")
 ADD_UP       = 0.10
+FILTER_FIT   = 0.10
+FILTER_TOP   = 20e6
 
 
 # ============================================================================
@@ -133,8 +134,8 @@ def noise_leaves(result) -> dict:
     spectra = {name[len("onoise_"):]: np.asarray(vector, dtype=float) ** 2
                for name, vector in result.vectors.items()
                if name.startswith("onoise_") and name != "onoise_spectrum"}
-    leaves = {name: power for name, power in spectra.items()
-              if not any(other.startswith(name + "_") for other in spectra)}
+    parents = {name[:k] for name in spectra for k, letter in enumerate(name) if letter == "_"}
+    leaves = {name: power for name, power in spectra.items() if name not in parents}
     if not leaves:
         raise spice.SpiceError(f"{result.name}: no noise generators in the noise plot")
     total = np.asarray(result["onoise_spectrum"], dtype=float) ** 2
@@ -176,8 +177,19 @@ def oscillator_circuit() -> str:
     return oscillator.deck(band=BAND, vctrl=VCTRL)
 
 
-def kick_times(count):
-    return SETTLE + 0.5 / F_VCO + KICK_CYCLES / F_VCO * np.arange(count)
+def kick_times(rises, count):
+    """Kick starts that put each kick's centre KICK_CYCLES after the last, on the unkicked tank.
+
+    The instants are read off the unkicked run's own crossings, so the kicks
+    stay spread evenly over the cycle while the frequency still drifts.
+    """
+    cycles = 0.5 + KICK_CYCLES * np.arange(count)
+    whole = np.floor(cycles).astype(int)
+    index = np.searchsorted(rises, SETTLE) + whole
+    if index[-1] + 1 >= rises.size:
+        raise spice.SpiceError("jitter_kick_none: the run ends before the last kick")
+    centres = rises[index] + (cycles - whole) * (rises[index + 1] - rises[index])
+    return centres - KICK_WIDTH / 2
 
 
 def kick_source(times, charge) -> str:
@@ -190,11 +202,10 @@ def kick_source(times, charge) -> str:
     return f"Iisf tn tp PWL({' '.join(points)})"
 
 
-def kicked_run(name, circuit, times, charge, save=("v(tp)", "v(tn)")):
+def kicked_run(name, circuit, times, charge, stop, save=("v(tp)", "v(tn)")):
     """Tank crossings of one run from the preset state, kicked at times with charge."""
     step = 1 / (F_VCO * STEPS)
     start = SETTLE - 2 / F_VCO
-    stop = times[-1] + KICK_CYCLES / F_VCO
     body = (f"{circuit}\n{kick_source(times, charge)}\n"
             f".tran {step:.4e} {stop:.4e} {start:.4e} {step:.4e}\n")
     result = spice.run(name, body, save=list(save), options=TRAN_OPTIONS)
@@ -236,15 +247,20 @@ def kick_phases(rises, times):
 
 def impulse_sensitivity(circuit):
     """Gamma of the tank from kicked runs against an unkicked run with every node saved."""
-    times = kick_times(KICKS)
-    reference, state = kicked_run("jitter_kick_none", circuit, times, 0.0, save=())
+    # The unkicked run lasts long enough for every kick at the longest period allowed
+    longest = (1 + PERIOD_SPAN) / F_VCO
+    span = SETTLE + (KICKS * KICK_CYCLES + 2) * longest
+    reference, state = kicked_run("jitter_kick_none", circuit, [], 0.0, span, save=())
     rises = reference[0]
-    if rises.size < KICKS * KICK_CYCLES:
-        raise spice.SpiceError("jitter_kick_none: the tank does not oscillate")
+    period = float(np.mean(np.diff(rises))) if rises.size > 2 else np.inf
+    if abs(period * F_VCO - 1) > PERIOD_SPAN:
+        raise spice.SpiceError(f"jitter_kick_none: the tank does not oscillate within "
+                               f"{100 * PERIOD_SPAN:.0f} % of {F_VCO / 1e9:g} GHz")
+    times = kick_times(rises, KICKS)
+    stop = times[-1] + KICK_CYCLES * period
     t = state["time"]
     tank = state["v(tp)"] - state["v(tn)"]
     first = rises[0]
-    period = float(np.mean(np.diff(rises)))
     early = (t >= first) & (t < first + 4 * period)
     late = t > t[-1] - 4 * period
     amplitude = (np.max(tank[early]) - np.min(tank[early])) / 2
@@ -252,8 +268,9 @@ def impulse_sensitivity(circuit):
     q_max = amplitude / ((2 * np.pi / period) ** 2 * L_TANK)
     charge = KICK_SHARE * q_max
 
-    full = kicked_run("jitter_kick_full", circuit, times, charge)[0]
-    half = kicked_run("jitter_kick_half", circuit, times[:HALF_KICKS], charge / 2)[0]
+    full = kicked_run("jitter_kick_full", circuit, times, charge, stop)[0]
+    half = kicked_run("jitter_kick_half", circuit, times[:HALF_KICKS], charge / 2,
+                      times[HALF_KICKS - 1] + KICK_CYCLES * period)[0]
 
     phases = kick_phases(rises, times)
     gamma = noise.isf_from_kicks(phases, phase_steps(reference, full, times, period), charge, q_max)
@@ -266,8 +283,21 @@ def impulse_sensitivity(circuit):
         raise spice.SpiceError(f"phase steps are not linear in the kick charge ({100 * linearity:.0f} %)")
     return dict(isf=noise.fit_isf(phases, gamma, HARMONICS), q_max=q_max, charge=charge,
                 period=period, amplitude=amplitude, drift=drift, linearity=linearity,
-                vectors=state.vectors, first=first,
+                vectors=state.vectors, first=first, power=oscillator_power(state),
                 vtail=float(np.mean(state["v(vtail)"])))
+
+
+def oscillator_power(result) -> float:
+    """Supply power of coil, vco, aac and bias in the unkicked run, the divq load left out."""
+    corner = spice.corner()
+    t = result["time"]
+    vcc = -result["i(vvcc)"] - result["i(vdivider)"]
+    vdd = -result["i(vvdd)"]
+    span = t[-1] - t[0]
+    power = (corner.vcc * np.trapezoid(vcc, t) + corner.vdd * np.trapezoid(vdd, t)) / span
+    if not power > 0:
+        raise spice.SpiceError("jitter_kick_none: the oscillator draws no supply power")
+    return float(power)
 
 
 # ============================================================================
@@ -318,44 +348,52 @@ def tank_noise(circuit, state):
     return phases, white, flicker
 
 
-def tail_noise(circuit, state):
-    """Noise voltage density on vtail from the amplitude loop and bias, with that loop open."""
+def tail_noise(circuit, state, nodes):
+    """Noise voltage density at the tail gate from the amplitude loop and bias, with that loop open.
+
+    When the tail gate lies inside the vco, the white noise of the vco's own
+    parts between the vtail port and the gate is counted as well.
+    """
     plain = strip_analysis(circuit)
     values = node_values(state["vectors"], state["first"])
-    analysis = f".noise v(vtail) Vsense_p {noise_sweep(F_LOW / 10, F_HIGH * 10, 10)}"
+    analysis = f".noise v({nodes['gate']}) Vsense_p {noise_sweep(F_LOW / 10, F_HIGH * 10, 10)}"
     result = spice.run("jitter_vtail", held_tank(plain, values, analysis), save=["noise1.all"])
-    white, flicker = split_noise(noise_leaves(result), TAIL_BLOCKS)
+    leaves = noise_leaves(result)
+    white, flicker = split_noise(leaves, TAIL_BLOCKS)
+    if nodes["gate"] != "vtail":
+        white = white + split_noise(leaves, ["xvco"])[0]
     return np.interp(np.log(OFFSETS), np.log(result["frequency"]), white + flicker)
 
 
-def tail_pushing(vtail):
+def tail_pushing(vtail, detector):
     """Frequency and detector output against vtail frozen either side of its settled value."""
     readings = []
     for side, sign in (("low", -1), ("high", 1)):
         points, result = oscillator.run(BAND, [VCTRL], vtail=vtail + sign * TAIL_STEP,
-                                        save=[f"v({DETECTOR})"], name=f"jitter_tail_{side}")
+                                        save=[f"v({detector})"], name=f"jitter_tail_{side}")
         start, end = oscillator.window(0)
         t = result["time"]
         chosen = (t >= start) & (t <= end)
-        readings.append((points[0].frequency, float(np.mean(result[f"v({DETECTOR})"][chosen]))))
+        readings.append((points[0].frequency, float(np.mean(result[f"v({detector})"][chosen]))))
     (f_low, d_low), (f_high, d_high) = readings
     return (f_high - f_low) / (2 * TAIL_STEP), (d_high - d_low) / (2 * TAIL_STEP)
 
 
-def amplitude_loop(circuit, state, detector_gain):
+def amplitude_loop(circuit, state, nodes, detector_gain):
     """Loop gain of the amplitude loop at each offset.
 
-    The OTA's gain from the detector node to vtail comes from an AC run at the
-    held state, and the tank and detector close the loop with the measured
+    The gain from the detector node to the tail gate comes from an AC run at
+    the held state, and the tank and detector close the loop with the measured
     quasi-static detector gain, which holds well below the tank's 800 MHz
     envelope bandwidth.
     """
     plain = strip_analysis(circuit)
     values = node_values(state["vectors"], state["first"])
-    body = held_tank(plain, values, f"Iprobe 0 {DETECTOR} dc 0 ac 1\n"
+    detector, gate = nodes["detector"], nodes["gate"]
+    body = held_tank(plain, values, f"Iprobe 0 {detector} dc 0 ac 1\n"
                                     f".ac dec 10 {F_LOW / 10:.4g} {F_HIGH * 10:.4g}")
-    result = spice.run("jitter_aac_loop", body, save=["v(vtail)", f"v({DETECTOR})"])
-    gain = result["v(vtail)"] / result[f"v({DETECTOR})"]
+    result = spice.run("jitter_aac_loop", body, save=[f"v({gate})", f"v({detector})"])
+    gain = result[f"v({gate})"] / result[f"v({detector})"]
     f = result["frequency"]
     real = np.interp(np.log(OFFSETS), np.log(f), gain.real)
     imaginary = np.interp(np.log(OFFSETS), np.log(f), gain.imag)
@@ -364,6 +402,7 @@ def amplitude_loop(circuit, state, detector_gain):
 
 def oscillator_noise(circuit):
     """Phase noise of the oscillator alone at 16 GHz, by mechanism, with the figures behind it."""
+    nodes = tail_nodes(circuit)
     state = impulse_sensitivity(circuit)
     phases, white, flicker = tank_noise(circuit, state)
     gamma = state["isf"](phases)
@@ -371,24 +410,102 @@ def oscillator_noise(circuit):
     tank = noise.oscillator_phase_noise(OFFSETS, gamma, white, zero, state["q_max"])
     upconverted = sum(noise.oscillator_phase_noise(OFFSETS, gamma, zero, coefficient, state["q_max"])
                       for coefficient in flicker.values())
-    pushing, detector_gain = tail_pushing(state["vtail"])
-    loop_gain = amplitude_loop(circuit, state, detector_gain)
+    pushing, detector_gain = tail_pushing(state["vtail"], nodes["detector"])
+    loop_gain = amplitude_loop(circuit, state, nodes, detector_gain)
     if loop_gain[0].real > 0:
         raise spice.SpiceError("the amplitude loop reads as positive feedback at the held state")
-    closed = tail_noise(circuit, state) / np.abs(1 - loop_gain) ** 2
+    closed = tail_noise(circuit, state, nodes) / np.abs(1 - loop_gain) ** 2
     tail = noise.phase_noise_of(pushing / OFFSETS, closed)
-    state.update(pushing=pushing, detector_gain=detector_gain,
+    state.update(pushing=pushing, detector_gain=detector_gain, nodes=nodes,
                  aac_gain_db=float(20 * np.log10(np.abs(loop_gain[0]))),
+                 aac_bandwidth=unity_crossing(loop_gain),
                  corner=float(OFFSETS[0] * upconverted[0] / tank[0]))
-    return dict(tank=tank, flicker=upconverted, tail=tail), state
+    return dict(tank=tank + upconverted, tail=tail), state
+
+
+def unity_crossing(gain) -> float:
+    """First offset at which a loop gain falls below one, or the last offset when it never does."""
+    below = np.nonzero(np.abs(gain) < 1)[0]
+    return float(OFFSETS[below[0]] if below.size else OFFSETS[-1])
 
 
 # ============================================================================
-# Loop sources
+# Tail path in the netlist
 # ============================================================================
 
-def pump_on_time() -> float:
-    """Share of each reference period in which both pump sources conduct, in lock."""
+def tail_nodes(circuit) -> dict:
+    """Detector node in aac and the tail device's gate in vco, as nodes of the oscillator deck.
+
+    The detector node is the emitter shared by two or more npn13G2 in aac, and
+    the tail gate the gate of the MOS below the emitters of the cross-coupled
+    pair. Both are found again on every run, so a filter placed in either
+    block is followed. A structure that gives no single answer stops the bench.
+    """
+    cells = netlist.subcircuits(spice.corner().netlist.read_text())
+    placed = {instance: (connections, name)
+              for instance, connections, name in netlist.instances(circuit, cells)}
+    for instance in ("xvco", "xaac"):
+        if instance not in placed:
+            raise spice.SpiceError(f"the oscillator deck has no {instance}")
+
+    vco_connections, vco_name = placed["xvco"]
+    vco = cells[vco_name]
+    tank = {vco.ports[0], vco.ports[1]}
+    emitters = {device.nodes[2] for device in vco.devices
+                if device.model == "npn13g2" and device.nodes[0] in tank}
+    gates = {device.nodes[1] for device in vco.devices
+             if device.model in netlist.LV_MOS and device.nodes[0] in emitters}
+    if len(gates) != 1:
+        raise spice.SpiceError(f"vco: {len(gates)} tail gates below the pair's emitters")
+
+    aac_connections, aac_name = placed["xaac"]
+    aac = cells[aac_name]
+    shared = {}
+    for device in aac.devices:
+        if device.model == "npn13g2":
+            shared[device.nodes[2]] = shared.get(device.nodes[2], 0) + 1
+    detectors = [node for node, count in shared.items() if count >= 2]
+    if len(detectors) != 1:
+        raise spice.SpiceError(f"aac: {len(detectors)} emitter nodes shared by the detectors")
+    return {"gate": vco.net("xvco", vco_connections, gates.pop()),
+            "detector": aac.net("xaac", aac_connections, detectors[0])}
+
+
+# ============================================================================
+# Pump and filter
+# ============================================================================
+
+def pump_currents():
+    """Up and down source currents of the pump at the control voltage, bias from the bias block."""
+    body = f"""
+Vvdd      vdd   0  {{vdd}}
+Vvcc      vcc   0  {{vcc}}
+xbiasu    vdd ib_cpu ib_aacu vb_cmlu vbvaru vbdetu vpresetu vcc vdd 0 bias
+xbiasd    vdd ib_cpd ib_aacd vb_cmld vbvard vbdetd vpresetd vcc vdd 0 bias
+Rl_aacu   ib_aacu 0 10k
+Rl_aacd   ib_aacd 0 10k
+Vset      vset  0  {VCTRL}
+Vup       vset  vctrl_u 0
+Vdn       vset  vctrl_d 0
+xcpu      vdd 0 0 vdd 0 vctrl_u vpresetu ib_cpu vdd 0 cp
+xcpd      0 vdd vdd 0 0 vctrl_d vpresetd ib_cpd vdd 0 cp
+.op
+"""
+    result = spice.run("jitter_pump", body, save=["i(vup)", "i(vdn)"])
+    up, down = float(-result["i(vup)"][0]), float(result["i(vdn)"][0])
+    try:
+        icp = noise.pump_current(up, down)
+    except ValueError as error:
+        raise spice.SpiceError(f"jitter_pump: {error} (up {up:.3g} A, down {down:.3g} A)") from None
+    return icp, up, down
+
+
+def pump_timing():
+    """Share of each reference period in which both pump sources conduct, and the detector's delay.
+
+    The delay runs from a reference edge to the up switch's gate in the pump,
+    so the phase detector and the switch drivers both count.
+    """
     corner = spice.corner()
     period = 1 / F_REF
     edge = REF_EDGE
@@ -409,19 +526,26 @@ xlpf      vctrl 0 lpf
 .ic v(vctrl)={VCTRL}
 .tran 1p {PFD_STOP:.4e} 0 2p
 """
-    result = spice.run("jitter_pfd", body, save=["v(up)", "v(dn)"], options=TRAN_OPTIONS)
+    result = spice.run("jitter_pfd", body, save=["v(ref)", "v(up)", "v(dn)", "v(xcp.gpo)"],
+                       options=TRAN_OPTIONS)
     t = result["time"]
     start = PFD_STOP / 2
+    half = corner.vdd / 2
     widths = []
     for name in ("v(up)", "v(dn)"):
-        rises = measure.edge_times(t, result[name], corner.vdd / 2, rising=True, start=start)
-        falls = measure.edge_times(t, result[name], corner.vdd / 2, rising=False, start=start)
+        rises = measure.edge_times(t, result[name], half, rising=True, start=start)
+        falls = measure.edge_times(t, result[name], half, rising=False, start=start)
         if rises.size < 2 or falls.size < 2:
             raise spice.SpiceError(f"jitter_pfd: no {name} pulses in lock")
         falls = falls[falls > rises[0]]
         count = min(rises.size, falls.size)
         widths.append(np.mean(falls[:count] - rises[:count]))
-    return float(np.mean(widths)) * F_REF
+    try:
+        delay = measure.latency(t, (result["v(ref)"], half), (result["v(xcp.gpo)"], half),
+                                source_rising=True, target_rising=(False,), start=start)
+    except ValueError as error:
+        raise spice.SpiceError(f"jitter_pfd: no up switch edge to time ({error})") from None
+    return float(np.mean(widths)) * F_REF, delay
 
 
 def control_node(pump):
@@ -460,13 +584,29 @@ def varactor_gates() -> list:
     return sorted(set(gates))
 
 
-def vctrl_capacitance() -> float:
-    """Capacitance of the control node without the loop filter, from an AC run at 1 MHz."""
-    body = control_node("idle").replace("xlpf      vctrl 0 lpf", "")
-    body += "Iprobe 0 vctrl dc 0 ac 1\n.ac lin 1 1e6 1e6\n"
-    result = spice.run("jitter_vctrl_c", body, save=["v(vctrl)"])
-    impedance = np.abs(result["v(vctrl)"][0])
-    return float(1 / (2 * np.pi * 1e6 * impedance))
+def filter_values():
+    """R1, C1 and C2 of the filter as the control node presents it, pump idle and varactors on.
+
+    C2 takes in the pump, varactors and wire. The fit must match the admittance
+    within 10 % up to 20 MHz, about three times the loop bandwidth. Above that
+    the varactors' gate resistors show, while the loop gain is below 0.1.
+    """
+    body = control_node("idle") + "Iprobe 0 vctrl dc 0 ac 1\n" \
+        f".ac dec 10 {OFFSETS[0]:.4g} {FILTER_TOP:.4g}\n"
+    result = spice.run("jitter_filter", body, save=["v(vctrl)"])
+    f = result["frequency"]
+    admittance = 1 / result["v(vctrl)"]
+    try:
+        r1, c1, c2 = noise.fit_filter(f, admittance)
+    except ValueError as error:
+        raise spice.SpiceError(f"jitter_filter: {error}") from None
+    s = 2j * np.pi * f
+    fitted = s * c2 + s * c1 / (1 + s * r1 * c1)
+    error = float(np.max(np.abs(fitted - admittance) / np.abs(admittance)))
+    if error > FILTER_FIT:
+        raise spice.SpiceError(f"jitter_filter: the R1 C1 C2 fit is {100 * error:.1f} % off "
+                               f"below {FILTER_TOP / 1e6:g} MHz")
+    return r1, c1, c2, error
 
 
 def control_noise(state, output, instances):
@@ -484,7 +624,9 @@ def control_noise(state, output, instances):
 
 
 def loop_sources():
-    on_time = pump_on_time()
+    on_time, pfd_delay = pump_timing()
+    icp, up, down = pump_currents()
+    r1, c1, c2, fit_error = filter_values()
     idle = control_noise("idle", "vctrl", {"pump": ["xcp", "xbias"], "filter": ["xlpf"]})
     both = control_noise("on", "vctrl", {"pump": ["xcp", "xbias"]})
     gates = varactor_gates()
@@ -492,33 +634,33 @@ def loop_sources():
 
     # The bias noise is common to every varactor gate, while each gate's own
     # resistor noise moves only its share of the tuning capacitance.
-    return dict(on_time=on_time,
+    return dict(on_time=on_time, pfd_delay=pfd_delay, icp=icp, up=up, down=down,
+                r1=r1, c1=c1, c2=c2, fit_error=fit_error,
                 pump=on_time * both["pump"] + (1 - on_time) * idle["pump"],
                 filter=idle["filter"],
-                varactor=gate["bias"] + gate["own"] / len(gates),
-                vctrl_c=vctrl_capacitance())
+                varactor=gate["bias"] + gate["own"] / len(gates))
+
 
 # ============================================================================
 # Divider chain edges
 # ============================================================================
 
 def chain_circuit(tank_peak) -> str:
-    """divq and the feedback chain driven by a tank-like source, outputs loaded.
+    """divq and the feedback chain driven by a tank-like source, outputs loaded, bias block on.
 
-    The supplies ramp up from zero because the operating point of the whole
-    chain, TSPC stages included, does not converge from the full supplies. The
-    bias block does not start up under that ramp, so vb_cml comes from a bench
-    copy of its reference diode at 100 uA.
+    The TSPC stages keep their state on floating nodes, and the chain's operating
+    point fails unless their clock and output are pinned low while it is solved.
     """
     l_side = L_TANK / 2
     c_tank = 1 / ((2 * np.pi * F_VCO) ** 2 * l_side)
     r_tank = Q_TANK * 2 * np.pi * F_VCO * l_side
     drive = tank_peak / r_tank
     return f"""
-Vvcc      vcc   0  PWL(0 0 {SUPPLY_RAMP:.3e} {{vcc}})
-Vvdd      vdd   0  PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
-Iref      vcc vb_cml 100u
-xref      vb_cml vb_cml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+Vvcc      vcc   0  {{vcc}}
+Vvdd      vdd   0  {{vdd}}
+xbias     vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+xl_cp     ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+xl_aac    ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
 
 Ltp       vcc  tp  {l_side:.4e}
 Ltn       vcc  tn  {l_side:.4e}
@@ -542,16 +684,57 @@ xc2c      d2p d2n f2g vb_cml vcc vdd 0 cml2cmos
 xfbdiv    f2g fb vdd 0 tspc4
 xcountdiv fb fbclk vdd 0 tspc4
 Cfb       fb 0 {PFD_INPUT:.3e}
+.ic v(f2g)=0 v(fb)=0
 """
 
 
-def chain_edges(tank_peak):
-    """Added rms jitter of each divider stage at one output edge, from .noise at that edge."""
-    corner = spice.corner()
-    circuit = chain_circuit(tank_peak)
+def chain_run(tank_peak):
+    """Transient of the chain, with the drive set again once when the tank misses the peak by 5 %."""
     step = 1 / (F_VCO * STEPS / 2)
-    result = spice.run("jitter_chain", f"{circuit}\n.tran {step:.4e} {CHAIN_STOP:.4e} 0 {step:.4e}\n",
-                       options=TRAN_OPTIONS)
+    analysis = f".tran {step:.4e} {CHAIN_STOP:.4e} 0 {step:.4e}\n"
+    drive = tank_peak
+    for attempt in range(2):
+        circuit = chain_circuit(drive)
+        result = spice.run("jitter_chain", f"{circuit}\n{analysis}", options=CHAIN_OPTIONS)
+        t = result["time"]
+        settled = t >= CHAIN_START
+        swing = result["v(tp)"][settled] - result["v(tn)"][settled]
+        peak = (np.max(swing) - np.min(swing)) / 4
+        if abs(peak / tank_peak - 1) <= DRIVE_ERROR:
+            return circuit, result, peak
+        drive = drive * tank_peak / peak
+    raise spice.SpiceError(f"jitter_chain: the tank swings {peak:.3f} V a side against "
+                           f"the oscillator's {tank_peak:.3f} V")
+
+
+def chain_delay(result, start) -> float:
+    """Tank-to-fb delay of the feedback chain, the sum of its stage latencies."""
+    half = spice.corner().vdd / 2
+    t = result["time"]
+
+    def pair(node):
+        return result[f"v({node}p)"] - result[f"v({node}n)"]
+
+    tank = result["v(tp)"] - result["v(tn)"]
+    f2g, c2, fb = (result[f"v({node})"] for node in ("f2g", "xfbdiv.c2", "fb"))
+    try:
+        stages = [measure.latency(t, (tank, 0.0), (pair("i"), 0.0), start=start),
+                  measure.latency(t, (pair("i"), 0.0), (pair("d4"), 0.0), start=start),
+                  measure.latency(t, (pair("d4"), 0.0), (pair("d2"), 0.0), start=start),
+                  measure.latency(t, (pair("d2"), 0.0), (f2g, half), source_rising=False,
+                                  target_rising=(True,), start=start),
+                  measure.latency(t, (f2g, half), (c2, half), source_rising=True, start=start),
+                  measure.latency(t, (c2, half), (fb, half), source_rising=True,
+                                  target_rising=(True,), start=start)]
+    except ValueError as error:
+        raise spice.SpiceError(f"jitter_chain: a stage can't be timed ({error})") from None
+    return float(sum(stages))
+
+
+def chain_edges(tank_peak):
+    """Added rms jitter of each divider stage at one output edge, and the chain's delay."""
+    corner = spice.corner()
+    circuit, result, peak = chain_run(tank_peak)
     t = result["time"]
     plain = strip_analysis(circuit)
     skip = driven_nodes(plain)
@@ -559,10 +742,10 @@ def chain_edges(tank_peak):
     for stage, (plus, minus, level, rate) in CHAIN_STAGES.items():
         wave = result[f"v({plus})"] - (result[f"v({minus})"] if minus else 0.0)
         threshold = level * corner.vdd if minus is None else 0.0
-        edges = measure.crossings(t, wave, threshold, rising=True, start=CHAIN_STOP / 2)
+        edges = measure.crossings(t, wave, threshold, rising=True, start=CHAIN_START)
         if edges.size < 2 or abs(np.mean(np.diff(edges)) * rate - 1) > 0.05:
             raise spice.SpiceError(f"jitter_chain: {stage} does not run at {rate / 1e9:g} GHz "
-                                   f"after {CHAIN_STOP / 2 * 1e9:.1f} ns")
+                                   f"after {CHAIN_START * 1e9:.1f} ns")
         edge = edges[-1]
         slope = float(np.interp(edge, t[1:], np.diff(wave) / np.diff(t)))
         values = node_values(result.vectors, edge)
@@ -578,7 +761,9 @@ def chain_edges(tank_peak):
         f = noisy["frequency"]
         fast = f >= rate
         sigma[stage] = noise.edge_jitter((white + flicker)[fast], f[fast], slope)
-    return sigma
+    return sigma, dict(delay=chain_delay(result, CHAIN_START), peak=peak,
+                       vb_cml=float(np.mean(result["v(vb_cml)"][t >= CHAIN_START])))
+
 
 # ============================================================================
 # Closed loop
@@ -602,47 +787,77 @@ def oscillator_gain() -> float:
     return float(oscillator.kvco(band=BAND, vctrl=VCTRL))
 
 
+def bench_cpu() -> float:
+    """CPU seconds of this process and every ngspice run it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     corner = spice.corner()
     circuit = oscillator_circuit()
     mechanisms, state = oscillator_noise(circuit)
     vco_level = sum(mechanisms.values())
     sources = loop_sources()
-    edges = chain_edges(state["amplitude"] / 2)
+    edges, chain = chain_edges(state["amplitude"] / 2)
     kvco = oscillator_gain()
-    loop = noise.Loop(icp=ICP, r1=R1, c1=C1, c2=C2 + sources["vctrl_c"],
-                      kvco=kvco, divide=DIVIDE, delay=LOOP_DELAY)
+    delay = chain["delay"] + sources["pfd_delay"]
+    loop = noise.Loop(icp=sources["icp"], r1=sources["r1"], c1=sources["c1"], c2=sources["c2"],
+                      kvco=kvco, divide=DIVIDE, delay=delay)
 
     # phase noise at the 8 GHz outputs, by source
     halve = 0.25
     to_output = loop.oscillator_transfer(OFFSETS)
     to_control = loop.control_transfer(OFFSETS)
     from_feedback = loop.feedback_transfer(OFFSETS)
-    chain = np.sqrt(sum(edges[stage] ** 2 for stage in FEEDBACK))
+    feedback = np.sqrt(sum(edges[stage] ** 2 for stage in FEEDBACK))
+    divider = {
+        "divq":  noise.phase_noise_of(to_output, 2 * noise.jitter_floor(edges["divq"], F_OUT)),
+        "chain": halve * noise.phase_noise_of(from_feedback, 2 * noise.jitter_floor(feedback, F_REF)),
+        "obuf":  np.full(OFFSETS.size, noise.jitter_floor(edges["obufi"], F_OUT)),
+    }
     parts = {
-        "vco":      halve * np.abs(to_output) ** 2 * (mechanisms["tank"] + mechanisms["flicker"]),
         "tail":     halve * np.abs(to_output) ** 2 * mechanisms["tail"],
+        "tank":     halve * np.abs(to_output) ** 2 * mechanisms["tank"],
         "pump":     halve * noise.phase_noise_of(to_control, sources["pump"]),
         "filter":   halve * noise.phase_noise_of(to_control, sources["filter"]),
         "varactor": halve * noise.phase_noise_of(to_control, sources["varactor"]),
-        "divq":     noise.phase_noise_of(to_output, 2 * noise.jitter_floor(edges["divq"], F_OUT)),
-        "chain":    halve * noise.phase_noise_of(from_feedback, 2 * noise.jitter_floor(chain, F_REF)),
-        "obuf":     np.full(OFFSETS.size, noise.jitter_floor(edges["obufi"], F_OUT)),
+        "divider":  sum(divider.values()),
     }
     total = sum(parts.values())
     write_sources(corner.folder / "jitter_sources.csv", dict(parts, total=total))
 
-    def at(level, offset):
-        return float(noise.to_dbc(np.exp(np.interp(np.log(offset), np.log(OFFSETS), np.log(level)))))
-
+    f_osc = 1 / state["period"]
+    at_fom = float(noise.to_dbc(noise.level_at(OFFSETS, vco_level, FOM_OFFSET)))
     figures = {
         "rms_ps":                 integrate(total, F_OUT) * 1e12,
-        "vco_pn_1mhz_dbc":        at(vco_level, 1e6),
-        "inband_pn_dbc":          at(total, INBAND),
+        "inband_pn_dbc":          float(noise.to_dbc(noise.level_at(OFFSETS, total, INBAND))),
+        "vco_pn_1mhz_dbc":        at_fom,
+        "vco_fom_dbc":            noise.figure_of_merit(at_fom, f_osc, FOM_OFFSET, state["power"]),
+        "vco_power_mw":           state["power"] * 1e3,
+        "vco_f_ghz":              f_osc / 1e9,
+        "vco_tail_pn_1mhz_dbc":   float(noise.to_dbc(noise.level_at(OFFSETS, mechanisms["tail"], FOM_OFFSET))),
+        "vco_tank_pn_1mhz_dbc":   float(noise.to_dbc(noise.level_at(OFFSETS, mechanisms["tank"], FOM_OFFSET))),
     }
     for name, level in parts.items():
         figures[f"part_{name}_ps"] = integrate(level, F_OUT) * 1e12
+    for name, level in divider.items():
+        figures[f"part_{name}_ps"] = integrate(level, F_OUT) * 1e12
     figures.update({
+        "icp_ua":                 sources["icp"] * 1e6,
+        "icp_up_ua":              sources["up"] * 1e6,
+        "icp_down_ua":            sources["down"] * 1e6,
+        "loop_delay_ps":          delay * 1e12,
+        "chain_delay_ps":         chain["delay"] * 1e12,
+        "pfd_delay_ps":           sources["pfd_delay"] * 1e12,
+        "filter_r1_kohm":         sources["r1"] / 1e3,
+        "filter_c1_pf":           sources["c1"] * 1e12,
+        "filter_c2_pf":           sources["c2"] * 1e12,
+        "filter_fit_pct":         100 * sources["fit_error"],
+        "kvco_mhz_per_v":         kvco / 1e6,
+        "loop_bw_mhz":            loop.bandwidth() / 1e6,
+        "loop_pm_deg":            loop.phase_margin(),
+        "pump_on_pct":            100 * sources["on_time"],
         "isf_rms":                state["isf"].rms,
         "isf_mean":               state["isf"].mean,
         "isf_linearity_pct":      100 * state["linearity"],
@@ -651,17 +866,17 @@ def main():
         "tail_pushing_mhz_per_v": state["pushing"] / 1e6,
         "detector_gain":          state["detector_gain"],
         "aac_loop_gain_db":       state["aac_gain_db"],
+        "aac_unity_mhz":          state["aac_bandwidth"] / 1e6,
         "tank_amplitude_v":       state["amplitude"],
-        "pump_on_pct":            100 * sources["on_time"],
-        "vctrl_node_ff":          sources["vctrl_c"] * 1e15,
-        "kvco_mhz_per_v":         kvco / 1e6,
-        "loop_bw_mhz":            loop.bandwidth() / 1e6,
-        "loop_pm_deg":            loop.phase_margin(),
+        "chain_peak_v":           chain["peak"],
+        "chain_vb_cml_v":         chain["vb_cml"],
     })
     for stage, sigma in edges.items():
         figures[f"edge_{stage}_fs"] = sigma * 1e15
+    print(f"jitter: tail gate {state['nodes']['gate']}, detector {state['nodes']['detector']}")
     print("jitter: every jitter.* figure is an estimate from impulse-sensitivity runs and "
           ".noise at held operating points, not a noisy transient")
+    figures["bench_cpu_s"] = bench_cpu()
     spice.report(figures)
 
 

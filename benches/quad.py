@@ -12,10 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from dolac import measure, spice  # noqa: E402
+from dolac import measure, netlist, oscillator, spice  # noqa: E402
 
 F_VCO        = 16e9
-TANK_PEAK    = 0.6          # V peak per side at the tank
+BAND         = 16
+VCTRL        = 0.6
 L_SIDE       = 0.175e-9     # half of the 0.35 nH differential coil
 Q_TANK       = 10
 C_DIVIDER    = 20e-15       # divq clock input, subtracted from the tank capacitor
@@ -26,66 +27,32 @@ STEP         = 0.5e-12
 STOP         = 3.5e-9
 START        = 2.0e-9
 
-INSTANCES = {"xdivq": "divq", "xdiv2": "div2", "xnext": "div2",
-             "xobuf_i": "obuf", "xobuf_q": "obuf"}
 CHECKED = ("xdivq", "xdiv2", "xobuf_i", "xobuf_q")
-
-
-# ============================================================================
-# Devices of the checked blocks
-# ============================================================================
-
-def subcircuits(text):
-    """Ports and kit devices of each subcircuit in a netlist."""
-    cells, name = {}, None
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    for line in lines:
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name = words[1].lower()
-            cells[name] = {"ports": [w.lower() for w in words[2:] if "=" not in w],
-                           "hbt": [], "mos": []}
-        elif head == ".ends":
-            name = None
-        elif name and head.startswith("x") and len(words) > 5:
-            model = words[5].lower()
-            nodes = [w.lower() for w in words[1:5]]
-            if model == "npn13g2":
-                cells[name]["hbt"].append((head, nodes))
-            elif model == "sg13_lv_nmos":
-                cells[name]["mos"].append((head, nodes))
-    return cells
-
-
-def net(instance, cell, node, ports_of):
-    """Bench net of a node inside an instance."""
-    ports = ports_of[instance]
-    if node in cell["ports"]:
-        return ports[cell["ports"].index(node)]
-    return f"{instance}.{node}"
 
 
 # ============================================================================
 # Deck
 # ============================================================================
 
-def deck(corner):
+def deck(corner, tank_peak):
     c_tank = 1 / ((2 * np.pi * F_VCO) ** 2 * L_SIDE) - C_DIVIDER
     r_tank = Q_TANK * 2 * np.pi * F_VCO * L_SIDE
-    drive = TANK_PEAK / r_tank
+    drive = tank_peak / r_tank
     return f"""
-* Supplies and vb_cml reference
+* Supplies
 vcc_divq  vcc_divq  0  {{vcc}}
 vcc_div2  vcc_div2  0  {{vcc}}
 vcc_next  vcc_next  0  {{vcc}}
 vcc_obi   vcc_obi   0  {{vcc}}
 vcc_obq   vcc_obq   0  {{vcc}}
 vcc_tank  vcc_tank  0  {{vcc}}
-iref      vcc_tank  vb_cml  100u
-xref      vb_cml vb_cml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+vcc_bias  vcc_bias  0  {{vcc}}
+vdd_bias  vdd_bias  0  {{vdd}}
+
+* Bias block, with the pump and amplitude-loop inputs as diodes
+xbias     vdd_bias ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc_bias vdd_bias 0 bias
+xcp_in    ib_cp  ib_cp  0 0 sg13_lv_nmos w=2u l=1u
+xaac_in   ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
 
 * Tank-like source: parallel RLC per side, driven by antiphase currents
 ltp       vcc_tank  tp  {L_SIDE}
@@ -127,27 +94,26 @@ def window(result, name):
     return result[name][keep]
 
 
-def stress(result, cells, ports_of):
-    """R6 headroom: HBT Vce and base-collector bias, NMOS Vds and terminal stress."""
-    v = lambda node: 0.0 if node == "0" else window(result, f"v({node})")
+def stress(result, devices):
+    """Headroom: HBT Vce and base-collector bias, NMOS Vds and terminal stress."""
+    size = np.count_nonzero(result["time"] >= START)
+    v = lambda node: np.zeros(size) if node == "0" else window(result, f"v({node})")
     vce, vbc, clock_vds, tail_vds, mos_peak = [], [], [], [], []
-    for instance in CHECKED:
-        cell = cells[INSTANCES[instance]]
-        for _, (c, b, e, _bn) in cell["hbt"]:
-            vc, vb, ve = (v(net(instance, cell, n, ports_of)) for n in (c, b, e))
-            vce.append(np.min(vc - ve))
-            vbc.append(np.max(vb - vc))
-        for _, nodes in cell["mos"]:
-            d, g, s, b = (net(instance, cell, n, ports_of) for n in nodes)
-            vd, vg, vs, vbulk = v(d), v(g), v(s), v(b)
-            terminals = [np.broadcast_to(x, np.shape(vd)) for x in (vd, vg, vs, vbulk)]
-            for i in range(4):
-                for j in range(i + 1, 4):
-                    mos_peak.append(np.max(np.abs(terminals[i] - terminals[j])))
-            if g == "vb_cml":
-                tail_vds.append(np.min(vd - vs))
-            elif d != g:
-                clock_vds.append(np.min(vd - vs))
+    for _, model, nets in devices:
+        volts = [v(net) for net in nets]
+        if model == "npn13g2":
+            collector, base, emitter, _ = volts
+            vce.append(np.min(collector - emitter))
+            vbc.append(np.max(base - collector))
+            continue
+        mos_peak += [np.max(np.abs(volts[i] - volts[j])) for i in range(4) for j in range(i + 1, 4)]
+        if model != "sg13_lv_nmos":
+            continue
+        drain, gate = nets[:2]
+        if gate == "vb_cml":
+            tail_vds.append(np.min(volts[0] - volts[2]))
+        elif drain != gate:
+            clock_vds.append(np.min(volts[0] - volts[2]))
     if not (vce and clock_vds and tail_vds):
         raise spice.SpiceError("no devices found in the checked blocks")
     return {"hbt_vce_min_v": min(vce), "hbt_vbc_max_v": max(vbc),
@@ -217,25 +183,20 @@ def main():
         return
 
     corner = spice.corner()
-    text = corner.netlist.read_text()
-    cells = subcircuits(text)
-    missing = {"divq", "div2", "obuf"} - set(cells)
+    cells = netlist.subcircuits(corner.netlist.read_text())
+    missing = {"bias", "vco", "coil", "aac", "divq", "div2", "obuf"} - set(cells)
     if missing:
         raise spice.SpiceError("netlist lacks " + ", ".join(sorted(missing)))
 
-    body = deck(corner)
-    ports_of = {}
-    for line in body.splitlines():
-        words = line.split()
-        if words and words[0] in INSTANCES:
-            ports_of[words[0]] = words[1:-1]
+    # Tank amplitude of the oscillator at this corner and sample
+    point = oscillator.measure_band(BAND, [VCTRL])[0]
+    body = deck(corner, point.amplitude)
+    placed = [p for p in netlist.instances(body, cells) if p[0] in CHECKED]
+    if len(placed) != len(CHECKED):
+        raise spice.SpiceError("the deck places only " + ", ".join(p[0] for p in placed))
+    devices = netlist.terminals(cells, placed)
 
-    nodes = set()
-    for instance in CHECKED:
-        cell = cells[INSTANCES[instance]]
-        for _, device_nodes in cell["hbt"] + cell["mos"]:
-            nodes.update(net(instance, cell, n, ports_of) for n in device_nodes)
-    nodes.discard("0")
+    nodes = {net for _, _, nets in devices for net in nets} - {"0"}
     save = sorted(f"v({n})" for n in nodes | {"cp", "cn", "ip", "in", "qp", "qn",
                                                 "oip", "oin", "oqp", "oqn",
                                                 "ap", "an", "bp", "bn"})
@@ -285,8 +246,9 @@ def main():
     figures["cin_ff"] = input_capacitance(result) * 1e15
     tank = window(result, "v(cp)")
     figures["clock_peak_v"] = float(np.max(tank) - np.mean(tank))
+    figures["osc_amplitude_v"] = point.amplitude
 
-    for key, value in stress(result, cells, ports_of).items():
+    for key, value in stress(result, devices).items():
         figures[key] = value
     spice.report(figures)
 

@@ -32,11 +32,16 @@ AC_FREQUENCY   = 20e6
 KVCO_BAND      = 16
 KVCO_VCTRL     = 0.6
 VCTRL_START    = 0.6
+RANGE_TEMPERATURES = (-40, 125)
 
 
 # Skewed clock edges put two source breakpoints a few ps apart, where ngspice can stall
 # with a zero time step. minbreak merges such breakpoints.
-TRAN_OPTIONS   = "minbreak=1e-14"
+# The operating point of three pumps with their bias blocks and detectors at ff and -40 C failed
+# gmin and source stepping with res/cap wcs. A 1 Tohm shunt on every node (1 pA at 1 V)
+# lets it converge, so every run of this bench carries it.
+TRAN_OPTIONS   = "minbreak=1e-14 rshunt=1e12"
+DC_OPTIONS     = "rshunt=1e12"
 
 
 def tag(volts: float) -> str:
@@ -81,9 +86,10 @@ Vpump  vddp 0 {vdd}
 # Pump currents over the output range
 # ============================================================================
 
-def range_currents() -> dict:
+def range_currents(temp: float | None = None) -> dict:
     """Static up and down currents over vctrl, from one DC sweep of two pumps."""
-    body = SUPPLIES + bias("u") + bias("d") + """
+    body = "" if temp is None else f".temp {temp:g}\n"
+    body += SUPPLIES + bias("u") + bias("d") + """
 Vset   vset 0 0.6
 Vup    vset vctrl_u 0
 Vdn    vset vctrl_d 0
@@ -91,7 +97,8 @@ xcpu   vdd 0 0 vdd 0 vctrl_u vpresetu ib_cpu vddp 0 cp
 xcpd   0 vdd vdd 0 0 vctrl_d vpresetd ib_cpd vddp 0 cp
 .dc Vset 0.15 1.05 0.05
 """
-    result = spice.run("range", body, save=["v(vset)", "i(vup)", "i(vdn)"])
+    name = "range" if temp is None else f"range_{temp:+.0f}C"
+    result = spice.run(name, body, save=["v(vset)", "i(vup)", "i(vdn)"], options=DC_OPTIONS)
     vset = result["v(vset)"]
     up = -result["i(vup)"]
     down = result["i(vdn)"]
@@ -121,7 +128,7 @@ def vctrl_capacitance() -> dict:
         body += f"xcp{s} 0 vdd 0 vdd 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
     body += f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}\n"
     save = [f"i(vc{tag(volts)})" for volts in OFFSET_POINTS]
-    result = spice.run("capacitance", body, save=save)
+    result = spice.run("capacitance", body, save=save, options=DC_OPTIONS)
     omega = 2 * np.pi * AC_FREQUENCY
     figures = {}
     for volts in OFFSET_POINTS:
@@ -262,7 +269,7 @@ xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vddp 0 cp
 xlpf   vctrl 0 lpf
 .op
 """
-    held = spice.run("held", body, save=["v(vctrl)", "v(vpreset)"])
+    held = spice.run("held", body, save=["v(vctrl)", "v(vpreset)"], options=DC_OPTIONS)
     vhold = float(held["v(vctrl)"][0])
 
     stop = HOLD_TIME
@@ -294,6 +301,18 @@ xlpf   vctrl 0 lpf
 def main() -> None:
     figures = {}
     figures.update(range_currents())
+
+    # pump current alone, and its spread over the temperature range
+    if "--range" in sys.argv[1:]:
+        currents = [figures["iup_ua_060"], figures["idn_ua_060"]]
+        for temp in RANGE_TEMPERATURES:
+            ends = range_currents(temp)
+            currents += [ends["iup_ua_060"], ends["idn_ua_060"]]
+            figures[f"idn_ua_060_{str(temp).replace('-', 'm')}"] = ends["idn_ua_060"]
+        figures["icp_spread_pct"] = 100 * (max(currents) - min(currents)) / min(currents)
+        spice.report(figures)
+        return
+
     figures.update(vctrl_capacitance())
     offsets, skew = offset_runs()
     figures.update(offsets)

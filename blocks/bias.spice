@@ -18,17 +18,39 @@ xmp0   pr    pr    vdd   vdd   sg13_lv_pmos  w=4u l=1u
 * Pump reference
 * ============================================================================
 
-* The pump current comes from its own npn13G2 reference, (vdd - 1.13 Vbe)/R.
-* Vbe rises at the cold, fast corner as vdd rises and rppd falls, which holds
-* ib_cp within 3 % of 20 uA at tt, slow and fast. ib_aac and vb_cml keep
-* the plain mirror because the blocks they feed were sized against it.
-xrq0   vdd   nq    vss   rppd  w=0.5u l=30u                ; 16 kohm
-xrqs   nq    nqe   vss   rppd  w=0.5u l=155u               ; 81 kohm, sets the 1.13 Vbe
-xqq0   nq    nq    nqe   vss   npn13G2       Nx=1
-xqq1   pq    nq    nqe   vss   npn13G2       Nx=1
-xmqe   nqe   en    vss   vss   sg13_lv_nmos  w=4u l=0.13u
-xmq0   pq    pq    vdd   vdd   sg13_lv_pmos  w=4u l=1u
-xmcp   ib_cp pq    vdd   vdd   sg13_lv_pmos  w=4u l=1u     ; 20 uA into the pump
+* The pump current is the sum of Vbe/R2 and dVbe/R1 in each branch, a bandgap
+* current that stays within about 2 % from -40 to 125 C at every process. Being
+* set by rppd, it moves against the filter's rppd zero resistor, so Icp R1 and
+* the loop gain keep their value across the resistor corners. The core runs
+* from vcc because the diodes reach 0.8 V when cold.
+xq1    na    na    vss   vss   npn13G2       Nx=1
+xr2a   na    vss   vss   rppd  w=0.5u l=91u                ; R2 47 kohm, Vbe/R2
+xq2    nc    nc    vss   vss   npn13G2       Nx=8
+xr1    nb    nc    vss   rppd  w=0.5u l=11.5u              ; R1 6.1 kohm, dVbe/R1
+xr2b   nb    vss   vss   rppd  w=0.5u l=91u
+xm1    na    vg    vcc   vcc   sg13_lv_pmos  w=8u l=2u     ; 25 uA a branch
+xm2    nb    vg    vcc   vcc   sg13_lv_pmos  w=8u l=2u
+
+* amplifier, nb against na
+* The loads run at the branch devices' current density, so da sits near vg and
+* the systematic offset stays under 2.5 mV of the 54 mV of dVbe.
+xmat   ta    nr    te    vss   sg13_lv_nmos  w=1u l=1u     ; 10 uA tail
+xmae   te    en    vss   vss   sg13_lv_nmos  w=2u l=0.13u
+xmab   da    nb    ta    vss   sg13_lv_nmos  w=4u l=1u
+xmaa   vg    na    ta    vss   sg13_lv_nmos  w=4u l=1u
+xmal   da    da    vcc   vcc   sg13_lv_pmos  w=1.6u l=2u
+xmao   vg    da    vcc   vcc   sg13_lv_pmos  w=1.6u l=2u
+xcvg   vg    vcc   cap_cmim    w=20u l=20u               ; 0.6 pF, dominant pole
+
+* start-up
+* With no current, na is low, st rises and xms3 pulls vg down until the
+* diodes conduct. xms1 is a weak pull-up, so xms2 then holds st near vss.
+xms1   st    vss   vdd   vdd   sg13_lv_pmos  w=0.5u l=10u
+xms2   st    na    vss   vss   sg13_lv_nmos  w=2u l=0.5u
+xms3   vg    st    sen   vss   sg13_lv_nmos  w=1u l=0.5u
+xms4   sen   en    vss   vss   sg13_lv_nmos  w=1u l=0.13u
+
+xmcp   ib_cp vg    vcc   vcc   sg13_lv_pmos  w=8u l=2u     ; 25 uA into the pump
 
 * ============================================================================
 * Currents
@@ -45,13 +67,16 @@ xccml  vb_cml vss  cap_cmim    w=20u l=20u
 * Voltages
 * ============================================================================
 
-* Pump preset, a third of vdd plus about 26 uA in 7.8 kohm. The share from
-* the pump reference rises with temperature and gives vpreset about
-* +0.42 mV/C at tt, the slope of the locked control voltage over the drift.
-xmpp   vpreset pr  vdd   vdd   sg13_lv_pmos  w=1.5u l=1u   ; 10 uA, flat
-xmpq   vpreset pq  vdd   vdd   sg13_lv_pmos  w=3u l=1u     ; 15 uA, rising
-xrp1   vdd   vpreset vss rppd  w=0.5u l=44.7u              ; 23 kohm
-xrp2   vpreset vss vss   rppd  w=0.5u l=22.3u              ; 12 kohm
+* Pump preset
+* vpreset follows the locked control voltage over temperature (about
+* +1.05 mV/C) from its own PTAT share. xq3 copies the dVbe/R1 current of xq1,
+* and xmpf adds a flat share of the pump reference. Both flow into one rppd,
+* so the level and the slope are set by resistor ratios and not by the corner.
+xq3    pd    na    vss   vss   npn13G2       Nx=1
+xmpd   pd    pd    vcc   vcc   sg13_lv_pmos  w=2u l=2u
+xmpt   vpreset pd  vcc   vcc   sg13_lv_pmos  w=2.05u l=2u  ; PTAT, 10 uA at 42 C
+xmpf   vpreset vg  vcc   vcc   sg13_lv_pmos  w=3.4u l=2u   ; flat, 10.6 uA
+xrp    vpreset vss vss   rppd  w=0.5u l=58u                ; 30 kohm, 0.63 V at 42 C
 xcpp   vpreset vss cap_cmim    w=20u l=20u
 
 * Varactor gate bias. The diode copies the varactor's threshold with its source

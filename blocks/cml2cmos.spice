@@ -41,8 +41,10 @@ xmip    d       h       vdd  vdd  sg13_lv_pmos  w=2.4u  l=0.13u
 xmin    d       h       vss  vss  sg13_lv_nmos  w=1.2u  l=0.13u
 
 * restoring stage
-xmrp    e       d       vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u
-xmrn    e       d       vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u
+* Kept small so that the driver's input edge is slow beside its output edge,
+* which holds the Miller overshoot of out to about 50 mV.
+xmrp    e       d       vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+xmrn    e       d       vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * output driver
 xmop    out     e       vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u

@@ -24,8 +24,8 @@ xc_vcm    vcm     vss     cap_cmim  w=10u  l=10u
 xm_tail_m sm      vb_cml  vss  vss   sg13_lv_nmos  w=10u  l=0.5u   ng=4   ; 0.5 mA, slow enough for 4 GHz
 xm_ck_mt  etm     gp      sm   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4   ; steers at 0.2 V gate swing
 xm_ck_mh  ehm     gn      sm   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
-xq_mt1    mn      on      etm  vss   npn13G2  Nx=1
-xq_mt2    mp      op      etm  vss   npn13G2  Nx=1
+xq_mt1    mn      sn      etm  vss   npn13G2  Nx=1
+xq_mt2    mp      sp      etm  vss   npn13G2  Nx=1
 xq_mh1    mn      mp      ehm  vss   npn13G2  Nx=1
 xq_mh2    mp      mn      ehm  vss   npn13G2  Nx=1
 xrl_mp    vcc     mp      vss  rppd  w=1u  l=2.58u  b=0                   ; 740 ohm, 0.35 V swing
@@ -38,12 +38,24 @@ xrl_mn    vcc     mn      vss  rppd  w=1u  l=2.58u  b=0
 xm_tail_s ss      vb_cml  vss  vss   sg13_lv_nmos  w=10u  l=0.5u   ng=4
 xm_ck_st  ets     gn      ss   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xm_ck_sh  ehs     gp      ss   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
-xq_st1    on      mp      ets  vss   npn13G2  Nx=1
-xq_st2    op      mn      ets  vss   npn13G2  Nx=1
-xq_sh1    on      op      ehs  vss   npn13G2  Nx=1
-xq_sh2    op      on      ehs  vss   npn13G2  Nx=1
-xrl_sp    vcc     op      vss  rppd  w=1u  l=2.58u  b=0
-xrl_sn    vcc     on      vss  rppd  w=1u  l=2.58u  b=0
+xq_st1    sn      mp      ets  vss   npn13G2  Nx=1
+xq_st2    sp      mn      ets  vss   npn13G2  Nx=1
+xq_sh1    sn      sp      ehs  vss   npn13G2  Nx=1
+xq_sh2    sp      sn      ehs  vss   npn13G2  Nx=1
+xrl_sp    vcc     sp      vss  rppd  w=1u  l=2.58u  b=0
+xrl_sn    vcc     sn      vss  rppd  w=1u  l=2.58u  b=0
+
+* ============================================================================
+* Output followers
+* ============================================================================
+
+* The next clock input hangs on the followers and not on the slave latch. Loaded
+* directly, the slave swung half of the master's at slow and 125 C, and the 4 GHz
+* stage behind it followed its clock instead of dividing it.
+xq_fp     vcc     sp      op   vss   npn13G2  Nx=1
+xq_fn     vcc     sn      on   vss   npn13G2  Nx=1
+xm_fp     op      vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u          ; 0.3 mA, slews 0.3 V into 40 fF in 40 ps
+xm_fn     on      vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u
 
 * ============================================================================
 * Wire loads
@@ -53,7 +65,9 @@ cw_gp     gp      vss  3f     ; wire estimate, 20 um of Metal2 to both latches
 cw_gn     gn      vss  3f     ; wire estimate, 20 um of Metal2 to both latches
 cw_mp     mp      vss  2f     ; wire estimate, 15 um of Metal3
 cw_mn     mn      vss  2f     ; wire estimate, 15 um of Metal3
-cw_op     op      vss  3f     ; wire estimate, 20 um of Metal3
-cw_on     on      vss  3f     ; wire estimate, 20 um of Metal3
+cw_sp     sp      vss  2f     ; wire estimate, 15 um of Metal3
+cw_sn     sn      vss  2f     ; wire estimate, 15 um of Metal3
+cw_op     op      vss  3f     ; wire estimate, 20 um of Metal3 to the next stage
+cw_on     on      vss  3f     ; wire estimate, 20 um of Metal3 to the next stage
 
 .ends div2

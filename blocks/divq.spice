@@ -54,7 +54,8 @@ xrl_sn    vcc     qn      vss  rppd  w=6u  l=3.2u  b=0
 * Q dummy load
 * ============================================================================
 
-* Q drives a whole copy of div2, loaded like div2 by the next clock input.
+* Q drives a whole copy of div2 with its output followers, loaded like div2 by
+* the next clock input.
 * A copy of the clock stage alone left I and Q 0.7 deg apart, because the
 * input current of the div2 clock pairs depends on its latches switching.
 xcd_p     qp      dgp     cap_cmim  w=10u  l=10u
@@ -86,8 +87,13 @@ xqd_2h2   dop     don     de2h vss   npn13G2  Nx=1
 xrd_sp    vcc     dop     vss  rppd  w=1u  l=2.58u  b=0
 xrd_sn    vcc     don     vss  rppd  w=1u  l=2.58u  b=0
 
-xcd_lp    dop     vss     cap_cmim  w=4.5u l=4.5u                 ; next div2 clock input
-xcd_ln    don     vss     cap_cmim  w=4.5u l=4.5u
+xqd_fp    vcc     dop     dfp  vss   npn13G2  Nx=1
+xqd_fn    vcc     don     dfn  vss   npn13G2  Nx=1
+xmd_fp    dfp     vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u
+xmd_fn    dfn     vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u
+
+xcd_lp    dfp     vss     cap_cmim  w=4.5u l=4.5u                 ; next div2 clock input
+xcd_ln    dfn     vss     cap_cmim  w=4.5u l=4.5u
 
 * ============================================================================
 * Wire loads
@@ -103,7 +109,9 @@ cw_dgp    dgp     vss  3f     ; wire estimate, 20 um of Metal2 to both latches
 cw_dgn    dgn     vss  3f     ; wire estimate, 20 um of Metal2 to both latches
 cw_dmp    dmp     vss  2f     ; wire estimate, 15 um of Metal3
 cw_dmn    dmn     vss  2f     ; wire estimate, 15 um of Metal3
-cw_dop    dop     vss  3f     ; wire estimate, 20 um of Metal3
-cw_don    don     vss  3f     ; wire estimate, 20 um of Metal3
+cw_dop    dop     vss  2f     ; wire estimate, 15 um of Metal3
+cw_don    don     vss  2f     ; wire estimate, 15 um of Metal3
+cw_dfp    dfp     vss  3f     ; wire estimate, 20 um of Metal3
+cw_dfn    dfn     vss  3f     ; wire estimate, 20 um of Metal3
 
 .ends divq

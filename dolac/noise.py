@@ -239,6 +239,52 @@ class Loop:
         return float(180 + np.degrees(np.angle(self.open_loop([self.bandwidth()])[0])))
 
 
+def fit_filter(frequencies, admittance, passes=6) -> tuple:
+    """R1, C1 and C2 of a series R1 C1 branch beside C2, from the admittance at the control node.
+
+    Y (1 + s R1 C1) = s (C1 + C2) + s^2 R1 C1 C2 is linear in R1 C1, C1 + C2 and
+    R1 C1 C2. Each pass solves it by least squares with every row divided by
+    Y (1 + s R1 C1) of the pass before, so the error that is minimised is the
+    relative error of Y at every frequency alike.
+    """
+    f = _offsets(frequencies)
+    try:
+        y = np.asarray(admittance, dtype=complex).ravel()
+    except (TypeError, ValueError):
+        raise ValueError("admittance is not numeric") from None
+    if y.size != f.size:
+        raise ValueError(f"{f.size} frequencies against {y.size} admittances")
+    if f.size < 3 or not np.all(np.isfinite(y)):
+        raise ValueError("three finite admittances at least are needed")
+    if np.any(np.abs(y) <= 0):
+        raise ValueError("an admittance is zero")
+    s = 2j * np.pi * f
+    basis = np.column_stack((-s * y, s, s ** 2))
+    tau = 0.0
+    for _ in range(passes):
+        weight = 1 / np.abs(y * (1 + s * tau))
+        rows = basis * weight[:, None]
+        rows = np.concatenate([rows.real, rows.imag])
+        target = np.concatenate([(y * weight).real, (y * weight).imag])
+        norms = np.linalg.norm(rows, axis=0)
+        solution, *_ = np.linalg.lstsq(rows / norms, target, rcond=None)
+        tau, total, product = solution / norms
+        if tau <= 0 or total <= 0 or product <= 0:
+            raise ValueError("the admittance is not that of a series RC beside a capacitor")
+    c2 = product / tau
+    c1 = total - c2
+    if c1 <= 0:
+        raise ValueError("the fit gives no integrating capacitor")
+    return float(tau / c1), float(c1), float(c2)
+
+
+def pump_current(up, down) -> float:
+    """Pump gain current in A, the mean of the up and down source currents."""
+    up = _positive(up, "up current")
+    down = _positive(down, "down current")
+    return (up + down) / 2
+
+
 def phase_noise_of(transfer, density) -> np.ndarray:
     """Single-sideband phase noise in 1/Hz from a one-sided source density and its transfer."""
     density = np.asarray(density, dtype=float)
@@ -275,3 +321,38 @@ def jitter_floor(sigma_s, carrier_hz) -> float:
     if sigma_s < 0:
         raise ValueError("sigma_s must not be negative")
     return (2 * np.pi * carrier * sigma_s) ** 2 / carrier
+
+
+# ============================================================================
+# Figures of the free-running oscillator
+# ============================================================================
+
+def level_at(offsets_hz, density, offset_hz) -> float:
+    """Phase-noise density in 1/Hz at one offset, interpolated in log-log."""
+    offsets = _offsets(offsets_hz)
+    density = _array(density, "density", minimum=2)
+    _same_length(offsets, density)
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets_hz is not strictly increasing")
+    if np.any(density <= 0):
+        raise ValueError("a phase-noise density must be positive")
+    offset = _positive(offset_hz, "offset_hz")
+    if not offsets[0] <= offset <= offsets[-1]:
+        raise ValueError(f"{offset:g} Hz lies outside {offsets[0]:g} to {offsets[-1]:g} Hz")
+    return float(np.exp(np.interp(np.log(offset), np.log(offsets), np.log(density))))
+
+
+def figure_of_merit(l_dbc, carrier_hz, offset_hz, power_w) -> float:
+    """L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW), in dBc/Hz."""
+    try:
+        level = float(l_dbc)
+    except (TypeError, ValueError):
+        raise ValueError("l_dbc is not a number") from None
+    if not np.isfinite(level):
+        raise ValueError("l_dbc is not finite")
+    carrier = _positive(carrier_hz, "carrier_hz")
+    offset = _positive(offset_hz, "offset_hz")
+    if offset >= carrier:
+        raise ValueError("the offset must lie below the carrier")
+    power = _positive(power_w, "power_w")
+    return level - 20 * np.log10(carrier / offset) + 10 * np.log10(power / 1e-3)

@@ -4,16 +4,19 @@
 """The 16 GHz oscillator as the benches run it: coil, vco, aac and bias, with
 the quadrature divider as the tank's load. The tank starts from a short current
 kick with vtail and vctrl preset, so the amplitude loop settles in about 4 ns.
+A run given a preset state from settled() starts near its settled frequency
+and can be timed after about 1 ns.
 
 Every run names its corner through dolac.spice. A run that fails, or a tank that
 does not oscillate, raises spice.SpiceError.
 """
 
 from dataclasses import dataclass
+from itertools import combinations
 
 import numpy as np
 
-from dolac import measure, spice
+from dolac import measure, netlist, spice
 
 # ============================================================================
 # Operating point
@@ -29,6 +32,23 @@ TRIM_DEFAULT   = 8
 KICK           = 2e-3         # start-up current pulse into the tank, A
 VTAIL_PRESET   = 0.8
 DIVIDER_LOAD   = 20e-15       # next stage on each divq output
+KICK_PER_VOLT  = 45e-3        # kick that starts the tank near a given peak, A per V
+
+# Preset start. Loop and bias nodes are carried at their settled mean. The
+# varactors pump charge onto the charge nodes as the tank starts, and those nodes
+# take 5 to 40 ns to bleed it off through their bias resistors, so they are
+# preset short of their DC value by the jump that a settled run shows. The
+# varactor gates bleed theirs in about 1.5 ns, so their jump is read early.
+LOOP_NODES     = ("vtail", "xaac.de")
+BIAS_NODES     = ("xvco.vbc",)
+CHARGE_NODES   = ("vbvar", "xvco.vtc")
+GATE_NODES     = ("xvco.gp", "xvco.gn", "xvco.hp", "xvco.hn")
+
+# The tail device's gate takes a step of about 10 mV through its overlap
+# capacitance as the emitters rise with the swing, so vtail is preset short of its
+# settled value by the step that a run shows over START_STEP.
+STEP_NODES     = ("vtail",)
+START_STEP     = (0.1e-9, 0.4e-9)
 
 SAVE = ["v(tp)", "v(tn)", "v(vtail)", "v(vctrl)", "v(vctrl_set)", "v(amp_lo)", "v(amp_hi)",
         "i(vvcc)", "i(vvdd)", "i(vdivider)", "i(vcp_sense)"]
@@ -73,6 +93,23 @@ def _vctrl_source(points, settle, dwell) -> str:
     return f"Vctrl_set vctrl_set 0 pwl({text})"
 
 
+def _band_sources(band: int, band_steps, high: float) -> list:
+    if not band_steps:
+        return [_logic(f"b{k}", f"b{k}", bool(band >> k & 1)) for k in range(5)]
+    edge = 20e-12
+    lines = []
+    for k in range(5):
+        level = [0.0, high]
+        pairs, previous = [(0.0, level[band >> k & 1])], band
+        for time, code in band_steps:
+            if (code >> k & 1) != (previous >> k & 1):
+                pairs += [(time, level[previous >> k & 1]), (time + edge, level[code >> k & 1])]
+            previous = code
+        text = " ".join(f"{t:.4e} {v:.4f}" for t, v in pairs)
+        lines.append(f"Vb{k} b{k} 0 pwl({text})")
+    return lines
+
+
 def _has_divider(corner_: spice.Corner) -> bool:
     return ".subckt divq" in corner_.netlist.read_text().lower()
 
@@ -80,6 +117,7 @@ def _has_divider(corner_: spice.Corner) -> bool:
 def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = None,
          vtail: float | None = None, vtail_preset: float = VTAIL_PRESET,
          settle: float = SETTLE, dwell: float = DWELL, enable_at: float | None = None,
+         preset: dict | None = None, kick: float = KICK, band_steps=(),
          corner_: spice.Corner | None = None) -> str:
     """Circuit text of the oscillator with its load and presets, without an analysis line.
 
@@ -87,9 +125,13 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
     given, the tail is driven by a bench source at that voltage (the frozen tail) and
     the amplitude loop's output drives only its own node. With enable_at given, en
     rises at that time, with the bias already on, instead of the preset start.
+    preset adds initial voltages (node name to V) to the preset start, and kick is
+    the peak of the start-up current pulse in A. band_steps holds (time, band)
+    pairs at which the band code changes after the start.
     """
-    if not 0 <= band <= 31:
-        raise ValueError(f"band {band} outside 0 to 31")
+    for code in [band] + [code for _, code in band_steps]:
+        if not 0 <= code <= 31:
+            raise ValueError(f"band {code} outside 0 to 31")
     if not 0 <= trim <= 15:
         raise ValueError(f"trim {trim} outside 0 to 15")
     corner_ = corner_ or spice.corner()
@@ -105,7 +147,7 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
         _logic("bias_en", "bias_en", True),
         _logic("en", "en", True) if enable_at is None else
         f"Ven en 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 50e-12:.4e} {corner_.vdd})",
-        *[_logic(f"b{k}", f"b{k}", bool(band >> k & 1)) for k in range(5)],
+        *_band_sources(band, band_steps, corner_.vdd),
         *[_logic(f"trim{k}", f"trim{k}", bool(trim >> k & 1)) for k in range(4)],
         "",
         "* control voltage through the filter's impedance",
@@ -127,14 +169,115 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
     ]
     if vtail is not None:
         lines += ["", "* frozen tail", f"Vtail_frozen vtail 0 {vtail:.6f}"]
-    kick = 0.0 if enable_at is None else enable_at
-    before = "" if enable_at is None else f"{kick:.4e} 0 "
+    start = 0.0 if enable_at is None else enable_at
+    before = "" if enable_at is None else f"{start:.4e} 0 "
     lines += ["", "* start-up kick and presets",
-              f"Ikick tn tp pwl(0 0 {before}{kick + 10e-12:.4e} {KICK:g} {kick + 30e-12:.4e} 0)"]
+              f"Ikick tn tp pwl(0 0 {before}{start + 10e-12:.4e} {kick:g} {start + 30e-12:.4e} 0)"]
     if enable_at is None:
-        lines.append(f".ic v({tail_node})={vtail_preset if vtail is None else vtail:.4f} "
-                     f"v(vctrl)={points[0]}")
+        held = {tail_node: vtail_preset if vtail is None else vtail, "vctrl": points[0]}
+        for node, value in (preset or {}).items():
+            node = node.lower()
+            if node in ("tp", "tn"):
+                raise ValueError("the tank can't be preset through .ic, because the coil shorts it")
+            if node == "vtail" and vtail is not None:
+                continue
+            held[node] = value
+        lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in held.items()))
     return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Preset start
+# ============================================================================
+
+def preset_nodes(corner_: spice.Corner | None = None) -> tuple:
+    """The preset nodes that the corner's netlist holds, as vector names v(...).
+
+    A node inside a block (xvco.vtc) is kept only while that block still has it,
+    because saving a missing vector stops ngspice.
+    """
+    corner_ = corner_ or spice.corner()
+    cells = netlist.subcircuits(corner_.netlist.read_text())
+    placed = {"xvco": "vco", "xaac": "aac"}
+    found = []
+    for node in LOOP_NODES + BIAS_NODES + CHARGE_NODES + GATE_NODES:
+        instance, _, inner = node.rpartition(".")
+        cell = cells.get(placed.get(instance, ""))
+        if not instance or cell and inner in {n for d in cell.devices for n in d.nodes}:
+            found.append(f"v({node})")
+    return tuple(found)
+
+
+def settled(result, start: float, stop: float, nodes, operating: dict | None = None,
+            step: bool = True) -> dict:
+    """Initial voltages that start a run near the state that result reached over start..stop.
+
+    Loop and bias nodes take their mean there, less the step over START_STEP for
+    a step node. A charge node x takes x(0) + operating[x] - mean and a gate node
+    operating[x] less its jump over START_STEP, where operating holds the DC value
+    with the tank at rest (x(0) of result when operating is None), so that the
+    jump at start-up lands each there. step=False leaves out the step, for a run
+    that did not start from a preset state.
+    """
+    chosen = _cycles(result, start, stop)
+    early = _window(result, *START_STEP)
+    preset = {}
+    for vector in nodes:
+        node = vector[2:-1] if vector.startswith("v(") else vector
+        wave = result[f"v({node})"]
+        mean = float(np.mean(wave[chosen]))
+        if node in CHARGE_NODES:
+            rest = float(wave[0]) if operating is None else operating[node]
+            preset[node] = float(wave[0]) + rest - mean
+        elif node in GATE_NODES:
+            rest = float(wave[0]) if operating is None else operating[node]
+            preset[node] = rest - (float(np.mean(wave[early])) - float(wave[0]))
+        elif node in STEP_NODES and step:
+            preset[node] = mean - (float(np.mean(wave[early])) - float(wave[0]))
+        else:
+            preset[node] = mean
+    return preset
+
+
+def strays(result, vctrl: float, start: float, stop: float, limit: float) -> bool:
+    """True when vctrl's mean over start..stop is further than limit from vctrl.
+
+    A preset state can start a transient off a cliff (one anchor at slow took
+    vctrl to -1.5 V on its first step), and such a run must not be timed.
+    """
+    return abs(float(np.mean(result["v(vctrl)"][_window(result, start, stop)])) - vctrl) > limit
+
+
+def _cycles(result, start, stop):
+    """Samples over the whole tank cycles between start and stop, so that means carry no ripple."""
+    t = result["time"]
+    chosen = _window(result, start, stop)
+    try:
+        edges = measure.crossings(t[chosen], (result["v(tp)"] - result["v(tn)"])[chosen])
+    except ValueError:
+        edges = []
+    if len(edges) < 2:
+        raise spice.SpiceError(f"{result.name}: no whole tank cycle between {start:g} and {stop:g} s")
+    return _window(result, edges[0], edges[-1])
+
+
+def extrapolated(means, ratio_max: float = 0.85) -> float:
+    """Final value of an exponential settling from three means over equal, consecutive windows.
+
+    Falls back to the last mean when the three do not settle monotonically, or
+    settle so slowly (ratio of steps above ratio_max) that the estimate would
+    mostly carry their noise.
+    """
+    first, second, third = (float(m) for m in means)
+    if not all(np.isfinite([first, second, third])):
+        raise ValueError("means must be finite")
+    steps = (second - first, third - second)
+    if steps[0] == 0 or steps[1] * steps[0] <= 0:
+        return third
+    ratio = steps[1] / steps[0]
+    if ratio > ratio_max:
+        return third
+    return third + steps[1] * ratio / (1 - ratio)
 
 
 # ============================================================================
@@ -177,41 +320,68 @@ def simulate(name: str, body: str, save=(), corner_: spice.Corner | None = None)
 def run(band: int, vctrl_points=VCTRL_POINTS, trim: int = TRIM_DEFAULT,
         temp: float | None = None, vtail: float | None = None,
         vtail_preset: float = VTAIL_PRESET, name: str | None = None, save=(),
-        settle: float = SETTLE, corner_: spice.Corner | None = None):
+        settle: float = SETTLE, corner_: spice.Corner | None = None,
+        dwell: float = DWELL, measure_time: float = MEASURE,
+        preset: dict | None = None, kick: float = KICK):
     """One transient stepping vctrl through vctrl_points; returns (points, result).
 
-    Each point is timed over the last MEASURE of its dwell, and save adds vectors
-    to the default set.
+    Each point is timed over the last measure_time of its dwell, and save adds
+    vectors to the default set. preset and kick go to deck().
     """
     corner_ = corner_ or spice.corner()
     points = [float(v) for v in vctrl_points]
-    stop = settle + len(points) * DWELL
-    body = deck(band, points, trim, temp, vtail, vtail_preset, settle=settle, corner_=corner_)
+    stop = settle + len(points) * dwell
+    body = deck(band, points, trim, temp, vtail, vtail_preset, settle=settle, dwell=dwell,
+                preset=preset, kick=kick, corner_=corner_)
     body += f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\n"
     name = name or f"osc_b{band:02d}_t{trim:02d}" + ("" if temp is None else f"_{temp:+.0f}C")
-    result = simulate(name, body, save=list(SAVE) + list(save), corner_=corner_)
-    measured = [_point(result, v, *window(k, settle)) for k, v in enumerate(points)]
+    result = simulate(name, body, save=list(dict.fromkeys(SAVE + list(save))), corner_=corner_)
+    measured = [_point(result, v, *window(k, settle, dwell, measure_time))
+                for k, v in enumerate(points)]
     return measured, result
 
 
-def vctrl_capacitance(result, points, at) -> list:
+def sweep(bands, vctrl: float, dwells, trim: int = TRIM_DEFAULT, measure_time: float = MEASURE,
+          preset: dict | None = None, kick: float = KICK, save=(), name: str | None = None,
+          corner_: spice.Corner | None = None):
+    """One transient stepping the band code through bands at one vctrl; returns (points, result).
+
+    Band k holds for dwells[k] and is timed over the last measure_time of it. The
+    run starts from the preset state at bands[0].
+    """
+    corner_ = corner_ or spice.corner()
+    bands, dwells = [int(b) for b in bands], [float(d) for d in dwells]
+    if not bands or len(dwells) != len(bands) or min(dwells) < measure_time:
+        raise ValueError("one dwell a band, each at least measure_time")
+    ends = np.cumsum(dwells)
+    steps = [(float(t), b) for t, b in zip(ends[:-1], bands[1:])]
+    body = deck(bands[0], [vctrl], trim, preset=preset, kick=kick, band_steps=steps,
+                corner_=corner_)
+    body += f".tran {STEP:.4e} {ends[-1]:.4e} 0 {STEP:.4e}\n"
+    name = name or f"sweep_b{bands[0]:02d}_{round(vctrl * 100):03d}"
+    result = simulate(name, body, save=list(dict.fromkeys(SAVE + list(save))), corner_=corner_)
+    return [_point(result, vctrl, end - measure_time, end) for end in ends], result
+
+
+def vctrl_capacitance(result, points, at, settle: float = SETTLE, dwell: float = DWELL) -> list:
     """Capacitance at vctrl in F from the charge through the source resistor at each step."""
     t = result["time"]
     current = (result["v(vctrl_set)"] - result["v(vctrl)"]) / VCTRL_SOURCE
     chords, middles = [], []
     for k in range(1, len(points)):
-        start = SETTLE + k * DWELL
-        chosen = (t >= start) & (t <= start + DWELL)
+        start = settle + k * dwell
+        chosen = (t >= start) & (t <= start + dwell)
         charge = np.trapezoid(current[chosen], t[chosen])
         chords.append(charge / (points[k] - points[k - 1]))
         middles.append((points[k] + points[k - 1]) / 2)
     return [float(np.interp(x, middles, chords)) for x in at]
 
 
-def window(k: int, settle: float = SETTLE) -> tuple:
+def window(k: int, settle: float = SETTLE, dwell: float = DWELL,
+           measure_time: float = MEASURE) -> tuple:
     """Start and end in s of the timed part of the k-th control voltage."""
-    end = settle + (k + 1) * DWELL
-    return end - MEASURE, end
+    end = settle + (k + 1) * dwell
+    return end - measure_time, end
 
 
 def measure_band(band: int, vctrl_points=VCTRL_POINTS, trim: int = TRIM_DEFAULT,
@@ -261,18 +431,19 @@ def flags(result, corner_: spice.Corner) -> tuple:
 
 
 def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
-                save=(), corner_: spice.Corner | None = None):
+                save=(), corner_: spice.Corner | None = None, **options):
     """Binary search on trim as the TRIM state runs it, until amp_lo = amp_hi = 0.
 
     A higher code lowers the amplitude set point and so vtail. Returns the code,
-    its Point and its run; raises when no code clears both flags.
+    its Point and its run; raises when no code clears both flags. options go to
+    run() (settle, dwell, measure_time).
     """
     corner_ = corner_ or spice.corner()
     code, step, visited = TRIM_DEFAULT, TRIM_DEFAULT // 2, []
     label = "" if temp is None else f"_{temp:+.0f}C"
     while True:
         points, result = run(band, [vctrl], trim=code, temp=temp, save=save,
-                             name=f"trim_search{label}_t{code:02d}", corner_=corner_)
+                             name=f"trim_search{label}_t{code:02d}", corner_=corner_, **options)
         visited.append(code)
         low, high = flags(result, corner_)
         if not low and not high:
@@ -281,3 +452,90 @@ def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
             raise TrimError(f"no trim code clears both flags (tried {visited})", code)
         code = code + step if high else code - step
         step //= 2
+
+
+# ============================================================================
+# Coverage and stress
+# ============================================================================
+
+VARACTORS      = ("xvco.xmv", "xvco.xmc")     # tuning and compensation varactors
+SWITCHES       = ("xvco.xms",)                # bank switches
+STRESS_BLOCKS  = ("vco", "aac", "bias")
+
+
+def coverage(bottom, top) -> dict:
+    """Band edges in code order: lowest and highest frequency, overlap of each pair and band steps.
+
+    bottom and top hold each band's frequency at the lowest and highest control
+    voltage. The overlap of bands k and k+1 is (top[k] - bottom[k+1]) over the
+    narrower span, in %, negative for a gap. A band that starts or ends below the
+    one before it is out of order, and its overlap is given as negative.
+    """
+    bottom = np.asarray(bottom, dtype=float)
+    top = np.asarray(top, dtype=float)
+    if bottom.ndim != 1 or bottom.shape != top.shape or bottom.size < 2:
+        raise ValueError("bottom and top must hold one frequency a band, two bands at least")
+    if not np.all(np.isfinite(bottom)) or not np.all(np.isfinite(top)):
+        raise ValueError("band edges must be finite")
+    span = top - bottom
+    if np.any(span <= 0):
+        raise ValueError(f"band {int(np.argmin(span))} falls in frequency as vctrl rises")
+    narrower = np.minimum(span[:-1], span[1:])
+    overlap = (top[:-1] - bottom[1:]) / narrower * 100
+    backwards = (bottom[1:] < bottom[:-1]) | (top[1:] < top[:-1])
+    overlap = np.where(backwards, -np.abs(overlap), overlap)
+    return {"f_low": float(bottom.min()),
+            "f_high": float(top.max()),
+            "overlap_pct": [float(x) for x in overlap],
+            "step": [float(x) for x in ((bottom[1:] - bottom[:-1]) + (top[1:] - top[:-1])) / 2]}
+
+
+def stress_devices(corner_: spice.Corner | None = None, blocks=STRESS_BLOCKS) -> list:
+    """(label, model, four nets) of every LV MOS in blocks, as placed in the oscillator deck."""
+    corner_ = corner_ or spice.corner()
+    cells = netlist.subcircuits(corner_.netlist.read_text())
+    placed = [entry for entry in netlist.instances(deck(16, corner_=corner_), cells)
+              if entry[2] in blocks]
+    devices = netlist.terminals(cells, placed, models=netlist.LV_MOS)
+    if not devices:
+        raise spice.SpiceError(f"no LV MOS found in {', '.join(blocks)}")
+    return devices
+
+
+def stress_vectors(devices) -> list:
+    """Vector names that stress_peaks needs."""
+    return sorted({f"v({net})" for _, _, nets in devices for net in nets if net != "0"})
+
+
+def terminal_peak(waves) -> float:
+    """Largest absolute difference between any two of waves over time; None stands for ground."""
+    length = {np.size(w) for w in waves if w is not None}
+    if len(length) != 1 or 0 in length:
+        raise ValueError("terminal waves must be non-empty and of one length")
+    zero = np.zeros(length.pop())
+    arrays = [zero if w is None else np.asarray(w, dtype=float) for w in waves]
+    if len(arrays) < 2 or not all(np.all(np.isfinite(a)) for a in arrays):
+        raise ValueError("two finite terminal waves at least are needed")
+    return max(float(np.max(np.abs(a - b))) for a, b in combinations(arrays, 2))
+
+
+def stress_peaks(result, devices, start: float, stop: float) -> dict:
+    """Peak terminal-pair voltage of each device over start..stop, by label."""
+    chosen = _window(result, start, stop)
+    peaks = {}
+    for label, _, nets in devices:
+        waves = [None if net == "0" else result[f"v({net})"][chosen] for net in nets]
+        peaks[label] = terminal_peak(waves)
+    return peaks
+
+
+def stress_summary(peaks: dict) -> dict:
+    """varactor, switch and lv peaks in V, and the label of the worst LV device."""
+    if not peaks:
+        raise ValueError("no device peaks")
+    varactor = [v for k, v in peaks.items() if k.startswith(VARACTORS)]
+    switch = [v for k, v in peaks.items() if k.startswith(SWITCHES)]
+    if not varactor or not switch:
+        raise ValueError("no varactor or no bank switch among the devices")
+    worst = max(peaks, key=peaks.get)
+    return {"varactor": max(varactor), "switch": max(switch), "lv": peaks[worst], "worst": worst}

@@ -191,6 +191,49 @@ def test_loop_refuses_bad_values():
         noise.Loop(icp=-ICP, r1=R1, c1=C1, c2=C2, kvco=KVCO, divide=DIVIDE)
 
 
+def test_filter_fit_recovers_its_parts():
+    f = np.logspace(3, 9, 61)
+    s = 2j * np.pi * f
+    admittance = s * C2 + s * C1 / (1 + s * R1 * C1)
+    r1, c1, c2 = noise.fit_filter(f, admittance)
+    assert r1 == pytest.approx(R1, rel=1e-6)
+    assert c1 == pytest.approx(C1, rel=1e-6)
+    assert c2 == pytest.approx(C2, rel=1e-6)
+
+
+def test_filter_fit_keeps_unequal_capacitors_apart():
+    f = np.logspace(3, 9, 61)
+    s = 2j * np.pi * f
+    r1, c1, c2 = noise.fit_filter(f, s * C1 + s * C2 / (1 + s * R1 * C2))
+    assert c1 == pytest.approx(C2, rel=1e-6)
+    assert c2 == pytest.approx(C1, rel=1e-6)
+    assert r1 == pytest.approx(R1, rel=1e-6)
+
+
+def test_filter_fit_refuses_what_is_no_filter():
+    f = np.logspace(3, 9, 61)
+    s = 2j * np.pi * f
+    with pytest.raises(ValueError):
+        noise.fit_filter(f, np.full(f.size, 1 / R1))
+    with pytest.raises(ValueError):
+        noise.fit_filter(f, -s * C1)
+    with pytest.raises(ValueError):
+        noise.fit_filter(f[:2], s[:2] * C1)
+    with pytest.raises(ValueError):
+        noise.fit_filter(f, np.full(f.size, np.nan))
+    with pytest.raises(ValueError):
+        noise.fit_filter(f, s[:-1] * C1)
+
+
+def test_pump_current_is_the_mean_of_both_sources():
+    assert noise.pump_current(104e-6, 96e-6) == pytest.approx(100e-6)
+    assert noise.pump_current(96e-6, 104e-6) == pytest.approx(100e-6)
+    with pytest.raises(ValueError):
+        noise.pump_current(100e-6, -100e-6)
+    with pytest.raises(ValueError):
+        noise.pump_current(None, 100e-6)
+
+
 def test_phase_noise_of_a_source():
     assert noise.phase_noise_of(np.array([2.0]), np.array([1e-12]))[0] == pytest.approx(2e-12)
     with pytest.raises(ValueError):
@@ -233,3 +276,32 @@ def test_halving_the_carrier_takes_6_db():
     at_out = measure.integrated_jitter([1e4, 1e8], noise.to_dbc([level * 1e-2, level]) - 20 * np.log10(2),
                                        1e4, 1e8, F_OUT)
     assert at_out == pytest.approx(at_vco, rel=1e-9)
+
+
+# ============================================================================
+# Free-running oscillator figures
+# ============================================================================
+
+def test_level_at_follows_a_power_law():
+    offsets = np.array([1e4, 1e5, 1e7])
+    density = 1e-10 * (1e4 / offsets) ** 2
+    assert noise.level_at(offsets, density, 1e6) == pytest.approx(1e-14, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.level_at(offsets, density, 1e8)
+    with pytest.raises(ValueError):
+        noise.level_at(offsets, -density, 1e6)
+    with pytest.raises(ValueError):
+        noise.level_at(offsets[::-1], density, 1e6)
+
+
+def test_figure_of_merit():
+    fom = noise.figure_of_merit(-100.0, 16e9, 1e6, 10e-3)
+    assert fom == pytest.approx(-100.0 - 20 * np.log10(16e3) + 10.0, abs=1e-9)
+    assert fom == pytest.approx(-174.08, abs=0.01)
+    assert noise.figure_of_merit(-100.0, 16e9, 1e6, 1e-3) == pytest.approx(fom - 10.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        noise.figure_of_merit(-100.0, 1e6, 16e9, 10e-3)
+    with pytest.raises(ValueError):
+        noise.figure_of_merit(-100.0, 16e9, 1e6, 0.0)
+    with pytest.raises(ValueError):
+        noise.figure_of_merit(float("nan"), 16e9, 1e6, 10e-3)

@@ -31,3 +31,7 @@ the PMOS mirror of the NMOS half. The PMOS drains then sit near 0.3 V, and the
 half works down to vctrl 0.2 V. The follower keeps the plain form, because its
 output equals its input. In a scratch DC sweep at tt the up and down currents
 differ by less than 0.1 % from 0.2 to 0.95 V, and by 0.3 % at 1.0 V.
+
+At the slow corner and vctrl 1.0 V the up source later needed twice its
+width, because the amplifier reached the bottom of its range there. That
+case is in ``cp-mirror-temperature``.

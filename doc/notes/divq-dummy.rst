@@ -26,9 +26,9 @@ change roles every half cycle. A fixed emitter bias does not reproduce that.
 
 The dummy is now a whole copy of div2, biased from vb_cml like div2, with
 its outputs loaded by cap_cmim capacitors that stand for the next clock input.
-It draws the same 1 mA as div2, because the tail current flows through the
-latches in either case. The results of the quad testbench
-with mismatch off are given in the table below (schematic).
+It draws the same current as div2, output followers included, because the
+tail current flows through the latches in either case. The results of the
+quad testbench with mismatch off are given in the table below (schematic).
 
 ===========  ==============  =================
 corner       error at divq   error at obuf

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py  cocotb bench of the control logic on Icarus
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import shutil
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT     = Path(__file__).resolve().parent.parent
+RTL      = ROOT / "rtl"
+BENCH    = ROOT / "tests" / "logic"
+CASES    = ROOT / "tests" / "cases"
+MODULE   = "bench"
+TOPLEVEL = "dolac_logic"
+CORNERS  = ("tt", "slow", "fast")
+
+# The root goes last so that PYTHONPATH, when set, comes first.
+sys.path.append(str(ROOT))
+sys.path.append(str(BENCH))
+
+
+class BenchError(Exception):
+    pass
+
+
+# ============================================================================
+# Cases
+# ============================================================================
+
+def declared_cases():
+    """Names of the cocotb tests in the bench module, in file order."""
+    text = (BENCH / f"{MODULE}.py").read_text()
+    names = re.findall(r"^@cocotb\.test\([^)]*\)\s*\nasync def (\w+)", text, re.M)
+    if not names:
+        raise BenchError(f"no cocotb cases in {BENCH / MODULE}.py")
+    return names
+
+
+def read_results(path):
+    """Each test case of a cocotb results file with its failure message, or None."""
+    if not path.is_file():
+        raise BenchError(f"no results file {path}: the simulation did not run")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"garbled results file {path}: {error}") from error
+    results = {}
+    for case in tree.iter("testcase"):
+        failure = case.find("failure")
+        if failure is None:
+            failure = case.find("error")
+        message = None
+        if failure is not None:
+            message = (failure.get("message") or failure.text or "failed").strip()
+        results[case.get("name")] = message
+    return results
+
+
+def check_fits():
+    """Every corner's model fit must load before any case runs."""
+    try:
+        from dolac.model import Fit
+    except ImportError as error:
+        raise BenchError(f"the edge model cannot be imported: {error}") from error
+    for corner in CORNERS:
+        try:
+            fit = Fit.load(CASES / f"model_{corner}.txt")
+        except ValueError as error:
+            raise BenchError(f"model fit of {corner}: {error}") from error
+        if fit.corner != corner:
+            raise BenchError(f"model_{corner}.txt holds the fit of corner {fit.corner}")
+
+
+# ============================================================================
+# Simulation
+# ============================================================================
+
+def simulate(folder):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog or vvp is not installed")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed: {error}") from error
+
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources:
+        raise BenchError(f"no SystemVerilog sources in {RTL}")
+
+    runner = get_runner("icarus")
+    results = folder / "results.xml"
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
+                     always=True, timescale=("1ps", "1ps"), log_file=folder / "build.log")
+        runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
+                    test_dir=BENCH, results_xml=str(results), timescale=("1ps", "1ps"),
+                    log_file=folder / "sim.log", seed=1)
+    except SystemExit as error:
+        if not results.is_file():
+            raise BenchError(f"simulation exited with {error.code}, see {folder}/sim.log") from error
+    except Exception as error:
+        raise BenchError(f"simulation failed: {error}") from error
+    return results
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    try:
+        names = declared_cases()
+        check_fits()
+        results = read_results(simulate(folder))
+        missing = [name for name in names if name not in results]
+        if missing:
+            raise BenchError(f"cases that did not run: {', '.join(missing)}")
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 2
+
+    failures = 0
+    for name in names:
+        message = results[name]
+        if message is None:
+            print(f"case {name}: pass", file=sys.stderr)
+        else:
+            failures += 1
+            print(f"case {name}: FAIL {message.splitlines()[0][:300]}", file=sys.stderr)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {failures}")
+    print(f"cases = {len(names)}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
