@@ -15,7 +15,7 @@ from dolac import measure, netlist, oscillator, spice  # noqa: E402
 
 F_NOMINAL    = 16e9
 ROW_PEAK     = 0.3          # V peak per side, open circuit, as the fmax row defines it
-WINDOW_LOW   = 0.22         # V peak per side at the tank, lowest of the amplitude window
+WINDOW_LOW   = 0.28         # V peak per side at the tank, lowest of the amplitude window
 BAND         = 16
 VCTRL        = 0.6
 L_SIDE       = 0.175e-9     # half of the 0.35 nH differential coil

@@ -13,32 +13,73 @@ BAND         = 16
 VCTRL        = 0.6
 TEMPERATURES = (-40, 0, 27, 50, 85, 105, 125)
 NOMINAL      = 27
+RETUNE       = 0.003
+WORKERS      = 2
 
 
-def sweep(corner, trim, vtail=None) -> list:
+def settled(corner, trim, temp, preset, name):
+    """The active loop at temp, run again from where vtail ended when the preset was far off.
+
+    The loop needs more than one run to pull vtail in from a distant preset at
+    the slow corner, and at -40 C a 10 mV error in vtail moves the frequency by
+    up to 15 MHz. A run whose vtail still moves by more than RETUNE over the
+    timed window is repeated from where it ended.
+    """
+    points, result = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail_preset=preset,
+                                    name=name, corner_=corner)
+    t = result["time"]
+    vtail = result["v(vtail)"][t >= t[-1] - oscillator.MEASURE]
+    end = float(vtail[-1])
+    if abs(end - vtail[0]) > RETUNE:
+        points, result = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail_preset=end,
+                                        name=name + "_again", corner_=corner)
+    return points[0]
+
+
+def chain(trim, temps, preset, corner_=None) -> list:
+    """Active points at temps in order, each preset from the one before."""
     points = []
-    for temp in TEMPERATURES:
-        label = "active" if vtail is None else "frozen"
-        measured, _ = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail=vtail,
-                                     name=f"drift_{label}_{temp:+d}C", corner_=corner)
-        points.append(measured[0])
+    for temp in temps:
+        point = settled(corner_, trim, temp, preset, f"drift_active_{temp:+d}C")
+        preset = point.vtail
+        points.append(point)
     return points
+
+
+def frozen(trim, temp, vtail, corner_=None):
+    measured, _ = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail=vtail,
+                                 name=f"drift_frozen_{temp:+d}C", corner_=corner_)
+    return measured[0]
+
+
+def task(kind, *args, corner_=None):
+    """One job of the bench's worker pool."""
+    return {"chain": chain, "frozen": frozen}[kind](*args, corner_=corner_)
 
 
 def main():
     corner = spice.corner()
 
     try:
-        trim, _, _ = oscillator.trim_search(BAND, VCTRL, corner_=corner)
+        trim, middle, _ = oscillator.trim_search(BAND, VCTRL, corner_=corner)
         clear = 1
     except oscillator.TrimError as error:
-        trim, clear = error.code, 0
-    active = sweep(corner, trim)
-    nominal = active[TEMPERATURES.index(NOMINAL)]
-    frozen = sweep(corner, trim, vtail=nominal.vtail)
+        trim, clear, middle = error.code, 0, None
+    start = oscillator.VTAIL_PRESET if middle is None else middle.vtail
+    nominal = settled(corner, trim, NOMINAL, start, f"drift_active_{NOMINAL:+d}C")
+    colder = [temp for temp in reversed(TEMPERATURES) if temp < NOMINAL]
+    hotter = [temp for temp in TEMPERATURES if temp > NOMINAL]
+    jobs = [(("chain", trim, colder, nominal.vtail), {}),
+            (("chain", trim, hotter, nominal.vtail), {})]
+    jobs += [(("frozen", trim, temp, nominal.vtail), {}) for temp in TEMPERATURES]
+    cold_side, hot_side, *held = spice.pool(task, jobs, corner_=corner, workers=WORKERS)
+    by_temp = {p_temp: p for p_temp, p in zip(colder + hotter, cold_side + hot_side)}
+    by_temp[NOMINAL] = nominal
+    active = [by_temp[temp] for temp in TEMPERATURES]
+    frozen_points = held
 
     loop_drift = measure.drift_ppm_per_c(TEMPERATURES, [p.frequency for p in active])
-    frozen_drift = measure.drift_ppm_per_c(TEMPERATURES, [p.frequency for p in frozen])
+    frozen_drift = measure.drift_ppm_per_c(TEMPERATURES, [p.frequency for p in frozen_points])
 
     figures = {
         "ppm_per_c":                 loop_drift,
@@ -48,7 +89,7 @@ def main():
         "f_27c_ghz":                 nominal.frequency / 1e9,
         "vtail_27c_v":               nominal.vtail,
     }
-    for temp, loop, held in zip(TEMPERATURES, active, frozen):
+    for temp, loop, held in zip(TEMPERATURES, active, frozen_points):
         tag = f"{'m' if temp < 0 else 'p'}{abs(temp):03d}c"
         figures[f"f_{tag}_ghz"] = loop.frequency / 1e9
         figures[f"amplitude_{tag}_v"] = loop.amplitude

@@ -1,31 +1,41 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pll.py  lock runs of the PLL at one corner
+# pll.py  edge model and lock runs of the PLL at one corner
 # ----------------------------------------------------------------------------
-"""Usage: pll.py loop
+"""Usage: pll.py model
+       pll.py loop
        pll.py whole [--stop-ns N]
        pll.py timing [--stop-ns N]
 
-loop    measures the oscillator, the feedback chain and the held control voltage at
-        the corner, trims the amplitude set point and picks the band for 16 GHz, then
-        makes the specification's two runs: the settling run (transistor bias, pfd,
-        cp and lpf around a stand-in for the oscillator and dividers fitted to those
-        measurements, reference 200 ps late) and ten reference cycles of the whole
-        transistor deck started in lock.
-whole   runs the whole transistor deck from the same start for stop-ns (a make
+model   measures the blocks at the corner (pump, detector, filter, oscillator
+        curves at five temperatures, held vctrl, amplitude flags, feedback chain),
+        writes the fit to model_fit.txt and runs the edge model: cold start, band
+        searches at -40 and 125 C with temperature ramps for three targets, and
+        the loop's bandwidth and phase margin at every operating point.
+loop    goes on from the same measurements to the specification's two runs: the
+        settling run (transistor bias, pfd, cp and lpf around a stand-in for the
+        oscillator and dividers fitted at the corner, reference 200 ps late) with
+        the edge model's phase errors beside it, and ten reference cycles of the
+        whole transistor deck started in lock.
+whole   runs the whole transistor deck from the held vctrl for stop-ns (a make
         target: about 8 CPU seconds a simulated ns at tt).
 timing  runs the first stop-ns of the whole deck and prints its CPU time.
 """
 
 import argparse
+import dataclasses
+import math
+import os
+import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from dolac import measure, oscillator, spice  # noqa: E402
+from dolac import measure, model, noise, oscillator, spice  # noqa: E402
 
 ROOT = spice.ROOT
 TOP = ROOT / "top" / "dolac.spice"
@@ -42,11 +52,64 @@ LOAD_SERIALIZER  = "60f"
 SETTLE_TOLERANCE = 5e-12
 FINAL_WINDOW     = 100e-9
 SETTLE_STOP      = 1.5e-6
+FIRST_FB         = 0.5e-9     # first fb edge of the settling run
 WHOLE_STEP       = 2e-12
 LOCK_STEP        = oscillator.STEP
 MODEL_TEMPERATURES = (-40, 0, 40, 85, 125)
 TRAN_OPTIONS     = "minbreak=1e-14"
 CURVE_POINTS     = (0.2, 0.35, 0.6, 0.85, 1.0)
+
+# oscillator runs of the model
+MODEL_SETTLE     = 3.0e-9
+MODEL_DWELL      = 2.0e-9
+MODEL_WINDOW     = 0.4e-9     # three of them end each dwell
+TAIL_WINDOWS     = 4          # windows at the end of a dwell that time the capacitance tail
+HELD_NODES       = ("vbvar", "xvco.vtc")
+SETTLE_RATIO     = 0.5        # largest step ratio that a dwell's three windows extrapolate
+BANK_BANDS       = (0, 31)
+BANK_POINTS      = (0.2, 0.6, 1.0)
+TRIM_CODES       = (0, 15)
+CHAIN_LOAD       = "12f"      # Cw_fb and the pfd's fb gates
+
+# block sweeps of the model
+PUMP_SWEEP       = (0.05, 1.15, 0.025)
+PUMP_HEADROOM    = 0.05       # the sweep stops this far below vdd
+PUMP_SWEEP_TEMPS = (125, -40, -33)
+PUMP_TEMPS       = (-40, 0, 27, 40, 85, 125)
+SWEEP_TEMPS      = (125, -40, -11)
+FALLBACK_TEMPS   = (-40, 0, 27, 40, 85, 125)
+POWER_RAMP       = 100e-9     # supplies' rise in a power-up transient
+POWER_STOP       = 4e-6
+POWER_SETTLED    = 2e-3       # V, most a settled node moves over the last eighth
+POWER_STEP       = 2e-9
+FLAG_SWEEP       = (0.3, 1.2, 0.01)     # the top follows the corner's vdd
+NODE_POINTS      = (0.2, 0.35, 0.6, 0.85, 1.0)
+NODE_FREQUENCY   = 20e6       # inside the pump replica loop's range
+FILTER_SWEEP     = (1e4, 1e10, 10)
+SKEWS            = (-5e-12, 5e-12)
+WIDE_SKEW        = 500e-12
+DETECTOR_CYCLES  = 5
+DETECTOR_AVERAGE = 2
+DETECTOR_STEP    = 5e-12
+CLOCK_EDGE       = 50e-12     # 10 to 90 % of the bench clocks
+R_SOURCE         = 50
+
+# edge model runs
+TARGETS          = (15.6e9, 16.0e9, 16.4e9)
+RAMP_ENDS        = (-40.0, 125.0)
+RAMP_LEG         = 40e-6
+BW_LIMITS        = (3e6, 8e6)
+MODEL_WORKERS    = 4
+
+
+def tag(temp: float) -> str:
+    """Name part of a temperature: -40 C gives m040, 85 C gives p085."""
+    return f"{'m' if temp < 0 else 'p'}{abs(round(temp)):03d}"
+
+
+def volts_tag(volts: float) -> str:
+    """Name part of a voltage: 0.6 V gives 060."""
+    return f"{round(volts * 100):03d}"
 
 
 # ============================================================================
@@ -97,34 +160,137 @@ def pick_band(vctrl: float, trim: int) -> tuple[int, float]:
 
 
 # ============================================================================
-# Fits for the settling run
+# Bench pieces
 # ============================================================================
 
-def fit_oscillator(band: int, trim: int) -> dict:
-    """Cubic frequency curve about 0.6 V and vctrl capacitance of the chosen band."""
-    points, result = oscillator.run(band, CURVE_POINTS, trim, save=["v(vctrl_set)"],
-                                    name=f"curve_b{band:02d}")
-    vctrl = np.array([point.vctrl for point in points])
-    freq = np.array([point.frequency for point in points])
-    k3, k2, k1, f0 = np.polyfit(vctrl - 0.6, freq, 3)
-    capacitance = oscillator.vctrl_capacitance(result, CURVE_POINTS, (0.6,))[0]
-    if not (np.all(np.diff(freq) > 0) or np.all(np.diff(freq) < 0)):
-        raise spice.SpiceError(f"band {band}: frequency not monotonic in vctrl: {freq}")
-    return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "cvar": capacitance,
-            "curve": (vctrl, freq)}
+SUPPLIES = """
+Vvdd   vdd  0 {vdd}
+Vvcc   vcc  0 {vcc}
+Vpump  vddp 0 {vdd}
+"""
 
 
-def chain_delay(result, start: float) -> float:
+def bias(suffix: str) -> str:
+    """Bias block of its own for each pump, ib_aac into a diode like the amplitude loop's."""
+    return (f"xbias{suffix} vdd ib_cp{suffix} ib_aac{suffix} vb_cml{suffix} vbvar{suffix} "
+            f"vbdet{suffix} vpreset{suffix} vcc vdd 0 bias\n"
+            f"xaacin{suffix} ib_aac{suffix} ib_aac{suffix} 0 0 sg13_lv_nmos w=2u l=1u\n")
+
+
+def clocks(suffix: str, fb_delay: float) -> str:
+    """ref through the source impedance, fb through two inverters like the divider's output."""
+    period = 1 / F_REF
+    rise = CLOCK_EDGE / 0.8
+    high = period / 2 - CLOCK_EDGE
+    return f"""
+Vref{suffix}  refs{suffix} 0 pulse(0 {{vdd}} {period / 2:.6g} {rise:.6g} {rise:.6g} {high:.6g} {period:.6g})
+Rref{suffix}  refs{suffix} ref{suffix} {R_SOURCE}
+Vfb{suffix}   fbs{suffix} 0 pulse(0 {{vdd}} {period / 2 + fb_delay:.6g} {rise:.6g} {rise:.6g} {high:.6g} {period:.6g})
+xfp1{suffix}  fbm{suffix} fbs{suffix} vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfn1{suffix}  fbm{suffix} fbs{suffix} 0 0 sg13_lv_nmos w=1u l=0.13u
+xfp2{suffix}  fb{suffix} fbm{suffix} vdd vdd sg13_lv_pmos w=4u l=0.13u
+xfn2{suffix}  fb{suffix} fbm{suffix} 0 0 sg13_lv_nmos w=2u l=0.13u
+"""
+
+
+def sweep_values(low: float, high: float, step: float) -> np.ndarray:
+    return low + step * np.arange(round((high - low) / step) + 1)
+
+
+def temperature_sweep(name, body, inner, temps, save, corner_=None):
+    """A .dc sweep with temperature outermost, hot end first, then the cold end first,
+    then one run a temperature of FALLBACK_TEMPS.
+
+    The kit's HBTs can lose the operating point while a sweep walks down from a
+    cold start. A lone operating point that still fails is found by powering the
+    deck up in a transient. Returns the increasing temperatures and each vector as
+    rows, one a temperature, in that order.
+    """
+    for order in (temps, (temps[1], temps[0], -temps[2])):
+        line = f".dc {inner} temp {order[0]} {order[1]} {order[2]}\n"
+        try:
+            result = spice.run(name, body + line, save=save, corner_=corner_)
+        except spice.SpiceError as error:
+            print(f"model: {error}", file=sys.stderr)
+            continue
+        values = sweep_values(*order)
+        rows = {}
+        for vector in save:
+            data = result[vector]
+            if data.size % values.size:
+                raise spice.SpiceError(f"{name}: {data.size} points for {values.size} temperatures")
+            rows[vector] = data.reshape(values.size, -1)
+        keep = np.argsort(values)
+        return values[keep], {vector: table[keep] for vector, table in rows.items()}
+
+    rows = {vector: [] for vector in save}
+    for temp in FALLBACK_TEMPS:
+        label = f"{name}_{tag(temp)}"
+        if inner:
+            result = spice.run(label, f"{body}.temp {temp}\n.dc {inner}\n", save=save,
+                               corner_=corner_)
+            values = {vector: result[vector] for vector in save}
+        else:
+            values = lone_point(label, body, temp, save, corner_)
+        for vector in save:
+            rows[vector].append(values[vector])
+    return np.array(FALLBACK_TEMPS, dtype=float), {v: np.array(r) for v, r in rows.items()}
+
+
+def lone_point(name, body, temp, save, corner_=None) -> dict:
+    """Operating point at temp, or the end of a power-up transient where it fails."""
+    try:
+        result = spice.run(name, f"{body}.temp {temp}\n.op\n", save=save, corner_=corner_)
+        return {vector: result[vector][:1] for vector in save}
+    except spice.SpiceError as error:
+        print(f"model: {error}; powering up instead", file=sys.stderr)
+    ramped = re.sub(r"^(V\w+\s+\w+\s+0\s+)\{(vdd|vcc)\}\s*$",
+                    lambda m: f"{m.group(1)}pwl(0 0 {POWER_RAMP:g} {{{m.group(2)}}})",
+                    body, flags=re.MULTILINE)
+    if ramped == body:
+        raise spice.SpiceError(f"{name}: no supply to ramp")
+    result = spice.run(f"{name}_ramp", f"{ramped}.temp {temp}\n"
+                       f".tran {POWER_STEP:g} {POWER_STOP:g} 0 {POWER_STEP:g} uic\n",
+                       save=save, corner_=corner_)
+    time = result["time"]
+    late = time >= time[-1] - POWER_STOP / 8
+    for vector in save:
+        if np.ptp(result[vector][late]) > POWER_SETTLED:
+            raise spice.SpiceError(f"{name}: {vector} still moves by {np.ptp(result[vector][late]):.3g} "
+                                   f"over the last {POWER_STOP / 8 * 1e9:.0f} ns of a "
+                                   f"{POWER_STOP * 1e6:g} us power-up at {temp:g} C")
+    return {vector: result[vector][-1:] for vector in save}
+
+
+# ============================================================================
+# Block measurements for the edge model
+# ============================================================================
+
+CHAIN = """
+* feedback chain as the top level places it
+xdiv8     ip in d4p d4n vb_cml vcc 0 div2
+xdiv4     d4p d4n d2p d2n vb_cml vcc 0 div2
+xc2c      d2p d2n f2g vb_cml vcc vdd 0 cml2cmos
+xfbdiv    f2g fb vdd 0 tspc4
+xcountdiv fb fbclk vdd 0 tspc4
+Cfb_load  fb 0 {load}
+.ic v(f2g)=0 v(fb)=0
+"""
+CHAIN_SAVE = ["v(ip)", "v(in)", "v(d4p)", "v(d4n)", "v(d2p)", "v(d2n)", "v(f2g)",
+              "v(xfbdiv.c2)", "v(fb)"]
+
+
+def chain_delay(result, start: float, prefix: str = "xdolac.") -> float:
     """Tank-to-fb delay of the feedback chain, stage by stage as the divchain bench times it."""
     latency = measure.latency
     time = result["time"]
     half = spice.corner().vdd / 2
 
     def pair(node):
-        return result[f"v(xdolac.{node}p)"] - result[f"v(xdolac.{node}n)"]
+        return result[f"v({prefix}{node}p)"] - result[f"v({prefix}{node}n)"]
 
-    tank = result["v(xdolac.tp)"] - result["v(xdolac.tn)"]
-    f2g, c2, fb = (result[f"v(xdolac.{node})"] for node in ("f2g", "xfbdiv.c2", "fb"))
+    tank = result[f"v({prefix}tp)"] - result[f"v({prefix}tn)"]
+    f2g, c2, fb = (result[f"v({prefix}{node})"] for node in ("f2g", "xfbdiv.c2", "fb"))
     stages = [latency(time, (tank, 0.0), (pair("i"), 0.0), start=start),
               latency(time, (pair("i"), 0.0), (pair("d4"), 0.0), start=start),
               latency(time, (pair("d4"), 0.0), (pair("d2"), 0.0), start=start),
@@ -136,15 +302,544 @@ def chain_delay(result, start: float) -> float:
     return float(sum(stages))
 
 
-def lock_vctrl(fit: dict) -> float:
-    """Control voltage at which the fitted curve gives 16 GHz."""
-    vctrl, freq = fit["curve"]
-    if not freq.min() <= F_TARGET <= freq.max():
-        raise spice.SpiceError(f"16 GHz lies outside the band's {freq.min() / 1e9:.3f} "
-                               f"to {freq.max() / 1e9:.3f} GHz")
-    grid = np.linspace(vctrl.min(), vctrl.max(), 801)
-    curve = fit["f0"] + fit["k1"] * (grid - 0.6) + fit["k2"] * (grid - 0.6) ** 2 \
-        + fit["k3"] * (grid - 0.6) ** 3
+def mean_over(time, values, start, stop) -> float:
+    chosen = (time >= start) & (time <= stop)
+    return time_average(time[chosen], values[chosen])
+
+
+def step_charge(time, current, start, stop) -> float:
+    """Charge through the source over a dwell, with the tail past it extrapolated.
+
+    The varactor gates settle through their bias resistors for some ns after a
+    step, so the current is still flowing at the end of a short dwell. The means
+    over the last windows are taken as a geometric series and summed to the end.
+    """
+    chosen = (time >= start) & (time <= stop)
+    charge = float(np.trapezoid(current[chosen], time[chosen]))
+    width = 3 * MODEL_WINDOW / TAIL_WINDOWS
+    means = [mean_over(time, current, stop - (k + 1) * width, stop - k * width)
+             for k in reversed(range(TAIL_WINDOWS))]
+    ratios = [b / a for a, b in zip(means, means[1:]) if a != 0]
+    if len(ratios) == TAIL_WINDOWS - 1 and all(0 < r < 0.95 for r in ratios):
+        ratio = float(np.mean(ratios))
+        charge += means[-1] * width * ratio / (1 - ratio)
+    return charge
+
+
+def charge_nodes(corner_=None) -> dict:
+    """DC of the varactor bias nodes with the tank at rest, at each model temperature.
+
+    Under oscillation these nodes carry no DC current beyond their bias network's,
+    so they return to these values, but only after 40 ns or more. The oscillator
+    runs of the model hold them there with a source.
+    """
+    corner_ = corner_ or spice.corner()
+    vco = re.search(r"^\.subckt\s+vco\b(.*?)^\.ends", corner_.netlist.read_text(),
+                    re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if vco is None:
+        raise spice.SpiceError("the netlist has no vco")
+    inside = set(re.findall(r"[\w.]+", vco.group(1).lower()))
+    nodes = [node for node in HELD_NODES if "." not in node or node.split(".")[1] in inside]
+    body = oscillator.deck(16, 0.6, oscillator.TRIM_DEFAULT, corner_=corner_)
+    body = "\n".join(line for line in body.splitlines()
+                     if not line.startswith((".ic", "Ikick", ".temp"))) + "\n"
+    if not oscillator._has_divider(corner_):
+        body = f".include {spice.ROOT / 'blocks' / 'divq.spice'}\n" + body
+    temps, rows = temperature_sweep("model_charge_nodes", body, "", SWEEP_TEMPS,
+                                    [f"v({n})" for n in nodes], corner_)
+    return {node: (temps, rows[f"v({node})"][:, 0]) for node in nodes}
+
+
+def curve_run(band, temp, points, trim, held, chain=False, corner_=None) -> dict:
+    """Frequency, vctrl, vtail and varactor charge of one band stepped through points.
+
+    Each point is the settled value extrapolated from three windows at the end of
+    its dwell, because the varactor gates and the amplitude loop are still moving.
+    """
+    corner_ = corner_ or spice.corner()
+    body = oscillator.deck(band, list(points), trim, temp, settle=MODEL_SETTLE,
+                           dwell=MODEL_DWELL, corner_=corner_)
+    body += "* varactor bias nodes at their settled DC\n"
+    for node, (temps, values) in held.items():
+        body += f"Vheld_{node.replace('.', '_')} {node} 0 {np.interp(temp, temps, values):.5f}\n"
+    save = list(oscillator.SAVE)
+    if chain:
+        body += CHAIN.format(load=CHAIN_LOAD)
+        save += CHAIN_SAVE
+    stop = MODEL_SETTLE + len(points) * MODEL_DWELL
+    body += f".tran {oscillator.STEP:.4e} {stop:.4e} 0 {oscillator.STEP:.4e}\n"
+    name = f"model_b{band:02d}_{tag(temp)}" + (f"_t{trim:02d}" if len(points) == 1 else "")
+    result = oscillator.simulate(name, body, save=save, corner_=corner_)
+    time = result["time"]
+    tank = result["v(tp)"] - result["v(tn)"]
+    rows = []
+    for k, _ in enumerate(points):
+        end = MODEL_SETTLE + (k + 1) * MODEL_DWELL
+        windows = [(end - (3 - j) * MODEL_WINDOW, end - (2 - j) * MODEL_WINDOW) for j in range(3)]
+        try:
+            frequency = [measure.frequency(time[time <= b], tank[time <= b], start=a)
+                         for a, b in windows]
+        except ValueError as error:
+            raise spice.SpiceError(f"{name}: the tank does not oscillate ({error})") from None
+        rows.append({"frequency": model.settled_value(frequency, SETTLE_RATIO),
+                     "vctrl": mean_over(time, result["v(vctrl)"], *windows[-1]),
+                     "vtail": mean_over(time, result["v(vtail)"], *windows[-1])})
+    current = (result["v(vctrl_set)"] - result["v(vctrl)"]) / oscillator.VCTRL_SOURCE
+    chords = []
+    for k in range(1, len(points)):
+        start = MODEL_SETTLE + k * MODEL_DWELL
+        charge = step_charge(time, current, start, start + MODEL_DWELL)
+        middle = (rows[k]["vctrl"] + rows[k - 1]["vctrl"]) / 2
+        chords.append((middle, charge / (rows[k]["vctrl"] - rows[k - 1]["vctrl"])))
+    found = {"band": band, "temp": temp, "rows": rows, "chords": chords,
+             "tail": (time, result["v(vtail)"])}
+    if chain:
+        edges = measure.crossings(time, result["v(fb)"], corner_.vdd / 2, rising=True,
+                                  start=MODEL_SETTLE)
+        rises = measure.crossings(time, tank, 0.0, rising=True)
+        found["chain_cycles"] = [int(np.count_nonzero((rises >= a) & (rises < b)))
+                                 for a, b in zip(edges, edges[1:])]
+        found["chain_delay"] = chain_delay(result, MODEL_SETTLE, prefix="")
+    return found
+
+
+def tail_constant(time, vtail, final, start, stop) -> float:
+    """Time for vtail to close 1 - 1/e of its distance from final after start.
+
+    vtail carries ripple at twice the tank frequency, so it is averaged over 64 ps
+    (two ripple periods) first.
+    """
+    step = 8e-12
+    grid = np.arange(start, stop, step)
+    values = np.convolve(np.interp(grid, time, vtail), np.ones(8) / 8, mode="valid")
+    distance = np.abs(values - final)
+    if distance[0] <= 0:
+        raise spice.SpiceError("vtail starts at its final value, no settling to time")
+    below = np.nonzero(distance < distance[0] / math.e)[0]
+    if below.size == 0:
+        raise spice.SpiceError("vtail does not settle within its run")
+    return float(below[0] * step)
+
+
+def pump_sweep(corner_=None) -> dict:
+    """Up and down currents over vctrl at every temperature of SWEEP_TEMPS."""
+    corner_ = corner_ or spice.corner()
+    low, high, step = PUMP_SWEEP
+    high = min(high, round((corner_.vdd - PUMP_HEADROOM) / step) * step)
+    volts = sweep_values(low, high, step)
+    body = SUPPLIES + bias("u") + bias("d") + f"""
+Vset   vset 0 0.6
+Vup    vset vctrl_u 0
+Vdn    vset vctrl_d 0
+xcpu   vdd 0 0 vdd 0 vctrl_u vpresetu ib_cpu vddp 0 cp
+xcpd   0 vdd vdd 0 0 vctrl_d vpresetd ib_cpd vddp 0 cp
+"""
+    temps, rows = temperature_sweep("model_pump", body, f"Vset {low} {high} {step}",
+                                    PUMP_SWEEP_TEMPS, ["i(vup)", "i(vdn)"], corner_)
+    if rows["i(vup)"].shape[1] != volts.size:
+        raise spice.SpiceError("model_pump: the sweep holds the wrong number of voltages")
+    return {"volts": volts, "temps": temps, "up": -rows["i(vup)"], "down": rows["i(vdn)"]}
+
+
+def held_sweep(corner_=None) -> dict:
+    """vctrl with bias and pump in hold, over temperature."""
+    body = f"""
+Vvdd   vdd 0 {{vdd}}
+Vvcc   vcc 0 {{vcc}}
+xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vdd 0 cp
+xlpf   vctrl 0 lpf
+xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
+"""
+    temps, rows = temperature_sweep("model_held", body, "", SWEEP_TEMPS, ["v(vctrl)"], corner_)
+    return {"temps": temps, "vctrl": rows["v(vctrl)"][:, 0]}
+
+
+def flag_sweep(corner_=None) -> dict:
+    """vtail at which amp_lo clears and amp_hi sets, over temperature, tank at rest."""
+    corner_ = corner_ or spice.corner()
+    low, high, step = FLAG_SWEEP
+    high = round(corner_.vdd / step) * step
+    volts = sweep_values(low, high, step)
+    body = f"""
+Vvdd   vdd 0 {{vdd}}
+Vvcc   vcc 0 {{vcc}}
+Ven    en 0 {{vdd}}
+Vt3    trim3 0 {{vdd}}
+Vtail  vtail 0 0.8
+xbias  en ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+xcpin  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+xaac   vcc vcc 0 0 0 trim3 en vtail amp_lo amp_hi ib_aac vcc vdd 0 aac
+"""
+    temps, rows = temperature_sweep("model_flags", body, f"Vtail {low} {high} {step}",
+                                    SWEEP_TEMPS, ["v(amp_lo)", "v(amp_hi)"], corner_)
+    half = (corner_ or spice.corner()).vdd / 2
+    low_flag, high_flag = rows["v(amp_lo)"], rows["v(amp_hi)"]
+    lows, highs = [], []
+    for lo_row, hi_row in zip(low_flag, high_flag):
+        clears = measure.crossings(volts, lo_row, half, rising=False)
+        sets = measure.crossings(volts, hi_row, half, rising=True)
+        if clears.size != 1 or sets.size > 1:
+            raise spice.SpiceError("model_flags: a flag switches more than once, or amp_lo "
+                                   "never clears, over vtail up to vdd")
+        lows.append(float(clears[0]))
+        # An amp_hi that never sets below vdd is taken to set at vdd, which vtail
+        # can't pass, and is counted.
+        highs.append(float(sets[0]) if sets.size else float(volts[-1]))
+    return {"temps": temps, "low": np.array(lows), "high": np.array(highs)}
+
+
+def filter_ac(temp, corner_=None) -> tuple:
+    """R1, C1 and C2 of the filter block at temp, fitted to its admittance."""
+    start, stop, points = FILTER_SWEEP
+    body = f"""
+.temp {temp}
+Vac    vc 0 dc 0.6 ac 1
+xlpf   vc 0 lpf
+.ac dec {points} {start:g} {stop:g}
+"""
+    result = spice.run(f"model_filter_{tag(temp)}", body, save=["i(vac)"], corner_=corner_)
+    admittance = -np.asarray(result["i(vac)"], dtype=complex)
+    try:
+        return noise.fit_filter(result["frequency"], admittance)
+    except ValueError as error:
+        raise spice.SpiceError(f"model_filter: {error}") from None
+
+
+def pump_node(corner_=None) -> list:
+    """Capacitance of the idle pump at vctrl, from the current of an AC source."""
+    body = SUPPLIES
+    for volts in NODE_POINTS:
+        s = volts_tag(volts)
+        body += bias(s)
+        body += f"Vc{s} vctrl{s} 0 dc {volts} ac 1\n"
+        body += f"xcp{s} 0 vdd 0 vdd 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
+    body += f".ac lin 1 {NODE_FREQUENCY:g} {NODE_FREQUENCY:g}\n"
+    save = [f"i(vc{volts_tag(volts)})" for volts in NODE_POINTS]
+    result = spice.run("model_pump_node", body, save=save, corner_=corner_)
+    omega = 2 * np.pi * NODE_FREQUENCY
+    found = []
+    for volts in NODE_POINTS:
+        current = complex(result[f"i(vc{volts_tag(volts)})"][0])
+        farads = -current.imag / omega
+        if not farads > 0:
+            raise spice.SpiceError(f"model_pump_node: no capacitive current at {volts} V")
+        found.append((volts, farads))
+    return found
+
+
+def detector_run(corner_=None) -> dict:
+    """pfd and pump into vctrl held at 0.6 V, fb late by each of SKEWS and by WIDE_SKEW."""
+    corner_ = corner_ or spice.corner()
+    period = 1 / F_REF
+    stop = DETECTOR_CYCLES * period
+    start = stop - DETECTOR_AVERAGE * period
+    copies = [(f"s{k}", skew) for k, skew in enumerate(SKEWS)] + [("w", WIDE_SKEW)]
+    body, save = SUPPLIES, []
+    for s, delay in copies:
+        body += bias(s) + clocks(s, delay)
+        body += f"Vc{s} vset{s} 0 0.6\nVm{s} vset{s} vctrl{s} 0\n"
+        body += f"xpfd{s} ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vddp 0 pfd\n"
+        body += f"xcp{s} up{s} upb{s} dn{s} dnb{s} 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
+        save += [f"v(ref{s})", f"v(fb{s})", f"v(up{s})", f"v(dn{s})", f"i(vm{s})"]
+    body += f".tran {DETECTOR_STEP:g} {stop:g} 0 {DETECTOR_STEP:g}\n"
+    result = spice.run("model_detector", body, save=save, options=TRAN_OPTIONS, corner_=corner_)
+    time = result["time"]
+    inside = time >= start
+    span = time[inside][-1] - time[inside][0]
+    half = corner_.vdd / 2
+    found = {}
+    for s, _ in copies:
+        ref_edges = measure.crossings(time, result[f"v(ref{s})"], half, True, start)
+        fb_edges = measure.crossings(time, result[f"v(fb{s})"], half, True, start)
+        count = min(ref_edges.size, fb_edges.size)
+        if count < DETECTOR_AVERAGE - 1:
+            raise spice.SpiceError("model_detector: too few clock edges")
+        current = -result[f"i(vm{s})"]
+        found[s] = {"skew": float(np.mean(fb_edges[:count] - ref_edges[:count])),
+                    "charge": float(np.trapezoid(current[inside], time[inside]) / span * period),
+                    "overlap": overlap(time, result[f"v(up{s})"], result[f"v(dn{s})"], half,
+                                       start)}
+    current = -result["i(vmw)"]
+    ref_edges = measure.crossings(time, result["v(refw)"], half, True, start)
+    rises = measure.crossings(time, current, 0.5 * np.max(current[inside]), True, start)
+    delays = [r - ref_edges[np.searchsorted(ref_edges, r) - 1] for r in rises if r > ref_edges[0]]
+    if not delays:
+        raise spice.SpiceError("model_detector: no up pulse to time")
+    found["delay"] = float(np.median(delays))
+    return found
+
+
+def overlap(time, up, dn, level, start) -> float:
+    """Mean time a cycle for which up and dn are both high, from interpolated edges."""
+    both = np.minimum(up, dn)
+    rises = measure.crossings(time, both, level, True, start)
+    falls = measure.crossings(time, both, level, False, start)
+    falls = falls[falls > rises[0]] if rises.size else falls
+    count = min(rises.size, falls.size)
+    if count < 1:
+        raise spice.SpiceError("model_detector: up and dn never overlap")
+    return float(np.mean(falls[:count] - rises[:count]))
+
+
+def top_wire() -> float:
+    """Wire capacitance that the top level places on vctrl."""
+    total = 0.0
+    for line in TOP.read_text().splitlines():
+        words = line.split(";")[0].split("$")[0].split()
+        if len(words) >= 4 and words[0].lower().startswith("c") and "vctrl" in (w.lower() for w in words[1:3]):
+            value = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", words[3])
+            scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
+            if not value or value.group(2).lower()[:1] not in scale:
+                raise spice.SpiceError(f"top level: can't read {line.strip()!r}")
+            total += float(value.group(1)) * scale[value.group(2).lower()[:1]]
+    return total
+
+
+def _dispatch(function, args, corner_=None):
+    return function(*args, corner_=corner_)
+
+
+def nearest_temperature(temp: float) -> float:
+    return float(min(MODEL_TEMPERATURES, key=lambda t: abs(t - temp)))
+
+
+def measure_blocks() -> tuple:
+    """Every block measurement of the model at the corner, in parallel workers."""
+    corner = spice.corner()
+    bank_temp = nearest_temperature(corner.temp)
+    trim = oscillator.TRIM_DEFAULT
+    held = charge_nodes(corner)
+    jobs = [(curve_run, (16, float(bank_temp), CURVE_POINTS, trim, held, True))]
+    jobs += [(curve_run, (16, float(t), CURVE_POINTS, trim, held)) for t in MODEL_TEMPERATURES
+             if t != bank_temp]
+    jobs += [(curve_run, (band, float(bank_temp), BANK_POINTS, trim, held)) for band in BANK_BANDS]
+    jobs += [(curve_run, (16, float(bank_temp), (0.6,), code, held)) for code in TRIM_CODES]
+    jobs += [(detector_run, ())]
+    jobs += [(pump_sweep, ()), (held_sweep, ()), (flag_sweep, ()), (pump_node, ())]
+    jobs += [(filter_ac, (float(t),)) for t in MODEL_TEMPERATURES]
+    done = spice.pool(_dispatch, [((function, args), {}) for function, args in jobs],
+                      corner_=corner, workers=MODEL_WORKERS)
+    found = {}
+    for (function, args), value in zip(jobs, done):
+        found.setdefault(function.__name__, []).append((args, value))
+    return found, bank_temp, trim
+
+
+# ============================================================================
+# Fit of the corner
+# ============================================================================
+
+def build_fit(found: dict, bank_temp: float, trim: int) -> tuple:
+    """The corner's Fit and the measured figures printed beside the model's."""
+    corner = spice.corner()
+    figures = {}
+
+    # oscillator curves and varactor charge
+    oscillator_rows, varactor_rows, chain, trims, constants = [], [], None, [], []
+    dropped = []
+    for args, run in sorted(found["curve_run"], key=lambda item: (item[0][0], item[0][1])):
+        if len(run["rows"]) == 1:
+            trims.append((args[3], run["rows"][0]["vtail"]))
+            time, vtail = run["tail"]
+            try:
+                constants.append(tail_constant(time, vtail, run["rows"][0]["vtail"], 0.3e-9,
+                                               MODEL_SETTLE + MODEL_DWELL))
+            except spice.SpiceError as error:
+                print(f"model: trim {args[3]}: {error}", file=sys.stderr)
+            continue
+        # A point that does not rise above the one below it is still settling at the
+        # end of its dwell (the saturated top of a band, or the first point after the
+        # start). It is left out and counted, because the model needs a rising curve.
+        highest = -math.inf
+        for row in run["rows"]:
+            if row["frequency"] <= highest:
+                dropped.append(f"band {run['band']} {run['temp']:g} C {row['vctrl']:.2f} V")
+                continue
+            highest = row["frequency"]
+            oscillator_rows.append([run["band"], run["temp"], row["vctrl"], row["frequency"],
+                                    row["vtail"]])
+        if run["band"] == 16:
+            varactor_rows += [[run["temp"], v, c] for v, c in run["chords"]]
+            curve = ([r["vctrl"] for r in run["rows"]], [r["frequency"] for r in run["rows"]])
+            figures[f"f16_060_{tag(run['temp'])}_ghz"] = float(np.interp(0.6, *curve)) / 1e9
+        if "chain_delay" in run:
+            chain = run
+            trims.append((trim, float(np.interp(0.6, [r["vctrl"] for r in run["rows"]],
+                                                [r["vtail"] for r in run["rows"]]))))
+    if not constants:
+        raise spice.SpiceError("no trim run shows the amplitude loop settling")
+    figures["curve_points_dropped"] = len(dropped)
+    if dropped:
+        print("model: points left out of the curves: " + ", ".join(dropped), file=sys.stderr)
+
+    # pump
+    pump = found["pump_sweep"][0][1]
+    pump_rows = []
+    for temp in PUMP_TEMPS:
+        up = np.array([np.interp(temp, pump["temps"], column) for column in pump["up"].T])
+        down = np.array([np.interp(temp, pump["temps"], column) for column in pump["down"].T])
+        if np.any(up < 0) or np.any(down < 0):
+            bad = pump["volts"][(up < 0) | (down < 0)]
+            raise spice.SpiceError(f"model_pump: current reversed at {temp} C, "
+                                   f"vctrl {bad.min():.2f} to {bad.max():.2f} V")
+        pump_rows += [[temp, v, u, d] for v, u, d in zip(pump["volts"], up, down)]
+
+    # detector
+    detector = found["detector_run"][0][1]
+    (skew_a, charge_a), (skew_b, charge_b) = [(detector[s]["skew"], detector[s]["charge"])
+                                              for s in ("s0", "s1")]
+    slope = (charge_b - charge_a) / (skew_b - skew_a)
+    if not slope > 0:
+        raise spice.SpiceError("model_detector: pump charge does not rise with fb lag")
+    offset = skew_a - charge_a / slope
+    overlap = float(np.mean([detector[s]["overlap"] for s in ("s0", "s1")]))
+    if overlap <= 0:
+        raise spice.SpiceError("up and dn never overlap")
+    pump_delay = detector["delay"]
+    held, flags = found["held_sweep"][0][1], found["flag_sweep"][0][1]
+
+    fit = model.Fit(
+        corner=corner.name, temp_c=corner.temp, bank_temp_c=bank_temp, trim=trim,
+        overlap_s=overlap, charge_offset_c=0.0, static_offset_s=offset,
+        chain_delay_s=chain["chain_delay"], pump_delay_s=pump_delay, wire_f=top_wire(),
+        aac_tau_s=float(np.mean(constants)),
+        oscillator=oscillator_rows,
+        varactor=varactor_rows,
+        pump=pump_rows,
+        pump_node=[[v, c] for v, c in found["pump_node"][0][1]],
+        filter=[[args[0], *value] for args, value in sorted(found["filter_ac"])],
+        held=np.column_stack([held["temps"], held["vctrl"]]),
+        flags=np.column_stack([flags["temps"], flags["low"], flags["high"]]),
+        trims=sorted(trims),
+    )
+
+    # The measured zero-charge skew sets the charge that the currents and overlap
+    # leave out (switch charge and the detector's own skew).
+    up, down = fit.pump_currents(0.6, corner.temp)
+    fit = dataclasses.replace(fit, charge_offset_c=-model.pump_charge(fit.static_offset_s, up, down,
+                                                                      overlap))
+
+    # measured figures
+    for temp in (-40, 27, 125):
+        currents = [fit.pump_currents(v, temp) for v in (0.2, 0.35, 0.6, 0.85, 1.0)]
+        figures[f"icp_{tag(temp)}_ua"] = sum(currents[2]) / 2e-6
+        figures[f"iup_{tag(temp)}_ua"] = currents[2][0] * 1e6
+        figures[f"idn_{tag(temp)}_ua"] = currents[2][1] * 1e6
+        spread = [200 * (u - d) / (u + d) for u, d in currents]
+        figures[f"mismatch_{tag(temp)}_pct"] = max(spread, key=abs)
+    figures["offset_ps_060"] = offset * 1e12
+    figures["icp_pulse_ua_060"] = slope * 1e6
+    figures["overlap_ps"] = overlap * 1e12
+    figures["offset_currents_ps"] = model.static_offset(up, down, overlap) * 1e12
+    figures["charge_offset_fc"] = fit.charge_offset_c * 1e15
+    figures["pump_delay_ps"] = pump_delay * 1e12
+    figures["chain_delay_ps"] = chain["chain_delay"] * 1e12
+    figures["chain_divides"] = int(bool(chain["chain_cycles"]) and set(chain["chain_cycles"]) == {RATIO})
+    r1, c1, c2 = fit.filter_at(corner.temp)
+    for v in (0.35, 0.6, 0.85):
+        figures[f"cnode_ff_{volts_tag(v)}"] = (c2 + fit.node_capacitance(v, corner.temp)) * 1e15
+    figures.update({"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_ff": c2 * 1e15,
+                    "wire_ff": fit.wire_f * 1e15})
+    for temp in MODEL_TEMPERATURES:
+        figures[f"vhold_{tag(temp)}_v"] = fit.vpreset(temp)
+    low, high = fit.thresholds(corner.temp)
+    figures["amp_hi_unset_temps"] = int(np.count_nonzero(flags["high"] >= corner.vdd - 0.01))
+    figures.update({"amp_lo_below_v": low, "amp_hi_above_v": high,
+                    "aac_tau_ns": fit.aac_tau_s * 1e9})
+    for code, vtail in fit.trims:
+        figures[f"vtail_t{int(code):02d}_v"] = vtail
+    return fit, figures
+
+
+# ============================================================================
+# Edge model runs
+# ============================================================================
+
+def ramp_job(fit, target, start, end):
+    return model.ramp(fit, target, start, end, leg_s=RAMP_LEG)
+
+
+def cold_start_job(fit, target, temp):
+    plant = model.Plant(fit, temp)
+    plant.f_ref_hz = target / RATIO
+    logic = model.Sequencer(plant)
+    start = logic.cold_start()
+    return start, logic.locked, plant.vctrl
+
+
+def model_runs(fit: model.Fit) -> dict:
+    """Cold start at the corner, the six ramps, and the loop at every point they visit."""
+    corner = spice.corner()
+    jobs = [(target, start, end) for target in TARGETS for start, end in
+            (RAMP_ENDS, RAMP_ENDS[::-1])]
+    with ProcessPoolExecutor(max_workers=MODEL_WORKERS) as executor:
+        cold = executor.submit(cold_start_job, fit, F_TARGET, corner.temp)
+        ramps = list(executor.map(ramp_job, *zip(*[(fit, *job) for job in jobs])))
+        start, locked, _ = cold.result()
+
+    figures = {}
+    if start.state != "LOCKED" or not locked:
+        raise spice.SpiceError(f"model: the cold start at {corner.temp:g} C ends in {start.state}")
+    figures["coldstart_us"] = start.time_s * 1e6
+    figures["coldstart_band"] = start.band
+    figures["coldstart_trim"] = start.trim
+
+    points, losses = [], 0
+    low, high = math.inf, -math.inf
+    for run in ramps:
+        name = f"ramp_{run.target_hz / 1e8:.0f}_{tag(run.start_c)}"
+        figures[f"{name}_band"] = run.band
+        figures[f"{name}_losses"] = run.losses
+        if run.state != "LOCKED":
+            print(f"model: {name}: search ended in {run.state}", file=sys.stderr)
+        else:
+            figures[f"{name}_vmin_v"] = run.vctrl_min
+            figures[f"{name}_vmax_v"] = run.vctrl_max
+            figures[f"{name}_error_ps"] = run.phase_error_max_s * 1e12
+            low, high = min(low, run.vctrl_min), max(high, run.vctrl_max)
+            points += run.points
+        losses += run.losses
+    if not points:
+        raise spice.SpiceError("model: no ramp reached lock, so no loop figures")
+    loops = model.loop_figures(fit, points)
+    bandwidths = [bw for bw, _ in loops]
+    margins = [pm for _, pm in loops]
+    figures.update({
+        "ramp_vctrl_min_v":          low,
+        "ramp_vctrl_max_v":          high,
+        "ramp_losses":               losses,
+        "bw_mhz":                    model.nearest_limit(bandwidths, *BW_LIMITS) / 1e6,
+        "pm_deg":                    min(margins),
+        "bw_min_mhz":                min(bandwidths) / 1e6,
+        "bw_max_mhz":                max(bandwidths) / 1e6,
+        "pm_max_deg":                max(margins),
+        "loop_points":               len(points),
+    })
+    return figures
+
+
+# ============================================================================
+# Stand-in of the settling run, from the fit
+# ============================================================================
+
+def stand_in(fit: model.Fit, band: int, temp: float) -> dict:
+    """Cubic frequency curve about 0.6 V and varactor capacitance of a band, from the fit."""
+    grid = np.linspace(CURVE_POINTS[0], CURVE_POINTS[-1], 41)
+    curve = np.array([fit.frequency(band, v, temp) for v in grid])
+    k3, k2, k1, f0 = np.polyfit(grid - 0.6, curve, 3)
+    if not np.all(np.diff(curve) > 0):
+        raise spice.SpiceError(f"band {band}: the fitted curve does not rise with vctrl")
+    return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "curve": (grid, curve)}
+
+
+def lock_vctrl(fit: model.Fit, band: int, temp: float) -> float:
+    """Control voltage at which the band gives 16 GHz."""
+    grid = np.linspace(CURVE_POINTS[0], CURVE_POINTS[-1], 801)
+    curve = np.array([fit.frequency(band, v, temp) for v in grid])
+    if not curve.min() <= F_TARGET <= curve.max():
+        raise spice.SpiceError(f"16 GHz lies outside band {band}'s {curve.min() / 1e9:.3f} "
+                               f"to {curve.max() / 1e9:.3f} GHz")
     return float(grid[np.argmin(np.abs(curve - F_TARGET))])
 
 
@@ -152,25 +847,24 @@ def lock_vctrl(fit: dict) -> float:
 # Settling run
 # ============================================================================
 
-def settling_run(fit: dict, delay: float, vctrl: float) -> dict:
+def settling_run(curve: dict, cvar: float, delay: float, vctrl: float) -> tuple:
     """Transistor bias, pfd, cp and lpf around the fitted oscillator and divider."""
-    # fb is low at t = 0 and its first rising edge is at first_fb
-    first_fb = 0.5e-9
+    # fb is low at t = 0 and its first rising edge is at FIRST_FB
     period = 1 / F_REF
-    phase0 = -2 * np.pi * F_REF * first_fb
+    phase0 = -2 * np.pi * F_REF * FIRST_FB
     body = f"""
 Vvdd   vdd 0 {{vdd}}
 Vvcc   vcc 0 {{vcc}}
 Vhold  hold 0 0
-Vref   refsrc 0 pulse(0 {{vdd}} {first_fb + REF_LATE:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+Vref   refsrc 0 pulse(0 {{vdd}} {FIRST_FB + REF_LATE:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
 Rref   refsrc ref 50
 xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
 xpfd   ref fb up upb dn dnb vdd 0 pfd
 xcp    up upb dn dnb hold vctrl vpreset ib_cp vdd 0 cp
 xlpf   vctrl 0 lpf
 xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
-xosc   vctrl fb vdd 0 vcofb_aid fref={F_REF:.6e} ratio={RATIO} f0={fit["f0"]:.6e}
-+ k1={fit["k1"]:.6e} k2={fit["k2"]:.6e} k3={fit["k3"]:.6e} cvar={fit["cvar"]:.4e}
+xosc   vctrl fb vdd 0 vcofb_aid fref={F_REF:.6e} ratio={RATIO} f0={curve["f0"]:.6e}
++ k1={curve["k1"]:.6e} k2={curve["k2"]:.6e} k3={curve["k3"]:.6e} cvar={cvar:.4e}
 + delay={delay:.4e} phase0={phase0:.6f}
 Crefdiv ref 0 3f
 Cfbin   fb 0 3f
@@ -184,17 +878,43 @@ Cfbin   fb 0 3f
     ref_edges = measure.edge_times(time, result["v(ref)"], corner.vdd / 2)
     fb_edges = measure.edge_times(time, result["v(fb)"], corner.vdd / 2)
     paired = measure.phase_error(ref_edges, fb_edges)
-    settle, final_mean = measure.settle_time(paired.times, paired.errors,
-                                             SETTLE_TOLERANCE, FINAL_WINDOW)
     write_trace(corner.folder / "loop_phase.csv", ["time_ns", "phase_error_ps"],
                 paired.times * 1e9, paired.errors * 1e12)
     step = max(1, time.size // 4000)
     write_trace(corner.folder / "loop_vctrl.csv", ["time_ns", "vctrl_v"],
                 time[::step] * 1e9, result["v(vctrl)"][::step])
-    return {"loop.settle_ns": (paired.times[0] + settle) * 1e9,
-            "loop.phase_offset_ps": final_mean * 1e12,
-            "loop.first_error_ps": paired.errors[0] * 1e12,
-            "loop.vctrl_final_v": float(result["v(vctrl)"][-1])}
+    figures = {"loop.first_error_ps": paired.errors[0] * 1e12,
+               "loop.vctrl_final_v": float(result["v(vctrl)"][-1])}
+
+    # A run that has not settled has no settle_ns, so the lock rows find no figure
+    # and fail, while the comparison with the model is still printed.
+    try:
+        settle, final_mean = measure.settle_time(paired.times, paired.errors,
+                                                 SETTLE_TOLERANCE, FINAL_WINDOW)
+    except ValueError as error:
+        print(f"pll.py loop: settling run: {error}", file=sys.stderr)
+        figures["loop.settled"] = 0
+        return paired, figures
+    figures.update({"loop.settled": 1,
+                    "loop.settle_ns": (paired.times[0] + settle) * 1e9,
+                    "loop.phase_offset_ps": final_mean * 1e12})
+    return paired, figures
+
+
+def model_step(fit: model.Fit, band: int, temp: float, vctrl: float, edges) -> np.ndarray:
+    """The edge model's phase error at each reference edge of the settling run, same start."""
+    plant = model.Plant(fit, temp)
+    plant.band = band
+    # The model's reference edges fall where the run's ref crosses vdd/2, about
+    # half its 30 ps edge after the source starts to rise.
+    plant.ref_delay_s = float(edges[0])
+    plant.preset_lock(vctrl, FIRST_FB)
+    errors = []
+    for edge in edges:
+        index = round((edge - plant.ref_delay_s) * F_REF)
+        plant.advance(plant.reference_edge(index) + 0.5 / F_REF)
+        errors.append(plant.phase_error_s)
+    return np.array(errors)
 
 
 # ============================================================================
@@ -347,13 +1067,54 @@ def start_point() -> dict:
     return figures
 
 
+def corner_fit() -> tuple:
+    """Block measurements and the fit of the corner, saved beside the bench's runs."""
+    corner = spice.corner()
+    found, bank_temp, trim = measure_blocks()
+    fit, figures = build_fit(found, bank_temp, trim)
+    generator = (f"benches/pll.py {sys.argv[1] if len(sys.argv) > 1 else 'model'}, corner "
+                 f"{corner.name} ({corner.process or 'tt'}, vdd {corner.vdd:g} V, vcc {corner.vcc:g} V, "
+                 f"{corner.temp:g} C), schematic blocks")
+    fit.save(corner.folder / "model_fit.txt", generator)
+    return fit, figures
+
+
+def model_mode() -> dict:
+    fit, figures = corner_fit()
+    figures.update(model_runs(fit))
+    return figures
+
+
 def loop() -> dict:
-    figures = start_point()
-    band, trim, held = figures["loop.band"], figures["loop.trim"], figures["loop.vctrl_hold_v"]
-    fit = fit_oscillator(band, trim)
-    figures.update({"loop.kvco_mhz_per_v": fit["k1"] / 1e6, "loop.cvar_ff": fit["cvar"] * 1e15})
-    figures.update(lock_cycles(band, lock_vctrl(fit), trim))
-    figures.update(settling_run(fit, figures["loop.chain_delay_ps"] * 1e-12, held))
+    corner = spice.corner()
+    fit, measured = corner_fit()
+    start, locked, _ = cold_start_job(fit, F_TARGET, corner.temp)
+    if not locked:
+        raise spice.SpiceError(f"the edge model's cold start at {corner.temp:g} C ends in {start.state}")
+    band, trim = start.band, start.trim
+    held = fit.vpreset(corner.temp)
+    figures = {"loop.vctrl_hold_v": held, "loop.trim": trim, "loop.band": band,
+               "loop.f_band_ghz": fit.frequency(band, held, corner.temp) / 1e9}
+    for temp in MODEL_TEMPERATURES:
+        figures[f"loop.vhold_{str(temp).replace('-', 'm')}_v"] = fit.vpreset(temp)
+    for name in ("chain_delay_ps", "overlap_ps", "offset_ps_060", "icp_p027_ua"):
+        if name in measured:
+            figures[f"loop.model_{name}"] = measured[name]
+
+    curve = stand_in(fit, band, corner.temp)
+    vctrl = lock_vctrl(fit, band, corner.temp)
+    cvar = fit.varactor_capacitance(held, corner.temp) + fit.wire_f
+    figures.update({"loop.kvco_mhz_per_v": curve["k1"] / 1e6, "loop.cvar_ff": cvar * 1e15})
+    figures.update(lock_cycles(band, vctrl, trim))
+
+    paired, settling = settling_run(curve, cvar, fit.chain_delay_s, held)
+    figures.update(settling)
+    modelled = model_step(fit, band, corner.temp, held, paired.times)
+    write_trace(corner.folder / "loop_model_phase.csv",
+                ["time_ns", "transistor_ps", "model_ps"],
+                paired.times * 1e9, paired.errors * 1e12, modelled * 1e12)
+    figures["loop.step_mismatch_pct"] = model.step_mismatch(paired.errors, modelled)
+    figures["loop.model_offset_ps"] = float(np.mean(modelled[-50:])) * 1e12
     return figures
 
 
@@ -397,16 +1158,27 @@ def timing(stop_ns: float) -> dict:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("mode", choices=["loop", "whole", "timing"])
+    parser.add_argument("mode", choices=["model", "loop", "whole", "timing"])
     parser.add_argument("--stop-ns", type=float, default=700.0)
     args = parser.parse_args(argv)
-    if args.mode == "loop":
-        figures = loop()
-    elif args.mode == "whole":
-        figures = whole(args.stop_ns)
-    else:
-        figures = timing(args.stop_ns)
+    try:
+        if args.mode == "model":
+            figures = model_mode()
+        elif args.mode == "loop":
+            figures = loop()
+        elif args.mode == "whole":
+            figures = whole(args.stop_ns)
+        else:
+            figures = timing(args.stop_ns)
+    except (spice.SpiceError, ValueError) as error:
+        print(f"pll.py {args.mode}: {error}", file=sys.stderr)
+        return 1
     spice.report(figures)
+    for name, seconds in sorted(spice.CPU.runs.items(), key=lambda item: -item[1]):
+        print(f"cpu {name}: {seconds:.1f} s", file=sys.stderr)
+    if args.mode in ("model", "loop"):
+        used = os.times()
+        print(f"total_cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
     return 0
 
 

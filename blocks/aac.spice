@@ -10,38 +10,55 @@
 
 * mirrors from ibias (20 uA)
 xmn0   ibias ibias vss   vss   sg13_lv_nmos  w=2u l=1u
-xmnd   de    ibias vss   vss   sg13_lv_nmos  w=2u l=1u     ; 20 uA, both detectors
-xmnr   re    ibias vss   vss   sg13_lv_nmos  w=1u l=1u     ; 10 uA, replica at the same density
-xmne   pb    ibias ne    vss   sg13_lv_nmos  w=2u l=1u
-xmen   ne    en    vss   vss   sg13_lv_nmos  w=2u l=0.13u
+xmne   pbc   ibias ne    vss   sg13_lv_nmos  w=2u l=1u     ; 20 uA, OTA input stage
+xmnf   pb    ibias ne    vss   sg13_lv_nmos  w=2u l=1u     ; 20 uA, flag loads
+xmen   ne    en    vss   vss   sg13_lv_nmos  w=4u l=0.13u
+xmpb   pbc   pbc   vcc   vcc   sg13_lv_pmos  w=8u l=0.5u   ; short, so pbc settles in a few ns after en
 xmp0   pb    pb    vdd   vdd   sg13_lv_pmos  w=4u l=1u
 
-* detector bias, one Vbe plus about 0.35 V
-* The trim network takes part of this current, so vbd is set with it attached.
-xrv1   vcc   vbd   vss   rppd  w=0.5u l=30u                ; 15 kohm
+* detector bias, one Vbe plus about 0.3 V
+xrv1   vcc   vbd   vss   rppd  w=0.5u l=15u                ; 8 kohm
 xqv    vbd   vbd   vm    vss   npn13G2       Nx=1
-xrv2   vm    vss   vss   rppd  w=0.5u l=60u                ; 31 kohm
-xcvb   vbd   vss   cap_cmim    w=15u l=15u
+xrv2   vm    vss   vss   rppd  w=0.5u l=30u                ; 16 kohm
+xcvb   vbd   vss   cap_cmim    w=20u l=20u
 
 * ============================================================================
 * Set-point trim
 * ============================================================================
 
-* The detector bases sit below the replica base by Voff, which sets the
-* amplitude. Each high trim bit lifts dbias and lowers Voff by about 14 mV a
-* step, from about 0.31 V at code 0 to 0.10 V at code 15.
-xrt    vbd   dbias vss   rppd  w=0.5u l=57u                ; 30 kohm
-xrf    dbias vss   vss   rhigh w=0.5u l=76u                ; 208 kohm
-xrt0   trim0 dbias vss   rhigh w=0.5u l=690u               ; 1.9 Mohm
-xrt1   trim1 dbias vss   rhigh w=0.5u l=345u
-xrt2   trim2 dbias vss   rhigh w=0.5u l=172u
-xrt3   trim3 dbias vss   rhigh w=0.5u l=86u
-xcdb   dbias vss   cap_cmim    w=15u l=15u
+* The detector bases sit below the replica base by Voff = vbd Rt / (Rt + Rb),
+* which sets the amplitude. Every resistor of the divider is rppd, so Voff is
+* a resistor ratio times vbd and does not move with the resistor corner or
+* with temperature. Rb is xrf with the trim branches that are switched in. A
+* high trim bit opens its branch, which lowers Voff, from about 0.27 V at code
+* 0 to 0.10 V at code 15.
+xrt    vbd   dbias vss   rppd  w=0.5u l=17u                ; Rt 9 kohm
+xrf    dbias vss   vss   rppd  w=0.5u l=180u               ; 94 kohm
+xrb0   dbias s0    vss   rppd  w=0.5u l=1250u              ; 650 kohm, binary branches
+xrb1   dbias s1    vss   rppd  w=0.5u l=625u
+xrb2   dbias s2    vss   rppd  w=0.5u l=312u
+xrb3   dbias s3    vss   rppd  w=0.5u l=156u
+xms0   s0    tb0   vss   vss   sg13_lv_nmos  w=1u l=0.13u  ; under 0.3 % of the branch
+xms1   s1    tb1   vss   vss   sg13_lv_nmos  w=1u l=0.13u
+xms2   s2    tb2   vss   vss   sg13_lv_nmos  w=1u l=0.13u
+xms3   s3    tb3   vss   vss   sg13_lv_nmos  w=1u l=0.13u
+xmi0n  tb0   trim0 vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmi0p  tb0   trim0 vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
+xmi1n  tb1   trim1 vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmi1p  tb1   trim1 vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
+xmi2n  tb2   trim2 vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmi2p  tb2   trim2 vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
+xmi3n  tb3   trim3 vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmi3p  tb3   trim3 vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
+xcdb   dbias vss   cap_cmim    w=20u l=20u
 
 * ============================================================================
 * Peak detectors and replica
 * ============================================================================
 
+* The emitter loads are rppd to vss. The MOS mirrors used before carried
+* flicker noise straight onto the detector node, and the loop passed it to
+* vtail and into the tank's frequency.
 xcdp   tp    dbp   cap_cmim    w=4u l=4u                   ; 25 fF, 3x the detector base
 xcdn   tn    dbn   cap_cmim    w=4u l=4u
 xrdp   dbp   dbias vss   rppd  w=0.5u l=38u                ; 20 kohm
@@ -49,6 +66,8 @@ xrdn   dbn   dbias vss   rppd  w=0.5u l=38u
 xqdp   vcc   dbp   de    vss   npn13G2       Nx=1
 xqdn   vcc   dbn   de    vss   npn13G2       Nx=1
 xqr    vcc   vbd   re    vss   npn13G2       Nx=1
+xrsd   de    vss   vss   rppd  w=0.5u l=43u                ; 22 kohm, about 20 uA
+xrsr   re    vss   vss   rppd  w=0.5u l=86u                ; 44 kohm, half, same density
 xchd   de    vss   cap_cmim    w=8u l=8u                   ; 100 fF, 5 mV ripple at 32 GHz
 xchr   re    vss   cap_cmim    w=8u l=8u
 
@@ -56,14 +75,22 @@ xchr   re    vss   cap_cmim    w=8u l=8u
 * Error amplifier
 * ============================================================================
 
-* A higher detector peak pulls vtail down. The cap on vtail sets the loop's
-* dominant pole, about 20 MHz with the oscillator's gain.
-xmpt   ot    pb    vdd   vdd   sg13_lv_pmos  w=8u l=1u     ; 40 uA
-xmp1   o1    re    ot    vdd   sg13_lv_pmos  w=4u l=0.5u
-xmp2   vtail de    ot    vdd   sg13_lv_pmos  w=4u l=0.5u
-xmn1   o1    o1    vss   vss   sg13_lv_nmos  w=1u l=1u
-xmn2   vtail o1    vss   vss   sg13_lv_nmos  w=1u l=1u
-xcc    vtail vss   cap_cmim    w=12u l=12u
+* Symmetrical OTA. The input pair runs from vcc, because de and re sit at 0.3
+* to 0.6 V and a pair on vdd runs out of room at 1.14 V. The output mirrors run
+* from vdd, so vtail reaches vdd less one saturation voltage and never stresses
+* the tail gate. A lower de raises vtail. The pair runs at a high overdrive,
+* so its transconductance is low and a small cap on vtail sets the dominant
+* pole, while the whole tail current still slews vtail at start-up.
+xmpt   ot    pbc   vcc   vcc   sg13_lv_pmos  w=16u l=0.5u  ; 40 uA
+xmp1   na    re    ot    ot    sg13_lv_pmos  w=4u l=1u
+xmp2   nb    de    ot    ot    sg13_lv_pmos  w=4u l=1u
+xmna   na    na    vss   vss   sg13_lv_nmos  w=2u l=2u
+xmnb   nb    nb    vss   vss   sg13_lv_nmos  w=2u l=2u
+xmnc   nc    nb    vss   vss   sg13_lv_nmos  w=2u l=2u
+xmnd   vtail na    vss   vss   sg13_lv_nmos  w=2u l=2u
+xmpc   nc    nc    vdd   vdd   sg13_lv_pmos  w=8u l=0.5u
+xmpu   vtail nc    vdd   vdd   sg13_lv_pmos  w=8u l=0.5u
+xcc    vtail vss   cap_cmim    w=10u l=10u                 ; 150 fF, dominant pole with the tail gate
 xrof   vtail vss   vss   rhigh w=0.5u l=370u               ; 1 Mohm, holds vtail at vss when en is low
 
 * ============================================================================
@@ -72,12 +99,12 @@ xrof   vtail vss   vss   rhigh w=0.5u l=370u               ; 1 Mohm, holds vtail
 
 * Each flag compares vtail with the threshold of a starved NMOS, which follows
 * the tail device over process and temperature. The amp_hi sensor is
-* degenerated so that its threshold rises about 0.4 mV/C, as vtail does at a
-* fixed trim code. An undegenerated sensor at that threshold rises twice as
-* fast and drops a code found hot out of range when cold.
+* degenerated so that its threshold rises with temperature about as fast as
+* vtail does at a fixed trim code. At slow and 125 C it switches at 1.02 V,
+* below the 1.06 V that the OTA drives there with the tank at rest.
 xmlh   fh    pb    vdd   vdd   sg13_lv_pmos  w=1u l=1u     ; 5 uA
 xmsh   fh    vtail sh    vss   sg13_lv_nmos  w=0.2u l=1u
-xrsh   sh    vss   vss   rppd  w=0.5u l=43u                ; 22 kohm
+xrsh   sh    vss   vss   rppd  w=0.5u l=77u                ; 40 kohm
 xmll   fl    pb    vdd   vdd   sg13_lv_pmos  w=1u l=1u
 xmsl   fl    vtail vss   vss   sg13_lv_nmos  w=0.3u l=1u
 xmih   amp_hi fh   vss   vss   sg13_lv_nmos  w=0.3u l=0.13u

@@ -8,17 +8,20 @@
 * Bias
 * ============================================================================
 
-* input diode for the 20 uA from the bias block
-xm1   ibias  ibias  vss    vss  sg13_lv_nmos w=2u  l=1u
+* input diode for the 25 uA from the bias block
+xm1   ibias  ibias  vss    vss  sg13_lv_nmos w=10u l=5u
 
 * copy into a pmos diode, then back into a wide nmos diode
 * The port diode runs at about 0.28 V overdrive, too much for a sink that must work at vctrl 0.2 V.
-* The wide diode sets 20 uA at about 0.1 V overdrive for the sink and the amplifier tails. Every
-* device on vbn has 6 um fingers at 1 um length, so the replica sink copies the main sink exactly.
-xm2   vbp    ibias  vss    vss  sg13_lv_nmos w=2u  l=1u
+* The wide diode sets the sink and the amplifier tails at about 0.15 V overdrive. Every device on
+* vbn has 6 um fingers at 5 um length, so the replica sink copies the main sink exactly. At 1 um
+* these devices gained about 60 %/V of drain voltage, and the sink, whose drain follows vctrl while
+* the diode's follows the threshold, read 13 % more current at ff than at ss. The long channel
+* holds Icp within 4 % from -40 to 125 C at each process.
+xm2   vbp    ibias  vss    vss  sg13_lv_nmos w=10u l=5u
 xm3   vbp    vbp    vdd    vdd  sg13_lv_pmos w=8u  l=1u
 xm4   vbn    vbp    vdd    vdd  sg13_lv_pmos w=7u  l=1u
-xm5   vbn    vbn    vss    vss  sg13_lv_nmos w=24u l=1u ng=4
+xm5   vbn    vbn    vss    vss  sg13_lv_nmos w=24u l=5u ng=4
 xcbn  vbn    vss    cap_cmim w=10u l=10u
 
 * ============================================================================
@@ -26,14 +29,17 @@ xcbn  vbn    vss    cap_cmim w=10u l=10u
 * ============================================================================
 
 * up source, gate from the replica amplifier
-xm10  sp     vgp    vdd    vdd  sg13_lv_pmos w=100u l=0.5u ng=20
+* The source is wide enough to stay out of deep triode at vctrl 1.0 V with vdd at 1.14 V. At
+* 100 um the replica amplifier ran out of range there and up fell 8 % short of down. At 200 um
+* the operating point of a held pump at ff and -40 C no longer converged.
+xm10  sp     vgp    vdd    vdd  sg13_lv_pmos w=160u l=0.5u ng=32
 xm11  vctrl  gpo    sp     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 xm12  idle   gpi    sp     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * down sink, 5 times the wide diode
-* The sink is 1 um long rather than 2 um, which halves the drain area on sn. At high vctrl sn follows
-* the switch gates, so its capacitance turns into charge on vctrl at each edge.
-xm13  sn     vbn    vss    vss  sg13_lv_nmos w=120u l=1u  ng=20
+* At high vctrl sn follows the switch gates, so its capacitance turns into charge on vctrl at
+* each edge. The sink keeps 20 fingers, because a longer channel leaves the drain area as it is.
+xm13  sn     vbn    vss    vss  sg13_lv_nmos w=120u l=5u  ng=20
 xm14  vctrl  gno    sn     vss  sg13_lv_nmos w=4u   l=0.13u ng=4
 xm15  idle   gni    sn     vss  sg13_lv_nmos w=4u   l=0.13u ng=4
 
@@ -44,10 +50,10 @@ xcid  idle   vss    cap_cmim w=26u l=26u
 * Replica branch, quarter size
 * ============================================================================
 
-xm20  rp     vgp    vdd    vdd  sg13_lv_pmos w=25u  l=0.5u ng=5
+xm20  rp     vgp    vdd    vdd  sg13_lv_pmos w=40u  l=0.5u ng=8
 xm21  rep    vss    rp     vdd  sg13_lv_pmos w=2u   l=0.13u
 xm22  rep    vdd    rn     vss  sg13_lv_nmos w=1u   l=0.13u
-xm23  rn     vbn    vss    vss  sg13_lv_nmos w=30u  l=1u  ng=5
+xm23  rn     vbn    vss    vss  sg13_lv_nmos w=30u  l=5u  ng=5
 
 * Miller capacitor across the replica source
 * The replica source is the second gain stage of this loop, so the capacitor splits its poles.
@@ -58,7 +64,7 @@ xccr  vgp    rep    cap_cmim w=18u l=18u
 * ============================================================================
 
 * nmos input half
-xm30  ta     vbn    vss    vss  sg13_lv_nmos w=12u l=1u ng=2
+xm30  ta     vbn    vss    vss  sg13_lv_nmos w=12u l=5u ng=2
 xm31  la     rep    ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
 xm32  vgp    vctrl  ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
 xm33  la     la     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
@@ -80,9 +86,11 @@ xm59  la     pc     vss    vss  sg13_lv_nmos w=4u  l=1u
 * ============================================================================
 
 * nmos input half
-xm40  tc     vbn    vss    vss  sg13_lv_nmos w=12u l=1u ng=2
-xm41  lc     fin    tc     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
-xm42  idle   idle   tc     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
+* The inputs are 2 um long because lc sits near vdd while idle follows vpreset, and at 0.5 um
+* that drain difference gave 6 mV of offset in hold at ff and -40 C, where vpreset is 0.51 V.
+xm40  tc     vbn    vss    vss  sg13_lv_nmos w=12u l=5u ng=2
+xm41  lc     fin    tc     vss  sg13_lv_nmos w=32u l=2u ng=2
+xm42  idle   idle   tc     vss  sg13_lv_nmos w=32u l=2u ng=2
 xm43  lc     lc     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
 xm44  idle   lc     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
 

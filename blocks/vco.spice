@@ -15,17 +15,19 @@ xccp   bp    tn    cap_cmim    w=10u l=10u                 ; 150 fF, 3x the base
 xccn   bn    tp    cap_cmim    w=10u l=10u
 
 * base bias
-* The bases sit one Vbe plus about 0.2 V above vss, which keeps the emitters at
-* 0.2 to 0.3 V for the tail and leaves the base-collector junction under 0.4 V
-* forward at the collector trough with vcc at 1.425 V.
+* The bases sit one Vbe plus about 0.25 V above vss, which keeps the emitters
+* at 0.2 to 0.4 V for the tail and leaves the base-collector junction under
+* 0.4 V forward at the collector trough. The divider carries about 100 uA, so
+* the base current drawn while the tank swings (up to 50 uA at ss and 125 C)
+* pulls vbc down by well under 0.1 V and the tail keeps its room at slow.
 xrbp   bp    vbc   vss   rppd  w=0.5u l=4u                 ; 2 kohm
 xrbn   bn    vbc   vss   rppd  w=0.5u l=4u
-xrc1   vcc   vbc   vss   rppd  w=0.5u l=20u                ; 10 kohm
+xrc1   vcc   vbc   vss   rppd  w=0.5u l=7.7u               ; 4 kohm
 xqd    vbc   vbc   xd    vss   npn13G2       Nx=1
-xrc2   xd    vss   vss   rppd  w=0.5u l=10u                ; 5 kohm
+xrc2   xd    vss   vss   rppd  w=0.5u l=5.4u               ; 2.8 kohm
 xcbc   vbc   vss   cap_cmim    w=20u l=20u
 
-* tail, triode at 0.2 to 0.3 V, set by the amplitude loop
+* tail, triode at 0.2 to 0.4 V, set by the amplitude loop
 xmt    e     vtail vss   vss   sg13_lv_nmos  w=60u l=0.13u ng=15
 
 * fixed tank capacitance, centres band 16 at 16 GHz

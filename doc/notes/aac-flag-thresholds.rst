@@ -29,3 +29,8 @@ can drive with vdd at 1.14 V. The amp_lo threshold rises only about 0.2 mV/C.
 
 The amp_hi sensor was later degenerated to bring that slope down to about
 0.35 mV/C, as described in the note on trim codes carried across temperature.
+
+The OTA was later rebuilt with its output mirrors on vdd, which moved the
+highest vtail it can drive up to about 1.10 V at slow and 125 C. The amp_hi
+degeneration is now 40 kohm, and the thresholds are given in the note on the
+amplitude set point.

@@ -58,3 +58,7 @@ to 15 sets amp_hi at 27 C (vtail 0.859 V at code 0), so the flag now trips
 only when the tank needs more tail current than trim 0 asks for. An earlier
 sensor with 13 kohm kept the tt threshold at 0.802 V, but left no code clear
 at -40 C at the slow corner.
+
+The figures above belong to the earlier loop, whose set point moved with
+temperature. The note on the amplitude set point gives the trim codes and vtail
+at both ends for the present blocks.
