@@ -18,9 +18,13 @@ xm1   ibias  ibias  vss    vss  sg13_lv_nmos w=10u l=5u
 * these devices gained about 60 %/V of drain voltage, and the sink, whose drain follows vctrl while
 * the diode's follows the threshold, read 13 % more current at ff than at ss. The long channel
 * holds Icp within 4 % from -40 to 125 C at each process.
+* xm4 sets Icp: the wide diode takes 5.5/8 of the 25 uA, and the sink is five times the diode. At
+* 7 um Icp was 117 uA at tt and the loop's bandwidth reached 8.5 MHz at fast, against the 8 MHz of
+* row loop_bandwidth. At 5.5 um Icp is 94 uA at tt and the bandwidth 3.4 to 7.1 MHz over the
+* corners (cp-loop-bandwidth).
 xm2   vbp    ibias  vss    vss  sg13_lv_nmos w=10u l=5u
 xm3   vbp    vbp    vdd    vdd  sg13_lv_pmos w=8u  l=1u
-xm4   vbn    vbp    vdd    vdd  sg13_lv_pmos w=7u  l=1u
+xm4   vbn    vbp    vdd    vdd  sg13_lv_pmos w=5.5u l=1u
 xm5   vbn    vbn    vss    vss  sg13_lv_nmos w=24u l=5u ng=4
 xcbn  vbn    vss    cap_cmim w=10u l=10u
 
@@ -133,11 +137,21 @@ xm61  gpo    holdb  vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xm62  gpo    up     g1     vss  sg13_lv_nmos w=3u    l=0.13u
 xm63  g1     holdb  vss    vss  sg13_lv_nmos w=3u    l=0.13u
 
-* gpi = nor(upb, hold)
-xm64  gpi    upb    g2     vdd  sg13_lv_pmos w=2u    l=0.13u
-xm65  g2     hold   vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
-xm66  gpi    upb    vss    vss  sg13_lv_nmos w=1.5u  l=0.13u
-xm67  gpi    hold   vss    vss  sg13_lv_nmos w=1u    l=0.13u
+* In hold both idle-branch switches (xm12, xm15) are off as well as the vctrl switches, so sp and
+* sn carry no current and the follower alone holds idle and vctrl. With the source and the sink on
+* idle in hold, the follower shared vctrl with the up source: a rise of vctrl turns vgp down
+* through the replica amplifier, the source pushes more into idle, and idle is vctrl. That loop
+* oscillated at about 55 MHz and grew from 2 fC of charge on vctrl to 0.1 to 0.95 V within
+* 0.2 us at every corner and temperature, and its operating point at -40 C failed in ngspice for
+* several pump currents (cp-loop-bandwidth). The gates keep the strengths of the nor and nand they
+* replace (a series pair of W and 3W for a single device of 0.75 W, W alone for a pair of 2W), and
+* the gate width on upb and dn is no larger than before, so the detector's edges keep their load.
+
+* gpi = nand(upb, holdb)
+xm64  gpi    upb    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+xm65  gpi    holdb  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+xm66  gpi    upb    g2     vss  sg13_lv_nmos w=2u    l=0.13u
+xm67  g2     holdb  vss    vss  sg13_lv_nmos w=6u    l=0.13u
 
 * gno = nor(dnb, hold)
 xm68  gno    dnb    g3     vdd  sg13_lv_pmos w=6u    l=0.13u
@@ -145,11 +159,11 @@ xm69  g3     hold   vdd    vdd  sg13_lv_pmos w=6u    l=0.13u
 xm70  gno    dnb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u
 xm71  gno    hold   vss    vss  sg13_lv_nmos w=2.5u  l=0.13u
 
-* gni = nand(dn, holdb)
-xm72  gni    dn     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
-xm73  gni    holdb  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
-xm74  gni    dn     g4     vss  sg13_lv_nmos w=2u    l=0.13u
-xm75  g4     holdb  vss    vss  sg13_lv_nmos w=2u    l=0.13u
+* gni = nor(dn, hold)
+xm72  gni    dn     g4     vdd  sg13_lv_pmos w=3u    l=0.13u
+xm73  g4     hold   vdd    vdd  sg13_lv_pmos w=6u    l=0.13u
+xm74  gni    dn     vss    vss  sg13_lv_nmos w=1u    l=0.13u
+xm75  gni    hold   vss    vss  sg13_lv_nmos w=1u    l=0.13u
 
 * ============================================================================
 * Wire loads

@@ -26,9 +26,12 @@ loads, and section 3 gives each figure with the run that made it.
      - Blocks ramp rows
      - The neighbour across the target is counted and the nearer band kept.
        vpreset is sloped. Kvco is at least 550 MHz/V from 0.35 to 0.85 V.
-     - ``pll.py`` picks the nearer of the two neighbours. Kvco at 0.35, 0.6
-       and 0.85 V is printed by ``tuning``. The model ramp and the cocotb case
-       come with the model and the logic, which are not built yet.
+     - Kvco at 0.35, 0.6 and 0.85 V is printed by ``tuning``. The edge model
+       searches as the logic does, counting fbclk edges, and ``model`` ramps
+       from searches at both ends (rows ramp_vctrl_low, ramp_vctrl_high,
+       ramp_held). The ``logic`` case target_between_bands sets the target
+       between two bands' counts, and every start case checks that the kept
+       band is the nearest within one count.
    * - R2
      - A varactor between the tank and vctrl loses its slope and sees
        1.78 V across its oxide.
@@ -73,14 +76,20 @@ loads, and section 3 gives each figure with the run that made it.
        hold reads as locked.
      - Blocks loss-of-lock detection
      - The count difference since CLOSE is kept.
-     - Not built yet: the logic and its cocotb cases.
+     - ``logic`` cases railed_loop_during_ramp and stuck_hold must set lol
+       and end unlocked, as must frequency_jump. A held band within about
+       2.6 MHz of the target moves the difference by 2 only after 256/df
+       seconds, so it reads as locked for over 100 us.
    * - R8
      - A late supply or oscillator parks the search in no_band, and the fbclk
        counter is unknown through reset.
      - Blocks start-up
      - AMP waits for fbclk and stable flags, with a time-out. The counter has
        an asynchronous reset.
-     - Not built yet: the logic and its cocotb cases.
+     - ``logic`` cases oscillator_after_timeout (50 us after aac_en:
+       no_clock, then a restart locks) and oscillator_late_in_window (30 us),
+       with fbclk undriven through reset. ``tests/logic/test_reset.py`` fails
+       on any X or Z output in Icarus.
    * - R9
      - About 930 oscillator runs of 100 ns miss CI's 30-minute aim.
      - Misses CI aim
@@ -94,8 +103,9 @@ loads, and section 3 gives each figure with the run that made it.
      - Blocks phase margin
      - C2 0.33 pF drawn, the model takes the measured node and the delay.
      - ``tuning`` prints the varactor capacitance at vctrl and ``spur`` the
-       pump's. ``loop`` measures the chain delay and uses both in its
-       settling run. The model rows come with the model.
+       pump's. ``model`` measures the node and the chain delay and gives
+       bandwidth and phase margin at every ramp point (rows loop_bandwidth,
+       loop_phase_margin).
    * - R11
      - A 0.7 deg sigma fails the worst of 20 samples 8 to 28 % of the time.
      - Degrades quadrature margin
@@ -230,3 +240,144 @@ and was coming back. The loop had not settled when the run ended, after about
 20 CPU minutes. ``make whole`` runs the whole deck from the searched band for
 700 ns; that run has not been made.
 
+4. Review of the first transistor loop
+--------------------------------------
+
+The first closed loop was read as a netlist review, and the raw files of its
+sign-off run were read back. Each finding below was shown with figures from
+that run and is fixed at its cause, with no limit eased. Figures marked
+"design run" come from ``signoff sim`` runs of the named bench on the
+schematic while the blocks were being changed, and each names its corner.
+Section 5 gives the figures of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, now
+   * - R12
+     - The pump reference rose about 0.25 %/C at a fixed process, so Icp
+       spanned about 50 to 200 uA over the ramps and the loop left 3 to
+       8 MHz and 55 deg.
+     - Blocks loop rows
+     - ib_cp comes from a bandgap cell on vcc (Vbe/R plus dVbe/R in rppd),
+       and the pump's vbn devices are 5 um long, so Icp holds within 4 % from
+       -40 to 125 C at each process. C1 is 12.5 pF and C2 0.2 pF.
+     - Row pump_current_flat (``pump``: up and down current at 0.6 V at -40
+       C, the corner and 125 C). Design run: 2.1, 4.1 and 0.4 % at tt, slow
+       and fast. Rows loop_bandwidth, loop_bandwidth_low/high and
+       loop_phase_margin from ``model`` at every ramp point.
+   * - R13
+     - The amplitude set point moved with temperature (0.22 to 0.43 V a side
+       over the corners and ends) and amp_hi sat above the OTA's ceiling at
+       slow and 125 C.
+     - Blocks lock at slow, drift, jitter
+     - rppd-only set-point divider with switched rppd trim branches, rppd
+       detector and replica loads, a symmetrical OTA with its output on vdd,
+       and a stiffer core base bias.
+     - Rows amplitude_window_low/high (0.28 to 0.39 V), amplitude_flags_clear,
+       amp_hi_below_ceiling and aac_power from ``aac`` at the corner, -40 and
+       125 C. Design run: 0.289 to 0.377 V a side over the three corners and
+       both ends, vtail 0.16 V under the ceiling at slow and 125 C.
+   * - R14
+     - Stress rows ran only at each corner's own temperature, and the tspc4
+       devices read 1.42, 1.33 and 1.50 V.
+     - LV oxide over 1.32 V
+     - ``stress`` runs the band ends at -40 and 125 C. The tspc4 stages run
+       from a local 0.9 vdd divider with a smaller precharge device.
+     - Rows varactor_stress_ends, switch_stress_ends, lv_stress_ends
+       (``stress``) and divider_lv_stress, divider_lv_stress_ends
+       (``divchain``, ``divlevels``). Design run: 1.165 to 1.297 V on the
+       oscillator at both ends of every corner. The divider chain still reads
+       1.330 V at tt and 1.381 V at fast, listed.
+   * - R15
+     - The divider benches took vb_cml from an ideal 100 uA and a fixed
+       drive, and the whole deck miscounted at slow.
+     - Blocks lock_count at slow
+     - ``divchain``, ``quad`` and the jitter bench's chain take vb_cml from
+       the bias block and run at the amplitude of an oscillator run in the
+       same bench. div2 gained emitter followers on its outputs.
+     - Rows divider_fmax (0.3 V), divider_fmax_window_low (0.28 V, the
+       window's floor) and divider_count_ends. Design run: the chain divides
+       by 32 at every corner and both ends, fmax 18.75 GHz at slow. The
+       bias block's vb_cml now spreads the div2 swing from 0.37 to 0.60 V,
+       which breaks divider_vce and divider_vbc at tt and fast, listed.
+   * - R16
+     - vpreset moved 0.07 V over the range while band 16 at slow fell
+       94 MHz, so a search at 125 C and a ramp to -40 C reached 0.26 V.
+     - Blocks ramp_vctrl_low at slow
+     - vpreset carries a PTAT share of its own (dVbe/R), rising about
+       1.05 mV/C, 0.63 V at 42 C.
+     - Rows ramp_vctrl_low, ramp_vctrl_high and ramp_held from ``model``.
+       Design run: vctrl 0.494 to 0.765 V, no losses, at tt, slow and fast.
+   * - R17
+     - The jitter bench took Icp and the loop delay as constants.
+     - Estimate not from the design
+     - Icp, the chain and detector delay and R1, C1 and C2 are measured in
+       the same run.
+     - ``jitter`` prints each figure it used. Design run at tt: Icp 117 uA,
+       delay 739 ps (chain 563, detector 176).
+   * - R18
+     - The whole of CI took 35 to 50 minutes on 8 cores.
+     - Blocks landing
+     - Preset oscillator runs, parallel workers inside the benches, faults
+       aimed at short benches.
+     - ``.ci/run`` prints CPU minutes per bench and corner. The tuning bench
+       fell from 24 to 39 to 13 to 17 CPU minutes a corner, still over its
+       8-minute share, listed.
+   * - R19
+     - Benches loaded other benches and three netlist walkers parsed the same
+       netlist.
+     - Slows every change
+     - One walker in ``dolac/netlist.py``, stage latency and vctrl
+       capacitance in ``dolac/``, a worker pool in ``dolac/spice.py``.
+     - ``tests/test_netlist.py`` and the other unit tests.
+   * - R20
+     - The free-running estimate read -83 dBc/Hz at 1 MHz, mostly from the
+       tail path.
+     - Jitter margin
+     - The detector and replica loads are rppd, so the MOS mirror flicker
+       left vtail. A slow amplitude-loop bandwidth is not built, because the
+       preset oscillator benches and the 50 ns start-up need a fast loop.
+     - ``jitter`` prints the phase noise at 1 MHz and the figure of merit.
+       Design run: -91.7, -89.0 and -85.7 dBc/Hz and -166.4, -163.5 and
+       -160.3 dBc/Hz at tt, slow and fast. The -100 dBc/Hz budget is still
+       missed at tt.
+
+5. Long runs and crossings
+--------------------------
+
+``make whole`` ran once at tt, outside CI, on the blocks of the first loop
+(commit 67963d0, schematic). It searched band 15 (15.977 GHz at the held
+0.596 V), ran the whole transistor deck for 700 ns with the reference 200 ps
+late, and settled in 566 ns with a static phase offset of -28.3 ps and 30.9 mW.
+It took 5,749 CPU seconds. The blocks have changed since, and the run has not
+been repeated on them.
+
+Each block's shortest bench was run once outside CI at the crossings (slow and
+cold: ss, 1.14 and 1.425 V, -40 C; fast and hot at low supply: ff, 125 C, 1.14
+and 1.425 V; passives against transistors: ss with bcs passives, ff with wcs
+passives), with scratch configurations that are not kept. The table gives what
+they showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Bench
+     - Result at the crossings
+   * - ``pump`` and ``spur``
+     - Met everywhere but pfd_overlap at slow and cold, 302 ps against 150 to
+       250 ps, because the reset delay grows there. ref_spur -51.0 to
+       -60.2 dBc, mismatch within 3.7 %.
+   * - ``divchain --levels``
+     - Divides at slow and cold and at ff with wcs passives. Miscounts at ff,
+       125 C with low supplies (second div2) and at ss with bcs passives at
+       125 C (first div2). Listed.
+   * - ``aac``
+     - Not run; the scratch configuration was ready but the time ran out.
+       Listed.

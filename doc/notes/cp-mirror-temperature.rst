@@ -103,3 +103,13 @@ ff          +2.98 mV              +0.43 mV
 ==========  =========  =========  =========
 
 The hold_error row also carries the pump's switching glitches, about 1 mV.
+
+6. Later change
+---------------
+
+xm4 is now 5.5 um, so Icp is 0.80 times the figures above: 94.0 uA at tt,
+82.5 uA at ss and 125 C, and 109.1 uA at ff and -40 C (vctrl 0.6 V, pump
+bench). The spread over temperature is unchanged: 2.2 % at tt, 4.3 % at slow
+and 0.5 % at fast. In hold the follower no longer carries the pump's idle
+current, and the hold errors of the spur bench are 0.56 mV at tt, 3.44 mV
+at slow and 2.74 mV at fast (``cp-loop-bandwidth``).

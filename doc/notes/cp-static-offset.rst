@@ -71,3 +71,14 @@ The slow corner misses the 10 ps target at vctrl 0.35 V by 1.7 ps. There the
 pmos switches are weakest, and the slow gpo pull-up widens the up pulse more
 than at the other corners. Mismatch times overlap stays under 0.35 ps from 0.35
 to 0.85 V at every corner, so R5's limit is met by a wide margin.
+
+4. Later change
+---------------
+
+The hold drivers of the idle-branch switches changed, and Icp was cut by a
+fifth for the loop bandwidth (``cp-loop-bandwidth``). gpi and gni switch as
+before outside hold. The spur bench then gave -4.9, 8.6 and 12.4 ps at tt,
+-11.0, -1.9 and 1.2 ps at slow, and -4.1, 8.5 and 13.1 ps at fast, at
+0.35, 0.6 and 0.85 V. Before those changes the same bench gave 18.4, 10.6
+and 15.3 ps at 0.6 V (schematic, blocks as of 22:16 to 23:02), so the table
+above was already out of date.

@@ -4,13 +4,16 @@ DOLAC is the transmit clock IP of a 16 Gb/s half-rate serializer in IHP SG13G2. 
 that multiplies a 500 MHz reference by 32 into a 16 GHz npn13G2 LC oscillator and divides that into 8 GHz I and Q
 for the serializer. An amplitude loop of peak detectors, a replica and an OTA sets the oscillator's tail and holds
 its swing, and a second varactor pair biased from a temperature-sloped node takes out the drift that the coil's
-resistance leaves. Every block is a hand-written ngspice subcircuit on the kit's devices. The control logic, the
-edge model and the drawn divider are not built yet (see `signoff/pending`).
+resistance leaves. Every block is a hand-written ngspice subcircuit on the kit's devices. SystemVerilog logic at
+125 MHz starts the PLL, trims the amplitude set point, searches the band by frequency count and watches the lock,
+and an edge-by-edge Python model, fitted from transistor benches at each corner, carries the loop through cold
+start and temperature ramps. The drawn divider and the logic's OpenROAD flow are not built yet (see
+`signoff/pending`).
 
 ```
 ref 500M ──┬──────────────────────────────────────────► pfd ─up/dn─► cp ─vctrl─► lpf
-           └► tspc4 (refdiv) ─clk 125M─► logic (not built)              │
-                                                                        ▼
+           └► tspc4 (refdiv) ─clk 125M─► logic ─band, trim, hold─┐      │
+                                                                 ▼      ▼
   coil (pi, Q 10) ══ tp/tn ══ vco (npn13G2 pair, 5-bit bank, varactors) ──► divq ─I─► obuf_i ─► serializer
             │            ▲ vtail                                            │   └─Q─► obuf_q ─► serializer
             └──────► aac ┘ (detectors, replica, trim, OTA, amp_lo/amp_hi)   I     Q ─► dummy div2
@@ -22,53 +25,63 @@ ref 500M ──┬────────────────────�
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in the sign-off run of `make test` on
-commit 25b9663 (`signoff run signoff/dolac.toml`, kind models, tt, slow and fast as the specification defines them).
-Nothing is extracted yet. That run ended SIGNOFF FAIL because the pending list of that commit was out of date: the
-four rows it missed at slow (divider_fmax, pump_range_high, lock_count, lock_correction) are now listed in
-`signoff/pending`, and the quadrature row, which it met on the schematic, is no longer listed. Every other failure
-was already pending, so the same figures give SIGNOFF OPEN with the present list; the whole of `.ci/run` has not
-been run again since. It took 50 minutes on 8 cores, against the 30 minutes that CI aims at.
+The figures below come from the schematic, with estimated wire loads. Nothing is extracted yet. Unless a row
+says otherwise, each comes from the sign-off run of `make test` on a clean clone of commit 33613af (`signoff run
+signoff/dolac.toml`, tt, slow and fast as the specification defines them), which ended SIGNOFF OPEN with its
+failures on the pending list of that commit. The next commit cut the pump current to 94 uA at tt (xm4 of the pump
+from 7 to 5.5 um) and turned the idle branch off in hold; the rows marked "model, cp 5.5 um" come from the model
+bench run at each corner after that change (`make model-cases`), and the pump and logic rows were run again on it
+with `signoff sim`. The whole of `.ci/run` has not been run again on the final commit.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| band_low, GHz | at most 15.6 | 14.67 | 14.08 | 15.26 | met |
-| band_high, GHz | at least 16.4 | 17.54 | 16.85 | 18.13 | met |
-| band_overlap, % | at least 30 | 80.5 | 73.9 | 82.9 | met |
-| drift, ppm/C (amplitude loop active) | at most 50 | 35.0 | 43.3 | 30.1 | met (stretch 25 missed) |
-| drift_frozen, ppm/C (tail frozen at 27 C) | recorded | 38.3 | 46.1 | 29.9 | recorded |
-| divider_fmax, GHz | at least 18 | 24.3 | 16.9 | 26.3 | missed at slow |
-| lock_typical and lock, settle ns (settling run) | at most 1000 | 298 | 364 | 326 | met, two-run form |
-| static phase offset, ps (settling run) | recorded | 11.4 | -0.4 | -2.9 | recorded |
-| power, mW (whole transistor deck in lock) | at most 40, tt | 30.9 | 21.7 | 40.4 | met at tt |
-| jitter, ps rms, estimate | at most 1.5, tt | 0.66 | | | met (estimate) |
-| ref_spur, dBc | at most -40 | -59.7 | -59.2 | -59.3 | met |
-| quadrature, deg, worst of 20 samples | at most 2.0, slow | | 1.57 | | schematic only, the row wants the drawn divider |
-| step_agreement, ramp, loop dynamics | | | | | model not built |
-| logic, flow | | | | | not built |
+| band_low, GHz | at most 15.6 | 14.67 | 14.09 | 15.25 | met |
+| band_high, GHz | at least 16.4 | 17.45 | 16.82 | 18.04 | met |
+| band_overlap, % | at least 30 | 77.8 | 72.3 | 80.3 | met |
+| drift, ppm/C (amplitude loop active) | at most 50 | 25.0 | 41.3 | 19.4 | met (stretch 25 missed at tt and slow) |
+| drift_frozen, ppm/C (tail frozen at 27 C) | recorded | 28.8 | 40.0 | 32.3 | recorded |
+| tank amplitude window, V a side (corner, -40, 125 C) | 0.28 to 0.39 | 0.320 to 0.343 | 0.289 to 0.314 | 0.362 to 0.377 | met |
+| divider_fmax, GHz (0.3 V) | at least 18 | 28.75 | 18.5 | 40 (search top) | met |
+| ramp_vctrl_min / max, V (model, cp 5.5 um) | 0.35 / 0.85 | 0.501 / 0.771 | 0.504 / 0.731 | 0.494 / 0.788 | met, no losses |
+| loop bandwidth, MHz (model, cp 5.5 um) | 3 to 8 | 4.82 to 6.44 | 4.74 to 6.64 | 3.37 to 7.09 | met (8.54 at fast with the 7 um pump) |
+| phase margin, deg (model, cp 5.5 um) | at least 55 | 61.6 | 60.9 | 60.5 | met |
+| coldstart, us (model) | stretch, 30 | 35.8 | 35.8 | 35.8 | stretch missed |
+| pump current spread -40 to 125 C, % (cp 5.5 um) | at most 10 | 2.2 | 4.3 | 0.5 | met |
+| lock_typical and lock, settle ns (settling run) | at most 1000 | none | none | 721 | missed at tt and slow, listed |
+| step_agreement, % | at most 20 | 23.5 | 23.5 | 33.5 | missed, listed |
+| lock_count (ten transistor cycles) | right count | met | met | met | met |
+| lock_correction (ten transistor cycles) | right sign | met | missed | missed | listed |
+| power, mW (whole transistor deck in lock) | at most 40, tt | 36.1 | 27.0 | 47.7 | met at tt |
+| jitter, ps rms, estimate | at most 1.5, tt | 0.43 | | | met (estimate) |
+| ref_spur, dBc | at most -40 | -56.6 | -58.1 | -58.9 | met |
+| quadrature, deg, worst of 20 samples | at most 2.0, slow | | 3 samples fail, 2.97 | | missed on the schematic, listed |
+| logic, failures of 18 cocotb cases (model fits, cp 5.5 um) | 0 | 0 | | | met |
+| divider Vce / Vbc, V | 0.3 / 0.4 | 0.266 / 0.491 | 0.313 / 0.374 | 0.207 / 0.600 | missed at tt and fast, listed |
+| flow rows | | | | | not built |
 
 The lock rows are judged by the specification's two-run form, because the whole transistor deck takes about 8 CPU
-seconds a simulated ns (20 ns of it took 123 s at tt). The settling run has the transistor bias, pfd, cp and lpf
-around a stand-in for the oscillator and dividers that is fitted at the corner to the transistor oscillator's
-curve, its vctrl capacitance and the chain delay. The second run is ten reference cycles of the whole transistor
-deck started in lock: at tt and fast it shows one fb edge a reference edge, 32 tank cycles each and pump corrections
-of the right sign; at slow the feedback chain miscounts, which is open. The jitter figure is an estimate from
-`.noise` at the oscillator's cycle points and its impulse sensitivity, with the pump, filter, varactor bias and
-divider noise shaped by the loop; it is not the jitter of a noiseless run. Plots: `doc/lock.png` (settling run,
-tt), `doc/tuning.png` and `doc/phase_noise.png` (this run, tt).
+seconds a simulated ns. The settling run has the transistor bias, pfd, cp and lpf around a stand-in for the
+oscillator and dividers that is fitted at the corner; at tt and slow it holds a 34.5 MHz limit cycle through the
+pump's replica amplifier (`doc/notes/loop-pump-limit-cycle.rst`), so it never settles. The jitter figure is an
+estimate from `.noise` at the oscillator's cycle points and its impulse sensitivity, with the pump, filter, varactor
+bias and divider noise shaped by the loop. The loop figures it uses (pump current, filter, Kvco and the delay of the
+chain and phase detector) are measured from the transistor blocks in the same run. `make whole` ran once at tt on
+the blocks of the first loop and settled in 566 ns (`doc/design_review.rst`, section 5). Plots: `doc/lock.png`,
+`doc/tuning.png` and `doc/phase_noise.png` come from the first loop's sign-off run and have not been redrawn.
 
 ## Set-up, sign-off run and tests
 
-The project needs the `signoff` command of this machine (`signoff help`), ngspice 45 and the IHP SG13G2 kit under
-`$PDK_ROOT`, with Python 3 and pip. Set-up is two commands:
+The project needs the `signoff` command of this machine (`signoff help`), ngspice 45, Icarus Verilog and the IHP
+SG13G2 kit under `$PDK_ROOT`, with Python 3 and pip (numpy, scipy, matplotlib, pytest and cocotb, pinned in
+`requirements.txt`). Set-up is two commands:
 
 ```
-apt-get update && apt-get install -y make
+apt-get update && apt-get install -y make iverilog
 make setup
 ```
 
-The main job is the sign-off run. The tests are the unit tests of the measurement and noise code followed by the
-sign-off run of every configuration in `signoff/`, with the pending list printed at the end:
+The main job is the sign-off run. The tests are the unit tests (measurements, noise, edge model, netlist walker and the
+logic's Icarus reset test) followed by the sign-off run of every configuration in `signoff/`, with the pending list printed at the end:
 
 ```
 make signoff
@@ -78,7 +91,8 @@ make test
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `make test` accepts and prints; `SIGNOFF FAIL` fails the tests and CI.
 `make sim BENCH=tuning CORNER=tt` runs one bench while designing, `make whole` runs the whole transistor loop at tt
-(about two hours of one core) and `make quad200` the 200-sample quadrature statistics. `make plots` redraws the
+(about two hours of one core), `make quad200` the 200-sample quadrature statistics and `make model-cases`
+the model fits in `tests/cases/` that the logic bench reads. `make plots` redraws the
 plots of `doc/` from the last sign-off run.
 
 ## Layout
@@ -86,9 +100,10 @@ plots of `doc/` from the last sign-off run.
 | folder | contents |
 |---|---|
 | `blocks/` | one subcircuit a block |
+| `rtl/` | the control logic in SystemVerilog |
 | `top/` | the PLL netlist |
 | `benches/` | bench scripts, and `aids/` with the behavioural stand-ins of the settling run |
-| `dolac/` | ngspice runner, waveform measurements, oscillator harness, phase-noise arithmetic |
-| `tests/` | known-answer tests, with `cases/` |
+| `dolac/` | ngspice runner with its worker pool, waveform measurements, netlist walker, oscillator harness, phase-noise arithmetic, the edge model and the CPU table |
+| `tests/` | known-answer tests, the logic's reset test and cocotb bench (`logic/`), planted faults (`faults/`) and the model fits the logic bench reads (`cases/`, from `make model-cases`) |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `doc/` | design review, design notes, plots |
