@@ -66,6 +66,11 @@ CHAIN_START  = 2.5e-9
 # at the fast corner. A 1 Gohm shunt on every node lets it converge. At tt it
 # moved vb_cml by 29 uV and the chain delay by 0.1 %.
 CHAIN_OPTIONS = TRAN_OPTIONS + " rshunt=1e9"
+
+# The transient operating point of the detector, pump and bias block stopped in
+# the bandgap (xbias.xq1, time step too small) at tt with the 5.5 um pump. A
+# 1 Tohm shunt on every node, as in the spur bench, lets it converge.
+PFD_OPTIONS  = TRAN_OPTIONS + " rshunt=1e12"
 DRIVE_ERROR  = 0.05
 CHAIN_STAGES = {"divq":   ("ip",  "in",  None, 8e9),
                 "obufi":  ("oip", "oin", None, 8e9),
@@ -527,7 +532,7 @@ xlpf      vctrl 0 lpf
 .tran 1p {PFD_STOP:.4e} 0 2p
 """
     result = spice.run("jitter_pfd", body, save=["v(ref)", "v(up)", "v(dn)", "v(xcp.gpo)"],
-                       options=TRAN_OPTIONS)
+                       options=PFD_OPTIONS)
     t = result["time"]
     start = PFD_STOP / 2
     half = corner.vdd / 2

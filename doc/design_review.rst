@@ -268,9 +268,12 @@ Section 5 gives the figures of the sign-off run.
        and the pump's vbn devices are 5 um long, so Icp holds within 4 % from
        -40 to 125 C at each process. C1 is 12.5 pF and C2 0.2 pF.
      - Row pump_current_flat (``pump``: up and down current at 0.6 V at -40
-       C, the corner and 125 C). Design run: 2.1, 4.1 and 0.4 % at tt, slow
-       and fast. Rows loop_bandwidth, loop_bandwidth_low/high and
-       loop_phase_margin from ``model`` at every ramp point.
+       C, the corner and 125 C): 2.2, 4.3 and 0.5 % at tt, slow and fast.
+       Rows loop_bandwidth, loop_bandwidth_low/high and loop_phase_margin
+       from ``model`` at every ramp point. With the 7 um pump mirror the
+       sign-off run of 33613af read 8.54 MHz at fast; with 5.5 um (94 uA at
+       tt) the model bench gave 4.82 to 6.44, 4.74 to 6.64 and 3.37 to
+       7.09 MHz and at least 60.5 deg at tt, slow and fast.
    * - R13
      - The amplitude set point moved with temperature (0.22 to 0.43 V a side
        over the corners and ends) and amp_hi sat above the OTA's ceiling at
@@ -357,6 +360,16 @@ Section 5 gives the figures of the sign-off run.
 late, and settled in 566 ns with a static phase offset of -28.3 ps and 30.9 mW.
 It took 5,749 CPU seconds. The blocks have changed since, and the run has not
 been repeated on them.
+
+Two faults of the pump were found in this pass. With hold set, the idle branch
+and the up source shared vctrl with the follower and oscillated at about
+55 MHz, so hold now turns the idle switches off as well
+(``doc/notes/cp-loop-bandwidth.rst``). In the settling run the replica
+amplifier passes each pump step into the up current, and the loop holds a
+34.5 MHz limit cycle of 15 ps at tt, so the lock rows are not met
+(``doc/notes/loop-pump-limit-cycle.rst``). A low-pass of 100 kohm and 1 pF on
+the amplifier's vctrl input settled tt in 297 ns in a scratch netlist; it is
+not yet drawn into the pump.
 
 Each block's shortest bench was run once outside CI at the crossings (slow and
 cold: ss, 1.14 and 1.425 V, -40 C; fast and hot at low supply: ff, 125 C, 1.14

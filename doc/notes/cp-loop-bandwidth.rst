@@ -152,3 +152,19 @@ fast    -4.1 / 8.5 / 13.1    160.0    2.74 mV     1.64 mV   -58.1 dBc
 
 The pump range is -1.26 % at vctrl 1.0 V (slow) and +0.27 % at 0.2 V (slow).
 pump_current_flat is 4.26 % (slow).
+
+Fault ``halved_pump_mirror`` (xm5 at 48 um and 8 fingers, applied with
+``patch -p1`` to a copy of the tree, model bench at each corner):
+
+======  ========  =============  ========
+corner  Icp (uA)  bandwidth MHz  PM (deg)
+======  ========  =============  ========
+tt      49.2      2.66 to 3.55   64.5
+slow    42.1      2.59 to 3.66   65.9
+fast    57.1      1.92 to 3.96   56.8
+======  ========  =============  ========
+
+Row loop_bandwidth_low fails at every corner, and every other row of the
+bench is measured. Icp is 0.52 of its design value rather than 0.50, because
+the wider diode's drain sits at its lower gate voltage while the sink's drain
+stays where it was.
