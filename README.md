@@ -27,11 +27,12 @@ ref 500M ──┬────────────────────�
 
 The figures below come from the schematic, with estimated wire loads. Nothing is extracted yet. Unless a row
 says otherwise, each comes from the sign-off run of `make test` on a clean clone of commit 33613af (`signoff run
-signoff/dolac.toml`, tt, slow and fast as the specification defines them), which ended SIGNOFF OPEN with its
-failures on the pending list of that commit. The next commit cut the pump current to 94 uA at tt (xm4 of the pump
-from 7 to 5.5 um) and turned the idle branch off in hold; the rows marked "model, cp 5.5 um" come from the model
-bench run at each corner after that change (`make model-cases`), and the pump and logic rows were run again on it
-with `signoff sim`. The whole of `.ci/run` has not been run again on the final commit.
+signoff/dolac.toml`, tt, slow and fast as the specification defines them). There dolac ended SIGNOFF OPEN with
+every failure on its pending list, and divq ended SIGNOFF FAIL because its pending list lacked the schematic item
+of quadrature_drawn, which is now listed. The next commit cut the pump current to 94 uA at tt (xm4 of the pump from
+7 to 5.5 um) and turned the idle branch off in hold. The rows marked "cp 5.5 um" come from benches run at each
+corner after that change with `signoff sim` (the model bench through `make model-cases`). The whole of `.ci/run`
+has not been run again on the final commit.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
@@ -52,8 +53,8 @@ with `signoff sim`. The whole of `.ci/run` has not been run again on the final c
 | lock_count (ten transistor cycles) | right count | met | met | met | met |
 | lock_correction (ten transistor cycles) | right sign | met | missed | missed | listed |
 | power, mW (whole transistor deck in lock) | at most 40, tt | 36.1 | 27.0 | 47.7 | met at tt |
-| jitter, ps rms, estimate | at most 1.5, tt | 0.43 | | | met (estimate) |
-| ref_spur, dBc | at most -40 | -56.6 | -58.1 | -58.9 | met |
+| jitter, ps rms, estimate (cp 5.5 um) | at most 1.5, tt | 0.47 | | | met (estimate) |
+| ref_spur, dBc (cp 5.5 um) | at most -40 | -55.6 | -57.0 | -58.1 | met |
 | quadrature, deg, worst of 20 samples | at most 2.0, slow | | 3 samples fail, 2.97 | | missed on the schematic, listed |
 | logic, failures of 18 cocotb cases (model fits, cp 5.5 um) | 0 | 0 | | | met |
 | divider Vce / Vbc, V | 0.3 / 0.4 | 0.266 / 0.491 | 0.313 / 0.374 | 0.207 / 0.600 | missed at tt and fast, listed |
