@@ -365,11 +365,13 @@ Two faults of the pump were found in this pass. With hold set, the idle branch
 and the up source shared vctrl with the follower and oscillated at about
 55 MHz, so hold now turns the idle switches off as well
 (``doc/notes/cp-loop-bandwidth.rst``). In the settling run the replica
-amplifier passes each pump step into the up current, and the loop holds a
-34.5 MHz limit cycle of 15 ps at tt, so the lock rows are not met
-(``doc/notes/loop-pump-limit-cycle.rst``). A low-pass of 100 kohm and 1 pF on
-the amplifier's vctrl input settled tt in 297 ns in a scratch netlist; it is
-not yet drawn into the pump.
+amplifier passes each pump step into the up current, and with the 7 um pump
+mirror the loop held a 34.5 MHz limit cycle of 15 ps at tt and slow and never
+settled (``doc/notes/loop-pump-limit-cycle.rst``). With the 5.5 um mirror the
+loop bench (``signoff sim``) settled in 992, 256 and 424 ns at tt, slow and
+fast, the tt figure only 8 ns inside the limit. A low-pass of 100 kohm and
+1 pF on the amplifier's vctrl input settled tt in 297 ns in a scratch netlist
+with the 7 um mirror; it is not yet drawn into the pump.
 
 Each block's shortest bench was run once outside CI at the crossings (slow and
 cold: ss, 1.14 and 1.425 V, -40 C; fast and hot at low supply: ff, 125 C, 1.14

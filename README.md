@@ -48,11 +48,11 @@ has not been run again on the final commit.
 | phase margin, deg (model, cp 5.5 um) | at least 55 | 61.6 | 60.9 | 60.5 | met |
 | coldstart, us (model) | stretch, 30 | 35.8 | 35.8 | 35.8 | stretch missed |
 | pump current spread -40 to 125 C, % (cp 5.5 um) | at most 10 | 2.2 | 4.3 | 0.5 | met |
-| lock_typical and lock, settle ns (settling run) | at most 1000 | none | none | 721 | missed at tt and slow, listed |
-| step_agreement, % | at most 20 | 23.5 | 23.5 | 33.5 | missed, listed |
-| lock_count (ten transistor cycles) | right count | met | met | met | met |
-| lock_correction (ten transistor cycles) | right sign | met | missed | missed | listed |
-| power, mW (whole transistor deck in lock) | at most 40, tt | 36.1 | 27.0 | 47.7 | met at tt |
+| lock_typical and lock, settle ns (settling run, cp 5.5 um) | at most 1000 | 992 | 256 | 424 | met (tt and slow never settled with the 7 um pump) |
+| step_agreement, % (cp 5.5 um) | at most 20 | 35.9 | 19.7 | 34.7 | missed at tt and fast, listed |
+| lock_count (ten transistor cycles, cp 5.5 um) | right count | met | met | met | met |
+| lock_correction (ten transistor cycles, cp 5.5 um) | right sign | missed | missed | missed | listed |
+| power, mW (whole transistor deck in lock, cp 5.5 um) | at most 40, tt | 36.0 | 26.9 | 47.7 | met at tt |
 | jitter, ps rms, estimate (cp 5.5 um) | at most 1.5, tt | 0.47 | | | met (estimate) |
 | ref_spur, dBc (cp 5.5 um) | at most -40 | -55.6 | -57.0 | -58.1 | met |
 | quadrature, deg, worst of 20 samples | at most 2.0, slow | | 3 samples fail, 2.97 | | missed on the schematic, listed |
@@ -62,8 +62,9 @@ has not been run again on the final commit.
 
 The lock rows are judged by the specification's two-run form, because the whole transistor deck takes about 8 CPU
 seconds a simulated ns. The settling run has the transistor bias, pfd, cp and lpf around a stand-in for the
-oscillator and dividers that is fitted at the corner; at tt and slow it holds a 34.5 MHz limit cycle through the
-pump's replica amplifier (`doc/notes/loop-pump-limit-cycle.rst`), so it never settles. The jitter figure is an
+oscillator and dividers that is fitted at the corner. With the 7 um pump it held a 34.5 MHz limit cycle through the
+pump's replica amplifier at tt and slow and never settled (`doc/notes/loop-pump-limit-cycle.rst`); with the 5.5 um
+pump it settles at every corner, at tt only 8 ns inside the limit. The jitter figure is an
 estimate from `.noise` at the oscillator's cycle points and its impulse sensitivity, with the pump, filter, varactor
 bias and divider noise shaped by the loop. The loop figures it uses (pump current, filter, Kvco and the delay of the
 chain and phase detector) are measured from the transistor blocks in the same run. `make whole` ran once at tt on
