@@ -10,6 +10,7 @@ import shutil
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -19,6 +20,7 @@ CASES    = ROOT / "tests" / "cases"
 MODULE   = "bench"
 TOPLEVEL = "dolac_logic"
 CORNERS  = ("tt", "slow", "fast")
+WORKERS  = 4
 
 # The root goes last so that PYTHONPATH, when set, comes first.
 sys.path.append(str(ROOT))
@@ -81,7 +83,7 @@ def check_fits():
 # Simulation
 # ============================================================================
 
-def simulate(folder):
+def build(folder):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog or vvp is not installed")
     try:
@@ -92,20 +94,50 @@ def simulate(folder):
     sources = sorted(RTL.glob("*.sv"))
     if not sources:
         raise BenchError(f"no SystemVerilog sources in {RTL}")
-
-    runner = get_runner("icarus")
-    results = folder / "results.xml"
     try:
-        runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
-                     always=True, timescale=("1ps", "1ps"), log_file=folder / "build.log")
+        get_runner("icarus").build(sources=sources, hdl_toplevel=TOPLEVEL,
+                                   build_dir=folder / "sim_build", always=True,
+                                   timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    except (SystemExit, Exception) as error:
+        raise BenchError(f"the logic does not build, see {folder}/build.log: {error}") from error
+
+
+def run_case(folder, name):
+    """One case in its own simulator, so that the cases run in parallel workers."""
+    from cocotb_tools.runner import get_runner
+
+    cases = folder / "cases"
+    cases.mkdir(exist_ok=True)
+    results = cases / f"{name}.xml"
+    runner = get_runner("icarus")
+    try:
+        # the runner keeps its sources from build(), which finds the image current and skips it
+        runner.build(sources=sorted(RTL.glob("*.sv")), hdl_toplevel=TOPLEVEL,
+                     build_dir=folder / "sim_build", always=False, timescale=("1ps", "1ps"),
+                     log_file=cases / f"{name}.build.log")
         runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
                     test_dir=BENCH, results_xml=str(results), timescale=("1ps", "1ps"),
-                    log_file=folder / "sim.log", seed=1)
-    except SystemExit as error:
-        if not results.is_file():
-            raise BenchError(f"simulation exited with {error.code}, see {folder}/sim.log") from error
+                    log_file=cases / f"{name}.log", seed=1, test_filter=rf"\.{name}$")
+    except SystemExit:
+        pass
     except Exception as error:
-        raise BenchError(f"simulation failed: {error}") from error
+        return name, f"simulation failed: {error}"
+    return name, str(results)
+
+
+def simulate(folder, names):
+    """Results of every case, by name; a case whose simulation left no results fails the bench."""
+    build(folder)
+    results = {}
+    with ProcessPoolExecutor(max_workers=WORKERS) as executor:
+        for name, outcome in executor.map(run_case, [folder] * len(names), names):
+            path = Path(outcome)
+            if not outcome.endswith(".xml"):
+                raise BenchError(f"case {name}: {outcome}")
+            found = read_results(path)
+            if name not in found:
+                raise BenchError(f"case {name} is not in its results file {path}")
+            results[name] = found[name]
     return results
 
 
@@ -116,7 +148,7 @@ def main():
     try:
         names = declared_cases()
         check_fits()
-        results = read_results(simulate(folder))
+        results = simulate(folder, names)
         missing = [name for name in names if name not in results]
         if missing:
             raise BenchError(f"cases that did not run: {', '.join(missing)}")
