@@ -28,12 +28,19 @@ signoff:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, so that divq's samples fill the cores that dolac's last
+# benches leave idle; each log is printed whole when both have ended.
 test: unit
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
