@@ -8,7 +8,7 @@ CORNER      ?= tt
 BENCH       ?= tuning
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup signoff test unit sim whole quad200 plots lock clean model-cases
+.PHONY: setup signoff test unit sim whole quad200 aac-start plots lock clean model-cases
 
 # ============================================================================
 # Set-up
@@ -63,6 +63,11 @@ sim:
 # Longer runs, outside CI; their results are recorded in doc/design_review.rst
 whole:
 	signoff sim signoff/dolac.toml whole --corner tt
+
+aac-start:
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/dolac.toml aacstart --corner $$corner --out build/aac-start/$$corner || exit 1; \
+	done
 
 quad200:
 	signoff sim signoff/dolac.toml quad --corner slow --samples 200 --out build/signoff/quad200

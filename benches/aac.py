@@ -2,6 +2,7 @@
 # aac.py  amplitude loop: window, trim, flags, headroom and settling
 # ----------------------------------------------------------------------------
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -21,7 +22,7 @@ ENABLE_AT   = 2e-9
 TOLERANCE   = 0.05
 RETUNE      = 0.003
 DEAD        = 0.05
-WORKERS     = 2
+WORKERS     = 5
 DETECTOR    = ["v(xaac.de)", "v(xaac.re)"]
 SENSES      = ["i(vaac_vcc)", "i(vaac_vdd)", "i(vaac_ib)"]
 PRESET      = {"tt": 0.83, "slow": 0.90, "fast": 0.77}
@@ -188,18 +189,27 @@ def task(kind, *args, corner_=None):
     return {"search": search, "operate": operate, "settle": settling_time}[kind](*args, corner_=corner_)
 
 
-def main():
-    corner = spice.corner()
+def start_up(corner):
+    """Time from en to a settled tank, a datasheet figure that no row reads.
+
+    It runs apart from the loop's rows, because the run alone is 52 ns, longer than
+    the rest of the bench, and the loop's rows are also the fault run of the OTA
+    polarity at every corner.
+    """
+    spice.report({"settle_ns": settling_time(corner) * 1e9})
+
+
+def loop(corner):
     nominal = corner.temp
     preset = PRESET.get(corner.name, oscillator.VTAIL_PRESET)
 
-    jobs = [(("settle",), {}),
-            (("search", nominal, preset), {}),
-            (("search", COLD, preset), {}),
-            (("search", HOT, preset), {})]
+    # one search a temperature, because slow and fast sit at an end of the range
+    temps = list(dict.fromkeys([nominal, COLD, HOT]))
+    jobs = [(("search", temp, preset), {}) for temp in temps]
     jobs += [(("operate", code, nominal, preset, False), {}) for code in TRIMS]
-    settle, at_nominal, cold_path, hot_path, *by_code = spice.pool(task, jobs, corner_=corner,
-                                                                    workers=WORKERS)
+    done = spice.pool(task, jobs, corner_=corner, workers=WORKERS)
+    paths, by_code = dict(zip(temps, done)), done[len(temps):]
+    at_nominal, cold_path, hot_path = paths[nominal], paths[COLD], paths[HOT]
 
     middle, cold, hot = at_nominal[0], cold_path[-1], hot_path[-1]
     found = at_nominal[-1]
@@ -237,7 +247,7 @@ def main():
         margin.append(top - high)
 
     window = [state["amplitude"] for _, state in ends.values()]
-    states = [by_code[0], by_code[1]] + at_nominal + cold_path + hot_path + crossed
+    states = by_code + at_nominal + cold_path + hot_path + crossed
     figures.update({
         "amplitude_min_v":           min(window),
         "amplitude_max_v":           max(window),
@@ -262,9 +272,19 @@ def main():
         "case1_cold_to_hot_ok":      int(regulates(cold) and regulates(cold_at_hot)),
         "case1_hot_to_cold_vtail_v": hot_at_cold["vtail"],
         "case1_hot_to_cold_ok":      int(regulates(hot) and regulates(hot_at_cold)),
-        "settle_ns":                 settle * 1e9,
     })
     spice.report(figures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="amplitude loop bench")
+    parser.add_argument("--start", action="store_true", help="settling from enable alone")
+    options = parser.parse_args(argv)
+    corner = spice.corner()
+    if options.start:
+        start_up(corner)
+    else:
+        loop(corner)
 
 
 if __name__ == "__main__":

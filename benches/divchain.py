@@ -25,17 +25,23 @@ SERIALIZER   = 60e-15       # serializer clock input, per side
 PFD_INPUT    = 4e-15        # fb gates of the pfd
 RATIO        = 32
 
-POINTS       = 40           # time steps a period of the input
-SETTLE       = 1.5e-9
-OUTPUT_EDGES = 3
+POINTS        = 40          # time steps a period of the input
+SEARCH_POINTS = 25          # pass or fail alone, the same as with 40 at 28.75 and 29 GHz, tt
+SETTLE        = 1.5e-9
+OUTPUT_EDGES  = 3
+SEARCH_EDGES  = 4           # the tspc4 delay still settles over the first counted period
+CHIP_MARGIN   = 0.1         # output periods past the last counted edge, at 16 GHz
+SEARCH_MARGIN = 0.5
 
-ROW_START    = 24e9         # between the corners' fmax, to keep the search short
-LOW_START    = 20e9
-COARSE_STEP  = 2e9
-COARSE_LIMIT = 40e9
-FLOOR        = 8e9
-MAX_RUNS     = 16           # each search
-WORKERS      = 2
+BOTTOM        = 16e9
+TOP           = 40e9
+ROW_HALVINGS  = 6           # 0.375 GHz between the last pass and the last fail
+LOW_STEP      = 0.5e9
+LOW_RUNS      = 5
+WORKERS       = 2
+
+PRESET_STOP   = 4e-9        # run at 16 GHz that gives the start values of the searches
+PRESET_LATE   = 1e-9        # its last part, averaged
 
 NODESET = """
 .nodeset v(ip)={vcc-0.1} v(in)={vcc-0.1} v(qp)={vcc-0.1} v(qn)={vcc-0.1}
@@ -45,6 +51,14 @@ NODESET = """
 CML = ("xdivq", "xdiv2a", "xdiv2b", "xobuf_i", "xobuf_q")
 CMOS = ("xconv", "xfbdiv", "xcountdiv")
 SUPPLIES = ("vvcc_divq", "vvcc_div2", "vvcc_obuf", "vvdd_conv", "vvdd_div", "vvdd_load")
+# The converter's coupling caps and the tspc4 supply take 1 to 2 ns to settle,
+# and until then tspc4 drops clock edges near fmax. Search runs start them at
+# their running values, and the dynamic nodes of tspc4 in a state it passes
+# through with its clock low.
+LEVELS = ("bp", "bn", "xconv.gp", "xconv.gn", "xconv.md", "xconv.mo", "xconv.h", "xconv.d")
+SUPPLY = "xfbdiv.vi"
+STATES = tuple(f"xfbdiv.{node}" for node in ("a1", "x1", "b1", "y1", "q1", "z1", "c2",
+                                             "a2", "x2", "b2", "y2", "q2", "z2"))
 TRACE = ["cp", "cn", "ip", "in", "ap", "an", "bp", "bn", "ck", "xfbdiv.c2", "fb", "vb_cml"]
 
 
@@ -61,8 +75,10 @@ def r_source():
     return Q_TANK * 2 * np.pi * F_NOMINAL * L_SIDE
 
 
-def deck(frequency, peak, stop, nodeset):
-    step = 1 / (POINTS * frequency)
+def deck(frequency, peak, stop, nodeset, points=POINTS, preset=None):
+    step = 1 / (points * frequency)
+    held = {"ck": 0.0, "fb": 0.0, "fbclk": 0.0}
+    held.update(preset or {})
     return f"""
 * Supplies
 vvcc_bias vcc_bias  0  {{vcc}}
@@ -105,14 +121,14 @@ xcountdiv fb fbclk vdd_load 0 tspc4
 
 * The TSPC stages hold their state on floating nodes, and the operating point
 * fails unless their clock and output are pinned low while it is solved.
-.ic v(ck)=0 v(fb)=0 v(fbclk)=0
+.ic {" ".join(f"v({node})={value:.5f}" for node, value in held.items())}
 {NODESET if nodeset else ""}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
 """
 
 
-def stop_time(frequency):
-    return SETTLE + (OUTPUT_EDGES + 0.5) * RATIO / frequency
+def stop_time(frequency, margin=SEARCH_MARGIN, edges=SEARCH_EDGES):
+    return SETTLE + (edges + margin) * RATIO / frequency
 
 
 def chain(corner_):
@@ -128,15 +144,16 @@ def chain(corner_):
     return placed, netlist.terminals(cells, placed)
 
 
-def simulate(name, frequency, peak, save, corner_):
+def simulate(name, frequency, peak, save, corner_, points=POINTS, stop=None, preset=None):
     """One chain run, retried from a nodeset when the operating point fails."""
+    stop = stop or stop_time(frequency)
     try:
-        return spice.run(name, deck(frequency, peak, stop_time(frequency), False),
+        return spice.run(name, deck(frequency, peak, stop, False, points, preset),
                          save=save, corner_=corner_)
     except spice.SpiceError as error:
         if "operating point" not in str(error):
             raise
-    return spice.run(name, deck(frequency, peak, stop_time(frequency), True),
+    return spice.run(name, deck(frequency, peak, stop, True, points, preset),
                      save=save, corner_=corner_)
 
 
@@ -155,11 +172,12 @@ def output_periods(result, frequency, vdd):
     return np.diff(edges) * frequency
 
 
-def divides(periods):
-    """Every output period lasts 32 input periods, within half an input period."""
+def divides(periods, count=OUTPUT_EDGES - 1):
+    """The last count output periods each last 32 input periods, within half an input period."""
     # The chain delay still drifts by a few picoseconds a period while its biases
     # settle, so cycle counts between edges can read 31 and 33 on a correct chain.
-    return periods.size >= OUTPUT_EDGES - 1 and bool(np.all(np.abs(periods - RATIO) < 0.5))
+    periods = np.asarray(periods, dtype=float)
+    return periods.size >= count and bool(np.all(np.abs(periods[-count:] - RATIO) < 0.5))
 
 
 # ============================================================================
@@ -273,7 +291,8 @@ def chip_levels(corner_=None):
     save = sorted(f"v({n})" for n in nodes) + [f"i({s})" for s in SUPPLIES]
 
     peak = source_peak(point.amplitude, F_NOMINAL)
-    result = simulate("divchain_chip", F_NOMINAL, peak, save, corner_)
+    result = simulate("divchain_chip", F_NOMINAL, peak, save, corner_,
+                      stop=stop_time(F_NOMINAL, CHIP_MARGIN, OUTPUT_EDGES))
     periods = output_periods(result, F_NOMINAL, corner_.vdd)
     ok = divides(periods)
     tank = result["v(cp)"][result["time"] >= SETTLE]
@@ -295,47 +314,127 @@ def chip_levels(corner_=None):
 # Search
 # ============================================================================
 
-def fmax(label, peak_of, start, resolution, corner_=None):
-    """Coarse steps away from start to the first change, then halving between pass and fail.
+def start_values(corner_):
+    """Running levels of the converter and tspc4 at 16 GHz, and a tspc4 state with its clock low."""
+    save = [f"v({node})" for node in LEVELS + STATES + (SUPPLY, "ck", "fb")]
+    result = simulate("divchain_preset", BOTTOM, ROW_PEAK, save, corner_, SEARCH_POINTS,
+                      stop=PRESET_STOP)
+    t = result["time"]
+    half = corner_.vdd / 2
+    late = t >= t[-1] - PRESET_LATE
+    levels = {node: float(np.trapezoid(result[f"v({node})"][late], t[late]) / PRESET_LATE)
+              for node in LEVELS + (SUPPLY,)}
 
-    peak_of gives the open-circuit drive at a frequency. Returns fmax and the log.
-    """
-    corner_ = corner_ or spice.corner()
-    quick = ["v(cp)", "v(cn)", "v(fb)"]
-    log = []
+    # middle of the last clock-low phase with fb low
+    ck, fb = result["v(ck)"], result["v(fb)"]
+    falls = measure.crossings(t, ck, half, False, t[-1] - 2 * PRESET_LATE)
+    rises = measure.crossings(t, ck, half, True, t[-1] - 2 * PRESET_LATE)
+    for fall in falls[::-1]:
+        after = rises[rises > fall]
+        if not after.size:
+            continue
+        index = int(np.argmin(np.abs(t - 0.5 * (fall + after[0]))))
+        if fb[index] < 0.1 * corner_.vdd:
+            levels.update({node: float(result[f"v({node})"][index]) for node in STATES})
+            break
+    else:
+        raise spice.SpiceError("no clock-low phase with fb low in the preset run")
+    levels["rest"] = float(result[f"v({SUPPLY})"][0])
+    return levels
 
-    def passes(frequency):
-        if len(log) >= MAX_RUNS:
-            raise spice.SpiceError(f"{label}: fmax search took over {MAX_RUNS} runs")
-        result = simulate(f"divchain_{label}_{frequency / 1e6:.0f}mhz", frequency,
-                          peak_of(frequency), quick, corner_)
-        ok = divides(output_periods(result, frequency, corner_.vdd))
-        log.append((frequency, ok))
+
+def preset_at(values, frequency):
+    """Start values at frequency, with the tspc4 supply drop scaled to the clock rate."""
+    preset = {node: value for node, value in values.items() if node != "rest"}
+    drop = values["rest"] - values[SUPPLY]
+    preset[SUPPLY] = values["rest"] - drop * frequency / BOTTOM
+    return preset
+
+
+class Search:
+    """Pass or fail of the chain at one drive, logged run by run."""
+
+    def __init__(self, label, peak_of, corner_, start=None):
+        self.label, self.peak_of, self.corner = label, peak_of, corner_
+        self.start = start
+        self.log = []
+
+    def passes(self, frequency):
+        preset = preset_at(self.start, frequency) if self.start else None
+        result = simulate(f"divchain_{self.label}_{frequency / 1e6:.0f}mhz", frequency,
+                          self.peak_of(frequency), ["v(cp)", "v(cn)", "v(fb)"], self.corner,
+                          SEARCH_POINTS, preset=preset)
+        ok = divides(output_periods(result, frequency, self.corner.vdd))
+        self.log.append((frequency, ok))
         return ok
 
-    if passes(start):
-        low, high, frequency = start, None, start + COARSE_STEP
-        while high is None and frequency <= COARSE_LIMIT:
-            low, high = (frequency, None) if passes(frequency) else (low, frequency)
-            frequency += COARSE_STEP
-        if high is None:
-            # A chain that still divides at the top of the search is reported at that
-            # frequency, a lower bound on its fmax.
-            print(f"note: {label} search still divides at {low / 1e9:.0f} GHz, its top")
-            return low, log
-    else:
-        low, high, frequency = None, start, start - COARSE_STEP
-        while low is None and frequency >= FLOOR:
-            low, high = (frequency, high) if passes(frequency) else (None, frequency)
-            frequency -= COARSE_STEP
-        if low is None:
-            raise spice.SpiceError(f"{label}: the chain divides by {RATIO} nowhere from "
-                                   f"{FLOOR / 1e9:.0f} to {start / 1e9:.0f} GHz")
 
-    while high - low > resolution:
+def fmax_halving(search, bottom=BOTTOM, top=TOP, halvings=ROW_HALVINGS):
+    """Highest passing frequency from the top, then a fixed number of halvings.
+
+    A chain that still divides at the top is reported there, a lower bound on its
+    fmax. The bottom is run only when every halving fails.
+    """
+    if search.passes(top):
+        print(f"note: {search.label} search still divides at {top / 1e9:.0f} GHz, its top")
+        return top
+    low, high = bottom, top
+    for _ in range(halvings):
         middle = 0.5 * (low + high)
-        low, high = (middle, high) if passes(middle) else (low, middle)
-    return low, log
+        low, high = (middle, high) if search.passes(middle) else (low, middle)
+    if low == bottom and not search.passes(bottom):
+        raise spice.SpiceError(f"{search.label}: the chain divides by {RATIO} nowhere from "
+                               f"{bottom / 1e9:.0f} to {top / 1e9:.0f} GHz")
+    return low
+
+
+def fmax_near(search, guess, step=LOW_STEP, runs=LOW_RUNS, bottom=BOTTOM, top=TOP):
+    """Highest passing frequency on a grid of step near guess, in at most runs runs.
+
+    The search walks up by step from a passing guess. From a failing one it steps
+    down by doubling steps to the first pass and halves back to within step.
+    """
+    if search.passes(guess):
+        frequency = guess
+        for _ in range(runs - 1):
+            if frequency + step > top:
+                print(f"note: {search.label} search still divides at {top / 1e9:.0f} GHz, its top")
+                return frequency
+            if not search.passes(frequency + step):
+                return frequency
+            frequency += step
+        print(f"note: {search.label} search stopped after {runs} runs, a lower bound on its fmax")
+        return frequency
+
+    low, high, down = None, guess, step
+    while low is None:
+        if len(search.log) >= runs or high <= bottom:
+            raise spice.SpiceError(f"{search.label}: the chain divides by {RATIO} nowhere from "
+                                   f"{max(high, bottom) / 1e9:.2f} to {guess / 1e9:.2f} GHz "
+                                   f"in {runs} runs")
+        frequency = max(high - down, bottom)
+        if search.passes(frequency):
+            low = frequency
+        else:
+            high, down = frequency, 2 * down
+    while high - low > step and len(search.log) < runs:
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if search.passes(middle) else (low, middle)
+    return low
+
+
+def searches(corner_=None):
+    """fmax at the row's drive, then at the window's lowest amplitude from there."""
+    corner_ = corner_ or spice.corner()
+    start = start_values(corner_)
+    row = Search("row", row_peak, corner_, start)
+    row_fmax = fmax_halving(row)
+
+    # The window's drive is within 1 % of the row's at 18 GHz and larger above it,
+    # so its search starts at the row's fmax.
+    low = Search("low", window_peak, corner_, start)
+    low_fmax = fmax_near(low, row_fmax)
+    return (row_fmax, row.log), (low_fmax, low.log)
 
 
 def row_peak(frequency):
@@ -360,11 +459,9 @@ def main(argv=None):
         return
 
     # The pool runs one function, so each job names its own.
-    jobs = [((chip_levels,), {}),
-            ((fmax, "row", row_peak, ROW_START, 0.25e9), {}),
-            ((fmax, "low", window_peak, LOW_START, 0.5e9), {})]
-    chip, (row_fmax, row_log), (low_fmax, low_log) = spice.pool(run_job, jobs, corner,
-                                                                 workers=WORKERS)
+    jobs = [((chip_levels,), {}), ((searches,), {})]
+    chip, ((row_fmax, row_log), (low_fmax, low_log)) = spice.pool(run_job, jobs, corner,
+                                                                   workers=WORKERS)
     for label, log in ((f"{ROW_PEAK} V open circuit", row_log), (f"{WINDOW_LOW} V at the tank", low_log)):
         print(f"fmax search at {label}: " + ", ".join(
             f"{f / 1e9:.2f} GHz {'pass' if ok else 'fail'}" for f, ok in log))

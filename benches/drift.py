@@ -16,6 +16,11 @@ NOMINAL      = 27
 RETUNE       = 0.003
 WORKERS      = 2
 
+# Twice the largest step of the other runs. Trapezoidal integration then reads
+# every frequency about 0.4 % low, but the drift is a ratio of frequencies
+# within 0.5 % of each other, so it moves by well under 0.5 ppm/C.
+STEP         = 2.5e-12
+
 
 def settled(corner, trim, temp, preset, name):
     """The active loop at temp, run again from where vtail ended when the preset was far off.
@@ -26,13 +31,13 @@ def settled(corner, trim, temp, preset, name):
     timed window is repeated from where it ended.
     """
     points, result = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail_preset=preset,
-                                    name=name, corner_=corner)
+                                    name=name, corner_=corner, step=STEP)
     t = result["time"]
     vtail = result["v(vtail)"][t >= t[-1] - oscillator.MEASURE]
     end = float(vtail[-1])
     if abs(end - vtail[0]) > RETUNE:
         points, result = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail_preset=end,
-                                        name=name + "_again", corner_=corner)
+                                        name=name + "_again", corner_=corner, step=STEP)
     return points[0]
 
 
@@ -48,7 +53,7 @@ def chain(trim, temps, preset, corner_=None) -> list:
 
 def frozen(trim, temp, vtail, corner_=None):
     measured, _ = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail=vtail,
-                                 name=f"drift_frozen_{temp:+d}C", corner_=corner_)
+                                 name=f"drift_frozen_{temp:+d}C", corner_=corner_, step=STEP)
     return measured[0]
 
 

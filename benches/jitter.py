@@ -31,19 +31,25 @@ F_HIGH       = 1e8
 OFFSETS      = np.logspace(3, 9, 121)
 FOM_OFFSET   = 1e6
 
-L_TANK       = 0.35e-9
-SETTLE       = 3e-9
-KICKS        = 20
-HALF_KICKS   = 8
-KICK_CYCLES  = 5 + 1 / 20
-PERIOD_SPAN  = 0.1
-KICK_WIDTH   = 2e-12
-KICK_SHARE   = 0.01
-LINEARITY    = 0.10
-HARMONICS    = 6
-INSTANTS     = 16
-STEPS        = 100
-TAIL_STEP    = 0.02
+L_TANK        = 0.35e-9
+KVCO_DELTA    = 0.05
+ANCHOR_SETTLE = 1.0e-9
+ANCHOR_WINDOW = 0.3e-9           # three of them end the anchor run
+ANCHOR_SPAN   = 0.15
+VCTRL_STRAY   = 20e-3
+SETTLE        = 1e-9             # preset start to the first kick
+DRIFT_LIMIT   = 0.05             # amplitude change across the unkicked run
+KICKS         = 16
+HALF_KICKS    = 4
+KICK_CYCLES   = 5 + 1 / 16
+PERIOD_SPAN   = 0.1
+KICK_WIDTH    = 2e-12
+KICK_SHARE    = 0.01
+LINEARITY     = 0.10
+HARMONICS     = 6
+INSTANTS      = 16
+STEPS         = 100
+TAIL_STEP     = 0.02
 
 TRAN_OPTIONS = "reltol=1e-5"
 HOLD_HENRY   = 1e6
@@ -61,6 +67,8 @@ PFD_INPUT    = 3e-15
 FEEDBACK     = ("div8", "div4", "c2c", "fbdiv")
 CHAIN_STOP   = 6e-9
 CHAIN_START  = 2.5e-9
+PROBE_STOP   = 1.25e-9           # the tank-like source settles within 1 ns
+PROBE_START  = 0.75e-9
 
 # From zero, the chain's operating point sends an HBT self-heating node to NaN
 # at the fast corner. A 1 Gohm shunt on every node lets it converge. At tt it
@@ -71,6 +79,7 @@ CHAIN_OPTIONS = TRAN_OPTIONS + " rshunt=1e9"
 # the bandgap (xbias.xq1, time step too small) at tt with the 5.5 um pump. A
 # 1 Tohm shunt on every node, as in the spur bench, lets it converge.
 PFD_OPTIONS  = TRAN_OPTIONS + " rshunt=1e12"
+PFD_STEP     = 10e-12            # widths and delay come from interpolated crossings
 DRIVE_ERROR  = 0.05
 CHAIN_STAGES = {"divq":   ("ip",  "in",  None, 8e9),
                 "obufi":  ("oip", "oin", None, 8e9),
@@ -177,9 +186,9 @@ def noise_sweep(start, stop, points=2) -> str:
 # Impulse sensitivity of the oscillator
 # ============================================================================
 
-def oscillator_circuit() -> str:
-    """coil, vco, aac, bias and the divq load at band 16 and vctrl 0.6 V, tank and vtail preset."""
-    return oscillator.deck(band=BAND, vctrl=VCTRL)
+def oscillator_circuit(preset, kick) -> str:
+    """coil, vco, aac, bias and the divq load at band 16 and vctrl 0.6 V, from the preset state."""
+    return oscillator.deck(band=BAND, vctrl=VCTRL, preset=preset, kick=kick)
 
 
 def kick_times(rises, count):
@@ -270,6 +279,9 @@ def impulse_sensitivity(circuit):
     late = t > t[-1] - 4 * period
     amplitude = (np.max(tank[early]) - np.min(tank[early])) / 2
     drift = (np.max(tank[late]) - np.min(tank[late])) / 2 / amplitude - 1
+    if abs(drift) > DRIFT_LIMIT:
+        raise spice.SpiceError(f"jitter_kick_none: the tank amplitude moves {100 * drift:+.1f} % "
+                               f"across the run, so the preset start has not settled")
     q_max = amplitude / ((2 * np.pi / period) ** 2 * L_TANK)
     charge = KICK_SHARE * q_max
 
@@ -529,7 +541,7 @@ xpfd      ref fb up upb dn dnb vdd 0 pfd
 xcp       up upb dn dnb 0 vctrl vpreset ib_cp vdd 0 cp
 xlpf      vctrl 0 lpf
 .ic v(vctrl)={VCTRL}
-.tran 1p {PFD_STOP:.4e} 0 2p
+.tran 1p {PFD_STOP:.4e} 0 {PFD_STEP:g}
 """
     result = spice.run("jitter_pfd", body, save=["v(ref)", "v(up)", "v(dn)", "v(xcp.gpo)"],
                        options=PFD_OPTIONS)
@@ -694,22 +706,32 @@ Cfb       fb 0 {PFD_INPUT:.3e}
 
 
 def chain_run(tank_peak):
-    """Transient of the chain, with the drive set again once when the tank misses the peak by 5 %."""
+    """Transient of the chain at the drive that a short probe run shows to give the tank's peak.
+
+    The swing into the divider's load falls short of the unloaded estimate by
+    about 7 %, so a probe of 1.25 ns sets the drive, and the full run must then
+    meet the peak within 5 %.
+    """
     step = 1 / (F_VCO * STEPS / 2)
-    analysis = f".tran {step:.4e} {CHAIN_STOP:.4e} 0 {step:.4e}\n"
-    drive = tank_peak
-    for attempt in range(2):
-        circuit = chain_circuit(drive)
-        result = spice.run("jitter_chain", f"{circuit}\n{analysis}", options=CHAIN_OPTIONS)
+
+    def swing(result, start):
         t = result["time"]
-        settled = t >= CHAIN_START
-        swing = result["v(tp)"][settled] - result["v(tn)"][settled]
-        peak = (np.max(swing) - np.min(swing)) / 4
-        if abs(peak / tank_peak - 1) <= DRIVE_ERROR:
-            return circuit, result, peak
-        drive = drive * tank_peak / peak
-    raise spice.SpiceError(f"jitter_chain: the tank swings {peak:.3f} V a side against "
-                           f"the oscillator's {tank_peak:.3f} V")
+        settled = t >= start
+        wave = result["v(tp)"][settled] - result["v(tn)"][settled]
+        return (np.max(wave) - np.min(wave)) / 4
+
+    probe = spice.run("jitter_chain_probe", chain_circuit(tank_peak)
+                      + f".tran {step:.4e} {PROBE_STOP:.4e} 0 {step:.4e}\n",
+                      save=["v(tp)", "v(tn)"], options=CHAIN_OPTIONS)
+    drive = tank_peak * tank_peak / swing(probe, PROBE_START)
+    circuit = chain_circuit(drive)
+    result = spice.run("jitter_chain", f"{circuit}\n.tran {step:.4e} {CHAIN_STOP:.4e} 0 {step:.4e}\n",
+                       options=CHAIN_OPTIONS)
+    peak = swing(result, CHAIN_START)
+    if abs(peak / tank_peak - 1) > DRIVE_ERROR:
+        raise spice.SpiceError(f"jitter_chain: the tank swings {peak:.3f} V a side against "
+                               f"the oscillator's {tank_peak:.3f} V")
+    return circuit, result, peak
 
 
 def chain_delay(result, start) -> float:
@@ -787,9 +809,36 @@ def write_sources(path, parts):
                                                   for name in parts])
 
 
-def oscillator_gain() -> float:
-    """Kvco in Hz/V at band 16 and vctrl 0.6 V at the corner."""
-    return float(oscillator.kvco(band=BAND, vctrl=VCTRL))
+def oscillator_gain():
+    """Kvco in Hz/V at band 16 and vctrl 0.6 V, with the preset state and kick for the other runs.
+
+    The Kvco run starts at rest as oscillator.kvco() does, so Kvco is the spur
+    bench's figure. The mean of its states at the two control voltages seeds a
+    short anchor run at 0.6 V, whose last three windows are extrapolated to the
+    preset, as in the tuning bench. Started from the seed alone, the tail gate
+    took its start-up step of about 13 mV and the amplitude fell 6 % over 3 ns.
+    """
+    nodes = list(oscillator.preset_nodes())
+    (low, high), result = oscillator.run(BAND, [VCTRL - KVCO_DELTA, VCTRL + KVCO_DELTA], save=nodes)
+    kvco = (high.frequency - low.frequency) / (2 * KVCO_DELTA)
+    operating = {node: float(result[f"v({node})"][0])
+                 for node in oscillator.CHARGE_NODES + oscillator.GATE_NODES if f"v({node})" in nodes}
+    states = [oscillator.settled(result, *oscillator.window(k), nodes, step=False) for k in range(2)]
+    seed = {node: (states[0][node] + states[1][node]) / 2 for node in states[0]}
+    kick = (low.amplitude + high.amplitude) / 2 * oscillator.KICK_PER_VOLT
+
+    (point,), anchor = oscillator.run(BAND, [VCTRL], save=nodes, settle=ANCHOR_SETTLE,
+                                      dwell=3 * ANCHOR_WINDOW, measure_time=ANCHOR_WINDOW,
+                                      preset=seed, kick=kick, name="jitter_anchor")
+    ends = [ANCHOR_SETTLE + k * ANCHOR_WINDOW for k in range(4)]
+    windows = [oscillator.settled(anchor, a, b, nodes, operating) for a, b in zip(ends, ends[1:])]
+    preset = {node: oscillator.extrapolated([w[node] for w in windows]) for node in windows[0]}
+    far = [node for node, value in preset.items() if abs(value - seed[node]) > ANCHOR_SPAN]
+    if oscillator.strays(anchor, VCTRL, ends[-2], ends[-1], VCTRL_STRAY):
+        far.append("vctrl")
+    if far:
+        raise spice.SpiceError(f"jitter_anchor: {', '.join(far)} left the seed state")
+    return kvco, preset, point.amplitude * oscillator.KICK_PER_VOLT
 
 
 def bench_cpu() -> float:
@@ -800,12 +849,12 @@ def bench_cpu() -> float:
 
 def main():
     corner = spice.corner()
-    circuit = oscillator_circuit()
+    kvco, preset, kick = oscillator_gain()
+    circuit = oscillator_circuit(preset, kick)
     mechanisms, state = oscillator_noise(circuit)
     vco_level = sum(mechanisms.values())
     sources = loop_sources()
     edges, chain = chain_edges(state["amplitude"] / 2)
-    kvco = oscillator_gain()
     delay = chain["delay"] + sources["pfd_delay"]
     loop = noise.Loop(icp=sources["icp"], r1=sources["r1"], c1=sources["c1"], c2=sources["c2"],
                       kvco=kvco, divide=DIVIDE, delay=delay)

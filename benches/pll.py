@@ -48,6 +48,14 @@ REF_LATE         = 200e-12
 LOCK_NUDGE       = 20e-12     # reference late in the transistor cycles
 LOCK_CYCLES      = 10
 RELAXED_EDGE     = 6
+JUDGED_ERROR     = 3e-12      # least distance from the zero-charge skew that is judged
+PULSE_WINDOWS    = ((-0.8e-9, -0.2e-9), (0.6e-9, 1.0e-9))   # about a ref edge, clear of the pulses
+LOCK_START_STOP  = (3.2e-9, 6e-9)
+TANK_Q           = 10         # the coil's Q, which sets the tank start from a preset
+PUMP_NODES       = ("xcp.idle", "xcp.vcf")
+JUMP_START       = 0.2e-9     # the tank's start-up before vctrl's jump is read
+JUMP_SPAN        = 0.15e-9    # each side of the first fb edge, before its dn current acts
+WHOLE_TANK_IC    = 0.3        # V a side, the preset of the whole run
 LOAD_SERIALIZER  = "60f"
 SETTLE_TOLERANCE = 5e-12
 FINAL_WINDOW     = 100e-9
@@ -362,7 +370,7 @@ def curve_run(band, temp, points, trim, held, chain=False, corner_=None) -> dict
     body += "* varactor bias nodes at their settled DC\n"
     for node, (temps, values) in held.items():
         body += f"Vheld_{node.replace('.', '_')} {node} 0 {np.interp(temp, temps, values):.5f}\n"
-    save = list(oscillator.SAVE)
+    save = list(dict.fromkeys(list(oscillator.SAVE) + loop_vectors(corner_)))
     if chain:
         body += CHAIN.format(load=CHAIN_LOAD)
         save += CHAIN_SAVE
@@ -381,7 +389,11 @@ def curve_run(band, temp, points, trim, held, chain=False, corner_=None) -> dict
                          for a, b in windows]
         except ValueError as error:
             raise spice.SpiceError(f"{name}: the tank does not oscillate ({error})") from None
+        last = (time >= windows[-1][0]) & (time <= windows[-1][1])
         rows.append({"frequency": model.settled_value(frequency, SETTLE_RATIO),
+                     "amplitude": float(np.ptp(tank[last])) / 4,
+                     "loop_nodes": {vector[2:-1]: mean_over(time, result[vector], *windows[-1])
+                                    for vector in loop_vectors(corner_)},
                      "vctrl": mean_over(time, result["v(vctrl)"], *windows[-1]),
                      "vtail": mean_over(time, result["v(vtail)"], *windows[-1])})
     current = (result["v(vctrl_set)"] - result["v(vctrl)"]) / oscillator.VCTRL_SOURCE
@@ -401,6 +413,12 @@ def curve_run(band, temp, points, trim, held, chain=False, corner_=None) -> dict
                                  for a, b in zip(edges, edges[1:])]
         found["chain_delay"] = chain_delay(result, MODEL_SETTLE, prefix="")
     return found
+
+
+def loop_vectors(corner_) -> list:
+    """The amplitude loop's preset nodes that the corner's netlist holds."""
+    return [vector for vector in oscillator.preset_nodes(corner_)
+            if vector[2:-1] in oscillator.LOOP_NODES]
 
 
 def tail_constant(time, vtail, final, start, stop) -> float:
@@ -604,14 +622,19 @@ def nearest_temperature(temp: float) -> float:
     return float(min(MODEL_TEMPERATURES, key=lambda t: abs(t - temp)))
 
 
-def measure_blocks() -> tuple:
-    """Every block measurement of the model at the corner, in parallel workers."""
+def measure_blocks(corner_only: bool = False) -> tuple:
+    """Every block measurement of the model at the corner, in parallel workers.
+
+    corner_only keeps the oscillator runs at the corner's own temperature, which
+    is all that the lock runs and their comparison with the model need.
+    """
     corner = spice.corner()
-    bank_temp = nearest_temperature(corner.temp)
+    bank_temp = float(corner.temp) if corner_only else nearest_temperature(corner.temp)
+    temps = (bank_temp,) if corner_only else MODEL_TEMPERATURES
     trim = oscillator.TRIM_DEFAULT
     held = charge_nodes(corner)
     jobs = [(curve_run, (16, float(bank_temp), CURVE_POINTS, trim, held, True))]
-    jobs += [(curve_run, (16, float(t), CURVE_POINTS, trim, held)) for t in MODEL_TEMPERATURES
+    jobs += [(curve_run, (16, float(t), CURVE_POINTS, trim, held)) for t in temps
              if t != bank_temp]
     jobs += [(curve_run, (band, float(bank_temp), BANK_POINTS, trim, held)) for band in BANK_BANDS]
     jobs += [(curve_run, (16, float(bank_temp), (0.6,), code, held)) for code in TRIM_CODES]
@@ -630,7 +653,8 @@ def measure_blocks() -> tuple:
 # Fit of the corner
 # ============================================================================
 
-def build_fit(found: dict, bank_temp: float, trim: int) -> tuple:
+def build_fit(found: dict, bank_temp: float, trim: int,
+              min_temperatures: int = model.MIN_TEMPERATURES) -> tuple:
     """The corner's Fit and the measured figures printed beside the model's."""
     corner = spice.corner()
     figures = {}
@@ -712,6 +736,7 @@ def build_fit(found: dict, bank_temp: float, trim: int) -> tuple:
         held=np.column_stack([held["temps"], held["vctrl"]]),
         flags=np.column_stack([flags["temps"], flags["low"], flags["high"]]),
         trims=sorted(trims),
+        min_temperatures=min_temperatures,
     )
 
     # The measured zero-charge skew sets the charge that the currents and overlap
@@ -735,6 +760,12 @@ def build_fit(found: dict, bank_temp: float, trim: int) -> tuple:
     figures["charge_offset_fc"] = fit.charge_offset_c * 1e15
     figures["pump_delay_ps"] = pump_delay * 1e12
     figures["chain_delay_ps"] = chain["chain_delay"] * 1e12
+    middle = [r["vctrl"] for r in chain["rows"]]
+    figures["tank_amplitude_v"] = float(np.interp(0.6, middle, [r["amplitude"] for r in chain["rows"]]))
+    for node in chain["rows"][0]["loop_nodes"]:
+        name = node.replace("xaac.", "aac_")
+        figures[f"{name}_v"] = float(np.interp(0.6, middle,
+                                               [r["loop_nodes"][node] for r in chain["rows"]]))
     figures["chain_divides"] = int(bool(chain["chain_cycles"]) and set(chain["chain_cycles"]) == {RATIO})
     r1, c1, c2 = fit.filter_at(corner.temp)
     for v in (0.35, 0.6, 0.85):
@@ -928,7 +959,8 @@ def top_netlist() -> Path:
 
 
 def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float,
-               step: float) -> str:
+               step: float, tank_ic: float = WHOLE_TANK_IC, preset: dict | None = None,
+               jump: float = 0.0) -> str:
     vdd = spice.corner().vdd
     bits = " ".join(f"b{index}" for index in range(5))
     trims = " ".join(f"t{index}" for index in range(4))
@@ -948,26 +980,48 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
         f"Cl_in oin 0 {LOAD_SERIALIZER}",
         f"Cl_qp oqp 0 {LOAD_SERIALIZER}",
         f"Cl_qn oqn 0 {LOAD_SERIALIZER}",
-        f".ic v(xdolac.vctrl)={vctrl:.4f} v(xdolac.xlpf.mid)={vctrl:.4f}",
-        ".ic v(xdolac.tp)={vcc+0.3} v(xdolac.tn)={vcc-0.3}",
+        f".ic v(xdolac.vctrl)={vctrl - jump:.4f} v(xdolac.xlpf.mid)={vctrl:.4f}",
+        f".ic v(xdolac.tp)={{vcc+{tank_ic:.4f}}} v(xdolac.tn)={{vcc-{tank_ic:.4f}}}",
         # The TSPC stages keep their state on floating nodes, and the whole deck's
         # operating point fails unless the feedback divider's clock and output are
         # pinned low while it is solved.
         ".ic v(xdolac.f2g)=0 v(xdolac.fb)=0",
+        *[f".ic v(xdolac.{node})={value:.4f}" for node, value in (preset or {}).items()],
         ".save v(ref) v(xdolac.fb) v(xdolac.vctrl) v(xdolac.tp) v(xdolac.tn) i(vvdd) i(vvcc)",
         ".save v(xdolac.ip) v(xdolac.in) v(xdolac.d4p) v(xdolac.d4n) v(xdolac.d2p) v(xdolac.d2n)",
-        ".save v(xdolac.f2g) v(xdolac.xfbdiv.c2)",
+        ".save v(xdolac.f2g) v(xdolac.xfbdiv.c2) v(xdolac.xlpf.mid)",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
     ]
     return "\n".join(lines)
 
 
-def first_feedback_edge(band, vctrl, trim, step) -> float:
-    """First rising fb edge of the whole deck with the reference held off."""
-    deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=6e-9, step=step)
-    result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
-    edges = measure.edge_times(result["time"], result["v(xdolac.fb)"], spice.corner().vdd / 2)
-    return float(edges[0])
+def first_feedback_edge(band, vctrl, trim, step, tank_ic=WHOLE_TANK_IC, preset=None,
+                        jump: bool = False):
+    """First rising fb edge of the whole deck with the reference held off.
+
+    The short run is tried first, and the longer one only when it holds no edge.
+    With jump set it returns the second edge instead, the first one that follows
+    32 tank cycles after another, and how far vctrl has moved from its preset
+    before the first edge, which is the charge that the varactors give up as the
+    tank starts.
+    """
+    for stop in LOCK_START_STOP:
+        deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=stop, step=step, tank_ic=tank_ic,
+                          preset=preset)
+        result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
+        time = result["time"]
+        edges = measure.crossings(time, result["v(xdolac.fb)"], spice.corner().vdd / 2)
+        if edges.size < (2 if jump else 1):
+            continue
+        if not jump:
+            return float(edges[0])
+        start = max(JUMP_START, edges[0] - JUMP_SPAN)
+        if edges[0] + JUMP_SPAN - start < JUMP_SPAN:
+            raise spice.SpiceError(f"lock_start: fb rises at {edges[0] * 1e9:.3f} ns, too early to "
+                                   f"read the jump of vctrl")
+        moved = mean_over(time, result["v(xdolac.vctrl)"], start, edges[0] + JUMP_SPAN) - vctrl
+        return float(edges[1]), moved
+    raise spice.SpiceError(f"lock_start: too few fb edges within {LOCK_START_STOP[-1] * 1e9:g} ns")
 
 
 def edges_and_power(result, start):
@@ -980,17 +1034,43 @@ def edges_and_power(result, start):
     return ref_edges, fb_edges, time_average(time[keep], power[keep])
 
 
-def lock_cycles(band: int, vctrl: float, trim: int) -> dict:
-    """Ten reference cycles of the whole transistor deck started in lock."""
-    first_fb = first_feedback_edge(band, vctrl, trim, LOCK_STEP)
-    ref_delay = first_fb + LOCK_NUDGE
-    stop = ref_delay + (LOCK_CYCLES + 0.5) / F_REF
-    deck = whole_deck(band, vctrl, trim, ref_delay, stop, LOCK_STEP)
+def lock_cycles(band: int, vctrl: float, trim: int, fit: model.Fit, amplitude: float,
+                preset: dict) -> dict:
+    """Ten reference cycles of the whole transistor deck started in lock.
+
+    The tank is preset to its measured amplitude over Q, and the amplitude loop
+    to its settled nodes. With the tank at rest in the operating point, the loop
+    drives the tail fully on, the tank overshoots to about 0.8 V a side, and its
+    varactor charge lifts vctrl by 0.14 V in the first 0.5 ns. The pump's idle
+    node and the replica amplifier's filtered input start at the lock voltage,
+    because the idle follower slews about 2 mV/ns onto its reservoir, and an idle
+    node left below vctrl shares about 5 fC into vctrl at every switch edge.
+    """
+    preset = dict(preset)
+    preset.update({node: vctrl for node in PUMP_NODES})
+    tank_ic = amplitude / TANK_Q
+    # The first fb edge is the chain leaving its pinned start at no fixed phase, so
+    # the reference lines up with the second.
+    second_fb, moved = first_feedback_edge(band, vctrl, trim, LOCK_STEP, tank_ic, preset, jump=True)
+    ref_delay = second_fb - 1 / F_REF + LOCK_NUDGE
+    if ref_delay <= 0:
+        raise spice.SpiceError(f"lock_start: the second fb edge at {second_fb * 1e9:.3f} ns leaves "
+                               f"no room for a reference edge before it")
+    stop = ref_delay + (LOCK_CYCLES + 0.6) / F_REF
+    # vctrl starts short of the filter's mid node by the jump, so that both sit at
+    # the lock voltage once the tank runs.
+    deck = whole_deck(band, vctrl, trim, ref_delay, stop, LOCK_STEP, tank_ic, preset, moved)
     result = spice.run("lock_cycles", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
-    return lock_figures(result, ref_delay)
+    temp = spice.corner().temp
+    _, c_mid, c_ripple = fit.filter_at(temp)
+    c_node = c_ripple + fit.node_capacitance(vctrl, temp)
+    figures = lock_figures(result, ref_delay, c_node, c_mid, fit.static_offset_s)
+    figures["lock_tank_ic_v"] = tank_ic
+    figures["lock_vctrl_jump_mv"] = moved * 1e3
+    return figures
 
 
-def lock_figures(result, ref_delay: float) -> dict:
+def lock_figures(result, ref_delay: float, c_node: float, c_mid: float, skew: float) -> dict:
     """Count, correction sign, chain delay and power of the transistor cycles."""
     time = result["time"]
     ref_edges, fb_edges, power = edges_and_power(result, ref_delay)
@@ -1003,28 +1083,25 @@ def lock_figures(result, ref_delay: float) -> dict:
         chosen = (time >= start) & (time < end)
         counts.append(measure.crossings(time[chosen], tank[chosen]).size)
 
-    # Each pump pulse must move vctrl the way its phase error asks: down for an early
-    # fb. vctrl carries several mV of tank ripple through the varactors and relaxes
-    # through R1 from the preset, so each step is a difference of window means less
-    # the drift before the edge. Only the edges after the first six are judged: the
-    # preset relaxes through R1 into the vctrl node with a time constant of about
-    # 10 ns, and by then it has faded.
+    # Each pump pulse must move vctrl the way its phase error asks, read from the
+    # skew at which the detector and pump leave no charge (the model's measured
+    # static offset). The pulse is judged by the charge it leaves on the filter,
+    # because vctrl itself keeps relaxing through R1 for about 10 ns after every
+    # pulse and carries several mV of tank ripple. The first edges are left out
+    # while the tank and the amplitude loop settle from the preset.
     paired = measure.phase_error(ref_edges, fb_edges)
-    vctrl_trace = result["v(xdolac.vctrl)"]
-
-    def mean(start, end):
-        chosen = (time >= start) & (time <= end)
-        return time_average(time[chosen], vctrl_trace[chosen])
-
-    first = RELAXED_EDGE
-    steps = np.zeros(paired.times.size)
-    for index, edge in enumerate(paired.times[first:], start=first):
-        earlier, before = mean(edge - 1.3e-9, edge - 0.7e-9), mean(edge - 0.7e-9, edge - 0.1e-9)
-        after = mean(edge + 0.4e-9, edge + 1.0e-9)
-        steps[index] = (after - before) - (before - earlier) * 1.1 / 0.6
-    judged = np.abs(paired.errors) > 3e-12
-    judged[:first] = False
-    agree = np.sign(steps[judged]) == np.sign(paired.errors[judged])
+    inside = paired.times + PULSE_WINDOWS[1][1] <= time[-1]
+    inside[:RELAXED_EDGE] = False
+    edges, errors = paired.times[inside], paired.errors[inside]
+    charges = measure.pulse_charges(time, result["v(xdolac.vctrl)"], result["v(xdolac.xlpf.mid)"],
+                                    edges, c_node, c_mid, *PULSE_WINDOWS)
+    asked = errors - skew
+    judged = np.abs(asked) > JUDGED_ERROR
+    agree = np.sign(charges[judged]) == np.sign(asked[judged])
+    raw_judged = np.abs(errors) > JUDGED_ERROR
+    raw_agree = np.sign(charges[raw_judged]) == np.sign(errors[raw_judged])
+    write_trace(spice.corner().folder / "lock_pulses.csv", ["time_ns", "phase_error_ps", "charge_fc"],
+                edges * 1e9, errors * 1e12, charges * 1e15)
     count_ok = in_run.size == ref_edges.size and set(counts) == {RATIO}
     delay = chain_delay(result, ref_delay)
     return {"loop.chain_delay_ps": delay * 1e12,
@@ -1036,7 +1113,9 @@ def lock_figures(result, ref_delay: float) -> dict:
             "loop.lock_first_error_ps": paired.errors[0] * 1e12,
             "loop.lock_last_error_ps": paired.errors[-1] * 1e12,
             "loop.lock_edges_judged": int(np.count_nonzero(judged)),
+            "loop.lock_skew_ps": skew * 1e12,
             "loop.lock_correction_ok": int(judged.any() and agree.all()),
+            "loop.lock_correction_plain_ok": int(raw_judged.any() and raw_agree.all()),
             "loop.power_mw": power * 1e3}
 
 
@@ -1067,15 +1146,19 @@ def start_point() -> dict:
     return figures
 
 
-def corner_fit() -> tuple:
-    """Block measurements and the fit of the corner, saved beside the bench's runs."""
+def corner_fit(corner_only: bool = False) -> tuple:
+    """Block measurements and the fit of the corner, saved beside the bench's runs.
+
+    The loop's fit holds the oscillator at the corner temperature alone and is
+    saved as loop_fit.txt, which the model's five-temperature check refuses.
+    """
     corner = spice.corner()
-    found, bank_temp, trim = measure_blocks()
-    fit, figures = build_fit(found, bank_temp, trim)
+    found, bank_temp, trim = measure_blocks(corner_only)
+    fit, figures = build_fit(found, bank_temp, trim, 1 if corner_only else model.MIN_TEMPERATURES)
     generator = (f"benches/pll.py {sys.argv[1] if len(sys.argv) > 1 else 'model'}, corner "
                  f"{corner.name} ({corner.process or 'tt'}, vdd {corner.vdd:g} V, vcc {corner.vcc:g} V, "
                  f"{corner.temp:g} C), schematic blocks")
-    fit.save(corner.folder / "model_fit.txt", generator)
+    fit.save(corner.folder / ("loop_fit.txt" if corner_only else "model_fit.txt"), generator)
     return fit, figures
 
 
@@ -1087,7 +1170,7 @@ def model_mode() -> dict:
 
 def loop() -> dict:
     corner = spice.corner()
-    fit, measured = corner_fit()
+    fit, measured = corner_fit(corner_only=True)
     start, locked, _ = cold_start_job(fit, F_TARGET, corner.temp)
     if not locked:
         raise spice.SpiceError(f"the edge model's cold start at {corner.temp:g} C ends in {start.state}")
@@ -1105,7 +1188,9 @@ def loop() -> dict:
     vctrl = lock_vctrl(fit, band, corner.temp)
     cvar = fit.varactor_capacitance(held, corner.temp) + fit.wire_f
     figures.update({"loop.kvco_mhz_per_v": curve["k1"] / 1e6, "loop.cvar_ff": cvar * 1e15})
-    figures.update(lock_cycles(band, vctrl, trim))
+    preset = {node: measured[f"{node.replace('xaac.', 'aac_')}_v"] for node in oscillator.LOOP_NODES
+              if f"{node.replace('xaac.', 'aac_')}_v" in measured}
+    figures.update(lock_cycles(band, vctrl, trim, fit, measured["tank_amplitude_v"], preset))
 
     paired, settling = settling_run(curve, cvar, fit.chain_delay_s, held)
     figures.update(settling)

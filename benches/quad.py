@@ -23,21 +23,49 @@ C_DIVIDER    = 20e-15       # divq clock input, subtracted from the tank capacit
 SERIALIZER   = 60e-15       # serializer clock input, per side
 NEXT_INPUT   = 20e-15       # cml2cmos input behind the second div2, per side
 
-STEP         = 0.5e-12
-STOP         = 3.5e-9
-START        = 2.0e-9
+STEP         = 0.5e-12      # 1 ps leaves the phase drifting by 0.1 deg a ns
+START_STEP   = 1.25e-12
+START_RUN    = 0.8e-9       # runs that show the common-mode rise
+EARLY        = (0.5e-9, 0.8e-9)
+START        = 0.8e-9
+STOP         = 1.8e-9       # halves of one 2 GHz period, whose load pattern they must hold whole
+LATE         = 1.0e-9       # both ends of the window move this much in a second run
+SETTLED_DEG  = 0.05         # phase change allowed between the window halves
+
+OSC_SETTLE   = 2.0e-9
+OSC_DWELL    = 1.3e-9
+OSC_MEASURE  = 0.6e-9
+OSC_SETTLED  = 0.005        # amplitude change allowed between the window halves
 
 CHECKED = ("xdivq", "xdiv2", "xobuf_i", "xobuf_q")
+DIVIDERS = (("xdiv2", "ap", "an", 4), ("xnext", "bp", "bn", 8),
+            ("the Q dummy of divq", "xdivq.dop", "xdivq.don", 4))
+
+# The clock common mode of each div2 and of the Q dummy rises by 10 to 20 mV as
+# the tank rings up and bleeds back through its replica over 5 ns and more.
+# Those nodes start short of rest, so that they sit at rest once the tank has
+# rung up, because at slow a div2 miscounts while its common mode is still
+# high. The divq common mode settles within 1 ns and is left alone.
+BIAS_NODES = {"xdivq": ("divq", "dvcm"), "xdiv2": ("div2", "vcm"), "xnext": ("div2", "vcm")}
+
+
+class Unsettled(spice.SpiceError):
+    """A figure that still moves, or a divider that miscounts, within the timed window."""
 
 
 # ============================================================================
 # Deck
 # ============================================================================
 
-def deck(corner, tank_peak):
+def deck(corner, tank_peak, stop, preset=None, step=STEP):
     c_tank = 1 / ((2 * np.pi * F_VCO) ** 2 * L_SIDE) - C_DIVIDER
     r_tank = Q_TANK * 2 * np.pi * F_VCO * L_SIDE
     drive = tank_peak / r_tank
+
+    # Both outputs of divq start level, because an offset held at the start
+    # charges the div2 coupling caps unevenly and takes 1 ns to bleed off.
+    held = {node: corner.vcc - 0.15 for node in ("ip", "in", "qp", "qn")}
+    held.update(preset or {})
     return f"""
 * Supplies
 vcc_divq  vcc_divq  0  {{vcc}}
@@ -79,8 +107,8 @@ coin      oin 0 {SERIALIZER}
 coqp      oqp 0 {SERIALIZER}
 coqn      oqn 0 {SERIALIZER}
 
-.ic v(ip)={corner.vcc} v(in)={corner.vcc - 0.3} v(qp)={corner.vcc - 0.15} v(qn)={corner.vcc - 0.15}
-.tran {STEP} {STOP}
+.ic {" ".join(f"v({node})={value:.5f}" for node, value in held.items())}
+.tran {step} {stop}
 """
 
 
@@ -88,16 +116,16 @@ coqn      oqn 0 {SERIALIZER}
 # Figures
 # ============================================================================
 
-def window(result, name):
+def window(result, name, start=START):
     t = result["time"]
-    keep = t >= START
+    keep = t >= start
     return result[name][keep]
 
 
-def stress(result, devices):
+def stress(result, devices, start=START):
     """Headroom: HBT Vce and base-collector bias, NMOS Vds and terminal stress."""
-    size = np.count_nonzero(result["time"] >= START)
-    v = lambda node: np.zeros(size) if node == "0" else window(result, f"v({node})")
+    size = np.count_nonzero(result["time"] >= start)
+    v = lambda node: np.zeros(size) if node == "0" else window(result, f"v({node})", start)
     vce, vbc, clock_vds, tail_vds, mos_peak = [], [], [], [], []
     for _, model, nets in devices:
         volts = [v(net) for net in nets]
@@ -121,14 +149,14 @@ def stress(result, devices):
             "mos_terminal_max_v": max(mos_peak)}
 
 
-def input_capacitance(result):
+def input_capacitance(result, start=START):
     """Effective clock-input capacitance per side at the fundamental."""
     t = result["time"]
-    periods = int((t[-1] - START) * F_VCO)
+    periods = int((t[-1] - start) * F_VCO)
     if periods < 4:
         raise spice.SpiceError("too few clock periods to weigh the input current")
-    end = START + periods / F_VCO
-    span = (t >= START) & (t <= end)
+    end = start + periods / F_VCO
+    span = (t >= start) & (t <= end)
     values = []
     for side in ("p", "n"):
         current = result[f"i(vsense_{side})"][span]
@@ -138,6 +166,78 @@ def input_capacitance(result):
         v1 = np.trapezoid(voltage * phasor, t[span])
         values.append((i1 / v1).imag / (2 * np.pi * F_VCO))
     return float(np.mean(values))
+
+
+def phase_settled(t, i_out, q_out, start=START, stop=STOP):
+    """Phase over start..stop, after checking that its two halves agree."""
+    middle = 0.5 * (start + stop)
+    early = t <= middle
+    first = measure.phase_deg(t[early], i_out[early], q_out[early], start=start)
+    second = measure.phase_deg(t, i_out, q_out, start=middle)
+    if abs(second - first) > SETTLED_DEG:
+        raise Unsettled(f"the quadrature still moves {second - first:+.3f} deg "
+                        f"between the halves of {start * 1e9:g} to {stop * 1e9:g} ns")
+    return measure.phase_deg(t, i_out, q_out, start=start)
+
+
+def divider_check(result, f_in, start):
+    """Each div2 and the Q dummy toggle at their clock over the window."""
+    t = result["time"]
+    # Clock feedthrough can put a short glitch across zero on a div2 output at
+    # the slow corner, so edges closer than half an output period are merged.
+    for stage, p, n, ratio in DIVIDERS:
+        if f"v({p})" not in result.vectors:
+            print(f"note: {p} is not in the netlist, so {stage} is not checked")
+            continue
+        edges = measure.crossings(t, result[f"v({p})"] - result[f"v({n})"], start=start)
+        kept = []
+        for edge in edges:
+            if not kept or edge - kept[-1] > 0.5 * ratio / f_in:
+                kept.append(edge)
+        if len(kept) < 2:
+            raise Unsettled(f"{stage} output does not toggle")
+        f_stage = (len(kept) - 1) / (kept[-1] - kept[0])
+        if abs(f_in / f_stage - ratio) > 0.02 * ratio:
+            raise Unsettled(f"{stage} does not divide: {f_stage:.4g} Hz from {f_in:.4g} Hz")
+
+
+# ============================================================================
+# Start
+# ============================================================================
+
+def bias_preset(corner, tank_peak, cells):
+    """Start values of the clock common-mode nodes that hold them at rest once the tank has rung up.
+
+    A run from rest gives the rise, a run started short of rest by it gives the
+    node's gain, and the secant through the two sets the start value.
+    """
+    nodes = []
+    for instance, (cell, node) in BIAS_NODES.items():
+        if node in {net for device in cells[cell].devices for net in device.nodes}:
+            nodes.append(f"{instance}.{node}")
+        else:
+            print(f"note: {cell} has no node {node}, so {instance} starts from rest")
+    if not nodes:
+        return {}
+
+    def means(name, preset):
+        result = spice.run(name, deck(corner, tank_peak, START_RUN, preset, START_STEP),
+                           save=[f"v({node})" for node in nodes])
+        t = result["time"]
+        chosen = (t >= EARLY[0]) & (t <= EARLY[1])
+        return result, {node: float(np.mean(result[f"v({node})"][chosen])) for node in nodes}
+
+    rest_run, rest_means = means("quad_rest", {})
+    rest = {node: float(rest_run[f"v({node})"][0]) for node in nodes}
+    first = {node: measure.start_preset(rest_run["time"], rest_run[f"v({node})"], EARLY)
+             for node in nodes}
+    _, first_means = means("quad_first", first)
+    try:
+        return {node: measure.preset_step(rest[node], (rest[node], rest_means[node]),
+                                          (first[node], first_means[node]))
+                for node in nodes}
+    except ValueError as error:
+        raise spice.SpiceError(f"clock common-mode preset: {error}") from None
 
 
 # ============================================================================
@@ -173,6 +273,41 @@ def statistics(folder):
         raise spice.SpiceError("no figure from " + ", ".join(failed))
 
 
+def analyse(result, devices, start, stop):
+    """Figures of one run over start..stop; Unsettled when they still move there."""
+    t = result["time"]
+    i_out = result["v(oip)"] - result["v(oin)"]
+    q_out = result["v(oqp)"] - result["v(oqn)"]
+    i_core = result["v(ip)"] - result["v(in)"]
+    q_core = result["v(qp)"] - result["v(qn)"]
+    f_in = measure.frequency(t, result["v(cp)"] - result["v(cn)"], start=start)
+    f_out = measure.frequency(t, i_out, start=start)
+    if abs(f_in / f_out - 2) > 0.01:
+        raise spice.SpiceError(f"divq does not divide by 2: {f_in:.4g} Hz in, {f_out:.4g} Hz out")
+    divider_check(result, f_in, start)
+
+    phase = phase_settled(t, i_out, q_out, start, stop)
+    figures = {
+        "err_deg":        measure.quadrature_error_deg(t, i_out, q_out, start=start),
+        "phase_deg":      phase,
+        "divq_err_deg":   measure.quadrature_error_deg(t, i_core, q_core, start=start),
+        "f_out_ghz":      f_out / 1e9,
+    }
+
+    current = lambda source: -float(np.mean(window(result, f"i({source})", start))) * 1e3
+    figures["divq_ma"] = current("vcc_divq")
+    figures["div2_ma"] = current("vcc_div2")
+    figures["obuf_i_ma"] = current("vcc_obi")
+    figures["obuf_q_ma"] = current("vcc_obq")
+    swings = [np.ptp(window(result, f"v({n})", start)) * 1e3 for n in ("oip", "oin", "oqp", "oqn")]
+    figures["obuf_swing_mv"] = min(swings)
+    figures["cin_ff"] = input_capacitance(result, start) * 1e15
+    tank = window(result, "v(cp)", start)
+    figures["clock_peak_v"] = float(np.max(tank) - np.mean(tank))
+    figures.update(stress(result, devices, start))
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Quadrature of divq with its loads.")
     parser.add_argument("--statistics", metavar="FOLDER",
@@ -189,9 +324,11 @@ def main():
         raise spice.SpiceError("netlist lacks " + ", ".join(sorted(missing)))
 
     # Tank amplitude of the oscillator at this corner and sample
-    point = oscillator.measure_band(BAND, [VCTRL])[0]
-    body = deck(corner, point.amplitude)
-    placed = [p for p in netlist.instances(body, cells) if p[0] in CHECKED]
+    point = oscillator.settled_point(BAND, VCTRL, OSC_SETTLE, OSC_DWELL, OSC_MEASURE,
+                                     OSC_SETTLED, corner)
+    preset = bias_preset(corner, point.amplitude, cells)
+    placed = [p for p in netlist.instances(deck(corner, point.amplitude, STOP), cells)
+              if p[0] in CHECKED]
     if len(placed) != len(CHECKED):
         raise spice.SpiceError("the deck places only " + ", ".join(p[0] for p in placed))
     devices = netlist.terminals(cells, placed)
@@ -202,54 +339,17 @@ def main():
                                                 "ap", "an", "bp", "bn"})
     save += [f"i({s})" for s in ("vcc_divq", "vcc_div2", "vcc_obi", "vcc_obq",
                                  "vsense_p", "vsense_n")]
-    result = spice.run("quad", body, save=save)
-
-    t = result["time"]
-    i_out = result["v(oip)"] - result["v(oin)"]
-    q_out = result["v(oqp)"] - result["v(oqn)"]
-    i_core = result["v(ip)"] - result["v(in)"]
-    q_core = result["v(qp)"] - result["v(qn)"]
-    f_in = measure.frequency(t, result["v(cp)"] - result["v(cn)"], start=START)
-    f_out = measure.frequency(t, i_out, start=START)
-    if abs(f_in / f_out - 2) > 0.01:
-        raise spice.SpiceError(f"divq does not divide by 2: {f_in:.4g} Hz in, {f_out:.4g} Hz out")
-
-    # Clock feedthrough can put a short glitch across zero on a div2 output at
-    # the slow corner, so edges closer than half an output period are merged.
-    for stage, (p, n), ratio in (("xdiv2", ("ap", "an"), 4), ("xnext", ("bp", "bn"), 8)):
-        edges = measure.crossings(t, result[f"v({p})"] - result[f"v({n})"], start=START)
-        kept = []
-        for edge in edges:
-            if not kept or edge - kept[-1] > 0.5 * ratio / f_in:
-                kept.append(edge)
-        if len(kept) < 2:
-            raise spice.SpiceError(f"{stage} output does not toggle")
-        f_stage = (len(kept) - 1) / (kept[-1] - kept[0])
-        if abs(f_in / f_stage - ratio) > 0.02 * ratio:
-            raise spice.SpiceError(f"{stage} does not divide: {f_stage:.4g} Hz from {f_in:.4g} Hz")
-
-    phase = measure.phase_deg(t, i_out, q_out, start=START)
-    figures = {
-        "err_deg":        measure.quadrature_error_deg(t, i_out, q_out, start=START),
-        "phase_deg":      phase,
-        "divq_err_deg":   measure.quadrature_error_deg(t, i_core, q_core, start=START),
-        "f_out_ghz":      f_out / 1e9,
-    }
-
-    current = lambda source: -float(np.mean(window(result, f"i({source})"))) * 1e3
-    figures["divq_ma"] = current("vcc_divq")
-    figures["div2_ma"] = current("vcc_div2")
-    figures["obuf_i_ma"] = current("vcc_obi")
-    figures["obuf_q_ma"] = current("vcc_obq")
-    swings = [np.ptp(window(result, f"v({n})")) * 1e3 for n in ("oip", "oin", "oqp", "oqn")]
-    figures["obuf_swing_mv"] = min(swings)
-    figures["cin_ff"] = input_capacitance(result) * 1e15
-    tank = window(result, "v(cp)")
-    figures["clock_peak_v"] = float(np.max(tank) - np.mean(tank))
+    windows = ((START, STOP), (START + LATE, STOP + LATE))
+    for start, stop in windows:
+        body = deck(corner, point.amplitude, stop, preset)
+        try:
+            figures = analyse(spice.run("quad", body, save=save), devices, start, stop)
+            break
+        except Unsettled as error:
+            if stop == windows[-1][1]:
+                raise
+            print(f"note: {error}, so the run is made again to {stop + LATE:.3g} s")
     figures["osc_amplitude_v"] = point.amplitude
-
-    for key, value in stress(result, devices).items():
-        figures[key] = value
     spice.report(figures)
 
 

@@ -15,14 +15,21 @@ F_REF          = 500e6
 PERIOD         = 1 / F_REF
 EDGE           = 50e-12          # 10 to 90 % of the bench clocks
 R_SOURCE       = 50              # reference source impedance
-STEP           = 2e-12
+STEP           = 2e-12           # print step
+FINE_STEP      = 5e-12           # largest time step where charge and edges are read
+HOLD_STEP      = 10e-12
+WORKERS        = 2
 RANGE_POINTS   = (0.2, 0.35, 0.6, 0.85, 1.0)
 OFFSET_POINTS  = (0.35, 0.6, 0.85)
+# The rows read the offset and overlap at the lock point alone. --offsets adds the other
+# two control voltages, which triples the cost of the offset runs.
+LOCK_POINTS    = (0.6,)
 SKEWS          = (-5e-12, 5e-12) # fb late by this much in the two offset runs
 OFFSET_CYCLES  = 10
 OFFSET_AVERAGE = 5               # last cycles averaged for the pump charge
-LOCK_CYCLES    = 20
-LOCK_MEASURE   = 10              # last cycles for the ripple tone
+LOCK_CYCLES    = 12
+LOCK_MEASURE   = 6               # last cycles for the ripple tone
+LOCK_SPREAD    = 0.05            # ripple of either half of those cycles
 HOLD_TIME      = 40e-9
 HOLD_SETTLE    = 10e-9
 HOLD_FB        = F_REF * 0.98
@@ -34,7 +41,10 @@ KVCO_VCTRL     = 0.6
 VCTRL_START    = 0.6
 RANGE_TEMPERATURES = (-40, 125)
 
-
+# The overlap is read from interpolated crossings, so the time step is free of it. Against
+# a 2 ps step, a 5 ps step read the pump charge of a cycle 0.01 fC high and the lock ripple
+# 0.2 to 0.3 % low at tt and fast. A 10 ps step read the charge up to 0.08 fC high at fast,
+# unequally at the two skews, which moved the offset by 4 ps, so only hold takes it.
 # Skewed clock edges put two source breakpoints a few ps apart, where ngspice can stall
 # with a zero time step. minbreak merges such breakpoints.
 # The operating point of three pumps with their bias blocks and detectors at ff and -40 C failed
@@ -42,6 +52,10 @@ RANGE_TEMPERATURES = (-40, 125)
 # lets it converge, so every run of this bench carries it.
 TRAN_OPTIONS   = "minbreak=1e-14 rshunt=1e12"
 DC_OPTIONS     = "rshunt=1e12"
+
+
+def tran(stop: float, step: float = FINE_STEP) -> str:
+    return f".tran {STEP:g} {stop:g} 0 {step:g}\n"
 
 
 def tag(volts: float) -> str:
@@ -86,7 +100,7 @@ Vpump  vddp 0 {vdd}
 # Pump currents over the output range
 # ============================================================================
 
-def range_currents(temp: float | None = None) -> dict:
+def range_currents(temp: float | None = None, corner_: spice.Corner | None = None) -> dict:
     """Static up and down currents over vctrl, from one DC sweep of two pumps."""
     body = "" if temp is None else f".temp {temp:g}\n"
     body += SUPPLIES + bias("u") + bias("d") + """
@@ -98,7 +112,8 @@ xcpd   0 vdd vdd 0 0 vctrl_d vpresetd ib_cpd vddp 0 cp
 .dc Vset 0.15 1.05 0.05
 """
     name = "range" if temp is None else f"range_{temp:+.0f}C"
-    result = spice.run(name, body, save=["v(vset)", "i(vup)", "i(vdn)"], options=DC_OPTIONS)
+    result = spice.run(name, body, save=["v(vset)", "i(vup)", "i(vdn)"], options=DC_OPTIONS,
+                       corner_=corner_)
     vset = result["v(vset)"]
     up = -result["i(vup)"]
     down = result["i(vdn)"]
@@ -118,7 +133,7 @@ xcpd   0 vdd vdd 0 0 vctrl_d vpresetd ib_cpd vddp 0 cp
 # Pump capacitance at vctrl
 # ============================================================================
 
-def vctrl_capacitance() -> dict:
+def vctrl_capacitance(corner_: spice.Corner | None = None) -> dict:
     """Capacitance of the idle pump at vctrl, from the current of an AC source."""
     body = SUPPLIES
     for volts in OFFSET_POINTS:
@@ -128,7 +143,7 @@ def vctrl_capacitance() -> dict:
         body += f"xcp{s} 0 vdd 0 vdd 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
     body += f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}\n"
     save = [f"i(vc{tag(volts)})" for volts in OFFSET_POINTS]
-    result = spice.run("capacitance", body, save=save, options=DC_OPTIONS)
+    result = spice.run("capacitance", body, save=save, options=DC_OPTIONS, corner_=corner_)
     omega = 2 * np.pi * AC_FREQUENCY
     figures = {}
     for volts in OFFSET_POINTS:
@@ -144,12 +159,11 @@ def vctrl_capacitance() -> dict:
 # Static phase offset and overlap
 # ============================================================================
 
-def skew_and_charge(result, suffix: str, start: float) -> tuple[float, float]:
+def skew_and_charge(result, suffix: str, start: float, vdd: float) -> tuple[float, float]:
     """Mean fb-minus-ref crossing time and pump charge per cycle into vctrl."""
     t = result["time"]
-    half = spice.corner().vdd / 2
-    ref_edges = measure.crossings(t, result[f"v(ref{suffix})"], half, rising=True, start=start)
-    fb_edges = measure.crossings(t, result[f"v(fb{suffix})"], half, rising=True, start=start)
+    ref_edges = measure.crossings(t, result[f"v(ref{suffix})"], vdd / 2, rising=True, start=start)
+    fb_edges = measure.crossings(t, result[f"v(fb{suffix})"], vdd / 2, rising=True, start=start)
     count = min(len(ref_edges), len(fb_edges))
     if count < OFFSET_AVERAGE - 1:
         raise spice.SpiceError(f"too few clock edges after {start:g} s ({count})")
@@ -160,48 +174,51 @@ def skew_and_charge(result, suffix: str, start: float) -> tuple[float, float]:
     return skew, float(charge)
 
 
-def overlap(result, suffix: str, start: float) -> float:
+def overlap(result, suffix: str, start: float, vdd: float) -> float:
     """Mean time for which up and dn are both high, per reference cycle."""
     t = result["time"]
-    half = spice.corner().vdd / 2
-    up, dn = result[f"v(up{suffix})"], result[f"v(dn{suffix})"]
-    both = ((up > half) & (dn > half)).astype(float)
-    inside = t >= start
-    span = t[inside][-1] - t[inside][0]
-    return float(np.trapezoid(both[inside], t[inside]) / span * PERIOD)
+    try:
+        both = measure.time_both_above(t, result[f"v(up{suffix})"], result[f"v(dn{suffix})"],
+                                       vdd / 2, start=start)
+    except ValueError as error:
+        raise spice.SpiceError(f"{result.name}: no overlap to read ({error})") from None
+    return both / (t[-1] - start) * PERIOD
 
 
-def offset_runs() -> tuple[dict, float]:
-    """Fb skew of zero net charge at each control voltage, from two skews."""
-    points = {volts: [] for volts in OFFSET_POINTS}
-    overlaps = []
+def offset_run(index: int, delay: float, points, corner_: spice.Corner | None = None) -> dict:
+    """Skew, pump charge and overlap of one pump at each of points, fb late by delay at the source."""
+    corner_ = corner_ or spice.corner()
     stop = OFFSET_CYCLES * PERIOD
     start = stop - OFFSET_AVERAGE * PERIOD
-    for index, delay in enumerate(SKEWS):
-        body = SUPPLIES
-        save = []
-        for volts in OFFSET_POINTS:
-            s = tag(volts)
-            body += bias(s) + clocks(s, delay)
-            body += f"Vc{s} vset{s} 0 {volts}\nVm{s} vset{s} vctrl{s} 0\n"
-            body += f"xpfd{s} ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vddp 0 pfd\n"
-            body += f"xcp{s} up{s} upb{s} dn{s} dnb{s} 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
-            save += [f"v(ref{s})", f"v(fb{s})", f"v(up{s})", f"v(dn{s})", f"i(vm{s})"]
-        body += f".tran {STEP:g} {stop:g} 0 {STEP:g}\n"
-        result = spice.run(f"offset{index}", body, save=save, options=TRAN_OPTIONS)
-        for volts in OFFSET_POINTS:
-            points[volts].append(skew_and_charge(result, tag(volts), start))
-            overlaps.append(overlap(result, tag(volts), start))
+    body = SUPPLIES
+    save = []
+    for volts in points:
+        s = tag(volts)
+        body += bias(s) + clocks(s, delay)
+        body += f"Vc{s} vset{s} 0 {volts}\nVm{s} vset{s} vctrl{s} 0\n"
+        body += f"xpfd{s} ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vddp 0 pfd\n"
+        body += f"xcp{s} up{s} upb{s} dn{s} dnb{s} 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
+        save += [f"v(ref{s})", f"v(fb{s})", f"v(up{s})", f"v(dn{s})", f"i(vm{s})"]
+    body += tran(stop)
+    result = spice.run(f"offset{index}", body, save=save, options=TRAN_OPTIONS, corner_=corner_)
+    return {volts: (*skew_and_charge(result, tag(volts), start, corner_.vdd),
+                    overlap(result, tag(volts), start, corner_.vdd))
+            for volts in points}
 
+
+def offsets(runs: list) -> tuple[dict, float]:
+    """Fb skew of zero net charge at each control voltage, from the runs at the two skews."""
     figures = {}
-    for volts, pairs in points.items():
-        (skew_a, charge_a), (skew_b, charge_b) = pairs
+    points = list(runs[0])
+    for volts in points:
+        (skew_a, charge_a, _), (skew_b, charge_b, _) = (run[volts] for run in runs)
         slope = (charge_b - charge_a) / (skew_b - skew_a)
         if not slope > 0:
             raise spice.SpiceError(f"pump charge does not rise with fb lag at vctrl {volts} V")
         zero = skew_a - charge_a / slope
         figures[f"offset_ps_{tag(volts)}"] = zero * 1e12
         figures[f"icp_ua_{tag(volts)}"] = slope * 1e6
+    overlaps = [run[volts][2] for run in runs for volts in points]
     if min(overlaps) <= 0:
         raise spice.SpiceError("up and dn never overlap")
     figures["overlap_ps"] = float(np.mean(overlaps)) * 1e12
@@ -212,10 +229,9 @@ def offset_runs() -> tuple[dict, float]:
 # Lock ripple
 # ============================================================================
 
-def lock_ripple(skew: float) -> dict:
+def lock_ripple(skew: float, insertion: float) -> dict:
     """vctrl ripple at 500 MHz with fb at the skew of zero net charge."""
     # The fb chain adds its own delay, so the source is moved by the skew measured at the pins.
-    insertion = fb_insertion()
     stop = LOCK_CYCLES * PERIOD
     start = stop - LOCK_MEASURE * PERIOD
     body = SUPPLIES + bias("") + clocks("", skew - insertion) + f"""
@@ -223,8 +239,7 @@ xpfd   ref fb up upb dn dnb vddp 0 pfd
 xcp    up upb dn dnb 0 vctrl vpreset ib_cp vddp 0 cp
 xlpf   vctrl 0 lpf
 .ic v(vctrl)={VCTRL_START} v(xlpf.mid)={VCTRL_START}
-.tran {STEP:g} {stop:g} 0 {STEP:g}
-"""
+""" + tran(stop)
     result = spice.run("lock", body, save=["v(vctrl)", "v(ref)", "v(fb)", "i(vpump)"],
                        options=TRAN_OPTIONS)
     t = result["time"]
@@ -232,6 +247,17 @@ xlpf   vctrl 0 lpf
     inside = t >= start
     trend = np.polyval(np.polyfit(t[inside], vctrl[inside], 1), t)
     ripple = measure.tone_amplitude(t, vctrl - trend, F_REF, start=start)
+
+    # settling check
+    middle = stop - LOCK_MEASURE // 2 * PERIOD
+    first = t <= middle + FINE_STEP
+    halves = (measure.tone_amplitude(t[first], (vctrl - trend)[first], F_REF, start=start),
+              measure.tone_amplitude(t, vctrl - trend, F_REF, start=middle))
+    if abs(halves[1] - halves[0]) > LOCK_SPREAD * ripple:
+        raise spice.SpiceError(f"lock: the ripple reads {halves[0] * 1e3:.3f} and "
+                               f"{halves[1] * 1e3:.3f} mV over the two halves of the window, "
+                               "so the run has not settled")
+
     current = -result["i(vpump)"]
     power = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]) * spice.corner().vdd
     drift = (trend[-1] - trend[np.argmax(inside)]) / (t[-1] - start) * PERIOD
@@ -240,16 +266,16 @@ xlpf   vctrl 0 lpf
             "power_uw": power * 1e6}
 
 
-
-def fb_insertion() -> float:
+def fb_insertion(corner_: spice.Corner | None = None) -> float:
     """Delay of the fb inverters, from a short run of the same clocks."""
-    body = SUPPLIES + clocks("", 0.0) + f"""
+    corner_ = corner_ or spice.corner()
+    body = SUPPLIES + clocks("", 0.0) + """
 xpfd   ref fb up upb dn dnb vddp 0 pfd
-.tran {STEP:g} {6 * PERIOD:g} 0 {STEP:g}
-"""
-    result = spice.run("insertion", body, save=["v(ref)", "v(fb)", "v(fbs)"], options=TRAN_OPTIONS)
+""" + tran(6 * PERIOD)
+    result = spice.run("insertion", body, save=["v(ref)", "v(fb)", "v(fbs)"], options=TRAN_OPTIONS,
+                       corner_=corner_)
     t = result["time"]
-    half = spice.corner().vdd / 2
+    half = corner_.vdd / 2
     ref_edges = measure.crossings(t, result["v(ref)"], half, rising=True, start=2 * PERIOD)
     fb_edges = measure.crossings(t, result["v(fb)"], half, rising=True, start=2 * PERIOD)
     count = min(len(ref_edges), len(fb_edges))
@@ -262,31 +288,31 @@ xpfd   ref fb up upb dn dnb vddp 0 pfd
 # Hold
 # ============================================================================
 
-def hold() -> dict:
+def hold(corner_: spice.Corner | None = None) -> dict:
     """vctrl held from vpreset while the detector sees fb 2 % slow."""
+    corner_ = corner_ or spice.corner()
     body = SUPPLIES + bias("") + """
 xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vddp 0 cp
 xlpf   vctrl 0 lpf
 .op
 """
-    held = spice.run("held", body, save=["v(vctrl)", "v(vpreset)"], options=DC_OPTIONS)
+    held = spice.run("held", body, save=["v(vctrl)", "v(vpreset)"], options=DC_OPTIONS,
+                     corner_=corner_)
     vhold = float(held["v(vctrl)"][0])
 
-    stop = HOLD_TIME
     body = SUPPLIES + bias("") + clocks("", 0.0, HOLD_FB) + f"""
 Vhold  hold 0 {{vdd}}
 xpfd   ref fb up upb dn dnb vddp 0 pfd
 xcp    up upb dn dnb hold vctrl vpreset ib_cp vddp 0 cp
 xlpf   vctrl 0 lpf
 .ic v(vctrl)={vhold:.6f} v(xlpf.mid)={vhold:.6f}
-.tran {STEP:g} {stop:g} 0 {STEP:g}
-"""
+""" + tran(HOLD_TIME, HOLD_STEP)
     result = spice.run("hold", body, save=["v(vctrl)", "v(vpreset)", "v(up)", "v(dn)"],
-                       options=TRAN_OPTIONS)
+                       options=TRAN_OPTIONS, corner_=corner_)
     t = result["time"]
     inside = t >= HOLD_SETTLE
     error = np.max(np.abs(result["v(vctrl)"][inside] - result["v(vpreset)"][inside]))
-    pulses = measure.crossings(t, result["v(up)"], spice.corner().vdd / 2, rising=True, start=HOLD_SETTLE)
+    pulses = measure.crossings(t, result["v(up)"], corner_.vdd / 2, rising=True, start=HOLD_SETTLE)
     if len(pulses) < 5:
         raise spice.SpiceError("the detector did not run during hold")
     return {"vhold_v": vhold,
@@ -298,32 +324,52 @@ xlpf   vctrl 0 lpf
 # Main
 # ============================================================================
 
-def main() -> None:
-    figures = {}
-    figures.update(range_currents())
+def kvco(corner_: spice.Corner | None = None) -> float:
+    return abs(oscillator.kvco(KVCO_BAND, KVCO_VCTRL, corner_=corner_))
 
-    # pump current alone, and its spread over the temperature range
+
+def _dispatch(function, args, corner_=None):
+    return function(*args, corner_=corner_)
+
+
+def pump_range() -> dict:
+    """Pump current at the corner and its spread over the temperature range."""
+    figures = range_currents()
+    currents = [figures["iup_ua_060"], figures["idn_ua_060"]]
+    for temp in RANGE_TEMPERATURES:
+        ends = range_currents(temp)
+        currents += [ends["iup_ua_060"], ends["idn_ua_060"]]
+        figures[f"idn_ua_060_{str(temp).replace('-', 'm')}"] = ends["idn_ua_060"]
+    figures["icp_spread_pct"] = 100 * (max(currents) - min(currents)) / min(currents)
+    return figures
+
+
+def main() -> None:
     if "--range" in sys.argv[1:]:
-        currents = [figures["iup_ua_060"], figures["idn_ua_060"]]
-        for temp in RANGE_TEMPERATURES:
-            ends = range_currents(temp)
-            currents += [ends["iup_ua_060"], ends["idn_ua_060"]]
-            figures[f"idn_ua_060_{str(temp).replace('-', 'm')}"] = ends["idn_ua_060"]
-        figures["icp_spread_pct"] = 100 * (max(currents) - min(currents)) / min(currents)
-        spice.report(figures)
+        spice.report(pump_range())
         return
 
-    figures.update(vctrl_capacitance())
-    offsets, skew = offset_runs()
-    figures.update(offsets)
-    figures.update(lock_ripple(skew))
-    figures.update(hold())
+    # Every run but the lock run is independent, and the longest go first.
+    points = OFFSET_POINTS if "--offsets" in sys.argv[1:] else LOCK_POINTS
+    jobs = [(kvco, ()), (offset_run, (0, SKEWS[0], points)), (offset_run, (1, SKEWS[1], points)),
+            (hold, ()), (fb_insertion, ()), (range_currents, (None,)), (vctrl_capacitance, ())]
+    gain, first, second, held, insertion, currents, capacitance = spice.pool(
+        _dispatch, [((function, args), {}) for function, args in jobs], workers=WORKERS)
 
-    kvco = abs(oscillator.kvco(KVCO_BAND, KVCO_VCTRL))
-    figures["kvco_mhz_per_v"] = kvco / 1e6
-    figures["ref_dbc"] = measure.spur_dbc(figures["ripple_mv"] / 1e3, kvco, F_REF)
+    figures = dict(currents)
+    figures.update(capacitance)
+    offset_figures, skew = offsets([first, second])
+    figures.update(offset_figures)
+    figures.update(lock_ripple(skew, insertion))
+    figures.update(held)
+    figures["kvco_mhz_per_v"] = gain / 1e6
+    figures["ref_dbc"] = measure.spur_dbc(figures["ripple_mv"] / 1e3, gain, F_REF)
     spice.report(figures)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SpiceError, ValueError) as error:
+        print(f"spur: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -67,10 +67,17 @@ xccr  vgp    rep    cap_cmim w=18u l=18u
 * Replica amplifier, rep against vctrl, output vgp
 * ============================================================================
 
+* vctrl low-pass for the amplifier input
+* Fed from vctrl directly, the amplifier carried each pump step into the up current of the next
+* pulse, and the settling run held a 34.5 MHz limit cycle (loop-pump-limit-cycle). The 1.6 MHz
+* corner passes the slow drift of vctrl in lock, so up and down still match at DC.
+xrcf  vctrl  vcf    vss    rppd     w=0.5u l=192u               ; 100 kohm
+xccf  vcf    vss    cap_cmim w=25.8u l=25.8u                    ; 1 pF
+
 * nmos input half
 xm30  ta     vbn    vss    vss  sg13_lv_nmos w=12u l=5u ng=2
 xm31  la     rep    ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
-xm32  vgp    vctrl  ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
+xm32  vgp    vcf    ta     vss  sg13_lv_nmos w=8u  l=0.5u ng=2
 xm33  la     la     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
 xm34  vgp    la     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
 
@@ -79,7 +86,7 @@ xm34  vgp    la     vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2
 * still works at vctrl 0.2 V.
 xm35  tb     vbp    vdd    vdd  sg13_lv_pmos w=4u  l=1u
 xm36  pr     rep    tb     tb   sg13_lv_pmos w=8u  l=0.5u ng=2
-xm37  pc     vctrl  tb     tb   sg13_lv_pmos w=8u  l=0.5u ng=2
+xm37  pc     vcf    tb     tb   sg13_lv_pmos w=8u  l=0.5u ng=2
 xm38  pr     pr     vss    vss  sg13_lv_nmos w=4u  l=1u
 xm39  vgp    pr     vss    vss  sg13_lv_nmos w=4u  l=1u
 xm58  pc     pc     vss    vss  sg13_lv_nmos w=4u  l=1u
@@ -172,6 +179,7 @@ xm75  gni    hold   vss    vss  sg13_lv_nmos w=1u    l=0.13u
 Cw_vctrl  vctrl  vss  10f  ; wire estimate, 60 um of Metal3 to the filter and varactors
 Cw_idle   idle   vss  4f   ; wire estimate, 25 um of Metal2
 Cw_vgp    vgp    vss  5f   ; wire estimate, 30 um of Metal2 over the source array
+Cw_vcf    vcf    vss  3f   ; wire estimate, 20 um of Metal2 to the amplifier inputs
 Cw_gates  gpo    vss  2f   ; wire estimate, 15 um of Metal1 for each switch gate
 Cw_gpi    gpi    vss  2f   ; wire estimate, 15 um of Metal1
 Cw_gno    gno    vss  2f   ; wire estimate, 15 um of Metal1

@@ -33,8 +33,10 @@ xq_mt1    in      qn      etm  vss   npn13G2  Nx=2                        ; near
 xq_mt2    ip      qp      etm  vss   npn13G2  Nx=2
 xq_mh1    in      ip      ehm  vss   npn13G2  Nx=2
 xq_mh2    ip      in      ehm  vss   npn13G2  Nx=2
-xrl_mp    vcc     ip      vss  rppd  w=6u  l=3.2u  b=0                    ; 150 ohm, 0.3 V swing, wide for matching
-xrl_mn    vcc     in      vss  rppd  w=6u  l=3.2u  b=0
+* The loads are 180 ohm, because at 150 ohm the 8 GHz swing of 0.29 V at slow
+* left the clock of the Q dummy 0.22 V, and in one mismatch sample it ran free.
+xrl_mp    vcc     ip      vss  rppd  w=6u  l=3.9u  b=0                    ; 180 ohm, 0.34 V swing at slow, wide for matching
+xrl_mn    vcc     in      vss  rppd  w=6u  l=3.9u  b=0
 
 * ============================================================================
 * Slave latch, Q outputs
@@ -47,8 +49,8 @@ xq_st1    qn      ip      ets  vss   npn13G2  Nx=2
 xq_st2    qp      in      ets  vss   npn13G2  Nx=2
 xq_sh1    qn      qp      ehs  vss   npn13G2  Nx=2
 xq_sh2    qp      qn      ehs  vss   npn13G2  Nx=2
-xrl_sp    vcc     qp      vss  rppd  w=6u  l=3.2u  b=0
-xrl_sn    vcc     qn      vss  rppd  w=6u  l=3.2u  b=0
+xrl_sp    vcc     qp      vss  rppd  w=6u  l=3.9u  b=0
+xrl_sn    vcc     qn      vss  rppd  w=6u  l=3.9u  b=0
 
 * ============================================================================
 * Q dummy load

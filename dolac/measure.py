@@ -327,6 +327,37 @@ def settle_time(edge_times, errors, tolerance=5e-12, window=100e-9):
     return float(settled - times[0]), final_mean
 
 
+def pulse_charges(t, vctrl, vmid, edges, c_node, c_mid, before=(-0.8e-9, -0.2e-9),
+                  after=(0.7e-9, 1.3e-9)) -> np.ndarray:
+    """Charge that the pump leaves on the filter at each edge, in C.
+
+    The filter holds c_node vctrl + c_mid vmid. Between pump pulses the zero
+    resistor only moves charge from one capacitor to the other, so that sum
+    steps by the pulse's charge alone, however far vctrl has still to relax.
+    Each step is the sum's mean over the window after the edge less its mean
+    over the window before, both given in s from the edge.
+    """
+    t, vctrl = _trace(t, vctrl, "vctrl")
+    _, vmid = _trace(t, vmid, "vmid")
+    edges = _vector(edges, "edges")
+    c_node = _positive(c_node, "c_node")
+    c_mid = _positive(c_mid, "c_mid")
+    if not (before[0] < before[1] <= 0 < after[0] < after[1]):
+        raise ValueError("the windows must lie before and after the edge, in order")
+    charge = c_node * vctrl + c_mid * vmid
+
+    def mean(start, stop):
+        if start < t[0] or stop > t[-1]:
+            raise ValueError(f"window {start:g} to {stop:g} s lies outside the trace")
+        chosen = (t >= start) & (t <= stop)
+        if np.count_nonzero(chosen) < 2:
+            raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
+        return np.trapezoid(charge[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0])
+
+    return np.array([mean(edge + after[0], edge + after[1]) - mean(edge + before[0], edge + before[1])
+                     for edge in edges])
+
+
 # ============================================================================
 # Jitter
 # ============================================================================
@@ -380,3 +411,84 @@ def worst(values, key=max) -> float:
     """The worst of several figures, key=max where high is bad and key=min where low is bad."""
     values = _vector(list(values), "values")
     return float(key(values))
+
+
+# ============================================================================
+# Preset start
+# ============================================================================
+
+def start_preset(t, x, early) -> float:
+    """Start value that lands a slowly bleeding node on x[0] once its start-up jump is over.
+
+    x comes from a run that started at rest, and the jump is the time-weighted
+    mean of x over early (start, stop) less x[0].
+    """
+    t, x = _trace(t, x)
+    start, stop = (float(value) for value in early)
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise ValueError(f"early window {start:g} to {stop:g} s is empty")
+    if stop > t[-1]:
+        raise ValueError(f"early window ends at {stop:g} s, past the trace ({t[-1]:g} s)")
+    chosen = (t >= start) & (t <= stop)
+    if np.count_nonzero(chosen) < 2:
+        raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
+    mean = np.trapezoid(x[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0])
+    return float(2 * x[0] - mean)
+
+
+# ============================================================================
+# Pulse overlap
+# ============================================================================
+
+def time_both_above(t, a, b, level, start=0.0) -> float:
+    """Time from start to the end of the trace during which a and b both exceed level.
+
+    Both traces are taken as straight between samples, so the answer does not
+    move with the simulator's time step as a count of samples would.
+    """
+    t, a = _trace(t, a, "a")
+    _, b = _trace(t, b, "b")
+    _start(t, start)
+    if not np.isfinite(level):
+        raise ValueError(f"level {level} is not finite")
+
+    def above(x):
+        """Part of each sample interval, as fractions (low, high), in which x exceeds level."""
+        x0, x1 = x[:-1] - level, x[1:] - level
+        slope = x1 - x0
+        with np.errstate(divide="ignore", invalid="ignore"):
+            cross = np.where(slope != 0, -x0 / slope, 0.0)
+        low = np.where(x0 > 0, 0.0, np.where(x1 > 0, cross, 1.0))
+        high = np.where(x1 > 0, 1.0, np.where(x0 > 0, cross, 0.0))
+        return low, high
+
+    a_low, a_high = above(a)
+    b_low, b_high = above(b)
+
+    # the interval holding start is counted from start
+    span = np.diff(t)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        begin = np.where(span > 0, np.clip((start - t[:-1]) / span, 0.0, 1.0),
+                         (t[:-1] < start).astype(float))
+    low = np.maximum(np.maximum(a_low, b_low), begin)
+    high = np.minimum(a_high, b_high)
+    return float(np.sum(np.clip(high - low, 0.0, None) * span))
+
+
+def preset_step(target, first, second, gain=(0.2, 1.5)) -> float:
+    """Next start value from two (start value, mean reached) pairs, by the secant through them.
+
+    A gain (change of the mean over change of the start value) outside gain
+    means the node does not follow its start value, and raises.
+    """
+    (p0, m0), (p1, m1) = ((float(a), float(b)) for a, b in (first, second))
+    values = (target, p0, m0, p1, m1)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("start values and means must be finite")
+    if p1 == p0:
+        raise ValueError("both runs started from the same value")
+    slope = (m1 - m0) / (p1 - p0)
+    if not gain[0] <= slope <= gain[1]:
+        raise ValueError(f"the mean moves {slope:.2f} V a volt of start value, "
+                         f"outside {gain[0]} to {gain[1]}")
+    return float(p1 + (target - m1) / slope)

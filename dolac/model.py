@@ -123,6 +123,7 @@ class Fit:
     held: np.ndarray
     flags: np.ndarray
     trims: np.ndarray
+    min_temperatures: int = MIN_TEMPERATURES
     _cache: dict = field(default_factory=dict, repr=False, compare=False)
 
     def __post_init__(self):
@@ -139,6 +140,8 @@ class Fit:
             setattr(self, name, _table(getattr(self, name), name))
         if not self.corner:
             raise ValueError("corner is empty")
+        if not 1 <= int(self.min_temperatures) <= MIN_TEMPERATURES:
+            raise ValueError(f"min_temperatures must lie in 1 to {MIN_TEMPERATURES}")
         for name in ("overlap_s", "chain_delay_s", "aac_tau_s"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
@@ -153,9 +156,9 @@ class Fit:
             raise ValueError("an oscillator frequency is zero or negative")
         middle = rows[rows[:, 0] == REFERENCE_BAND]
         temps = np.unique(middle[:, 1])
-        if temps.size < MIN_TEMPERATURES:
+        if temps.size < self.min_temperatures:
             raise ValueError(f"band {REFERENCE_BAND} is fitted at {temps.size} temperatures, "
-                             f"{MIN_TEMPERATURES} needed")
+                             f"{self.min_temperatures} needed")
         for temp in temps:
             points = middle[middle[:, 1] == temp]
             _increasing(points[:, 2], f"control voltages of band {REFERENCE_BAND} at {temp:g} C")
@@ -213,7 +216,7 @@ class Fit:
         Path(path).write_text("\n".join(lines) + "\n")
 
     @classmethod
-    def load(cls, path) -> "Fit":
+    def load(cls, path, min_temperatures: int = MIN_TEMPERATURES) -> "Fit":
         try:
             text = Path(path).read_text()
         except (OSError, UnicodeDecodeError) as error:
@@ -261,7 +264,7 @@ class Fit:
         if missing:
             raise ValueError(f"{path}: missing {', '.join(missing)}")
         try:
-            return cls(**values, **tables)
+            return cls(**values, **tables, min_temperatures=min_temperatures)
         except ValueError as error:
             raise ValueError(f"{path}: {error}") from None
 
@@ -304,8 +307,11 @@ class Fit:
         if not 0 <= band <= MAX_BAND:
             raise ValueError(f"band {band} outside 0 to {MAX_BAND}")
         temps, grid, rows = self._inverse_square_grid()
-        temp = min(max(temp_c, temps[0]), temps[-1])
-        middle = PchipInterpolator(temps, rows, axis=0)(temp)
+        if temps.size == 1:
+            middle = rows[0]
+        else:
+            temp = min(max(temp_c, temps[0]), temps[-1])
+            middle = PchipInterpolator(temps, rows, axis=0)(temp)
         linear, square = self._bank()
         x = band - REFERENCE_BAND
         inverse = middle + linear * x + square * x * x
@@ -515,6 +521,7 @@ class Plant:
         self._reset_at = math.inf
         self._ref_time = self._fb_time = 0.0
         self._tables = {}
+        self._last_state = None
 
     # ------------------------------------------------------------------------
     # Inputs and outputs
@@ -578,6 +585,9 @@ class Plant:
     # ------------------------------------------------------------------------
 
     def _state(self):
+        last = self._last_state
+        if last is not None and last[0] == self.band and last[1] == self._temp:
+            return last[2]
         key = (self.band, round(self._temp / TEMP_RESOLUTION))
         state = self._tables.get(key)
         if state is None:
@@ -591,6 +601,7 @@ class Plant:
                      "vpreset": self.fit.vpreset(temp), "thresholds": self.fit.thresholds(temp),
                      "node": {}, "vtail": {}}
             self._tables[key] = state
+        self._last_state = (self.band, self._temp, state)
         return state
 
     def _frequency(self, v):

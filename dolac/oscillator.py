@@ -322,18 +322,19 @@ def run(band: int, vctrl_points=VCTRL_POINTS, trim: int = TRIM_DEFAULT,
         vtail_preset: float = VTAIL_PRESET, name: str | None = None, save=(),
         settle: float = SETTLE, corner_: spice.Corner | None = None,
         dwell: float = DWELL, measure_time: float = MEASURE,
-        preset: dict | None = None, kick: float = KICK):
+        preset: dict | None = None, kick: float = KICK, step: float = STEP):
     """One transient stepping vctrl through vctrl_points; returns (points, result).
 
     Each point is timed over the last measure_time of its dwell, and save adds
-    vectors to the default set. preset and kick go to deck().
+    vectors to the default set. preset and kick go to deck(). step is the
+    largest time step.
     """
     corner_ = corner_ or spice.corner()
     points = [float(v) for v in vctrl_points]
     stop = settle + len(points) * dwell
     body = deck(band, points, trim, temp, vtail, vtail_preset, settle=settle, dwell=dwell,
                 preset=preset, kick=kick, corner_=corner_)
-    body += f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\n"
+    body += f".tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
     name = name or f"osc_b{band:02d}_t{trim:02d}" + ("" if temp is None else f"_{temp:+.0f}C")
     result = simulate(name, body, save=list(dict.fromkeys(SAVE + list(save))), corner_=corner_)
     measured = [_point(result, v, *window(k, settle, dwell, measure_time))
@@ -539,3 +540,29 @@ def stress_summary(peaks: dict) -> dict:
         raise ValueError("no varactor or no bank switch among the devices")
     worst = max(peaks, key=peaks.get)
     return {"varactor": max(varactor), "switch": max(switch), "lv": peaks[worst], "worst": worst}
+
+
+# ============================================================================
+# Short amplitude run
+# ============================================================================
+
+def settled_point(band: int, vctrl: float, settle: float, dwell: float, measure_time: float,
+                  tolerance: float, corner_: spice.Corner | None = None) -> Point:
+    """Point of a run of settle + dwell, or of measure_band when its amplitude still moves.
+
+    The amplitude over the two halves of the timed window must agree within
+    tolerance (a fraction), or the full run is made and its point returned.
+    """
+    corner_ = corner_ or spice.corner()
+    (point,), result = run(band, [vctrl], settle=settle, dwell=dwell, measure_time=measure_time,
+                           name=f"osc_b{band:02d}_short", corner_=corner_)
+    end = settle + dwell
+    middle = end - measure_time / 2
+    tank = result["v(tp)"] - result["v(tn)"]
+    halves = [float(np.ptp(tank[_window(result, start, stop)])) / 4
+              for start, stop in ((end - measure_time, middle), (middle, end))]
+    if abs(halves[1] - halves[0]) <= tolerance * halves[1]:
+        return point
+    print(f"note: tank amplitude still moves from {halves[0]:.4f} to {halves[1]:.4f} V "
+          f"in the short run, so the full run is made")
+    return measure_band(band, [vctrl], corner_=corner_)[0]

@@ -305,6 +305,27 @@ def test_fit_needs_five_temperatures_of_the_middle_band():
         synthetic(oscillator=rows)
 
 
+def corner_rows(temp=27.0, kvco=KVCO):
+    rows = [row for row in synthetic(kvco=kvco).oscillator.tolist() if row[0] != 16]
+    rows += [[16, temp, v, f, 0.8] for v, f in zip(VOLTS, straight_band(VOLTS, 16, kvco))]
+    return rows
+
+
+def test_corner_fit_holds_one_temperature_only_when_asked():
+    with pytest.raises(ValueError):
+        synthetic(oscillator=corner_rows())
+    fit = synthetic(oscillator=corner_rows(), min_temperatures=1)
+    assert fit.frequency(16, 0.6, 27.0) == pytest.approx(16e9, rel=1e-6)
+    assert fit.kvco(16, 0.7, -40.0) == pytest.approx(KVCO, rel=0.01)
+    assert fit.kvco(16, 0.7, 125.0) == pytest.approx(KVCO, rel=0.01)
+
+
+@pytest.mark.parametrize("count", [0, 6, 2.5, "five"])
+def test_corner_fit_refuses_a_bad_temperature_count(count):
+    with pytest.raises((ValueError, TypeError)):
+        synthetic(oscillator=corner_rows(), min_temperatures=count)
+
+
 # ============================================================================
 # Model against transistors
 # ============================================================================

@@ -231,3 +231,34 @@ def test_frozen_tail_wins_over_a_preset(corner):
 def test_kick_per_volt_is_an_amp_scale():
     assert 10e-3 < 0.33 * oscillator.KICK_PER_VOLT < 30e-3
     assert Path(oscillator.__file__).name == "oscillator.py"
+
+
+# ============================================================================
+# Largest time step
+# ============================================================================
+
+def tank_result(name, body, frequency=16e9, stop=3e-9):
+    t = np.linspace(0.0, stop, 6001)
+    wave = 0.3 * np.sin(2 * np.pi * frequency * t)
+    vectors = {"time": t, "v(tp)": 1.5 + wave / 2, "v(tn)": 1.5 - wave / 2,
+               "v(vtail)": np.full_like(t, 0.78)}
+    return spice.Result(name=name, vectors=vectors, log=body)
+
+
+@pytest.mark.parametrize("step", [oscillator.STEP, 2.5e-12])
+def test_run_takes_its_largest_step(corner, monkeypatch, step):
+    decks = []
+
+    def fake(name, body, save=(), corner_=None):
+        decks.append(body)
+        return tank_result(name, body)
+
+    monkeypatch.setattr(oscillator, "simulate", fake)
+    options = {} if step == oscillator.STEP else {"step": step}
+    points, _ = oscillator.run(16, [0.6], settle=1e-9, dwell=2e-9, measure_time=1e-9,
+                               corner_=corner, **options)
+    tran = [line for line in decks[0].splitlines() if line.startswith(".tran")][0]
+    assert tran == f".tran {step:.4e} {3e-9:.4e} 0 {step:.4e}"
+    assert points[0].frequency == pytest.approx(16e9, rel=1e-3)
+    assert points[0].amplitude == pytest.approx(0.15, rel=0.02)
+

@@ -124,5 +124,98 @@ the transistor run trails the model by about one reference cycle (13 ps rms
 difference over the first 50 edges, 1.2 ps after 800 ns, as drawn with
 100 kohm). Its cause was not found. The last row uses the kit's devices in
 place of the ideal ones: an rppd resistor of 0.5 by 192 um (about 100 kohm)
-and a cap_cmim of 25.8 by 25.8 um (1 pF). The change itself belongs to cp and
-its own bench.
+and a cap_cmim of 25.8 by 25.8 um (1 pF).
+
+5. Drawn fix
+------------
+
+The pump now holds that filter. xrcf (rppd, 0.5 by 192 um, about 100 kohm) and
+xccf (cap_cmim, 25.8 by 25.8 um, 1 pF) feed node vcf, which drives the gates of
+xm32 and xm37 in place of vctrl, with a wire load of 3 fF on vcf. Its corner
+at 1.6 MHz lies below the limit cycle and the loop bandwidth and far above the
+rate at which vctrl moves in lock.
+
+The table gives the benches run with ``signoff sim`` on the schematic with
+that pump (xm4 at 5.5 um). The loop bench's own fit holds the oscillator at the
+corner temperature, and its ten transistor cycles start from the presets of
+``loop-lock-correction``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - pump_current_flat (pump), %
+     - 2.18
+     - not run
+     - not run
+   * - pump range at 0.2 and 1.0 V (spur), %
+     - 0.067, -0.068
+     - not run
+     - not run
+   * - ref_spur (spur), dBc
+     - -54.9
+     - not run
+     - not run
+   * - hold_error (spur), mV
+     - 0.58
+     - not run
+     - not run
+   * - settle_ns (loop)
+     - 199.8
+     - 249.4
+     - 447.2
+   * - phase_offset_ps (loop), transistors and model
+     - 15.4, 8.8
+     - 2.0, -1.9
+     - -1.8, 8.4
+   * - step_mismatch_pct (loop)
+     - 24.6
+     - 25.7
+     - 35.2
+
+At tt the acquisition agrees closely, and about two thirds of the squared
+difference comes after 400 ns, where the transistor loop settles 6.7 ps later
+than the model's static offset. The model takes that offset from the detector
+run with vctrl held by a source at 0.6 V, while the settling run has the real
+filter and a stand-in fb edge without the divider's output stage. With the
+tail's mean difference removed the mismatch would be 14.9 %. A scratch settling
+run at tt with the detector bench's clock edges and the fb stand-in through
+the same two inverters gave 21.8 ps of offset and 43 %, so the edge shape is
+not the cause. At slow the transistor loop trails the model by about 20 ps
+from 25 to 100 ns, which it led before the filter (mismatch 19.7 % then). The
+cause of both differences is not yet found, and step_agreement stays missed.
+
+The filter also changes the pump's capacitance at vctrl that the model bench
+measures at 20 MHz, from 100 to 179 fF at 0.6 V (tt), because the replica no
+longer follows vctrl there. The model bench (``make model-cases``) then gives
+the loop figures below, all met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model)
+     - tt
+     - slow
+     - fast
+   * - loop bandwidth, MHz
+     - 5.03 to 6.41
+     - 4.11 to 6.38
+     - 3.32 to 7.07
+   * - phase margin, deg
+     - 59.7
+     - 57.4
+     - 59.5
+   * - ramp vctrl, V
+     - 0.541 to 0.742
+     - 0.501 to 0.775
+     - 0.489 to 0.789
+   * - ramp losses
+     - 0
+     - 0
+     - 0
+

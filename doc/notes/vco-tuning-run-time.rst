@@ -76,3 +76,24 @@ on an idle core, which puts a corner at about 9 CPU minutes and, with four
 workers, about 3 minutes of wall time when the trim search ends at its first
 code. The target of 8 CPU minutes a corner is not met. At slow the five
 Kvco runs at 0.35 V each take three attempts, which adds about 4 CPU minutes.
+
+5. Floor of the present scheme
+------------------------------
+
+The specification measures band_low, band_high and band_overlap on every one
+of the 32 bands at vctrl 0.2 and 1.0 V, so the 32 edge runs stay. They hold
+57.6 ns of simulated time. The aac testbench at tt (schematic, signoff sim,
+other simulations sharing the machine) took 6.4 CPU s a simulated ns over
+its oscillator runs, which puts the edge runs alone at about 6 CPU minutes,
+the whole of the CI target of 6 minutes a corner. The testbench was therefore
+left unchanged.
+
+Two steps that the runs of other testbenches showed were not taken here.
+
+* A 2.5 ps step reads the frequency about 0.4 % low and the amplitude about
+  1 % high (tt, band 16, 0.6 V, scratch deck). The band edges are absolute
+  frequencies, and a peak sampled 25 times a cycle can read up to 0.8 % of
+  the swing low, which the stress rows of this testbench can't accept.
+* Stepping vctrl from 0.2 to 1.0 V inside one run raised the varactor peak of
+  the stress testbench from 1.262 to 1.429 V at tt and 125 C, because the
+  tank's swing overshoots while the amplitude loop follows the step.

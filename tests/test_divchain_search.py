@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# test_divchain_search.py  run counts and answers of the fmax searches
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dolac import spice
+
+from benchload import load_bench
+
+divchain = load_bench("divchain")
+
+
+class FakeSearch:
+    """Passes at and below a known fmax, and logs every run as the bench does."""
+
+    def __init__(self, fmax, label="row"):
+        self.fmax, self.label, self.log = fmax, label, []
+
+    def passes(self, frequency):
+        ok = frequency <= self.fmax
+        self.log.append((frequency, ok))
+        return ok
+
+
+# ============================================================================
+# Halving from the top
+# ============================================================================
+
+def test_halving_lands_within_its_resolution_below_the_answer():
+    search = FakeSearch(28.9e9)
+    found = divchain.fmax_halving(search)
+    assert found == pytest.approx(28.75e9)
+    assert len(search.log) == 1 + divchain.ROW_HALVINGS
+    assert all(ok == (f <= 28.9e9) for f, ok in search.log)
+
+
+def test_halving_near_the_bottom():
+    search = FakeSearch(18.6e9)
+    found = divchain.fmax_halving(search)
+    assert 18.6e9 - 0.375e9 < found <= 18.6e9
+
+
+def test_halving_stops_at_a_passing_top():
+    search = FakeSearch(45e9)
+    assert divchain.fmax_halving(search) == divchain.TOP
+    assert search.log == [(divchain.TOP, True)]
+
+
+def test_halving_fails_when_the_bottom_fails():
+    search = FakeSearch(10e9)
+    with pytest.raises(spice.SpiceError, match="nowhere"):
+        divchain.fmax_halving(search)
+    assert search.log[-1] == (divchain.BOTTOM, False)
+
+
+# ============================================================================
+# Search near a guess
+# ============================================================================
+
+def test_near_walks_up_from_a_passing_guess():
+    search = FakeSearch(29.3e9, "low")
+    assert divchain.fmax_near(search, 28.75e9) == pytest.approx(29.25e9)
+    assert [f for f, _ in search.log] == pytest.approx([28.75e9, 29.25e9, 29.75e9])
+
+
+def test_near_steps_down_from_a_failing_guess():
+    search = FakeSearch(39.7e9, "low")
+    assert divchain.fmax_near(search, 40e9) == pytest.approx(39.5e9)
+    assert [f for f, _ in search.log] == pytest.approx([40e9, 39.5e9])
+
+
+def test_near_halves_back_after_doubling_steps():
+    search = FakeSearch(16.6e9, "low")
+    found = divchain.fmax_near(search, 18.6e9)
+    assert [f for f, _ in search.log][:4] == pytest.approx([18.6e9, 18.1e9, 17.1e9, 16e9])
+    assert 16.6e9 - divchain.LOW_STEP < found <= 16.6e9
+    assert len(search.log) <= divchain.LOW_RUNS
+
+
+def test_near_reports_a_lower_bound_after_its_runs(capsys):
+    search = FakeSearch(39e9, "low")
+    found = divchain.fmax_near(search, 30e9)
+    assert found == pytest.approx(30e9 + (divchain.LOW_RUNS - 1) * divchain.LOW_STEP)
+    assert "lower bound" in capsys.readouterr().out
+
+
+def test_near_fails_when_nothing_passes():
+    with pytest.raises(spice.SpiceError, match="nowhere"):
+        divchain.fmax_near(FakeSearch(1e9, "low"), 20e9)
+
+
+# ============================================================================
+# Drives
+# ============================================================================
+
+def test_window_drive_meets_the_row_drive_near_18_ghz():
+    ratio = divchain.window_peak(18e9) / divchain.row_peak(18e9)
+    assert ratio == pytest.approx(1.0, abs=0.01)
+    assert divchain.window_peak(28e9) > divchain.row_peak(28e9)
+
+
+# ============================================================================
+# Count over the last output periods
+# ============================================================================
+
+def test_a_late_start_still_divides():
+    assert divchain.divides([89.0, 32.25, 32.1])
+    assert divchain.divides([32.0, 32.0, 32.4])
+
+
+def test_a_wrong_last_period_fails_in_either_place():
+    assert not divchain.divides([32.0, 32.0, 33.0])
+    assert not divchain.divides([32.0, 33.0, 32.0])
+    assert not divchain.divides([32.0, 16.0, 32.0])
+
+
+def test_too_few_periods_fail():
+    assert not divchain.divides([32.0])
+    assert not divchain.divides([])
+
+
+# ============================================================================
+# Start values
+# ============================================================================
+
+VDD = 1.2
+END = 3.9e-9
+
+
+def preset_run(fb_low_late=True):
+    """Clock at 2 GHz, low in the second half of each period, and fb at 0.5 GHz."""
+    t = np.linspace(0, END, 7801)
+    ck = np.where((t % 0.5e-9) < 0.25e-9, VDD, 0.0)
+    fb = np.where((t % 2e-9) < 1e-9, VDD, 0.0)
+    if not fb_low_late:
+        fb = np.where(t > 2.5e-9, VDD, fb)
+    vectors = {"time": t, "v(ck)": ck, "v(fb)": fb}
+    for node in divchain.LEVELS:
+        vectors[f"v({node})"] = np.where(t < 2.5e-9, 1.0, 0.5)
+    vectors[f"v({divchain.SUPPLY})"] = np.where(t < 1e-9, 1.074, 1.03)
+    for node in divchain.STATES:
+        vectors[f"v({node})"] = t * 1e9
+    return spice.Result(name="divchain_preset", vectors=vectors)
+
+
+@pytest.fixture
+def corner():
+    return spice.Corner(name="tt", process="", vdd=VDD, vcc=1.5, temp=27, seed="",
+                        header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+
+
+def test_start_values_average_the_levels_and_take_a_clock_low_state(monkeypatch, corner):
+    monkeypatch.setattr(divchain, "simulate", lambda *args, **kwargs: preset_run())
+    values = divchain.start_values(corner)
+    assert values["xconv.h"] == pytest.approx(0.5, abs=1e-3)
+    assert values[divchain.SUPPLY] == pytest.approx(1.03, abs=1e-3)
+    assert values["rest"] == pytest.approx(1.074)
+
+    # the last low clock with fb low that rises again runs from 3.25 to 3.5 ns
+    assert values["xfbdiv.c2"] == pytest.approx(3.375, abs=0.01)
+
+
+def test_start_values_fail_without_a_state_to_copy(monkeypatch, corner):
+    monkeypatch.setattr(divchain, "simulate", lambda *args, **kwargs: preset_run(False))
+    with pytest.raises(spice.SpiceError, match="clock-low"):
+        divchain.start_values(corner)
+
+
+def test_supply_drop_scales_with_the_clock_rate():
+    values = {"rest": 1.074, divchain.SUPPLY: 1.030, "xconv.h": 0.6}
+    at_16 = divchain.preset_at(values, 16e9)
+    at_32 = divchain.preset_at(values, 32e9)
+    assert at_16[divchain.SUPPLY] == pytest.approx(1.030)
+    assert at_32[divchain.SUPPLY] == pytest.approx(0.986)
+    assert at_32["xconv.h"] == 0.6
+    assert "rest" not in at_32

@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# test_spur.py  known-answer tests of the spur bench's measurements
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from dolac import measure
+
+PERIOD = 2e-9
+VDD    = 1.2
+
+
+# ============================================================================
+# Synthetic pulses
+# ============================================================================
+
+def pulse(t, rise, fall, edge=40e-12):
+    """Trapezoid pulses of one reference period, 0 to VDD, crossing VDD/2 at rise and fall."""
+    phase = np.mod(t, PERIOD)
+    up = np.clip((phase - rise) / edge + 0.5, 0.0, 1.0)
+    down = np.clip((fall - phase) / edge + 0.5, 0.0, 1.0)
+    return VDD * np.minimum(up, down)
+
+
+def grid(step, stop=10 * PERIOD, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(2 * stop / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop], stop)
+
+
+# ============================================================================
+# Overlap of up and dn
+# ============================================================================
+
+@pytest.mark.parametrize("step", [1e-12, 10e-12])
+def test_overlap_of_known_pulses(step):
+    t = grid(step)
+    up = pulse(t, 0.50e-9, 0.75e-9)
+    dn = pulse(t, 0.55e-9, 0.80e-9)
+    start = 5 * PERIOD
+    both = measure.time_both_above(t, up, dn, VDD / 2, start=start)
+    assert both / 5 == pytest.approx(200e-12, abs=0.3e-12)
+
+
+def test_overlap_is_symmetric_and_picks_the_later_rise():
+    t = grid(5e-12)
+    early, late = pulse(t, 0.40e-9, 0.90e-9), pulse(t, 0.60e-9, 0.70e-9)
+    forward = measure.time_both_above(t, early, late, VDD / 2)
+    backward = measure.time_both_above(t, late, early, VDD / 2)
+    assert forward == pytest.approx(backward, rel=1e-12)
+    assert forward / 10 == pytest.approx(100e-12, abs=0.5e-12)
+
+
+def test_pulses_apart_have_no_overlap():
+    t = grid(5e-12)
+    assert measure.time_both_above(t, pulse(t, 0.2e-9, 0.4e-9), pulse(t, 0.6e-9, 0.8e-9),
+                                   VDD / 2) == 0.0
+
+
+def test_start_inside_a_pulse_counts_from_start():
+    t = np.array([0.0, 1e-9, 2e-9])
+    high = np.full(3, VDD)
+    assert measure.time_both_above(t, high, high, VDD / 2, start=0.25e-9) == pytest.approx(1.75e-9)
+
+
+def test_overlap_refuses_bad_input():
+    t = grid(5e-12)
+    up = pulse(t, 0.5e-9, 0.7e-9)
+    with pytest.raises(ValueError):
+        measure.time_both_above(t, up, up[:-1], VDD / 2)
+    with pytest.raises(ValueError):
+        measure.time_both_above(t, up, np.where(t > 1e-9, np.nan, up), VDD / 2)
+    with pytest.raises(ValueError):
+        measure.time_both_above(t[::-1], up, up, VDD / 2)
+    with pytest.raises(ValueError):
+        measure.time_both_above(t, up, up, VDD / 2, start=t[-1])
+    with pytest.raises(ValueError):
+        measure.time_both_above(t, up, up, float("nan"))
