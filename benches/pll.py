@@ -107,7 +107,7 @@ TARGETS          = (15.6e9, 16.0e9, 16.4e9)
 RAMP_ENDS        = (-40.0, 125.0)
 RAMP_LEG         = 40e-6
 BW_LIMITS        = (3e6, 8e6)
-MODEL_WORKERS    = 4
+MODEL_WORKERS    = 8
 
 
 def tag(temp: float) -> str:
@@ -616,6 +616,11 @@ def top_wire() -> float:
 
 def _dispatch(function, args, corner_=None):
     return function(*args, corner_=corner_)
+
+
+def _in_corner_folder(function, args, corner_=None):
+    """A pool job that writes its runs beside the bench's own, in the corner's folder."""
+    return function(*args)
 
 
 def nearest_temperature(temp: float) -> float:
@@ -1190,9 +1195,11 @@ def loop() -> dict:
     figures.update({"loop.kvco_mhz_per_v": curve["k1"] / 1e6, "loop.cvar_ff": cvar * 1e15})
     preset = {node: measured[f"{node.replace('xaac.', 'aac_')}_v"] for node in oscillator.LOOP_NODES
               if f"{node.replace('xaac.', 'aac_')}_v" in measured}
-    figures.update(lock_cycles(band, vctrl, trim, fit, measured["tank_amplitude_v"], preset))
-
-    paired, settling = settling_run(curve, cvar, fit.chain_delay_s, held)
+    # the two transistor runs are independent, and the longest steps of the bench
+    jobs = [((lock_cycles, (band, vctrl, trim, fit, measured["tank_amplitude_v"], preset)), {}),
+            ((settling_run, (curve, cvar, fit.chain_delay_s, held)), {})]
+    cycles, (paired, settling) = spice.pool(_in_corner_folder, jobs, corner_=corner, workers=2)
+    figures.update(cycles)
     figures.update(settling)
     modelled = model_step(fit, band, corner.temp, held, paired.times)
     write_trace(corner.folder / "loop_model_phase.csv",

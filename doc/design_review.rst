@@ -271,9 +271,10 @@ Section 5 gives the figures of the sign-off run.
        C, the corner and 125 C): 2.2, 4.3 and 0.5 % at tt, slow and fast.
        Rows loop_bandwidth, loop_bandwidth_low/high and loop_phase_margin
        from ``model`` at every ramp point. With the 7 um pump mirror the
-       sign-off run of 33613af read 8.54 MHz at fast; with 5.5 um (94 uA at
-       tt) the model bench gave 4.82 to 6.44, 4.74 to 6.64 and 3.37 to
-       7.09 MHz and at least 60.5 deg at tt, slow and fast.
+       sign-off run of 33613af read 8.54 MHz at fast. With 5.5 um (94 uA at
+       tt) and the replica amplifier's vctrl input low-passed, ``make
+       model-cases`` gave 5.03 to 6.41, 4.11 to 6.38 and 3.32 to 7.07 MHz
+       and at least 59.7, 57.4 and 59.5 deg at tt, slow and fast.
    * - R13
      - The amplitude set point moved with temperature (0.22 to 0.43 V a side
        over the corners and ends) and amp_hi sat above the OTA's ceiling at
@@ -306,7 +307,10 @@ Section 5 gives the figures of the sign-off run.
        same bench. div2 gained emitter followers on its outputs.
      - Rows divider_fmax (0.3 V), divider_fmax_window_low (0.28 V, the
        window's floor) and divider_count_ends. Design run: the chain divides
-       by 32 at every corner and both ends, fmax 18.75 GHz at slow. The
+       by 32 at every corner and both ends. With the converter and tspc4
+       started from their running state, fmax is 31.375, 20.875 and 40 GHz
+       (the search's top) at tt, slow and fast (``divchain``, design run,
+       180 ohm divq loads). The
        bias block's vb_cml now spreads the div2 swing from 0.37 to 0.60 V,
        which breaks divider_vce and divider_vbc at tt and fast, listed.
    * - R16
@@ -329,9 +333,13 @@ Section 5 gives the figures of the sign-off run.
      - Blocks landing
      - Preset oscillator runs, parallel workers inside the benches, faults
        aimed at short benches.
-     - ``.ci/run`` prints CPU minutes per bench and corner. The tuning bench
-       fell from 24 to 39 to 13 to 17 CPU minutes a corner, still over its
-       8-minute share, listed.
+     - ``.ci/run`` prints CPU minutes per bench and corner, and section 5
+       gives the time of the last whole run. Design runs on a shared machine
+       took, in CPU minutes a corner: spur 2.1 to 2.4 (from 8), divchain 3.6
+       to 8.2 (from 10 to 19), aac 4.5 to 6.4 (from 10 to 13), drift 8 to 10
+       (from 16), quad 0.6 a sample (from 1.2), loop 14 to 17 (from 19 to
+       21). The logic bench runs its 18 cases in four simulators. tuning (12
+       to 16) and model (12 to 14) were not shortened, listed.
    * - R19
      - Benches loaded other benches and three netlist walkers parsed the same
        netlist.
@@ -369,9 +377,14 @@ amplifier passes each pump step into the up current, and with the 7 um pump
 mirror the loop held a 34.5 MHz limit cycle of 15 ps at tt and slow and never
 settled (``doc/notes/loop-pump-limit-cycle.rst``). With the 5.5 um mirror the
 loop bench (``signoff sim``) settled in 992, 256 and 424 ns at tt, slow and
-fast, the tt figure only 8 ns inside the limit. A low-pass of 100 kohm and
-1 pF on the amplifier's vctrl input settled tt in 297 ns in a scratch netlist
-with the 7 um mirror; it is not yet drawn into the pump.
+fast. The amplifier now takes vctrl through 100 kohm of rppd and 1 pF of
+cap_cmim, and the loop bench (``signoff sim``, schematic) settles in 199.8,
+249.4 and 447.2 ns at tt, slow and fast. The ten transistor cycles of
+lock_count and lock_correction now start from a settled tank, amplitude loop
+and pump idle node and judge each pulse by the charge it leaves on the filter
+(``doc/notes/loop-lock-correction.rst``). They show a correction of the right
+sign at every corner; before, the tank preset, the overshoot of the amplitude
+loop and the idle node's lag gave pulses of the wrong sign.
 
 Each block's shortest bench was run once outside CI at the crossings (slow and
 cold: ss, 1.14 and 1.425 V, -40 C; fast and hot at low supply: ff, 125 C, 1.14
@@ -394,5 +407,8 @@ they showed.
        125 C with low supplies (second div2) and at ss with bcs passives at
        125 C (first div2). Listed.
    * - ``aac``
-     - Not run; the scratch configuration was ready but the time ran out.
-       Listed.
+     - Met at all four crossings: tank amplitude 0.288 to 0.352 V a side at
+       the corner, -40 and 125 C, flags clear, at least 0.171 V of headroom
+       under the OTA's ceiling and 0.010 V of amp_hi margin (ss with bcs
+       passives), detector emitter at least 0.234 V. Design runs of the
+       shortened aac bench with the 180 ohm divq loads.
