@@ -334,12 +334,15 @@ Section 5 gives the figures of the sign-off run.
      - Preset oscillator runs, parallel workers inside the benches, faults
        aimed at short benches.
      - ``.ci/run`` prints CPU minutes per bench and corner, and section 5
-       gives the time of the last whole run. Design runs on a shared machine
-       took, in CPU minutes a corner: spur 2.1 to 2.4 (from 8), divchain 3.6
-       to 8.2 (from 10 to 19), aac 4.5 to 6.4 (from 10 to 13), drift 8 to 10
-       (from 16), quad 0.6 a sample (from 1.2), loop 14 to 17 (from 19 to
-       21). The logic bench runs its 18 cases in four simulators. tuning (12
-       to 16) and model (12 to 14) were not shortened, listed.
+       gives the time of the last whole runs. In the sign-off run of 5cb969a
+       the CPU minutes a corner were: spur 2.2 to 2.9 (from 8), divchain 3.7
+       to 7.6 (from 10 to 19), aac 4.0 to 5.5 (from 10 to 13), drift 7.7 to
+       9.6 (from 16), quad 0.55 a sample (from 1.2), jitter 6.3 (from 9.2).
+       The logic bench runs its 18 cases in four simulators, the loop bench
+       its two transistor runs at once, and both configurations run
+       together. tuning (11 to 14), model (13 to 14) and loop (16 to 21)
+       were not shortened, and the whole run still takes over 45 minutes,
+       listed.
    * - R19
      - Benches loaded other benches and three netlist walkers parsed the same
        netlist.
@@ -382,9 +385,104 @@ cap_cmim, and the loop bench (``signoff sim``, schematic) settles in 199.8,
 249.4 and 447.2 ns at tt, slow and fast. The ten transistor cycles of
 lock_count and lock_correction now start from a settled tank, amplitude loop
 and pump idle node and judge each pulse by the charge it leaves on the filter
-(``doc/notes/loop-lock-correction.rst``). They show a correction of the right
-sign at every corner; before, the tank preset, the overshoot of the amplitude
-loop and the idle node's lag gave pulses of the wrong sign.
+(``doc/notes/loop-lock-correction.rst``). Before, the tank preset, the
+overshoot of the amplitude loop and the idle node's lag gave pulses of the
+wrong sign at every corner. In the sign-off run of 5cb969a the correction has
+the right sign at tt and fast. At slow the band search, after the divq loads
+went to 180 ohm, picks band 23, which locks at vctrl 0.78 V, and there the
+five judged pulses leave +1.6 to +1.9 fC on the filter while fb leads ref by
+41 to 47 ps. On band 24 (0.66 V) the row was met. The settling run at slow
+settles to a 1.1 ps offset on the same pump, so the reading of the ten cycles at
+the top of the control range is not yet explained, and the row is listed.
+
+``.ci/run`` ran twice on clean clones with an empty HOME and no other work on
+the machine. On 5cb969a it took 50.3 minutes (spec stage 36.9, faults 13.4)
+and failed, because lock_correction read 0 at slow after it had been taken
+off the pending list on the strength of a run made before the divq loads
+changed. On 653d0ae, which runs the loop bench's two transistor runs at once
+and lists the row again, it took 51.7 minutes (spec stage 39, faults 12.7)
+and ended green: dolac and divq SIGNOFF OPEN, the three faults caught. Both
+runs gave the same figure for every row. The spec stage is bound by CPU
+(276 CPU minutes of ngspice in dolac and 19 in divq in the second run, 249
+and 17 in the first, on the same decks), so the difference between the two
+is the machine's.
+
+The table gives the CPU minutes of ngspice in the second run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Total
+   * - tuning
+     - 13.7
+     - 17.5
+     - 16.0
+     - 47.1
+   * - loop
+     - 17.7
+     - 19.9
+     - 21.1
+     - 58.7
+   * - model
+     - 12.1
+     - 12.2
+     - 13.4
+     - 37.7
+   * - drift
+     - 9.9
+     - 10.0
+     - 11.4
+     - 31.2
+   * - divchain
+     - 8.4
+     - 8.3
+     - 4.2
+     - 20.9
+   * - aac
+     - 6.2
+     - 4.4
+     - 5.8
+     - 16.4
+   * - stress (both ends)
+     - 5.5
+     - 5.0
+     - 5.6
+     - 16.1
+   * - quad (20 samples)
+     -
+     - 16.4
+     -
+     - 16.4
+   * - divlevels (both ends)
+     - 3.3
+     - 3.2
+     - 3.3
+     - 9.7
+   * - spur
+     - 2.7
+     - 2.9
+     - 3.0
+     - 8.6
+   * - jitter
+     - 8.0
+     -
+     -
+     - 8.0
+   * - logic
+     - 4.4
+     -
+     -
+     - 4.4
+   * - pump
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.6
 
 Each block's shortest bench was run once outside CI at the crossings (slow and
 cold: ss, 1.14 and 1.425 V, -40 C; fast and hot at low supply: ff, 125 C, 1.14
