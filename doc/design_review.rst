@@ -392,8 +392,14 @@ the right sign at tt and fast. At slow the band search, after the divq loads
 went to 180 ohm, picks band 23, which locks at vctrl 0.78 V, and there the
 five judged pulses leave +1.6 to +1.9 fC on the filter while fb leads ref by
 41 to 47 ps. On band 24 (0.66 V) the row was met. The settling run at slow
-settles to a 1.1 ps offset on the same pump, so the reading of the ten cycles at
-the top of the control range is not yet explained, and the row is listed.
+settles to a 1.1 ps offset on the same pump. A rerun of the slow lock deck
+with the detector outputs saved shows the cause: fb comes from tspc4 on its
+local 0.9 vdd supply and reaches pfd with a 1.03 V swing and about 175 ps from
+10 to 90 %, so up rises 178 ps after ref but dn 258 ps after fb. The detector
+therefore acts as if fb were 40 ps late, while the judged skew comes from the
+detector run's ideal 50 ps edges. Full-swing buffers on vdd for fb, with a
+matching one for ref, ahead of pfd are the fix; they are not yet drawn into
+the top netlist, and the row is listed.
 
 ``.ci/run`` ran twice on clean clones with an empty HOME and no other work on
 the machine. On 5cb969a it took 50.3 minutes (spec stage 36.9, faults 13.4)

@@ -80,3 +80,22 @@ from the zero-charge skew of the detector and pump, which the model bench
 measures at the corner (``static_offset_s``), and an edge within 3 ps of that
 skew is not judged. The loop bench also prints lock_correction_plain_ok, the
 same judge with the skew taken as zero.
+
+5. Slow corner on band 23
+-------------------------
+
+After the divq loads went to 180 ohm, the sign-off runs of 5cb969a and 653d0ae
+searched band 23 at slow, which locks at vctrl 0.78 V. There the five judged
+pulses left +1.6 to +1.9 fC on the filter while fb led ref by 41 to 47 ps at
+the detector's pins, so lock_correction read 0. A rerun of that lock deck
+with the detector outputs saved (scratch, outside the bench) shows the cause.
+fb comes from tspc4, which runs from its local 0.9 vdd supply, and reaches pfd
+with a 1.03 V swing and about 175 ps from 10 to 90 %. up rose 178 ps after the
+ref edge, but dn rose 258 ps after the fb edge, so the detector acted as if
+fb were 40 ps late and pumped up. The judged skew comes from the detector run,
+whose clocks have ideal 50 ps edges, and misses this delay. At tt and fast the
+fb swing is 1.08 and 1.13 V with faster edges, and the row is met.
+
+The fix is a full-swing buffer on vdd for fb ahead of pfd, with a matching
+buffer for ref so that both inputs see the same edge. It is not yet drawn into
+the top netlist.
