@@ -505,11 +505,17 @@ they showed.
    * - ``pump`` and ``spur``
      - Met everywhere but pfd_overlap at slow and cold, 302 ps against 150 to
        250 ps, because the reset delay grows there. ref_spur -51.0 to
-       -60.2 dBc, mismatch within 3.7 %.
+       -60.2 dBc, mismatch within 3.7 % (benches of 33613af). Rerun at slow
+       and cold with the spur bench of 653d0ae, which stops at its settling
+       check (lock ripple 1.74 against 0.61 mV over the two halves of its
+       window), so there is no overlap figure from it. Listed.
    * - ``divchain --levels``
-     - Divides at slow and cold and at ff with wcs passives. Miscounts at ff,
-       125 C with low supplies (second div2) and at ss with bcs passives at
-       125 C (first div2). Listed.
+     - With the benches of 33613af: divides at slow and cold and at ff with
+       wcs passives, miscounts at ff, 125 C with low supplies (second div2)
+       and at ss with bcs passives at 125 C (first div2). Rerun with the
+       bench and divq loads of 653d0ae: divides by 32 at ff, 125 C with low
+       supplies (lv_peak 1.229 V), and still does not at ss with bcs passives
+       at 125 C (one output period of 68 input periods). Listed.
    * - ``aac``
      - Met at all four crossings: tank amplitude 0.288 to 0.352 V a side at
        the corner, -40 and 125 C, flags clear, at least 0.171 V of headroom
