@@ -1000,33 +1000,39 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
     return "\n".join(lines)
 
 
-def first_feedback_edge(band, vctrl, trim, step, tank_ic=WHOLE_TANK_IC, preset=None,
-                        jump: bool = False):
-    """First rising fb edge of the whole deck with the reference held off.
+def lock_start(band, vctrl, trim, step, edges_needed, tank_ic=WHOLE_TANK_IC, preset=None):
+    """The whole deck with the reference held off, and the rising fb edges of its run.
 
-    The short run is tried first, and the longer one only when it holds no edge.
-    With jump set it returns the second edge instead, the first one that follows
-    32 tank cycles after another, and how far vctrl has moved from its preset
-    before the first edge, which is the charge that the varactors give up as the
-    tank starts.
+    The short run is tried first, and the longer one only when it holds fewer than
+    edges_needed edges.
     """
     for stop in LOCK_START_STOP:
         deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=stop, step=step, tank_ic=tank_ic,
                           preset=preset)
         result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
-        time = result["time"]
-        edges = measure.crossings(time, result["v(xdolac.fb)"], spice.corner().vdd / 2)
-        if edges.size < (2 if jump else 1):
-            continue
-        if not jump:
-            return float(edges[0])
-        start = max(JUMP_START, edges[0] - JUMP_SPAN)
-        if edges[0] + JUMP_SPAN - start < JUMP_SPAN:
-            raise spice.SpiceError(f"lock_start: fb rises at {edges[0] * 1e9:.3f} ns, too early to "
-                                   f"read the jump of vctrl")
-        moved = mean_over(time, result["v(xdolac.vctrl)"], start, edges[0] + JUMP_SPAN) - vctrl
-        return float(edges[1]), moved
+        edges = measure.crossings(result["time"], result["v(xdolac.fb)"], spice.corner().vdd / 2)
+        if edges.size >= edges_needed:
+            return result, edges
     raise spice.SpiceError(f"lock_start: too few fb edges within {LOCK_START_STOP[-1] * 1e9:g} ns")
+
+
+def first_feedback_edge(band, vctrl, trim, step) -> float:
+    """First rising fb edge of the whole deck with the reference held off."""
+    _, edges = lock_start(band, vctrl, trim, step, 1)
+    return float(edges[0])
+
+
+def vctrl_jump(result, edges, vctrl: float) -> float:
+    """How far vctrl has moved from its preset by the first fb edge.
+
+    It is the charge that the varactors give up as the tank starts, read before
+    the first edge's dn current acts.
+    """
+    start = max(JUMP_START, edges[0] - JUMP_SPAN)
+    if edges[0] + JUMP_SPAN - start < JUMP_SPAN:
+        raise spice.SpiceError(f"lock_start: fb rises at {edges[0] * 1e9:.3f} ns, too early to "
+                               f"read the jump of vctrl")
+    return mean_over(result["time"], result["v(xdolac.vctrl)"], start, edges[0] + JUMP_SPAN) - vctrl
 
 
 def edges_and_power(result, start):
@@ -1056,7 +1062,8 @@ def lock_cycles(band: int, vctrl: float, trim: int, fit: model.Fit, amplitude: f
     tank_ic = amplitude / TANK_Q
     # The first fb edge is the chain leaving its pinned start at no fixed phase, so
     # the reference lines up with the second.
-    second_fb, moved = first_feedback_edge(band, vctrl, trim, LOCK_STEP, tank_ic, preset, jump=True)
+    result, edges = lock_start(band, vctrl, trim, LOCK_STEP, 2, tank_ic, preset)
+    second_fb, moved = float(edges[1]), vctrl_jump(result, edges, vctrl)
     ref_delay = second_fb - 1 / F_REF + LOCK_NUDGE
     if ref_delay <= 0:
         raise spice.SpiceError(f"lock_start: the second fb edge at {second_fb * 1e9:.3f} ns leaves "

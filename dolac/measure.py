@@ -327,6 +327,19 @@ def settle_time(edge_times, errors, tolerance=5e-12, window=100e-9):
     return float(settled - times[0]), final_mean
 
 
+def window_mean(t, x, start, stop) -> float:
+    """Time-weighted mean of x from start to stop, a window that must lie inside the trace."""
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the trace "
+                         f"({t[0]:g} to {t[-1]:g} s)")
+    chosen = (t >= start) & (t <= stop)
+    if np.count_nonzero(chosen) < 2:
+        raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.trapezoid(x[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0]))
+
+
 def pulse_charges(t, vctrl, vmid, edges, c_node, c_mid, before=(-0.8e-9, -0.2e-9),
                   after=(0.7e-9, 1.3e-9)) -> np.ndarray:
     """Charge that the pump leaves on the filter at each edge, in C.
@@ -345,16 +358,8 @@ def pulse_charges(t, vctrl, vmid, edges, c_node, c_mid, before=(-0.8e-9, -0.2e-9
     if not (before[0] < before[1] <= 0 < after[0] < after[1]):
         raise ValueError("the windows must lie before and after the edge, in order")
     charge = c_node * vctrl + c_mid * vmid
-
-    def mean(start, stop):
-        if start < t[0] or stop > t[-1]:
-            raise ValueError(f"window {start:g} to {stop:g} s lies outside the trace")
-        chosen = (t >= start) & (t <= stop)
-        if np.count_nonzero(chosen) < 2:
-            raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
-        return np.trapezoid(charge[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0])
-
-    return np.array([mean(edge + after[0], edge + after[1]) - mean(edge + before[0], edge + before[1])
+    return np.array([window_mean(t, charge, edge + after[0], edge + after[1])
+                     - window_mean(t, charge, edge + before[0], edge + before[1])
                      for edge in edges])
 
 
@@ -425,15 +430,7 @@ def start_preset(t, x, early) -> float:
     """
     t, x = _trace(t, x)
     start, stop = (float(value) for value in early)
-    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
-        raise ValueError(f"early window {start:g} to {stop:g} s is empty")
-    if stop > t[-1]:
-        raise ValueError(f"early window ends at {stop:g} s, past the trace ({t[-1]:g} s)")
-    chosen = (t >= start) & (t <= stop)
-    if np.count_nonzero(chosen) < 2:
-        raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
-    mean = np.trapezoid(x[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0])
-    return float(2 * x[0] - mean)
+    return float(2 * x[0] - window_mean(t, x, start, stop))
 
 
 # ============================================================================

@@ -452,3 +452,21 @@ def test_raw_file_cut_in_its_data(rc_raw, tmp_path):
 def test_missing_raw_file(tmp_path):
     with pytest.raises(SpiceError):
         read_raw(tmp_path / "absent.raw")
+
+
+# ============================================================================
+# Window mean
+# ============================================================================
+
+def test_window_mean_of_a_ramp_is_its_middle():
+    t = np.linspace(0.0, 1e-9, 1001)
+    assert measure.window_mean(t, t, 0.2e-9, 0.6e-9) == pytest.approx(0.4e-9, rel=1e-6)
+    assert measure.window_mean(t, 2 * t, 0.2e-9, 0.6e-9) == pytest.approx(0.8e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("window", [(0.6e-9, 0.2e-9), (0.5e-9, 0.5e-9), (-0.1e-9, 0.5e-9),
+                                    (0.5e-9, 1.1e-9), (0.5e-9, np.nan)])
+def test_window_mean_refuses_an_empty_or_outside_window(window):
+    t = np.linspace(0.0, 1e-9, 1001)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, t, *window)
