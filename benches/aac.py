@@ -90,7 +90,7 @@ def operate(code, temp, preset, retune=True, corner_=None) -> dict:
     corner_ = corner_ or spice.corner()
     label = f"aac_t{code:02d}_{temp:+.0f}C"
     found = run_point(corner_, code, temp, preset, label)
-    if retune and found["amplitude"] > DEAD and abs(found["vtail_moved"]) > RETUNE:
+    if retune and not stopped(found) and abs(found["vtail_moved"]) > RETUNE:
         found = run_point(corner_, code, temp, found["vtail_end"], label + "_again")
     return found
 
@@ -99,13 +99,22 @@ def regulates(state) -> bool:
     return state["amp_lo"] == 0 and state["amp_hi"] == 0
 
 
+def stopped(state) -> bool:
+    return not state["amplitude"] > DEAD
+
+
 def search(temp, preset, corner_=None) -> list:
-    """The TRIM state's binary search at temp; every visited state in order, the last one kept."""
+    """The TRIM state's binary search at temp; every visited state in order, the last one kept.
+
+    A stopped tank ends the search at that code. The logic enters TRIM only
+    after it has counted fbclk in range, so with no tank it times out in AMP
+    and never steps the code.
+    """
     code, step, visited = oscillator.TRIM_DEFAULT, oscillator.TRIM_DEFAULT // 2, []
     while True:
         state = operate(code, temp, preset, corner_=corner_)
         visited.append(state)
-        if regulates(state) or step == 0:
+        if regulates(state) or stopped(state) or step == 0:
             return visited
         preset = state["vtail_end"]
         code = code + step if state["amp_hi"] else code - step

@@ -40,6 +40,12 @@ LOW_STEP      = 0.5e9
 LOW_RUNS      = 5
 WORKERS       = 2
 
+# Row search start at each corner, the row fmax of the last divchain runs (tt
+# with the three-inverter tspc4 output, slow and fast in the sign-off run of
+# 42dfaea). A start that has gone stale costs runs, and a corner not listed is
+# halved from the top.
+ROW_START     = {"tt": 32.5e9, "slow": 20.875e9, "fast": 40e9}
+
 PRESET_STOP   = 4e-9        # run at 16 GHz that gives the start values of the searches
 PRESET_LATE   = 1e-9        # its last part, averaged
 
@@ -388,6 +394,50 @@ def fmax_halving(search, bottom=BOTTOM, top=TOP, halvings=ROW_HALVINGS):
     return low
 
 
+def fmax_from(search, start, bottom=BOTTOM, top=TOP, halvings=ROW_HALVINGS):
+    """Highest passing frequency on the grid of fmax_halving, searched outward from start.
+
+    The runs step away from start by 1, 2, 4 ... grid steps until pass and fail
+    change over, and then halve between them. Like fmax_halving, the search ends
+    on a pass one grid step below a fail, or on a passing top.
+    """
+    step = (top - bottom) / 2 ** halvings
+    last = 2 ** halvings
+    at = lambda index: bottom + index * step
+    first = min(max(round((start - bottom) / step), 0), last)
+
+    # step out to the change-over
+    offset = 1
+    if search.passes(at(first)):
+        low = first
+        while True:
+            if low == last:
+                print(f"note: {search.label} search still divides at {top / 1e9:.0f} GHz, its top")
+                return top
+            index = min(first + offset, last)
+            if not search.passes(at(index)):
+                high = index
+                break
+            low, offset = index, 2 * offset
+    else:
+        high = first
+        while True:
+            if high == 0:
+                raise spice.SpiceError(f"{search.label}: the chain divides by {RATIO} nowhere from "
+                                       f"{bottom / 1e9:.0f} to {top / 1e9:.0f} GHz")
+            index = max(first - offset, 0)
+            if search.passes(at(index)):
+                low = index
+                break
+            high, offset = index, 2 * offset
+
+    # halve back to one grid step
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if search.passes(at(middle)) else (low, middle)
+    return at(low)
+
+
 def fmax_near(search, guess, step=LOW_STEP, runs=LOW_RUNS, bottom=BOTTOM, top=TOP):
     """Highest passing frequency on a grid of step near guess, in at most runs runs.
 
@@ -428,7 +478,11 @@ def searches(corner_=None):
     corner_ = corner_ or spice.corner()
     start = start_values(corner_)
     row = Search("row", row_peak, corner_, start)
-    row_fmax = fmax_halving(row)
+    first = ROW_START.get(corner_.name)
+    row_fmax = fmax_halving(row) if first is None else fmax_from(row, first)
+    if first is not None and abs(row_fmax - first) > 1e6:
+        print(f"note: row search started at {first / 1e9:.3f} GHz and ended at "
+              f"{row_fmax / 1e9:.3f} GHz, so ROW_START for {corner_.name} is stale")
 
     # The window's drive is within 1 % of the row's at 18 GHz and larger above it,
     # so its search starts at the row's fmax.

@@ -50,7 +50,7 @@ LOCK_CYCLES      = 10
 RELAXED_EDGE     = 6
 JUDGED_ERROR     = 3e-12      # least distance from the zero-charge skew that is judged
 PULSE_WINDOWS    = ((-0.8e-9, -0.2e-9), (0.6e-9, 1.0e-9))   # about a ref edge, clear of the pulses
-LOCK_START_STOP  = (3.2e-9, 6e-9)
+LOCK_START_STOP  = (3.6e-9, 6e-9)
 TANK_Q           = 10         # the coil's Q, which sets the tank start from a preset
 PUMP_NODES       = ("xcp.idle", "xcp.vcf")
 JUMP_START       = 0.2e-9     # the tank's start-up before vctrl's jump is read
@@ -310,6 +310,12 @@ def chain_delay(result, start: float, prefix: str = "xdolac.") -> float:
     return float(sum(stages))
 
 
+def divides(cycles) -> bool:
+    """Every period of the chain's output lasts RATIO tank cycles, within half a cycle."""
+    cycles = np.asarray(cycles, dtype=float)
+    return cycles.size > 0 and bool(np.all(np.abs(cycles - RATIO) < 0.5))
+
+
 def mean_over(time, values, start, stop) -> float:
     chosen = (time >= start) & (time <= stop)
     return time_average(time[chosen], values[chosen])
@@ -409,8 +415,7 @@ def curve_run(band, temp, points, trim, held, chain=False, corner_=None) -> dict
         edges = measure.crossings(time, result["v(fb)"], corner_.vdd / 2, rising=True,
                                   start=MODEL_SETTLE)
         rises = measure.crossings(time, tank, 0.0, rising=True)
-        found["chain_cycles"] = [int(np.count_nonzero((rises >= a) & (rises < b)))
-                                 for a, b in zip(edges, edges[1:])]
+        found["chain_cycles"] = measure.cycles_per_period(edges, rises).tolist()
         found["chain_delay"] = chain_delay(result, MODEL_SETTLE, prefix="")
     return found
 
@@ -771,7 +776,7 @@ def build_fit(found: dict, bank_temp: float, trim: int,
         name = node.replace("xaac.", "aac_")
         figures[f"{name}_v"] = float(np.interp(0.6, middle,
                                                [r["loop_nodes"][node] for r in chain["rows"]]))
-    figures["chain_divides"] = int(bool(chain["chain_cycles"]) and set(chain["chain_cycles"]) == {RATIO})
+    figures["chain_divides"] = int(divides(chain["chain_cycles"]))
     r1, c1, c2 = fit.filter_at(corner.temp)
     for v in (0.35, 0.6, 0.85):
         figures[f"cnode_ff_{volts_tag(v)}"] = (c2 + fit.node_capacitance(v, corner.temp)) * 1e15
@@ -1088,12 +1093,9 @@ def lock_figures(result, ref_delay: float, c_node: float, c_mid: float, skew: fl
     ref_edges, fb_edges, power = edges_and_power(result, ref_delay)
     in_run = fb_edges[fb_edges > ref_delay - 0.5 / F_REF]
     tank = result["v(xdolac.tp)"] - result["v(xdolac.tn)"]
-    counts = []
     # The first fb edge is the chain leaving its pinned start, so counting starts at
     # the second.
-    for start, end in zip(fb_edges[1:-1], fb_edges[2:]):
-        chosen = (time >= start) & (time < end)
-        counts.append(measure.crossings(time[chosen], tank[chosen]).size)
+    counts = measure.cycles_per_period(fb_edges[1:], measure.crossings(time, tank))
 
     # Each pump pulse must move vctrl the way its phase error asks, read from the
     # skew at which the detector and pump leave no charge (the model's measured
@@ -1114,13 +1116,13 @@ def lock_figures(result, ref_delay: float, c_node: float, c_mid: float, skew: fl
     raw_agree = np.sign(charges[raw_judged]) == np.sign(errors[raw_judged])
     write_trace(spice.corner().folder / "lock_pulses.csv", ["time_ns", "phase_error_ps", "charge_fc"],
                 edges * 1e9, errors * 1e12, charges * 1e15)
-    count_ok = in_run.size == ref_edges.size and set(counts) == {RATIO}
+    count_ok = in_run.size == ref_edges.size and divides(counts)
     delay = chain_delay(result, ref_delay)
     return {"loop.chain_delay_ps": delay * 1e12,
             "loop.lock_fb_edges": in_run.size,
             "loop.lock_ref_edges": ref_edges.size,
-            "loop.lock_vco_cycles_min": min(counts),
-            "loop.lock_vco_cycles_max": max(counts),
+            "loop.lock_vco_cycles_min": float(np.min(counts)),
+            "loop.lock_vco_cycles_max": float(np.max(counts)),
             "loop.lock_count_ok": int(count_ok),
             "loop.lock_first_error_ps": paired.errors[0] * 1e12,
             "loop.lock_last_error_ps": paired.errors[-1] * 1e12,

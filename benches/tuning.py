@@ -44,7 +44,8 @@ STEPPED_DWELL  = 2.0e-9
 # ============================================================================
 
 def anchor(band, vctrl, trim, preset, kick, nodes, operating, corner_=None):
-    """Settled preset of one anchor, extrapolated from three windows at the end of its run."""
+    """Settled preset of one anchor, extrapolated from three windows at the end of its run,
+    and whether it was kept."""
     dwell = 3 * ANCHOR_WINDOW
     points, result = oscillator.run(band, [vctrl], trim=trim, save=nodes, settle=ANCHOR_SETTLE,
                                     dwell=dwell, measure_time=ANCHOR_WINDOW,
@@ -61,22 +62,23 @@ def anchor(band, vctrl, trim, preset, kick, nodes, operating, corner_=None):
     if far:
         print(f"anchor b{band:02d} {vctrl:.2f} V discarded ({', '.join(far)}), "
               "trim run state used", file=sys.stderr)
-        return dict(preset)
-    return final
+        return dict(preset), False
+    return final, True
 
 
-def band_run(codes, vctrl, trim, preset, kick, devices, corner_=None):
+def band_run(codes, vctrl, trim, preset, kick, devices, stepped_only=False, corner_=None):
     """Frequency, amplitude, vtail and stress of consecutive band codes at one control voltage.
 
     Codes that differ in bit 0 only share a run, because that switch settles
-    within PAIR_SETTLE and the others take nanoseconds.
+    within PAIR_SETTLE and the others take nanoseconds. stepped_only goes straight
+    to the stepped run.
     """
     save = oscillator.stress_vectors(devices) + ["v(xvco.e)"]
     dwells = [FIRST_SETTLE + MEASURE] + [PAIR_SETTLE + MEASURE] * (len(codes) - 1)
     ends = np.cumsum(dwells)
     name = f"bands_b{codes[0]:02d}_{round(vctrl * 100):03d}"
     loop = {n: x for n, x in preset.items() if n in oscillator.LOOP_NODES + oscillator.BIAS_NODES}
-    for attempt, state in enumerate((preset, loop)):
+    for attempt, state in enumerate(() if stepped_only else (preset, loop)):
         points, result = oscillator.sweep(codes, vctrl, dwells, trim=trim, measure_time=MEASURE,
                                           preset=dict(state, vctrl=vctrl), kick=kick, save=save,
                                           name=name + ("_loop" if attempt else ""),
@@ -193,7 +195,11 @@ def main():
 
     # anchors
     jobs = [((b, v, trim, seed, kick, nodes, operating), {}) for b, v in ANCHORS]
-    anchors = dict(zip(ANCHORS, spice.pool(anchor, jobs, corner_=corner)))
+    done = spice.pool(anchor, jobs, corner_=corner)
+    anchors = {key: state for key, (state, _) in zip(ANCHORS, done)}
+    # A band 16 anchor that strays at a control voltage predicts the same for every
+    # band there: at slow and 0.35 V all five band runs and their reruns strayed.
+    straying = {v for (band, v), (_, kept) in zip(ANCHORS, done) if band == KVCO_BAND and not kept}
     for (band, vctrl), preset in anchors.items():
         print(f"preset b{band:02d} {vctrl:.2f} V: "
               + " ".join(f"{n}={x:.4f}" for n, x in preset.items()), file=sys.stderr)
@@ -202,7 +208,8 @@ def main():
     runs = [((b, b + 1), v) for v in EDGES for b in range(0, 32, 2)]
     runs += [((b,), v) for b in FULL_BANDS for v in KVCO_AT]
     jobs = [((capacitance, (trim, interpolate(anchors, KVCO_BAND, CURVE[0]), kick)), {})]
-    jobs += [((band_run, (codes, v, trim, interpolate(anchors, codes[0], v), kick, devices)), {})
+    jobs += [((band_run, (codes, v, trim, interpolate(anchors, codes[0], v), kick, devices,
+                           v in straying)), {})
              for codes, v in runs]
     done = spice.pool(_dispatch, jobs, corner_=corner)
     farads, pump = done.pop(0)

@@ -60,9 +60,18 @@ xmp2d     q2      b2      vi   vi    sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2d     q2      c2      z2   vss   sg13_lv_nmos  w=0.6u  l=0.13u
 xmn2e     z2      b2      vss  vss   sg13_lv_nmos  w=0.6u  l=0.13u
 
-* output driver
-xmpo      out     q2      vi   vi    sg13_lv_pmos  w=2u    l=0.13u
-xmno      out     q2      vss  vss   sg13_lv_nmos  w=1u    l=0.13u
+* output buffer
+* Three tapered inverters on vdd give fb the full swing and about 60 ps edges at
+* slow, near the 50 ps of the detector bench's clocks. One driver on 0.9 vdd gave
+* fb 1.03 V and 175 ps edges there, and dn then rose 80 ps later than up for
+* aligned edges. The first inverter's input stops 0.1 vdd short of vdd, which
+* leaves its PMOS in weak inversion when off.
+xmpb      nb      q2      vdd  vdd   sg13_lv_pmos  w=1u    l=0.13u
+xmnb      nb      q2      vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xmpc      nc      nb      vdd  vdd   sg13_lv_pmos  w=3u    l=0.13u   ; taper of three
+xmnc      nc      nb      vss  vss   sg13_lv_nmos  w=1.5u  l=0.13u
+xmpo      out     nc      vdd  vdd   sg13_lv_pmos  w=9u    l=0.13u   ; 30 fF of fb and the next tspc4
+xmno      out     nc      vss  vss   sg13_lv_nmos  w=4.5u  l=0.13u
 
 * ============================================================================
 * Wire loads

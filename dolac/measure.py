@@ -98,6 +98,28 @@ def edge_times(t, x, level, rising=True, start=0.0) -> np.ndarray:
     return crossings(t, x, level=level, rising=rising, start=start)
 
 
+def cycles_per_period(edges, carrier) -> np.ndarray:
+    """Carrier cycles in each interval between consecutive edges, as a real number.
+
+    Each interval's length is divided by the mean carrier period inside it. A
+    count of carrier crossings between the edges reads one short or one over
+    whenever an edge lands within its jitter of a crossing, as a divider's output
+    does when its delay is close to a whole number of input periods.
+    """
+    edges = _vector(edges, "edges", minimum=2)
+    carrier = _vector(carrier, "carrier", minimum=2)
+    _sorted(edges, "edges")
+    _sorted(carrier, "carrier")
+    cycles = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = carrier[(carrier >= start) & (carrier <= stop)]
+        if inside.size < 2:
+            raise ValueError(f"fewer than two carrier crossings from {start:g} to {stop:g} s")
+        period = (inside[-1] - inside[0]) / (inside.size - 1)
+        cycles.append((stop - start) / period)
+    return np.array(cycles)
+
+
 def latency(t, source, target, source_rising=None, target_rising=(True, False), start=0.0) -> float:
     """Median time from each target crossing back to the latest source crossing.
 

@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -18,6 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*(?:$|\s)")
 ERROR_LINE = re.compile(r"(^|\s)(error|Error|ERROR)\b|simulation interrupted|Timestep too small|"
                         r"doAnalyses: |could not find a valid modelname|singular matrix")
+TRANSIENT = re.compile(r"^\s*\.tran\b", re.IGNORECASE | re.MULTILINE)
+SAVE_LINE = re.compile(r"^\s*\.save\b", re.IGNORECASE | re.MULTILINE)
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|Transient op failed",
+                                    re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -173,36 +178,52 @@ def run(name: str, body: str, save=(), corner_: Corner | None = None,
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
     raw = folder / f"{name}.raw"
-    if raw.exists():
-        raw.unlink()
-    lines = [f"* {name}",
-             f".include {corner_.header}",
-             f".include {corner_.netlist}"]
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    # KLU factors these matrices in about half the time of the default solver; the
-    # aac bench at tt gave the same figures to five digits and 6 % less CPU with it.
-    lines += [".param vcc_corner={}".format(corner_.vcc),
-              ".options method=trap savecurrents=0 klu " + options,
-              body,
-              ".control",
-              "set filetype=binary",
-              "run",
-              f"write {raw.name} {' '.join(save)}",
-              "quit",
-              ".endc",
-              ".end"]
-    deck = folder / f"{name}.cir"
-    deck.write_text("\n".join(lines) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                             capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = process.stdout + process.stderr
-    (folder / f"{name}.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)
-              and "warning" not in line.lower()]
-    if process.returncode != 0 or errors or not raw.exists():
+    transient = bool(TRANSIENT.search(body))
+    # Transients use KLU, which factors these matrices in about half the time of the
+    # default solver (6 % less CPU in the aac bench, figures equal to five digits).
+    # KLU finds no operating point for some decks with the bias block (the aac
+    # ceiling at slow and 125 C, the spur bench's offset runs at tt), so DC analyses
+    # keep the default solver and a transient whose operating point fails with KLU
+    # is run again with it.
+    solvers = ("klu ", "") if transient else ("",)
+    for solver in solvers:
+        if raw.exists():
+            raw.unlink()
+        lines = [f"* {name}",
+                 f".include {corner_.header}",
+                 f".include {corner_.netlist}"]
+        lines += [f".include {Path(path).resolve()}" for path in includes]
+        lines += [".param vcc_corner={}".format(corner_.vcc),
+                  ".options method=trap savecurrents=0 " + solver + options]
+        # A transient keeps only the vectors it writes, which saves the copy of every
+        # node at each time point (11 % of an oscillator run, same waveforms).
+        if save and transient and not SAVE_LINE.search(body):
+            lines.append(".save " + " ".join(save))
+        lines += [body,
+                  ".control",
+                  "set filetype=binary",
+                  "run",
+                  f"write {raw.name} {' '.join(save)}",
+                  "quit",
+                  ".endc",
+                  ".end"]
+        deck = folder / f"{name}.cir"
+        deck.write_text("\n".join(lines) + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                 capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = process.stdout + process.stderr
+        (folder / f"{name}.log").write_text(log)
+        CPU.add(name, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+        errors = [line for line in log.splitlines() if ERROR_LINE.search(line)
+                  and "warning" not in line.lower()]
+        failed = process.returncode != 0 or errors or not raw.exists()
+        if not (failed and solver and OPERATING_POINT_FAILED.search(log)):
+            break
+        print(f"note: {name}: no operating point with KLU, run again with the default solver",
+              file=sys.stderr)
+    if failed:
         detail = "; ".join(errors[:3]) or f"exit {process.returncode}"
         raise SpiceError(f"{name}: ngspice failed ({detail}); see {folder / (name + '.log')}")
     result = Result(name=name, vectors=read_raw(raw), log=log)
@@ -210,7 +231,6 @@ def run(name: str, body: str, save=(), corner_: Corner | None = None,
         match = MEASURE_LINE.match(line)
         if match:
             result.measures[match.group(1).lower()] = float(match.group(2))
-    CPU.add(name, cpu)
     return result
 
 

@@ -58,6 +58,101 @@ def test_halving_fails_when_the_bottom_fails():
 
 
 # ============================================================================
+# Search from a corner's start
+# ============================================================================
+
+GRID = (divchain.TOP - divchain.BOTTOM) / 2 ** divchain.ROW_HALVINGS
+
+
+def test_start_at_the_answer_takes_two_runs():
+    search = FakeSearch(31.4e9)
+    assert divchain.fmax_from(search, 31.375e9) == 31.375e9
+    assert search.log == [(31.375e9, True), (31.75e9, False)]
+
+
+def test_start_one_step_high_takes_two_runs():
+    search = FakeSearch(31.0e9)
+    assert divchain.fmax_from(search, 31.375e9) == 31.0e9
+    assert search.log == [(31.375e9, False), (31.0e9, True)]
+
+
+def test_start_below_the_answer_steps_up_by_doubling_and_halves_back():
+    search = FakeSearch(33.0e9)
+    assert divchain.fmax_from(search, 31.375e9) == 32.875e9
+    assert [f for f, _ in search.log] == [31.375e9, 31.75e9, 32.125e9, 32.875e9, 34.375e9,
+                                          33.625e9, 33.25e9]
+
+
+def test_start_above_the_answer_steps_down_by_doubling_and_halves_back():
+    search = FakeSearch(29.0e9)
+    assert divchain.fmax_from(search, 31.375e9) == 28.75e9
+    assert [f for f, _ in search.log] == [31.375e9, 31.0e9, 30.625e9, 29.875e9, 28.375e9,
+                                          29.125e9, 28.75e9]
+
+
+@pytest.mark.parametrize("start", [10e9, 16e9, 20.875e9, 27.1e9, 31.375e9, 40e9, 45e9])
+def test_any_start_gives_the_answer_of_the_halving(start):
+    for fmax in np.arange(16.05e9, 41e9, 0.1e9):
+        halved, started = FakeSearch(fmax), FakeSearch(fmax)
+        answer = divchain.fmax_from(started, start)
+        assert answer == divchain.fmax_halving(halved)
+
+        # a pass one grid step below a fail, or the top
+        runs = dict(started.log)
+        assert runs[answer]
+        assert answer == divchain.TOP or not runs[answer + GRID]
+
+
+def test_start_at_a_passing_top_takes_one_run(capsys):
+    search = FakeSearch(45e9)
+    assert divchain.fmax_from(search, 40e9) == divchain.TOP
+    assert search.log == [(divchain.TOP, True)]
+    assert "its top" in capsys.readouterr().out
+
+
+def test_start_below_a_passing_top_climbs_to_it():
+    search = FakeSearch(45e9)
+    assert divchain.fmax_from(search, 38.5e9) == divchain.TOP
+    assert search.log[-1] == (divchain.TOP, True)
+    assert len(search.log) == 4
+
+
+def test_start_fails_when_the_bottom_fails():
+    search = FakeSearch(10e9)
+    with pytest.raises(spice.SpiceError, match="nowhere"):
+        divchain.fmax_from(search, 20.875e9)
+    assert search.log[-1] == (divchain.BOTTOM, False)
+    assert all(not ok for _, ok in search.log)
+
+
+def test_corner_starts_lie_on_the_grid():
+    for start in divchain.ROW_START.values():
+        index = (start - divchain.BOTTOM) / GRID
+        assert index == int(index)
+        assert divchain.BOTTOM <= start <= divchain.TOP
+
+
+def named(name):
+    return spice.Corner(name=name, process="", vdd=1.2, vcc=1.5, temp=27, seed="",
+                        header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+
+
+@pytest.mark.parametrize("name, fmax, first, stale", [("tt", 25.1e9, 32.5e9, True),
+                                                      ("tt", 32.6e9, 32.5e9, False),
+                                                      ("slow", 25.1e9, 20.875e9, True),
+                                                      ("nokit", 25.1e9, 40e9, False)])
+def test_row_search_starts_at_its_corner_or_the_top(monkeypatch, capsys, name, fmax, first, stale):
+    monkeypatch.setattr(divchain, "start_values", lambda corner_: {})
+    monkeypatch.setattr(divchain, "Search",
+                        lambda label, peak_of, corner_, start: FakeSearch(fmax, label))
+    (row_fmax, row_log), (low_fmax, _) = divchain.searches(named(name))
+    assert row_log[0][0] == first
+    assert row_fmax == divchain.fmax_halving(FakeSearch(fmax))
+    assert low_fmax == row_fmax
+    assert ("stale" in capsys.readouterr().out) == stale
+
+
+# ============================================================================
 # Search near a guess
 # ============================================================================
 

@@ -470,3 +470,36 @@ def test_window_mean_refuses_an_empty_or_outside_window(window):
     t = np.linspace(0.0, 1e-9, 1001)
     with pytest.raises(ValueError):
         measure.window_mean(t, t, *window)
+
+
+# ============================================================================
+# Cycles per output period
+# ============================================================================
+
+def test_cycles_per_period_reads_32_with_edges_beside_crossings():
+    period = 62.5e-12
+    carrier = np.arange(400) * period
+    # edges 1.8 ps after one crossing and 1.5 ps before the next, where a count reads 31
+    edges = np.array([10 * period + 1.8e-12, 42 * period - 1.5e-12, 74 * period + 0.5e-12])
+    counted = [np.count_nonzero((carrier >= a) & (carrier < b)) for a, b in zip(edges, edges[1:])]
+    assert counted[0] == 31
+    assert measure.cycles_per_period(edges, carrier) == pytest.approx([32 - 3.3 / 62.5, 32 + 2 / 62.5])
+
+
+def test_cycles_per_period_sees_a_slip():
+    period = 50e-12
+    carrier = np.arange(300) * period + 7e-12
+    edges = np.array([5, 37, 68, 100]) * period + 20e-12
+    assert measure.cycles_per_period(edges, carrier) == pytest.approx([32, 31, 32])
+
+
+def test_cycles_per_period_refuses_bad_input():
+    carrier = np.arange(100) * 62.5e-12
+    with pytest.raises(ValueError):
+        measure.cycles_per_period([1e-9], carrier)
+    with pytest.raises(ValueError):
+        measure.cycles_per_period([2e-9, 1e-9], carrier)
+    with pytest.raises(ValueError):
+        measure.cycles_per_period([1e-9, 2e-9], [1.5e-9])
+    with pytest.raises(ValueError):
+        measure.cycles_per_period([1e-9, 1.05e-9], carrier)

@@ -70,7 +70,8 @@ The lock runs now start as a settled loop would be.
      - the lock voltage
 
 The reference is placed one period before the second fb edge of
-``lock_start``, 20 ps late, and ``lock_start`` runs 3.2 ns to reach that edge.
+``lock_start``, 20 ps late, and ``lock_start`` runs 3.6 ns to reach that edge
+(3.38 ns at slow with the tspc4 output buffer of section 6).
 Each pulse is judged by the charge it leaves on the filter, C1 times the mid
 node plus the vctrl node capacitance times vctrl (``dolac.measure.pulse_charges``),
 from window means 0.8 to 0.2 ns before and 0.6 to 1.0 ns after the reference
@@ -96,6 +97,33 @@ fb were 40 ps late and pumped up. The judged skew comes from the detector run,
 whose clocks have ideal 50 ps edges, and misses this delay. At tt and fast the
 fb swing is 1.08 and 1.13 V with faster edges, and the row is met.
 
-The fix is a full-swing buffer on vdd for fb ahead of pfd, with a matching
-buffer for ref so that both inputs see the same edge. It is not yet drawn into
-the top netlist.
+6. Fix of the fb edge
+---------------------
+
+tspc4 now drives its output through three tapered inverters on vdd (1, 3 and
+9 um PMOS, half as wide NMOS) in place of one driver on its 0.9 vdd supply. fb
+reaches pfd with the full swing, the same polarity, and 61 ps rises and 58 ps
+falls at slow (a deck of tspc4 clocked at 2 GHz with its fb load, pfd and the
+counter tspc4, schematic), near the 50 ps of the detector run's clocks. The
+first inverter's PMOS sees a gate 0.1 vdd below its source when off, which
+keeps it in weak inversion. The three stages add about 25 ps to the chain
+delay and 33 uA at tt to each tspc4. No ref buffer was needed, because ref
+already arrives with the bench clocks' edge.
+
+The loop bench (``signoff sim``, schematic) then met lock_correction at every
+corner. At slow the five judged pulses left -2.6 fC each while fb led by 40
+to 39 ps, and the error shrank from edge to edge. At tt they left -5.5 to
+-5.7 fC at -56 to -60 ps, and at fast -5.0 to -5.9 fC at -55 to -62 ps.
+
+7. Count of tank cycles
+-----------------------
+
+The first tt run with the new tspc4 read lock_count 0, because one fb period
+held 31 rising tank crossings. Its fb edges fell 1.8 ps after one crossing and
+1.5 ps before the next, since the chain delay (601 ps) is close to a whole
+number of tank periods, so a delay change of a few ps between two edges moved
+a crossing out of the count. The divider itself divided by 32: each period
+lasted 31.95 to 32.00 tank periods. The count is now each fb period over the
+mean tank period inside it (``dolac.measure.cycles_per_period``), and a period
+divides when it lies within half a tank period of 32, as the divchain bench
+judges its output periods. The model bench's chain count uses the same rule.
