@@ -1014,7 +1014,8 @@ def lock_start(band, vctrl, trim, step, edges_needed, tank_ic=WHOLE_TANK_IC, pre
     for stop in LOCK_START_STOP:
         deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=stop, step=step, tank_ic=tank_ic,
                           preset=preset)
-        result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
+        result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS,
+                               klu=True)
         edges = measure.crossings(result["time"], result["v(xdolac.fb)"], spice.corner().vdd / 2)
         if edges.size >= edges_needed:
             return result, edges
@@ -1077,7 +1078,8 @@ def lock_cycles(band: int, vctrl: float, trim: int, fit: model.Fit, amplitude: f
     # vctrl starts short of the filter's mid node by the jump, so that both sit at
     # the lock voltage once the tank runs.
     deck = whole_deck(band, vctrl, trim, ref_delay, stop, LOCK_STEP, tank_ic, preset, moved)
-    result = spice.run("lock_cycles", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
+    result = spice.run("lock_cycles", deck, includes=[top_netlist()], options=TRAN_OPTIONS,
+                           klu=True)
     temp = spice.corner().temp
     _, c_mid, c_ripple = fit.filter_at(temp)
     c_node = c_ripple + fit.node_capacitance(vctrl, temp)
@@ -1225,7 +1227,8 @@ def whole(stop_ns: float) -> dict:
     first_fb = first_feedback_edge(band, held, trim, WHOLE_STEP)
     ref_delay = first_fb + REF_LATE
     deck = whole_deck(band, held, trim, ref_delay, stop_ns * 1e-9, WHOLE_STEP)
-    result = spice.run("whole", deck, includes=[top_netlist()], options=TRAN_OPTIONS)
+    result = spice.run("whole", deck, includes=[top_netlist()], options=TRAN_OPTIONS,
+                           klu=True)
     ref_edges, fb_edges, _ = edges_and_power(result, 0.0)
     paired = measure.phase_error(ref_edges, fb_edges)
     corner = spice.corner()

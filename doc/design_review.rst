@@ -397,9 +397,15 @@ with the detector outputs saved shows the cause: fb comes from tspc4 on its
 local 0.9 vdd supply and reaches pfd with a 1.03 V swing and about 175 ps from
 10 to 90 %, so up rises 178 ps after ref but dn 258 ps after fb. The detector
 therefore acts as if fb were 40 ps late, while the judged skew comes from the
-detector run's ideal 50 ps edges. Full-swing buffers on vdd for fb, with a
-matching one for ref, ahead of pfd are the fix; they are not yet drawn into
-the top netlist, and the row is listed.
+detector run's ideal 50 ps edges. tspc4 now drives its output through three
+tapered inverters on vdd, which give fb the full swing and 61 ps edges at slow,
+and the loop bench (``signoff sim``, schematic) met lock_correction at tt,
+slow and fast (``doc/notes/loop-lock-correction.rst``, sections 6 and 7). No
+buffer was needed on ref, which already arrives with the bench clocks' edge.
+The first tt run with the new output read lock_count 0 although the divider
+divided by 32, because the chain delay sat within 2 ps of a whole number of
+tank periods and a count of tank crossings between fb edges read 31. The
+count is now each fb period over the mean tank period inside it.
 
 ``.ci/run`` ran twice on clean clones with an empty HOME and no other work on
 the machine. On 5cb969a it took 50.3 minutes (spec stage 36.9, faults 13.4)

@@ -314,7 +314,7 @@ def simulate(name: str, body: str, save=(), corner_: spice.Corner | None = None)
     """spice.run with the divider block added when the corner's netlist lacks it."""
     corner_ = corner_ or spice.corner()
     extra = [] if _has_divider(corner_) else [spice.ROOT / "blocks" / "divq.spice"]
-    return spice.run(name, body, save=save, corner_=corner_, includes=extra)
+    return spice.run(name, body, save=save, corner_=corner_, includes=extra, klu=True)
 
 
 def run(band: int, vctrl_points=VCTRL_POINTS, trim: int = TRIM_DEFAULT,

@@ -167,11 +167,12 @@ def read_raw(path: Path) -> dict:
 # ============================================================================
 
 def run(name: str, body: str, save=(), corner_: Corner | None = None,
-        includes=(), options: str = "") -> Result:
+        includes=(), options: str = "", klu: bool = False) -> Result:
     """Write NAME.cir around BODY, run ngspice in batch mode, read the raw file and the measures.
 
     BODY holds the circuit and exactly one analysis line. SAVE names the vectors kept
-    (all when empty). A failed run or an ngspice error raises SpiceError.
+    (all when empty). klu asks for the KLU solver in a transient. A failed run or an
+    ngspice error raises SpiceError.
     """
     corner_ = corner_ or corner()
     folder = corner_.folder
@@ -179,13 +180,13 @@ def run(name: str, body: str, save=(), corner_: Corner | None = None,
     _spiceinit(folder)
     raw = folder / f"{name}.raw"
     transient = bool(TRANSIENT.search(body))
-    # Transients use KLU, which factors these matrices in about half the time of the
-    # default solver (6 % less CPU in the aac bench, figures equal to five digits).
-    # KLU finds no operating point for some decks with the bias block (the aac
-    # ceiling at slow and 125 C, the spur bench's offset runs at tt), so DC analyses
-    # keep the default solver and a transient whose operating point fails with KLU
-    # is run again with it.
-    solvers = ("klu ", "") if transient else ("",)
+    # KLU factors these matrices in about half the time of the default solver (6 %
+    # less CPU in the aac bench, figures equal to five digits), and the oscillator
+    # and whole-loop transients ask for it. It is no general choice: it found no
+    # operating point for the aac ceiling at slow and 125 C, and it took over 15
+    # minutes on a spur offset run at fast that the default solver ends in 18 s. A
+    # transient whose operating point fails with KLU is run again without it.
+    solvers = ("klu ", "") if klu and transient else ("",)
     for solver in solvers:
         if raw.exists():
             raw.unlink()

@@ -54,7 +54,7 @@ def deck(corner, name):
 
 
 def test_transient_runs_with_klu_and_keeps_only_its_vectors(corner):
-    result = spice.run("plain", RC + ".tran 10p 1n\n", save=["v(out)"], corner_=corner)
+    result = spice.run("plain", RC + ".tran 10p 1n\n", save=["v(out)"], corner_=corner, klu=True)
     text = deck(corner, "plain")
     assert "klu" in text.split(".options", 1)[1].splitlines()[0]
     assert ".save v(out)" in text
@@ -64,7 +64,7 @@ def test_transient_runs_with_klu_and_keeps_only_its_vectors(corner):
 
 def test_operating_point_failure_with_klu_runs_again_without(corner, capsys):
     result = spice.run("retry", "* fail op\n" + RC + ".tran 10p 1n\n", save=["v(out)"],
-                       corner_=corner)
+                       corner_=corner, klu=True)
     assert "klu" not in deck(corner, "retry").split(".options", 1)[1].splitlines()[0]
     assert "no operating point with KLU" in capsys.readouterr().err
     assert result["v(out)"].size > 10
@@ -74,12 +74,17 @@ def test_operating_point_failure_with_klu_runs_again_without(corner, capsys):
 def test_late_failure_with_klu_is_not_retried(corner):
     with pytest.raises(spice.SpiceError, match="Timestep too small"):
         spice.run("late", "* fail late\n" + RC + ".tran 10p 1n\n", save=["v(out)"],
-                  corner_=corner)
+                  corner_=corner, klu=True)
     assert "klu" in deck(corner, "late")
 
 
+def test_transient_keeps_the_default_solver_unless_asked(corner):
+    spice.run("default", RC + ".tran 10p 1n\n", save=["v(out)"], corner_=corner)
+    assert "klu" not in deck(corner, "default")
+
+
 def test_dc_analysis_keeps_the_default_solver_and_saves_all(corner):
-    result = spice.run("dc", RC + ".op\n", corner_=corner)
+    result = spice.run("dc", RC + ".op\n", corner_=corner, klu=True)
     text = deck(corner, "dc")
     assert "klu" not in text
     assert ".save" not in text
