@@ -312,6 +312,9 @@ def main():
     parser = argparse.ArgumentParser(description="Quadrature of divq with its loads.")
     parser.add_argument("--statistics", metavar="FOLDER",
                         help="summarise the mismatch samples of an earlier sim run instead")
+    parser.add_argument("--tank-peak", type=float, metavar="VOLTS",
+                        help="drive the tank-like source to this peak a side instead of the "
+                             "oscillator's own amplitude")
     args = parser.parse_args()
     if args.statistics:
         statistics(args.statistics)
@@ -319,15 +322,23 @@ def main():
 
     corner = spice.corner()
     cells = netlist.subcircuits(corner.netlist.read_text())
-    missing = {"bias", "vco", "coil", "aac", "divq", "div2", "obuf"} - set(cells)
+    needed = {"bias", "divq", "div2", "obuf"}
+    if args.tank_peak is None:
+        needed |= {"vco", "coil", "aac"}
+    missing = needed - set(cells)
     if missing:
         raise spice.SpiceError("netlist lacks " + ", ".join(sorted(missing)))
 
-    # Tank amplitude of the oscillator at this corner and sample
-    point = oscillator.settled_point(BAND, VCTRL, OSC_SETTLE, OSC_DWELL, OSC_MEASURE,
-                                     OSC_SETTLED, corner)
-    preset = bias_preset(corner, point.amplitude, cells)
-    placed = [p for p in netlist.instances(deck(corner, point.amplitude, STOP), cells)
+    # Tank amplitude of the oscillator at this corner and sample, or the one asked for
+    if args.tank_peak is None:
+        tank_peak = oscillator.settled_point(BAND, VCTRL, OSC_SETTLE, OSC_DWELL, OSC_MEASURE,
+                                             OSC_SETTLED, corner).amplitude
+    elif 0 < args.tank_peak < 1:
+        tank_peak = args.tank_peak
+    else:
+        raise spice.SpiceError(f"tank peak {args.tank_peak} V is not between 0 and 1 V")
+    preset = bias_preset(corner, tank_peak, cells)
+    placed = [p for p in netlist.instances(deck(corner, tank_peak, STOP), cells)
               if p[0] in CHECKED]
     if len(placed) != len(CHECKED):
         raise spice.SpiceError("the deck places only " + ", ".join(p[0] for p in placed))
@@ -341,7 +352,7 @@ def main():
                                  "vsense_p", "vsense_n")]
     windows = ((START, STOP), (START + LATE, STOP + LATE))
     for start, stop in windows:
-        body = deck(corner, point.amplitude, stop, preset)
+        body = deck(corner, tank_peak, stop, preset)
         try:
             figures = analyse(spice.run("quad", body, save=save), devices, start, stop)
             break
@@ -349,7 +360,7 @@ def main():
             if stop == windows[-1][1]:
                 raise
             print(f"note: {error}, so the run is made again to {stop + LATE:.3g} s")
-    figures["osc_amplitude_v"] = point.amplitude
+    figures["osc_amplitude_v"] = tank_peak
     spice.report(figures)
 
 
