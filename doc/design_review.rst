@@ -292,12 +292,13 @@ Section 5 gives the figures of the sign-off run.
        devices read 1.42, 1.33 and 1.50 V.
      - LV oxide over 1.32 V
      - ``stress`` runs the band ends at -40 and 125 C. The tspc4 stages run
-       from a local 0.9 vdd divider with a smaller precharge device.
+       from a local 0.9 vdd divider with a smaller precharge device, and
+       drive their output through three inverters on vdd.
      - Rows varactor_stress_ends, switch_stress_ends, lv_stress_ends
        (``stress``) and divider_lv_stress, divider_lv_stress_ends
        (``divchain``, ``divlevels``). Design run: 1.165 to 1.297 V on the
        oscillator at both ends of every corner. The divider chain still reads
-       1.330 V at tt and 1.381 V at fast, listed.
+       1.331 V at tt and 1.381 V at fast (sign-off run of aadfb73), listed.
    * - R15
      - The divider benches took vb_cml from an ideal 100 uA and a fixed
        drive, and the whole deck miscounted at slow.
@@ -308,9 +309,9 @@ Section 5 gives the figures of the sign-off run.
      - Rows divider_fmax (0.3 V), divider_fmax_window_low (0.28 V, the
        window's floor) and divider_count_ends. Design run: the chain divides
        by 32 at every corner and both ends. With the converter and tspc4
-       started from their running state, fmax is 31.375, 20.875 and 40 GHz
-       (the search's top) at tt, slow and fast (``divchain``, design run,
-       180 ohm divq loads). The
+       started from their running state, fmax is 32.5, 20.875 and 40 GHz
+       (the search's top) at tt, slow and fast (``divchain``, sign-off run
+       of aadfb73, 180 ohm divq loads). The
        bias block's vb_cml now spreads the div2 swing from 0.37 to 0.60 V,
        which breaks divider_vce and divider_vbc at tt and fast, listed.
    * - R16
@@ -340,9 +341,13 @@ Section 5 gives the figures of the sign-off run.
        9.6 (from 16), quad 0.55 a sample (from 1.2), jitter 6.3 (from 9.2).
        The logic bench runs its 18 cases in four simulators, the loop bench
        its two transistor runs at once, and both configurations run
-       together. tuning (11 to 14), model (13 to 14) and loop (16 to 21)
-       were not shortened, and the whole run still takes over 45 minutes,
-       listed.
+       together. Oscillator and whole-loop transients then took the KLU
+       solver and every transient keeps only the vectors it writes, the aac
+       search ends at a stopped tank as the logic does, divchain's row
+       search starts at the corner's fmax, and the divq configuration drives
+       its tank-like source at 0.28 V with no oscillator run. The whole of
+       ``.ci/run`` on a clean clone of aadfb73 took 38.3 minutes on 8 cores
+       (section 5).
    * - R19
      - Benches loaded other benches and three netlist walkers parsed the same
        netlist.
@@ -494,6 +499,125 @@ The table gives the CPU minutes of ngspice in the second run.
      - 0.2
      - 0.2
      - 0.2
+     - 0.6
+
+On aadfb73, ``.ci/run`` on a clean clone with an empty HOME took 38.3
+minutes (2297 s) on 8 cores and ended green: spec stage 29.3 minutes, faults
+8.2, dolac and divq SIGNOFF OPEN, the three faults caught. Four changes made
+the difference. Oscillator and whole-loop transients use the KLU solver, with a
+rerun on the default solver when KLU finds no operating point. KLU is not
+used elsewhere, because it took over 15 minutes on a spur offset run at fast
+that the default solver ends in 18 s. Every transient keeps only the vectors
+it writes, which took 11 % off an oscillator run with the same waveforms. The
+aac search ends at a stopped tank, so the fault of the OTA polarity runs 7, 6
+and 5 oscillator runs in place of 16, 12 and 11. The divchain row search
+starts at the corner's fmax, and the divq configuration drives its tank-like
+source at 0.28 V a side with no oscillator run. Against the sign-off run of
+42dfaea every row kept its figure within 0.1 %, except those that the tspc4
+output changed through the chain delay and the fb edge: lock_correction at
+slow (now met), divider_fmax at tt (32.5 GHz from 31.375), the divider's LV
+peaks (1.331 V at tt from 1.329, 1.237 V at slow from 1.192), the settle
+times (188, 582 and 459 ns from 188, 579 and 447), step_agreement (25.0 and
+32.0 % at tt and slow from 25.1 and 32.3) and power at tt (35.17 mW from
+35.07). The table gives the CPU minutes of ngspice in that run, with the
+totals of the 653d0ae run beside them. CPU time also moves with the
+machine's load: the model bench took 11.0 to 13.5 CPU minutes a corner in
+the run of 02d59dc, which was stopped when KLU stalled its spur run at fast,
+with the same oscillator decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 17 17
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Total
+     - 653d0ae
+   * - tuning
+     - 10.7
+     - 11.6
+     - 11.9
+     - 34.2
+     - 47.1
+   * - loop
+     - 15.1
+     - 14.7
+     - 18.4
+     - 48.1
+     - 58.7
+   * - model
+     - 8.5
+     - 8.8
+     - 11.0
+     - 28.4
+     - 37.7
+   * - drift
+     - 7.1
+     - 7.1
+     - 8.1
+     - 22.3
+     - 31.2
+   * - quad (20 samples)
+     -
+     - 15.7
+     -
+     - 15.7
+     - 16.4
+   * - aac
+     - 5.7
+     - 4.0
+     - 5.3
+     - 15.0
+     - 16.4
+   * - stress (both ends)
+     - 5.1
+     - 4.4
+     - 4.3
+     - 13.8
+     - 16.1
+   * - divchain
+     - 4.0
+     - 4.0
+     - 3.1
+     - 11.1
+     - 20.9
+   * - divq quad (20 samples)
+     -
+     - 9.0
+     -
+     - 9.0
+     - 19.1
+   * - spur
+     - 2.5
+     - 2.7
+     - 2.9
+     - 8.1
+     - 8.6
+   * - jitter
+     - 7.8
+     -
+     -
+     - 7.8
+     - 8.0
+   * - divlevels (both ends)
+     - 2.8
+     - 2.4
+     - 2.4
+     - 7.6
+     - 9.7
+   * - logic
+     - 4.4
+     -
+     -
+     - 4.4
+     - 4.4
+   * - pump
+     - 0.1
+     - 0.1
+     - 0.2
+     - 0.4
      - 0.6
 
 Each block's shortest bench was run once outside CI at the crossings (slow and
