@@ -523,7 +523,10 @@ times (188, 582 and 459 ns from 188, 579 and 447), step_agreement (25.0 and
 totals of the 653d0ae run beside them. CPU time also moves with the
 machine's load: the model bench took 11.0 to 13.5 CPU minutes a corner in
 the run of 02d59dc, which was stopped when KLU stalled its spur run at fast,
-with the same oscillator decks.
+with the same oscillator decks. A second run on 75bfb4e, whose changes after
+aadfb73 are documents only, gave the same figure for every row of dolac and
+divq and took 41.6 minutes (spec stage 31.8, faults 9.4), with 237.6 CPU
+minutes of ngspice in dolac and 9.5 in divq against 216.9 and 9.0.
 
 .. list-table::
    :header-rows: 1
