@@ -183,7 +183,7 @@ def divides(periods, count=OUTPUT_EDGES - 1):
     # The chain delay still drifts by a few picoseconds a period while its biases
     # settle, so cycle counts between edges can read 31 and 33 on a correct chain.
     periods = np.asarray(periods, dtype=float)
-    return periods.size >= count and bool(np.all(np.abs(periods[-count:] - RATIO) < 0.5))
+    return periods.size >= count and measure.divides(periods[-count:], RATIO)
 
 
 # ============================================================================

@@ -310,12 +310,6 @@ def chain_delay(result, start: float, prefix: str = "xdolac.") -> float:
     return float(sum(stages))
 
 
-def divides(cycles) -> bool:
-    """Every period of the chain's output lasts RATIO tank cycles, within half a cycle."""
-    cycles = np.asarray(cycles, dtype=float)
-    return cycles.size > 0 and bool(np.all(np.abs(cycles - RATIO) < 0.5))
-
-
 def mean_over(time, values, start, stop) -> float:
     chosen = (time >= start) & (time <= stop)
     return time_average(time[chosen], values[chosen])
@@ -776,7 +770,7 @@ def build_fit(found: dict, bank_temp: float, trim: int,
         name = node.replace("xaac.", "aac_")
         figures[f"{name}_v"] = float(np.interp(0.6, middle,
                                                [r["loop_nodes"][node] for r in chain["rows"]]))
-    figures["chain_divides"] = int(divides(chain["chain_cycles"]))
+    figures["chain_divides"] = int(measure.divides(chain["chain_cycles"], RATIO))
     r1, c1, c2 = fit.filter_at(corner.temp)
     for v in (0.35, 0.6, 0.85):
         figures[f"cnode_ff_{volts_tag(v)}"] = (c2 + fit.node_capacitance(v, corner.temp)) * 1e15
@@ -1015,7 +1009,7 @@ def lock_start(band, vctrl, trim, step, edges_needed, tank_ic=WHOLE_TANK_IC, pre
         deck = whole_deck(band, vctrl, trim, ref_delay=1.0, stop=stop, step=step, tank_ic=tank_ic,
                           preset=preset)
         result = spice.run("lock_start", deck, includes=[top_netlist()], options=TRAN_OPTIONS,
-                               klu=True)
+                           klu=True)
         edges = measure.crossings(result["time"], result["v(xdolac.fb)"], spice.corner().vdd / 2)
         if edges.size >= edges_needed:
             return result, edges
@@ -1079,7 +1073,7 @@ def lock_cycles(band: int, vctrl: float, trim: int, fit: model.Fit, amplitude: f
     # the lock voltage once the tank runs.
     deck = whole_deck(band, vctrl, trim, ref_delay, stop, LOCK_STEP, tank_ic, preset, moved)
     result = spice.run("lock_cycles", deck, includes=[top_netlist()], options=TRAN_OPTIONS,
-                           klu=True)
+                       klu=True)
     temp = spice.corner().temp
     _, c_mid, c_ripple = fit.filter_at(temp)
     c_node = c_ripple + fit.node_capacitance(vctrl, temp)
@@ -1118,7 +1112,7 @@ def lock_figures(result, ref_delay: float, c_node: float, c_mid: float, skew: fl
     raw_agree = np.sign(charges[raw_judged]) == np.sign(errors[raw_judged])
     write_trace(spice.corner().folder / "lock_pulses.csv", ["time_ns", "phase_error_ps", "charge_fc"],
                 edges * 1e9, errors * 1e12, charges * 1e15)
-    count_ok = in_run.size == ref_edges.size and divides(counts)
+    count_ok = in_run.size == ref_edges.size and measure.divides(counts, RATIO)
     delay = chain_delay(result, ref_delay)
     return {"loop.chain_delay_ps": delay * 1e12,
             "loop.lock_fb_edges": in_run.size,
@@ -1228,7 +1222,7 @@ def whole(stop_ns: float) -> dict:
     ref_delay = first_fb + REF_LATE
     deck = whole_deck(band, held, trim, ref_delay, stop_ns * 1e-9, WHOLE_STEP)
     result = spice.run("whole", deck, includes=[top_netlist()], options=TRAN_OPTIONS,
-                           klu=True)
+                       klu=True)
     ref_edges, fb_edges, _ = edges_and_power(result, 0.0)
     paired = measure.phase_error(ref_edges, fb_edges)
     corner = spice.corner()

@@ -120,6 +120,12 @@ def cycles_per_period(edges, carrier) -> np.ndarray:
     return np.array(cycles)
 
 
+def divides(periods, ratio) -> bool:
+    """Every period, in input periods, lies within half an input period of ratio."""
+    periods = np.asarray(periods, dtype=float)
+    return periods.size > 0 and bool(np.all(np.abs(periods - ratio) < 0.5))
+
+
 def latency(t, source, target, source_rising=None, target_rising=(True, False), start=0.0) -> float:
     """Median time from each target crossing back to the latest source crossing.
 

@@ -503,3 +503,11 @@ def test_cycles_per_period_refuses_bad_input():
         measure.cycles_per_period([1e-9, 2e-9], [1.5e-9])
     with pytest.raises(ValueError):
         measure.cycles_per_period([1e-9, 1.05e-9], carrier)
+
+
+def test_divides_within_half_a_period_in_either_direction():
+    assert measure.divides([31.6, 32.0, 32.4], 32)
+    assert not measure.divides([32.0, 31.4], 32)
+    assert not measure.divides([32.6, 32.0], 32)
+    assert not measure.divides([16.0, 16.0], 32)
+    assert not measure.divides([], 32)
