@@ -526,7 +526,10 @@ the run of 02d59dc, which was stopped when KLU stalled its spur run at fast,
 with the same oscillator decks. A second run on 75bfb4e, whose changes after
 aadfb73 are documents only, gave the same figure for every row of dolac and
 divq and took 41.6 minutes (spec stage 31.8, faults 9.4), with 237.6 CPU
-minutes of ngspice in dolac and 9.5 in divq against 216.9 and 9.0.
+minutes of ngspice in dolac and 9.5 in divq against 216.9 and 9.0. A third
+run on affbf2d, which moves the loop bench's count check into
+``dolac.measure`` with the same tolerance, gave the same figures again and
+took 42.1 minutes (spec stage 32.6, faults 9.1, 239.9 CPU minutes in dolac).
 
 .. list-table::
    :header-rows: 1

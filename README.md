@@ -92,7 +92,7 @@ make test
 ```
 
 `make test` runs both configurations at once; `.ci/run` took 38.3 minutes on 8 cores for aadfb73 (sign-off spec
-stage 29.3 minutes, faults 8.2) and 41.6 minutes for 75bfb4e, which changed only documents and gave the same
+stage 29.3 minutes, faults 8.2), 41.6 minutes for 75bfb4e and 42.1 minutes for affbf2d, which gave the same
 figures, and it prints the CPU minutes of every bench and corner at its end. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `make test` accepts and prints; `SIGNOFF FAIL` fails the tests and CI.
 `make sim BENCH=tuning CORNER=tt` runs one bench while designing, `make whole` runs the whole transistor loop at tt
