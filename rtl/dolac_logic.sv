@@ -79,6 +79,22 @@ module dolac_logic (
     assign rst_sync_n = reset_pipe[1];
 
     // ========================================================================
+    // Reference watchdog
+    // ========================================================================
+
+    logic stopped;
+    logic stop_seen;
+
+    dolac_watchdog watchdog (
+        .fbclk     (fbclk),
+        .fb_rst_n  (rst_n),
+        .clk       (clk),
+        .rst_n     (rst_sync_n),
+        .stopped   (stopped),
+        .stop_seen (stop_seen)
+    );
+
+    // ========================================================================
     // fbclk count and amplitude flags
     // ========================================================================
 
@@ -115,6 +131,8 @@ module dolac_logic (
     logic        trim_miss;
     logic [11:0] difference;
     logic [7:0]  difference_view;
+    logic        lock_held;
+    logic        ref_lost;
 
     dolac_regs registers (
         .clk        (clk),
@@ -126,8 +144,10 @@ module dolac_logic (
         .rdata      (rdata),
         .restart    (restart),
         .target     (target),
+        .ref_lost   (ref_lost),
+        .stop_seen  (stop_seen),
         .state      (state),
-        .locked     (locked),
+        .locked     (lock_held),
         .lol        (lol),
         .no_band    (no_band),
         .no_clock   (no_clock),
@@ -231,7 +251,7 @@ module dolac_logic (
             difference     <= '0;
             reference      <= '0;
             lock_windows   <= '0;
-            locked         <= 1'b0;
+            lock_held      <= 1'b0;
             lol            <= 1'b0;
         end else if (restart) begin
             state          <= S_BIAS;
@@ -252,7 +272,7 @@ module dolac_logic (
             difference     <= '0;
             reference      <= '0;
             lock_windows   <= '0;
-            locked         <= 1'b0;
+            lock_held      <= 1'b0;
             lol            <= 1'b0;
         end else begin
             if (timer != '1)
@@ -376,9 +396,9 @@ module dolac_logic (
                 // lock held while the difference stays within one count
                 S_LOCKED: begin
                     difference <= difference_next;
-                    if (moved) begin
-                        lol    <= 1'b1;
-                        locked <= 1'b0;
+                    if (moved || ref_lost) begin
+                        lol       <= 1'b1;
+                        lock_held <= 1'b0;
                     end
                     if (phase == WINDOW_LAST) begin
                         phase <= '0;
@@ -386,7 +406,7 @@ module dolac_logic (
                             if (lock_windows != LOCK_WINDOWS)
                                 lock_windows <= lock_windows + 1'b1;
                             if (lock_windows >= LOCK_WINDOWS - 3'd1)
-                                locked <= 1'b1;
+                                lock_held <= 1'b1;
                         end
                     end else begin
                         phase <= phase + 1'b1;
@@ -404,6 +424,11 @@ module dolac_logic (
     // ========================================================================
     // Outputs
     // ========================================================================
+
+    // The watchdog clears locked from the fbclk side, because a stopped
+    // reference also stops every clk flop. The held lock is cleared from clk
+    // once the reference returns, before stopped falls.
+    assign locked = lock_held && !stopped;
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin

@@ -16,6 +16,10 @@ module dolac_regs (
     // to the sequencer
     output logic        restart,
     output logic [9:0]  target,
+    output logic        ref_lost,
+
+    // from the watchdog
+    input  logic        stop_seen,
 
     // from the sequencer
     input  logic [2:0]  state,
@@ -64,6 +68,16 @@ module dolac_regs (
         end
     end
 
+    // ref_lost is sticky. It is set when the watchdog's stop reaches clk,
+    // which happens only once the reference has returned. A restart (a write
+    // of 1 to CONTROL bit 0) or a reset clears it, and a write to FLAGS does not.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            ref_lost <= 1'b0;
+        else
+            ref_lost <= stop_seen || (ref_lost && !restart);
+    end
+
     // ========================================================================
     // Reads
     // ========================================================================
@@ -73,7 +87,7 @@ module dolac_regs (
         if (sel) begin
             case (addr)
                 ADDR_STATUS:    rdata = {5'b0, state};
-                ADDR_FLAGS:     rdata = {3'b0, trim_miss, no_clock, no_band, lol, locked};
+                ADDR_FLAGS:     rdata = {2'b0, ref_lost, trim_miss, no_clock, no_band, lol, locked};
                 ADDR_BAND:      rdata = {3'b0, band};
                 ADDR_TRIM:      rdata = {4'b0, trim};
                 ADDR_TARGET_LO: rdata = target[7:0];

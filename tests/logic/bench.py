@@ -2,11 +2,13 @@
 # bench.py  cocotb cases of the control logic around the edge model
 # ----------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
 
 from dolac.model import Fit, Plant
 
@@ -107,7 +109,8 @@ class Loop:
         dut.wdata.value = 0
         dut.amp_lo.value = 0
         dut.amp_hi.value = 0
-        Clock(dut.clk, 8, unit="ns").start()
+        self.clock = Clock(dut.clk, 8, unit="ns")
+        self.clock.start()
         cocotb.start_soon(self.run())
         await Timer(200, unit="ns")
         dut.rst_n.value = 1
@@ -579,4 +582,105 @@ async def registers(dut):
         problems.append("locked still set after restart")
     await loop.until(lambda: loop.values.get("locked"), LOCK_LIMIT_US)
     problems += loop.lock_problems()
+    finish(loop, problems)
+
+
+# ============================================================================
+# Lost reference
+# ============================================================================
+
+FLAG_LOCKED    = 0x01
+FLAG_LOL       = 0x02
+FLAG_REF_LOST  = 0x20
+LOST_LIMIT     = 10            # fbclk periods from the last clk edge to locked low
+
+
+class StoppedReference(Plant):
+    """The edge model with a reference that the testbench removes and restores."""
+
+    def stop_reference(self):
+        self._next_ref = math.inf
+
+    def restore_reference(self):
+        index = math.ceil((self.time - self.ref_delay_s) * self.f_ref_hz)
+        self._next_ref = self.reference_edge(index)
+
+
+async def resume_clock(loop):
+    """clk starts again on its grid of whole periods from time 0."""
+    now = get_sim_time("ps")
+    await Timer(STEP_PS - now % STEP_PS, unit="ps")
+    loop.clock.start()
+
+
+async def record_edges(signal, edge, times):
+    while True:
+        await edge(signal)
+        times.append(get_sim_time("ps"))
+
+
+@cocotb.test(**CASE_LIMIT)
+async def reference_lost_after_lock(dut):
+    """Reference stopped after lock: locked low within 10 fbclk periods, ref_lost once it returns."""
+    loop = Loop(dut, "tt", 27.0)
+    loop.plant = StoppedReference(loop.fit, 27.0)
+    problems = await start_and_lock(loop)
+    if problems:
+        finish(loop, problems)
+
+    clk_rises, fbclk_rises, locked_edges = [], [], []
+    cocotb.start_soon(record_edges(dut.clk, RisingEdge, clk_rises))
+    cocotb.start_soon(record_edges(dut.fbclk, RisingEdge, fbclk_rises))
+    cocotb.start_soon(record_edges(dut.locked, ValueChange, locked_edges))
+    await loop.wait_us(1)
+
+    # clk and the model's reference stop together, clk low
+    await FallingEdge(dut.clk)
+    loop.clock.stop()
+    loop.plant.stop_reference()
+    f_before = loop.plant.f_vco
+    await loop.wait_us(2)
+    last_clk = clk_rises[-1]
+    if not locked_edges:
+        problems.append("locked still set 2 us after the reference stopped")
+    else:
+        fall = locked_edges[0]
+        periods = sum(1 for t in fbclk_rises if last_clk < t <= fall)
+        dut._log.info("locked fell %.1f ns and %d fbclk periods after the last clk edge",
+                      (fall - last_clk) / 1e3, periods)
+        if periods > LOST_LIMIT:
+            problems.append(f"locked fell {periods} fbclk periods after the last clk edge, "
+                            f"limit {LOST_LIMIT}")
+        if fall - last_clk <= STEP_PS:
+            problems.append(f"locked fell {(fall - last_clk) / 1e3:.1f} ns after the last clk edge, "
+                            "before one clk period was missing")
+    dut._log.info("model oscillator %.4f GHz at the stop, %.4f GHz 2 us later",
+                  f_before / 1e9, loop.plant.f_vco / 1e9)
+    if loop.plant.f_vco > f_before - 100e6:
+        problems.append(f"model oscillator at {loop.plant.f_vco / 1e9:.4f} GHz with the "
+                        "reference stopped, the detector is not pumping down")
+
+    # reference back, the loss is read and the lock is not taken again
+    await resume_clock(loop)
+    loop.plant.restore_reference()
+    await loop.wait_us(10)
+    flags = await loop.read(ADDR_FLAGS)
+    if flags != FLAG_REF_LOST | FLAG_LOL:
+        problems.append(f"flags read {flags:#x} after the reference returned, "
+                        f"expected {FLAG_REF_LOST | FLAG_LOL:#x}")
+    if len(locked_edges) != 1:
+        problems.append(f"locked changed {len(locked_edges)} times after the stop")
+    if loop.state != S_LOCKED:
+        problems.append(f"state {loop.state} after the reference returned")
+
+    # a restart clears the loss and locks again
+    await loop.restart()
+    flags = await loop.read(ADDR_FLAGS)
+    if flags & FLAG_REF_LOST:
+        problems.append(f"flags read {flags:#x} after a restart, ref_lost still set")
+    await loop.until(lambda: loop.values.get("locked"), LOCK_LIMIT_US)
+    problems += loop.lock_problems()
+    flags = await loop.read(ADDR_FLAGS)
+    if flags != FLAG_LOCKED:
+        problems.append(f"flags read {flags:#x} once locked again, expected {FLAG_LOCKED:#x}")
     finish(loop, problems)

@@ -7,6 +7,7 @@
 module reset_tb;
 
     logic       clk = 1'b0;
+    logic       clk_enable = 1'b1;
     logic       rst_n;
     logic       fbclk_drive;
     logic       fbclk_enable;
@@ -33,7 +34,8 @@ module reset_tb;
 
     dolac_logic dut (.*);
 
-    always #4 clk = ~clk;
+    // clk stops low with the reference
+    always #4 clk = clk_enable ? ~clk : 1'b0;
 
     // ========================================================================
     // Checker
@@ -122,6 +124,39 @@ module reset_tb;
         #1 expect_reset_values("with fbclk running");
         #100 rst_n = 1'b1;
         #5000;
+
+        // reference stopped with fbclk running, FLAGS read before and after
+        disable reads;
+        addr = 4'h2;
+        #20;
+        if (rdata[5] !== 1'b0) begin
+            $display("reference lost read with clk running");
+            wrong++;
+        end
+        @(negedge clk) clk_enable = 1'b0;
+        #2000;
+        if (locked !== 1'b0) begin
+            $display("locked set with clk stopped");
+            wrong++;
+        end
+        clk_enable = 1'b1;
+        #200;
+        if (rdata[5] !== 1'b1) begin
+            $display("reference lost not read after clk returned");
+            wrong++;
+        end
+
+        // reset with clk stopped and fbclk running
+        @(negedge clk) clk_enable = 1'b0;
+        #500 rst_n = 1'b0;
+        #1 expect_reset_values("with clk stopped");
+        #200 rst_n = 1'b1;
+        #500 clk_enable = 1'b1;
+        #500;
+        if (rdata !== 8'h00) begin
+            $display("FLAGS read %b after a reset with clk stopped", rdata);
+            wrong++;
+        end
 
         $display("checks = %0d", checks);
         $display("unknown = %0d", unknown);

@@ -36,14 +36,25 @@ def test_no_unknown_output_through_reset(tmp_path):
     assert figures["wrong"] == 0, log
 
 
-def test_reset_bench_sees_an_unreset_flop(tmp_path):
-    """locked left out of the reset branch must show as unknown."""
+# each flop with its file and its reset line, which is removed or made a hold
+UNRESET = {
+    "lock_held": ("dolac_logic.sv", "            lock_held      <= 1'b0;\n", ""),
+    "stopped":   ("dolac_watchdog.sv", "            stopped   <= 1'b0;\n", ""),
+    "ref_lost":  ("dolac_regs.sv", "            ref_lost <= 1'b0;\n",
+                  "            ref_lost <= ref_lost;\n"),
+}
+
+
+@pytest.mark.parametrize("flop", UNRESET)
+def test_reset_bench_sees_an_unreset_flop(tmp_path, flop):
+    """A flop left out of its reset branch must show as unknown."""
+    name, line, replacement = UNRESET[flop]
     sources = []
     for source in sorted(RTL.glob("*.sv")):
         text = source.read_text()
-        if source.name == "dolac_logic.sv":
-            assert "            locked         <= 1'b0;\n" in text
-            text = text.replace("            locked         <= 1'b0;\n", "", 1)
+        if source.name == name:
+            assert line in text
+            text = text.replace(line, replacement, 1)
         copy = tmp_path / source.name
         copy.write_text(text)
         sources.append(copy)
