@@ -13,11 +13,17 @@ flip-flops. Every clk-domain flip-flop is reset asynchronously by rst_n and
 leaves reset through a two-flop synchroniser, so every output holds its reset
 value from the moment rst_n falls, whether fbclk runs or not.
 
+A watchdog in the fbclk domain (``dolac_watchdog.sv``) sees clk stop with the
+reference. It clears locked within 10 fbclk periods of the last clk edge and
+sets the sticky flag ref_lost, which can be read once the reference returns.
+Its design and timing are given in the note on the lost reference watchdog.
+
 2. Ports
 --------
 
 The logic has the ports below. Outputs are driven from flip-flops, except
-rdata, which is decoded from addr while sel is high.
+rdata, which is decoded from addr while sel is high, and locked, which is the
+lock flip-flop gated by the watchdog.
 
 ==========  ===========  ======  ===================================================
 port        direction    reset   function
@@ -37,7 +43,7 @@ aac_en      out          0       amplitude loop and oscillator enable
 trim[3:0]   out          8       amplitude set-point code
 band[4:0]   out          16      capacitor bank code, 31 is the highest frequency
 cp_hold     out          1       pump off, vctrl driven to vpreset
-locked      out          0       lock held
+locked      out          0       lock held, low while clk is stopped
 lol         out          0       loss of lock seen since the last start
 no_band     out          0       the target lies beyond band 0 or band 31
 no_clock    out          0       no fbclk within 50 us of aac_en
@@ -91,7 +97,7 @@ count since cp_hold was released, saturated at 12 bits. It is never cleared
 until a restart. LOCKED takes the difference on entry as its reference.
 locked is asserted after four 128-cycle windows in which the difference stays
 within 1 of the reference. lol is set, and locked cleared, as soon as the
-difference moves by 2. Both stay until a restart. The band and the trim never
+difference moves by 2 or ref_lost is set. Both stay until a restart. The band and the trim never
 change after SEARCH unless a restart is written.
 
 4. Registers
@@ -106,7 +112,7 @@ addr     name        access  reset        fields
 0x0      CONTROL     w       0x00         bit 0 restart (write 1, reads 0)
 0x1      STATUS      r       0x00         bits 2:0 state code
 0x2      FLAGS       r       0x00         bit 0 locked, 1 lol, 2 no_band, 3 no_clock,
-                                          4 trim_miss
+                                          4 trim_miss, 5 ref_lost
 0x3      BAND        r       0x10         bits 4:0 band
 0x4      TRIM        r       0x08         bits 3:0 trim
 0x5      TARGET_LO   r/w     0x00         bits 7:0 of the target count
@@ -116,5 +122,7 @@ addr     name        access  reset        fields
 =======  ==========  ======  ===========  ==============================================
 
 A restart returns the sequencer to BIAS with every code and flag at its reset
-value, while the target count is kept. aac_en falls for the 1 us of BIAS, so
+value, while the target count is kept. ref_lost is cleared only by a restart
+or a reset, and FLAGS bit 0 reads the lock flip-flop before the watchdog's
+gate. aac_en falls for the 1 us of BIAS, so
 the oscillator starts again.
