@@ -58,9 +58,17 @@ xmcp   ib_cp vg    vcc   vcc   sg13_lv_pmos  w=8u l=2u     ; 25 uA into the pump
 
 xmaac  ib_aac pr   vdd   vdd   sg13_lv_pmos  w=4u l=1u     ; 20 uA into the amplitude loop
 
-* CML reference, 100 uA in the diode that every tail copies
-xmcml  vb_cml pr   vdd   vdd   sg13_lv_pmos  w=20u l=1u ng=4
-xmcd   vb_cml vb_cml vss vss   sg13_lv_nmos  w=2u l=0.5u
+* CML reference
+* Every CML swing is a tail copy of this diode times an rppd load, so the diode
+* takes the bandgap current of the pump core, which goes as 1/rppd, less a
+* PTAT share from xq3. The swing then holds over process and supply and falls
+* about 4 % from -40 to 125 C, which keeps Vce of the hold pairs above 0.3 V
+* when hot, where Vbe is lowest.
+xmcml  vb_cml vg   vcc   vcc   sg13_lv_pmos  w=46u l=2u ng=5   ; 143 uA, 5.7 branch copies
+xmct   pn    pd    vcc   vcc   sg13_lv_pmos  w=3u l=2u         ; PTAT share, 15 uA at 27 C
+xmcn   pn    pn    vss   vss   sg13_lv_nmos  w=2u l=1u         ; 1:1 with xmcs
+xmcs   vb_cml pn   vss   vss   sg13_lv_nmos  w=2u l=1u         ; takes the PTAT share off
+xmcd   vb_cml vb_cml vss vss   sg13_lv_nmos  w=2u l=0.5u       ; 128 uA at tt, 200 uA in the converter tail
 xccml  vb_cml vss  cap_cmim    w=20u l=20u
 
 * ============================================================================

@@ -21,21 +21,21 @@ xc_vcm    vcm     vss     cap_cmim  w=10u  l=10u
 * Master latch
 * ============================================================================
 
-xm_tail_m sm      vb_cml  vss  vss   sg13_lv_nmos  w=10u  l=0.5u   ng=4   ; 0.5 mA, slow enough for 4 GHz
+xm_tail_m sm      vb_cml  vss  vss   sg13_lv_nmos  w=7.4u l=0.5u   ng=4   ; 0.43 mA at tt, 0.31 to 0.36 V swing
 xm_ck_mt  etm     gp      sm   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4   ; steers at 0.2 V gate swing
 xm_ck_mh  ehm     gn      sm   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xq_mt1    mn      sn      etm  vss   npn13G2  Nx=1
 xq_mt2    mp      sp      etm  vss   npn13G2  Nx=1
 xq_mh1    mn      mp      ehm  vss   npn13G2  Nx=1
 xq_mh2    mp      mn      ehm  vss   npn13G2  Nx=1
-xrl_mp    vcc     mp      vss  rppd  w=1u  l=2.58u  b=0                   ; 740 ohm, 0.35 V swing
+xrl_mp    vcc     mp      vss  rppd  w=1u  l=2.58u  b=0                   ; 740 ohm, slow enough for 4 GHz
 xrl_mn    vcc     mn      vss  rppd  w=1u  l=2.58u  b=0
 
 * ============================================================================
 * Slave latch
 * ============================================================================
 
-xm_tail_s ss      vb_cml  vss  vss   sg13_lv_nmos  w=10u  l=0.5u   ng=4
+xm_tail_s ss      vb_cml  vss  vss   sg13_lv_nmos  w=7.4u l=0.5u   ng=4
 xm_ck_st  ets     gn      ss   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xm_ck_sh  ehs     gp      ss   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xq_st1    sn      mp      ets  vss   npn13G2  Nx=1

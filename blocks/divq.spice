@@ -26,7 +26,7 @@ xc_vcm    vcm     vss     cap_cmim  w=10u  l=10u
 * Master latch, I outputs
 * ============================================================================
 
-xm_tail_m sm      vb_cml  vss  vss   sg13_lv_nmos  w=40u  l=0.5u   ng=10  ; 2 mA
+xm_tail_m sm      vb_cml  vss  vss   sg13_lv_nmos  w=40u  l=0.5u   ng=10  ; 1.9 mA at tt
 xm_ck_mt  etm     gp      sm   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4   ; steers at 0.2 V gate swing
 xm_ck_mh  ehm     gn      sm   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xq_mt1    in      qn      etm  vss   npn13G2  Nx=2                        ; near peak fT at 2 mA
@@ -35,7 +35,7 @@ xq_mh1    in      ip      ehm  vss   npn13G2  Nx=2
 xq_mh2    ip      in      ehm  vss   npn13G2  Nx=2
 * The loads are 180 ohm, because at 150 ohm the 8 GHz swing of 0.29 V at slow
 * left the clock of the Q dummy 0.22 V, and in one mismatch sample it ran free.
-xrl_mp    vcc     ip      vss  rppd  w=6u  l=3.9u  b=0                    ; 180 ohm, 0.34 V swing at slow, wide for matching
+xrl_mp    vcc     ip      vss  rppd  w=6u  l=3.9u  b=0                    ; 180 ohm, 0.20 to 0.33 V at 8 GHz, wide for matching
 xrl_mn    vcc     in      vss  rppd  w=6u  l=3.9u  b=0
 
 * ============================================================================
@@ -69,7 +69,7 @@ xmd_rep   dvcm    dvcm    dvrep vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 xrd_bot   dvrep   vss     vss  rppd  w=0.5u  l=6u   b=0
 xcd_vcm   dvcm    vss     cap_cmim  w=10u  l=10u
 
-xmd_tail1 ds1     vb_cml  vss  vss   sg13_lv_nmos  w=10u  l=0.5u   ng=4
+xmd_tail1 ds1     vb_cml  vss  vss   sg13_lv_nmos  w=7.4u l=0.5u   ng=4   ; as div2
 xmd_ck1t  de1t    dgp     ds1  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xmd_ck1h  de1h    dgn     ds1  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xqd_1t1   dmn     don     de1t vss   npn13G2  Nx=1
@@ -79,7 +79,7 @@ xqd_1h2   dmp     dmn     de1h vss   npn13G2  Nx=1
 xrd_mp    vcc     dmp     vss  rppd  w=1u  l=2.58u  b=0
 xrd_mn    vcc     dmn     vss  rppd  w=1u  l=2.58u  b=0
 
-xmd_tail2 ds2     vb_cml  vss  vss   sg13_lv_nmos  w=10u  l=0.5u   ng=4
+xmd_tail2 ds2     vb_cml  vss  vss   sg13_lv_nmos  w=7.4u l=0.5u   ng=4
 xmd_ck2t  de2t    dgn     ds2  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xmd_ck2h  de2h    dgp     ds2  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
 xqd_2t1   don     dmp     de2t vss   npn13G2  Nx=1
