@@ -69,7 +69,7 @@ xmct   pn    pd    vcc   vcc   sg13_lv_pmos  w=3u l=2u         ; PTAT share, 15 
 xmcn   pn    pn    vss   vss   sg13_lv_nmos  w=2u l=1u         ; 1:1 with xmcs
 xmcs   vb_cml pn   vss   vss   sg13_lv_nmos  w=2u l=1u         ; takes the PTAT share off
 xmcd   vb_cml vb_cml vss vss   sg13_lv_nmos  w=2u l=0.5u       ; 128 uA at tt, 200 uA in the converter tail
-xccml  vb_cml vss  cap_cmim    w=20u l=20u
+xccml  vb_cml vss  cap_cmim    w=40u l=40u               ; 2.4 pF, holds the tails' clock kick off vg
 
 * ============================================================================
 * Voltages
