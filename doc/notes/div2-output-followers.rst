@@ -62,29 +62,17 @@ process and -40 C with low supplies.
 5. Open point
 -------------
 
-The loads and tails were sized against an ideal 100 uA reference. The bias
-block's vb_cml follows (vdd - Vgs) over a rppd, so the latch swing of div2
-moves from about 0.37 V per side at slow to 0.50 V at tt and 0.60 V at fast.
-The hold pairs then see 0.49 V (tt) and 0.60 V (fast) of base-collector
-forward bias against 0.4 V, and 0.27 and 0.20 V of Vce against 0.3 V. The
-attempts below were run at the chip's levels and none holds both ends.
+The loads and tails were sized against an ideal 100 uA reference, and the
+bias block's vb_cml then followed (vdd - Vgs) over a rppd, so the latch swing
+of div2 moved from about 0.37 V per side at slow to 0.60 V at fast. Three
+attempts on div2 alone held neither end. The swing is now set by the bias
+block, as described in ``bias-cml-flat-swing``, and the tails are narrower.
 
-==========================================  ===============================
-change                                      result
-==========================================  ===============================
-div2 loads 600 ohm                          tt 0.397 V Vbc, slow miscounts
-div2 tails at 0.64 of their width           slow miscounts
-div2 tail from (vcc - Vgs) over rppd        fast 0.36 V Vbc, slow swing
-                                            0.21 V, slow miscounts
-==========================================  ===============================
-
-A swing that holds within about 1.3:1 over the corners is needed, which a
-vb_cml current set by a temperature-flat voltage over rppd would give.
-
-At 125 C two crossings still miscount: fast process with low supplies (the
-second div2 runs at 5.2 GHz in place of 2 GHz) and slow process with best-case
-resistors and capacitors (the first div2's gates swing 0.12 V peak-to-peak and
-it runs at 6.3 GHz in place of 4 GHz).
+With the old bias two crossings miscounted at 125 C: fast process with low
+supplies (the second div2 ran at 5.2 GHz in place of 2 GHz) and slow process
+with best-case resistors and capacitors (the first div2's gates swung 0.12 V
+peak-to-peak and it ran at 6.3 GHz in place of 4 GHz). Both divide by 32 with
+the flat bias.
 
 In the quad testbench at slow with 20 fixed-seed mismatch samples, at the
 chip's bias and the oscillator's amplitude (0.25 to 0.29 V a side), the 8 GHz
