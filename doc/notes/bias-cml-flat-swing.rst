@@ -176,7 +176,8 @@ ff, wcs passives, 1.26 and 1.575 V  125 C   yes       0.350    0.302    1.337
 ==================================  ======  ========  =======  =======  ========
 
 The crossing that miscounted before, ss with bcs passives at 125 C, now
-divides by 32. At the same crossing and -40 C the chain drops one tspc4 edge
+divides by 32. On 225e36b the same configuration miscounted at 125 C and
+divided at -40 C (design run, schematic). At the same crossing and -40 C the chain drops one tspc4 edge
 at 1.5 ns, as in section 5, and its stages keep exact periods from there to
 the end of the run. The run fails its count all the same, and its figures
 above come from its own log.
