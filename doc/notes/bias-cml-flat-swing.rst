@@ -91,7 +91,7 @@ schematic), while 0.74 converged at every point. The figures below are for
 ----------
 
 The divchain testbench at each corner gave the rows below (design runs of
-4683b5f, schematic, bias block, the oscillator's amplitude). Currents are
+84f0c75, schematic, bias block, the oscillator's amplitude). Currents are
 supply means at 16 GHz, divq with its Q dummy and both obuf stages together.
 
 =========================  =========  =========  =========  ==========
@@ -117,7 +117,7 @@ means, because the whole-loop power row was not run. The divider_lv_stress
 row lies in tspc4 (xfbdiv.xmp1c) and did not move.
 
 The divlevels testbench at -40 and 125 C gave the worst HBT figures below
-(design runs of 4683b5f, schematic). The worst device is a hold pair of the
+(design runs of 84f0c75, schematic). The worst device is a hold pair of the
 4 GHz div2 at every point, and the chain divides by 32 at all six.
 
 ==========  ===========  ===========  ============  ============
@@ -187,7 +187,7 @@ above come from its own log.
 
 The quad testbench at slow with its 20 fixed-seed mismatch samples read a
 worst error of 3.28 deg (sample 18, and 2.21 deg in sample 20) against
-2.0 deg on 4683b5f, where 225e36b read 2.89 deg (sample 6, three samples
+2.0 deg on 84f0c75, where 225e36b read 2.89 deg (sample 6, three samples
 above 2.0 deg). Both are design runs on the schematic. The bias block now
 holds three more MOS devices ahead of the divider in the deck, and the phase
 errors of the two runs are uncorrelated sample by sample (correlation
