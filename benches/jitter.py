@@ -91,6 +91,8 @@ FLICKER_TAGS = ("1overf", "_flicker")
 ADD_UP       = 0.10
 FILTER_FIT   = 0.10
 FILTER_TOP   = 20e6
+BRANCH_BAND  = (0.3e6, 20e6)     # loop band of the pump branch fit
+BRANCH_FIT   = 0.2              # the amplifier and follower lift C and drop G near 20 MHz
 
 
 # ============================================================================
@@ -601,18 +603,40 @@ def varactor_gates() -> list:
     return sorted(set(gates))
 
 
-def filter_values():
+def pump_branch():
+    """Series R and C of the idle pump's amplifier input low-pass, as vctrl sees it."""
+    body = f"""
+Vvdd      vdd   0  {{vdd}}
+Vvcc      vcc   0  {{vcc}}
+xbias     vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
+Rl_aac    ib_aac 0 10k
+Vc        vctrl 0  dc {VCTRL} ac 1
+xcp       0 vdd 0 vdd 0 vctrl vpreset ib_cp vdd 0 cp
+.ac dec 10 {BRANCH_BAND[0]:.4g} {BRANCH_BAND[1]:.4g}
+"""
+    result = spice.run("jitter_pump_branch", body, save=["i(vc)"])
+    try:
+        _, r, c = noise.fit_node(result["frequency"], -np.asarray(result["i(vc)"], dtype=complex),
+                                 BRANCH_FIT)
+    except ValueError as error:
+        raise spice.SpiceError(f"jitter_pump_branch: {error}") from None
+    return r, c
+
+
+def filter_values(branch_r, branch_c):
     """R1, C1 and C2 of the filter as the control node presents it, pump idle and varactors on.
 
-    C2 takes in the pump, varactors and wire. The fit must match the admittance
-    within 10 % up to 20 MHz, about three times the loop bandwidth. Above that
-    the varactors' gate resistors show, while the loop gain is below 0.1.
+    C2 takes in the pump, varactors and wire, and the pump branch is taken out
+    before the fit. The fit must match the admittance within 10 % up to 20 MHz,
+    about three times the loop bandwidth. Above that the varactors' gate
+    resistors show, while the loop gain is below 0.1.
     """
     body = control_node("idle") + "Iprobe 0 vctrl dc 0 ac 1\n" \
         f".ac dec 10 {OFFSETS[0]:.4g} {FILTER_TOP:.4g}\n"
     result = spice.run("jitter_filter", body, save=["v(vctrl)"])
     f = result["frequency"]
-    admittance = 1 / result["v(vctrl)"]
+    s = 2j * np.pi * f
+    admittance = 1 / result["v(vctrl)"] - s * branch_c / (1 + s * branch_r * branch_c)
     try:
         r1, c1, c2 = noise.fit_filter(f, admittance)
     except ValueError as error:
@@ -643,7 +667,8 @@ def control_noise(state, output, instances):
 def loop_sources():
     on_time, pfd_delay = pump_timing()
     icp, up, down = pump_currents()
-    r1, c1, c2, fit_error = filter_values()
+    branch_r, branch_c = pump_branch()
+    r1, c1, c2, fit_error = filter_values(branch_r, branch_c)
     idle = control_noise("idle", "vctrl", {"pump": ["xcp", "xbias"], "filter": ["xlpf"]})
     both = control_noise("on", "vctrl", {"pump": ["xcp", "xbias"]})
     gates = varactor_gates()
@@ -652,7 +677,7 @@ def loop_sources():
     # The bias noise is common to every varactor gate, while each gate's own
     # resistor noise moves only its share of the tuning capacitance.
     return dict(on_time=on_time, pfd_delay=pfd_delay, icp=icp, up=up, down=down,
-                r1=r1, c1=c1, c2=c2, fit_error=fit_error,
+                r1=r1, c1=c1, c2=c2, fit_error=fit_error, branch_r=branch_r, branch_c=branch_c,
                 pump=on_time * both["pump"] + (1 - on_time) * idle["pump"],
                 filter=idle["filter"],
                 varactor=gate["bias"] + gate["own"] / len(gates))
@@ -857,7 +882,8 @@ def main():
     edges, chain = chain_edges(state["amplitude"] / 2)
     delay = chain["delay"] + sources["pfd_delay"]
     loop = noise.Loop(icp=sources["icp"], r1=sources["r1"], c1=sources["c1"], c2=sources["c2"],
-                      kvco=kvco, divide=DIVIDE, delay=delay)
+                      kvco=kvco, divide=DIVIDE, delay=delay, branch_r=sources["branch_r"],
+                      branch_c=sources["branch_c"])
 
     # phase noise at the 8 GHz outputs, by source
     halve = 0.25
@@ -908,6 +934,8 @@ def main():
         "filter_c1_pf":           sources["c1"] * 1e12,
         "filter_c2_pf":           sources["c2"] * 1e12,
         "filter_fit_pct":         100 * sources["fit_error"],
+        "pump_branch_kohm":       sources["branch_r"] / 1e3,
+        "pump_branch_ff":         sources["branch_c"] * 1e15,
         "kvco_mhz_per_v":         kvco / 1e6,
         "loop_bw_mhz":            loop.bandwidth() / 1e6,
         "loop_pm_deg":            loop.phase_margin(),

@@ -91,8 +91,13 @@ POWER_STOP       = 4e-6
 POWER_SETTLED    = 2e-3       # V, most a settled node moves over the last eighth
 POWER_STEP       = 2e-9
 FLAG_SWEEP       = (0.3, 1.2, 0.01)     # the top follows the corner's vdd
-NODE_POINTS      = (0.2, 0.35, 0.6, 0.85, 1.0)
-NODE_FREQUENCY   = 20e6       # inside the pump replica loop's range
+NODE_POINTS      = (0.35, 0.6, 0.85)
+NODE_BAND        = (0.3e6, 20e6, 10)       # loop band, points a decade
+NODE_TOLERANCE   = 0.2        # the amplifier and follower lift C and drop G near 20 MHz
+PULSE_POINTS     = (0.35, 0.6, 0.85)
+PULSE_SKEWS      = (-5e-12, 5e-12)
+PULSE_CYCLES     = 5
+HOLD_RESISTOR    = "10meg"    # holds the filter node at DC only
 FILTER_SWEEP     = (1e4, 1e10, 10)
 SKEWS            = (-5e-12, 5e-12)
 WIDE_SKEW        = 500e-12
@@ -524,25 +529,94 @@ xlpf   vc 0 lpf
 
 
 def pump_node(corner_=None) -> list:
-    """Capacitance of the idle pump at vctrl, from the current of an AC source."""
+    """C beside a series R C of the idle pump at vctrl, fitted over the loop band."""
+    start, stop, points = NODE_BAND
     body = SUPPLIES
     for volts in NODE_POINTS:
         s = volts_tag(volts)
         body += bias(s)
         body += f"Vc{s} vctrl{s} 0 dc {volts} ac 1\n"
         body += f"xcp{s} 0 vdd 0 vdd 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
-    body += f".ac lin 1 {NODE_FREQUENCY:g} {NODE_FREQUENCY:g}\n"
+    body += f".ac dec {points} {start:g} {stop:g}\n"
     save = [f"i(vc{volts_tag(volts)})" for volts in NODE_POINTS]
     result = spice.run("model_pump_node", body, save=save, corner_=corner_)
-    omega = 2 * np.pi * NODE_FREQUENCY
     found = []
     for volts in NODE_POINTS:
-        current = complex(result[f"i(vc{volts_tag(volts)})"][0])
-        farads = -current.imag / omega
-        if not farads > 0:
-            raise spice.SpiceError(f"model_pump_node: no capacitive current at {volts} V")
-        found.append((volts, farads))
+        admittance = -np.asarray(result[f"i(vc{volts_tag(volts)})"], dtype=complex)
+        try:
+            found.append((volts, *noise.fit_node(result["frequency"], admittance, NODE_TOLERANCE)))
+        except ValueError as error:
+            raise spice.SpiceError(f"model_pump_node at {volts} V: {error}") from None
     return found
+
+
+def pulse_run(vctrl: float, cvar: float, corner_=None) -> tuple:
+    """Zero-charge skew of pfd and cp on the settling run's filter node.
+
+    ref comes through the settling run's source and fb from its stand-in at a fixed
+    phase. The node is lpf, the stand-in's varactors and the pump's own node, held
+    at vctrl only through a large resistor, so it carries the pulses' ripple.
+    Within five cycles the ripple has not settled through R1, which leaves the
+    charge per skew short by about a fifth but the zero-charge skew within 0.3 ps,
+    so the loop takes its gain from the detector run.
+    """
+    corner_ = corner_ or spice.corner()
+    period = 1 / F_REF
+    stop = PULSE_CYCLES * period
+    start = stop - DETECTOR_AVERAGE * period
+    phase0 = -2 * np.pi * F_REF * FIRST_FB
+    body = SUPPLIES + f"Vset   vset 0 {vctrl:.4f}\n"
+    save, copies = [], [f"s{k}" for k in range(len(PULSE_SKEWS))]
+    for s, skew in zip(copies, PULSE_SKEWS):
+        body += bias(s) + f"""
+Vref{s}    refsrc{s} 0 pulse(0 {{vdd}} {FIRST_FB - skew - 15e-12:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+Rref{s}    refsrc{s} ref{s} 50
+Crefdiv{s} ref{s} 0 3f
+xosc{s}    node{s} fb{s} vdd 0 vcofb_aid fref={F_REF:.6e} ratio={RATIO} f0={RATIO * F_REF:.6e}
++ k1=0 k2=0 k3=0 cvar={cvar:.4e} delay=1e-9 phase0={phase0:.6f}
+Cfbin{s}   fb{s} 0 3f
+xpfd{s}    ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vdd 0 pfd
+xcp{s}     up{s} upb{s} dn{s} dnb{s} 0 out{s} vpreset{s} ib_cp{s} vdd 0 cp
+Vm{s}      out{s} node{s} 0
+xlpf{s}    node{s} 0 lpf
+Rhold{s}   node{s} vset {HOLD_RESISTOR}
+.ic v(node{s})={vctrl:.4f} v(xlpf{s}.mid)={vctrl:.4f} v(xosc{s}.phi)=0 v(xosc{s}.phid)=0
+"""
+        save += [f"v(ref{s})", f"v(fb{s})", f"i(vm{s})"]
+    body += f".tran {DETECTOR_STEP:g} {stop:g} 0 {DETECTOR_STEP:g}\n"
+    name = f"model_pulse_{volts_tag(vctrl)}"
+    result = spice.run(name, body, save=save, includes=[AIDS], options=TRAN_OPTIONS,
+                       corner_=corner_)
+    time = result["time"]
+    inside = time >= start
+    span = time[inside][-1] - time[inside][0]
+    half = corner_.vdd / 2
+    points = []
+    for s in copies:
+        ref_edges = measure.crossings(time, result[f"v(ref{s})"], half, True, start)
+        fb_edges = measure.crossings(time, result[f"v(fb{s})"], half, True, start)
+        count = min(ref_edges.size, fb_edges.size)
+        if count < DETECTOR_AVERAGE - 1:
+            raise spice.SpiceError(f"{name}: too few clock edges")
+        charge = np.trapezoid(result[f"i(vm{s})"][inside], time[inside]) / span * period
+        points.append((float(np.mean(fb_edges[:count] - ref_edges[:count])), float(charge)))
+    (skew_a, charge_a), (skew_b, charge_b) = points
+    gain = (charge_b - charge_a) / (skew_b - skew_a)
+    if not gain > 0:
+        raise spice.SpiceError(f"{name}: pump charge does not rise with fb lag")
+    return vctrl, skew_a - charge_a / gain
+
+
+def varactor_estimate(found: dict, temp: float):
+    """Varactor capacitance at vctrl and temp from the band 16 charge chords."""
+    runs = [run for _, run in found["curve_run"] if run["band"] == 16 and run["chords"]]
+    temps = np.array([run["temp"] for run in runs])
+    order = np.argsort(temps)
+
+    def capacitance(vctrl):
+        values = [np.interp(vctrl, *zip(*runs[k]["chords"])) for k in order]
+        return float(np.interp(temp, temps[order], values))
+    return capacitance
 
 
 def detector_run(corner_=None) -> dict:
@@ -650,6 +724,11 @@ def measure_blocks(corner_only: bool = False) -> tuple:
     found = {}
     for (function, args), value in zip(jobs, done):
         found.setdefault(function.__name__, []).append((args, value))
+
+    # The pulse runs load the node with the varactors, so they follow the oscillator runs.
+    varactor, wire = varactor_estimate(found, corner.temp), top_wire()
+    jobs = [((pulse_run, (v, varactor(v) + wire)), {}) for v in PULSE_POINTS]
+    found["pulse_run"] = spice.pool(_dispatch, jobs, corner_=corner, workers=len(jobs))
     return found, bank_temp, trim
 
 
@@ -729,13 +808,15 @@ def build_fit(found: dict, bank_temp: float, trim: int,
 
     fit = model.Fit(
         corner=corner.name, temp_c=corner.temp, bank_temp_c=bank_temp, trim=trim,
-        overlap_s=overlap, charge_offset_c=0.0, static_offset_s=offset,
+        overlap_s=overlap, charge_offset_c=0.0, static_offset_s=offset, pulse_gain_a=slope,
         chain_delay_s=chain["chain_delay"], pump_delay_s=pump_delay, wire_f=top_wire(),
         aac_tau_s=float(np.mean(constants)),
         oscillator=oscillator_rows,
         varactor=varactor_rows,
         pump=pump_rows,
-        pump_node=[[v, c] for v, c in found["pump_node"][0][1]],
+        pump_node=[[v, c] for v, c, _, _ in found["pump_node"][0][1]],
+        pump_branch=[[v, r, c] for v, _, r, c in found["pump_node"][0][1]],
+        offset=[list(run) for run in found["pulse_run"]],
         filter=[[args[0], *value] for args, value in sorted(found["filter_ac"])],
         held=np.column_stack([held["temps"], held["vctrl"]]),
         flags=np.column_stack([flags["temps"], flags["low"], flags["high"]]),
@@ -750,6 +831,13 @@ def build_fit(found: dict, bank_temp: float, trim: int,
                                                                       overlap))
 
     # measured figures
+    for volts, skew in fit.offset:
+        figures[f"offset_ps_node_{volts_tag(volts)}"] = skew * 1e12
+    for volts, parallel, resistance, series in found["pump_node"][0][1]:
+        s = volts_tag(volts)
+        figures[f"pump_node_ff_{s}"] = parallel * 1e15
+        figures[f"pump_branch_kohm_{s}"] = resistance / 1e3
+        figures[f"pump_branch_ff_{s}"] = series * 1e15
     for temp in (-40, 27, 125):
         currents = [fit.pump_currents(v, temp) for v in (0.2, 0.35, 0.6, 0.85, 1.0)]
         figures[f"icp_{tag(temp)}_ua"] = sum(currents[2]) / 2e-6
@@ -1197,7 +1285,8 @@ def loop() -> dict:
     curve = stand_in(fit, band, corner.temp)
     vctrl = lock_vctrl(fit, band, corner.temp)
     cvar = fit.varactor_capacitance(held, corner.temp) + fit.wire_f
-    figures.update({"loop.kvco_mhz_per_v": curve["k1"] / 1e6, "loop.cvar_ff": cvar * 1e15})
+    figures.update({"loop.kvco_mhz_per_v": curve["k1"] / 1e6, "loop.cvar_ff": cvar * 1e15,
+                    "loop.model_skew_lock_ps": fit.zero_charge_skew(vctrl) * 1e12})
     preset = {node: measured[f"{node.replace('xaac.', 'aac_')}_v"] for node in oscillator.LOOP_NODES
               if f"{node.replace('xaac.', 'aac_')}_v" in measured}
     # the two transistor runs are independent, and the longest steps of the bench

@@ -61,8 +61,9 @@ SCALARS = {
     "bank_temp_c":     float,    # temperature of the bank and trim runs
     "trim":            int,      # trim code of the oscillator runs
     "overlap_s":       float,    # up and dn both high, per cycle
-    "charge_offset_c": float,    # pump charge per cycle beyond the currents' share
-    "static_offset_s": float,    # measured zero-charge skew of pfd and pump
+    "charge_offset_c": float,    # detector run's charge per cycle beyond the currents' share
+    "static_offset_s": float,    # detector run's zero-charge skew, vctrl held at 0.6 V
+    "pulse_gain_a":    float,    # detector run's charge per skew, vctrl held at 0.6 V
     "chain_delay_s":   float,    # tank to fb
     "pump_delay_s":    float,    # ref edge to pump current
     "wire_f":          float,    # top-level wire on vctrl
@@ -74,6 +75,8 @@ TABLES = {
     "varactor":   ("temp_c", "vctrl_v", "c_f"),
     "pump":       ("temp_c", "vctrl_v", "up_a", "down_a"),
     "pump_node":  ("vctrl_v", "c_f"),
+    "pump_branch": ("vctrl_v", "r_ohm", "c_f"),
+    "offset":     ("vctrl_v", "skew_s"),
     "filter":     ("temp_c", "r1_ohm", "c1_f", "c2_f"),
     "held":       ("temp_c", "vctrl_v"),
     "flags":      ("temp_c", "low_v", "high_v"),
@@ -111,6 +114,7 @@ class Fit:
     overlap_s: float
     charge_offset_c: float
     static_offset_s: float
+    pulse_gain_a: float
     chain_delay_s: float
     pump_delay_s: float
     wire_f: float
@@ -119,6 +123,8 @@ class Fit:
     varactor: np.ndarray
     pump: np.ndarray
     pump_node: np.ndarray
+    pump_branch: np.ndarray
+    offset: np.ndarray
     filter: np.ndarray
     held: np.ndarray
     flags: np.ndarray
@@ -142,7 +148,7 @@ class Fit:
             raise ValueError("corner is empty")
         if not 1 <= int(self.min_temperatures) <= MIN_TEMPERATURES:
             raise ValueError(f"min_temperatures must lie in 1 to {MIN_TEMPERATURES}")
-        for name in ("overlap_s", "chain_delay_s", "aac_tau_s"):
+        for name in ("overlap_s", "chain_delay_s", "aac_tau_s", "pulse_gain_a"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
         if self.pump_delay_s < 0 or self.wire_f < 0:
@@ -185,6 +191,8 @@ class Fit:
             raise ValueError("a filter element is zero or negative")
         if np.any(self.varactor[:, 2] < 0) or np.any(self.pump_node[:, 1] < 0):
             raise ValueError("a node capacitance is negative")
+        if np.any(self.pump_branch[:, 1:] <= 0):
+            raise ValueError("a pump branch element is zero or negative")
         for name in ("pump", "varactor"):
             table = getattr(self, name)
             for temp in np.unique(table[:, 0]):
@@ -192,6 +200,9 @@ class Fit:
         for name in ("filter", "held", "flags"):
             _increasing(getattr(self, name)[:, 0], f"{name} temperatures")
         _increasing(self.pump_node[:, 0], "pump_node voltages")
+        _increasing(self.pump_branch[:, 0], "pump_branch voltages")
+        if self.offset.shape[0] > 1:
+            _increasing(self.offset[:, 0], "offset voltages")
         _increasing(self.trims[:, 0], "trim codes")
         if np.any(self.flags[:, 2] <= self.flags[:, 1]):
             raise ValueError("the amp_hi threshold must lie above the amp_lo threshold")
@@ -334,6 +345,19 @@ class Fit:
         return float(np.interp(vctrl, grid, up)), float(np.interp(vctrl, grid, down))
 
     def pump_tables(self, temp_c: float):
+        """Up and down currents over vctrl, scaled so that their mean at 0.6 V and the
+        corner temperature is the detector's charge per skew."""
+        grid, up, down = self._swept_currents(temp_c)
+        if "pulse_scale" not in self._cache:
+            grid_corner, up_corner, down_corner = self._swept_currents(self.temp_c)
+            mean = float(np.interp(0.6, grid_corner, (up_corner + down_corner) / 2))
+            if not mean > 0:
+                raise ValueError("the swept pump gives no current at 0.6 V and the corner temperature")
+            self._cache["pulse_scale"] = self.pulse_gain_a / mean
+        scale = self._cache["pulse_scale"]
+        return grid, up * scale, down * scale
+
+    def _swept_currents(self, temp_c: float):
         temps = np.unique(self.pump[:, 0])
         grid = np.unique(self.pump[:, 1])
         up, down = [], []
@@ -362,9 +386,25 @@ class Fit:
         return float(np.interp(temp_c, temps, values))
 
     def node_capacitance(self, vctrl: float, temp_c: float) -> float:
-        """vctrl node besides C2: pump output, varactors and wire."""
+        """vctrl node besides C2 and the pump branch: pump output, varactors and wire."""
         pump = float(np.interp(vctrl, self.pump_node[:, 0], self.pump_node[:, 1]))
         return self.varactor_capacitance(vctrl, temp_c) + pump + self.wire_f
+
+    def pump_branch_at(self, vctrl: float) -> tuple:
+        """Series R and C of the pump's amplifier input low-pass, as seen at vctrl."""
+        volts = self.pump_branch[:, 0]
+        return (float(np.interp(vctrl, volts, self.pump_branch[:, 1])),
+                float(np.interp(vctrl, volts, self.pump_branch[:, 2])))
+
+    def zero_charge_skew(self, vctrl: float) -> float:
+        """fb skew of zero pump charge on the filter node at vctrl."""
+        return float(np.interp(vctrl, self.offset[:, 0], self.offset[:, 1]))
+
+    def charge_offset(self, vctrl: float, temp_c: float) -> float:
+        """Charge a cycle beyond the currents' share, so that the model's zero-charge
+        skew at vctrl is the measured one."""
+        up, down = self.pump_currents(vctrl, temp_c)
+        return -pump_charge(self.zero_charge_skew(vctrl), up, down, self.overlap_s)
 
     def vpreset(self, temp_c: float) -> float:
         return float(np.interp(temp_c, self.held[:, 0], self.held[:, 1]))
@@ -407,12 +447,14 @@ def loop_at(fit: Fit, band: int, vctrl: float, temp_c: float) -> noise.Loop:
     """Icp Z(s) Kvco / (N s) exp(-s Td) at one operating point, from the fitted blocks."""
     up, down = fit.pump_currents(vctrl, temp_c)
     r1, c1, c2 = fit.filter_at(temp_c)
+    branch_r, branch_c = fit.pump_branch_at(vctrl)
     kvco = fit.kvco(band, vctrl, temp_c)
     if kvco <= 0:
         raise ValueError(f"band {band} has no gain at {vctrl:.3f} V and {temp_c:g} C")
     return noise.Loop(icp=(up + down) / 2, r1=r1, c1=c1,
                       c2=c2 + fit.node_capacitance(vctrl, temp_c),
-                      kvco=kvco, divide=RATIO, delay=fit.loop_delay_s)
+                      kvco=kvco, divide=RATIO, delay=fit.loop_delay_s,
+                      branch_r=branch_r, branch_c=branch_c)
 
 
 def bandwidth_and_margin(loop: noise.Loop) -> tuple:
@@ -438,15 +480,11 @@ def static_offset(up_a: float, down_a: float, overlap_s: float, extra_c: float =
     return balance / up_a if balance >= 0 else balance / down_a
 
 
-def filter_step(vctrl: float, vmid: float, current: float, dt: float,
-                r1: float, c1: float, c2: float) -> tuple:
-    """vctrl and C1's node after dt of a constant current into vctrl, solved exactly."""
-    total = c1 + c2
-    charge = c1 * vmid + c2 * vctrl + current * dt
-    tau = r1 * c1 * c2 / total
-    final = current * r1 * c1 / total
-    difference = final + (vctrl - vmid - final) * math.exp(-dt / tau)
-    return (charge + c1 * difference) / total, (charge - c2 * difference) / total
+def filter_step(vctrl: float, vmid: float, vbranch: float, current: float, dt: float,
+                r1: float, c1: float, c2: float, branch_r: float, branch_c: float) -> tuple:
+    """vctrl, C1's node and the branch capacitor after dt of a constant current into vctrl."""
+    segment = _Segment(vctrl, vmid, vbranch, current, r1, c1, c2, branch_r, branch_c, False, 0.0)
+    return segment.at(dt)
 
 
 # ============================================================================
@@ -454,32 +492,66 @@ def filter_step(vctrl: float, vmid: float, current: float, dt: float,
 # ============================================================================
 
 class _Segment:
-    """vctrl over a stretch of constant pump current, or with the pump held."""
+    """vctrl over a stretch of constant pump current, or with the pump held.
 
-    __slots__ = ("charge", "current", "final", "start", "tau", "c1", "c2", "held", "vhold")
+    The node holds C2 beside two series branches, R1 C1 of the filter and the pump's
+    amplifier input low-pass. The two branch voltages across their resistors decay
+    with the eigenvalues of a 2 by 2 system toward their shares of the current,
+    and the total charge grows with the current.
+    """
 
-    def __init__(self, vctrl, vmid, current, r1, c1, c2, held, vhold):
-        self.held, self.vhold, self.c1, self.c2 = held, vhold, c1, c2
+    __slots__ = ("charge", "current", "total", "start", "tau", "c1", "c2", "cb", "held",
+                 "vhold", "final", "modes", "rates", "tau_b")
+
+    def __init__(self, vctrl, vmid, vbranch, current, r1, c1, c2, branch_r, branch_c, held,
+                 vhold):
+        self.held, self.vhold, self.c1, self.c2, self.cb = held, vhold, c1, c2, branch_c
         self.current = current
         if held:
             self.tau = r1 * c1
-            self.start = vmid - vhold
-        else:
-            total = c1 + c2
-            self.charge = c1 * vmid + c2 * vctrl
-            self.tau = r1 * c1 * c2 / total
-            self.final = current * r1 * c1 / total
-            self.start = vctrl - vmid - self.final
+            self.tau_b = branch_r * branch_c if branch_c else 1.0
+            self.start = (vmid - vhold, vbranch - vhold)
+            return
+        self.total = c1 + c2 + branch_c
+        self.charge = c1 * vmid + c2 * vctrl + branch_c * vbranch
+        x1, x2 = vctrl - vmid, vctrl - vbranch
+        if not branch_c:
+            self.tau = r1 * c1 * c2 / (c1 + c2)
+            self.final = (current * r1 * c1 / self.total, 0.0)
+            self.rates = (-1 / self.tau, 0.0)
+            self.modes = ((x1 - self.final[0], 0.0), (0.0, 0.0))
+            return
+        g1, gb = 1 / r1, 1 / branch_r
+        a11, a12 = -g1 / c2 - g1 / c1, -gb / c2
+        a21, a22 = -g1 / c2, -gb / c2 - gb / branch_c
+        half = (a11 + a22) / 2
+        root = math.sqrt(max(half * half - (a11 * a22 - a12 * a21), 0.0))
+        fast, slow = half - root, half + root
+        self.final = (current * r1 * c1 / self.total, current * branch_r * branch_c / self.total)
+        d1, d2 = x1 - self.final[0], x2 - self.final[1]
+        # e^(At) d = e^(fast t) (A - slow) d / (fast - slow) - e^(slow t) (A - fast) d / (fast - slow)
+        span = fast - slow
+        if span == 0:
+            raise ValueError("the filter's two modes coincide")
+        first = ((a11 - slow) * d1 + a12 * d2) / span, (a21 * d1 + (a22 - slow) * d2) / span
+        second = (-((a11 - fast) * d1 + a12 * d2) / span, -(a21 * d1 + (a22 - fast) * d2) / span)
+        self.rates = (fast, slow)
+        self.modes = (first, second)
+        self.tau = -1 / fast
 
     def at(self, s):
-        """(vctrl, vmid) s after the start."""
-        decay = math.exp(-s / self.tau) if s < 700 * self.tau else 0.0
+        """(vctrl, vmid, vbranch) s after the start."""
         if self.held:
-            return self.vhold, self.vhold + self.start * decay
-        total = self.c1 + self.c2
-        charge = self.charge + self.current * s
-        difference = self.final + self.start * decay
-        return (charge + self.c1 * difference) / total, (charge - self.c2 * difference) / total
+            v = self.vhold
+            return (v, v + self.start[0] * math.exp(-s / self.tau),
+                    v + self.start[1] * math.exp(-s / self.tau_b))
+        (first_1, first_2), (second_1, second_2) = self.modes
+        e1 = math.exp(self.rates[0] * s)
+        e2 = math.exp(self.rates[1] * s) if self.cb else 0.0
+        x1 = self.final[0] + first_1 * e1 + second_1 * e2
+        x2 = self.final[1] + first_2 * e1 + second_2 * e2
+        vctrl = (self.charge + self.current * s + self.c1 * x1 + self.cb * x2) / self.total
+        return vctrl, vctrl - x1, vctrl - x2
 
 
 class Plant:
@@ -508,6 +580,7 @@ class Plant:
         self.time = 0.0
         self.vctrl = 0.0
         self.vmid = 0.0
+        self.vbranch = 0.0
         self.vtail = 0.0
         self.phase_error_s = 0.0
         self._phase = 0.0
@@ -560,7 +633,7 @@ class Plant:
         """Start in lock at vctrl with fb edges at first_fb_s + k / f_ref, as if at N f_ref until now."""
         self.bias_en = self.aac_en = True
         self.hold = False
-        self.vctrl = self.vmid = float(vctrl)
+        self.vctrl = self.vmid = self.vbranch = float(vctrl)
         self.vtail = self.fit.vtail(self.trim, self._temp)
         self._running = True
         self._enabled_at = self.time - 1.0
@@ -619,12 +692,19 @@ class Plant:
         grid, up, down = self._state()["pump"]
         return float(np.interp(v, grid, up)), float(np.interp(v, grid, down))
 
-    def _capacitance(self, v):
+    def _node(self, v):
+        """C2 and the node, the pump branch, and the charge offset, 5 mV apart."""
         state = self._state()
         key = round(v * 200)
         if key not in state["node"]:
-            state["node"][key] = state["filter"][2] + self.fit.node_capacitance(key / 200, self._temp)
+            volts = key / 200
+            state["node"][key] = (state["filter"][2] + self.fit.node_capacitance(volts, self._temp),
+                                  *self.fit.pump_branch_at(volts),
+                                  self.fit.charge_offset(volts, self._temp))
         return state["node"][key]
+
+    def _capacitance(self, v):
+        return self._node(v)[0]
 
     def _tail_target(self):
         state = self._state()
@@ -645,14 +725,15 @@ class Plant:
     def _segment(self):
         state = self._state()
         r1, c1, _ = state["filter"]
-        c2 = self._capacitance(self.vctrl)
+        c2, branch_r, branch_c, _ = self._node(self.vctrl)
         held = self._held() and self.bias_en
         current = 0.0
         if not self._held() and self.bias_en:
             if self._up or self._down:
                 up, down = self._currents(self.vctrl)
                 current = (up if self._up else 0.0) - (down if self._down else 0.0)
-        return _Segment(self.vctrl, self.vmid, current, r1, c1, c2, held, state["vpreset"])
+        return _Segment(self.vctrl, self.vmid, self.vbranch, current, r1, c1, c2, branch_r,
+                        branch_c, held, state["vpreset"])
 
     def _phase_gain(self, segment, s):
         """Oscillator cycles from the segment start to s."""
@@ -704,7 +785,7 @@ class Plant:
                     gained = self._phase_gain(segment, span)
                 self._next_crossing += RATIO
             self._phase += gained
-        self.vctrl, self.vmid = segment.at(span)
+        self.vctrl, self.vmid, self.vbranch = segment.at(span)
         if self.vctrl_clamp is not None:
             low, high = self.vctrl_clamp
             self.vctrl = min(max(self.vctrl, low), high)
@@ -775,7 +856,8 @@ class Plant:
         self._reset_at = math.inf
         self.phase_error_s = self._fb_time - self._ref_time
         if self.bias_en and not self._held():
-            self.vctrl += self.fit.charge_offset_c / self._capacitance(self.vctrl)
+            c_node, _, _, charge = self._node(self.vctrl)
+            self.vctrl += charge / c_node
 
 
 # ============================================================================

@@ -177,7 +177,11 @@ def flicker_corner(gamma, white, flicker) -> float:
 
 @dataclass
 class Loop:
-    """Charge-pump loop with a second-order filter and a pure delay, phases at the oscillator."""
+    """Charge-pump loop with a second-order filter and a pure delay, phases at the oscillator.
+
+    branch_r and branch_c are a second series R-C on the control node (the pump's
+    amplifier input low-pass), left out when both are zero.
+    """
     icp: float
     r1: float
     c1: float
@@ -185,6 +189,8 @@ class Loop:
     kvco: float
     divide: int
     delay: float = 0.0
+    branch_r: float = 0.0
+    branch_c: float = 0.0
 
     def __post_init__(self):
         for name in ("icp", "r1", "c1", "c2", "kvco"):
@@ -193,11 +199,16 @@ class Loop:
             raise ValueError(f"divide must be a positive integer, got {self.divide}")
         if self.delay < 0:
             raise ValueError("delay must not be negative")
+        if (self.branch_r, self.branch_c) != (0.0, 0.0):
+            _positive(self.branch_r, "branch_r")
+            _positive(self.branch_c, "branch_c")
 
     def impedance(self, f) -> np.ndarray:
         s = 2j * np.pi * _offsets(f)
-        series = self.r1 + 1 / (s * self.c1)
-        return series / (1 + s * self.c2 * series)
+        admittance = s * self.c2 + 1 / (self.r1 + 1 / (s * self.c1))
+        if self.branch_c:
+            admittance = admittance + s * self.branch_c / (1 + s * self.branch_r * self.branch_c)
+        return 1 / admittance
 
     def open_loop(self, f) -> np.ndarray:
         """Icp/(2 pi) Z 2 pi Kvco / (s N), with the loop delay."""
@@ -276,6 +287,22 @@ def fit_filter(frequencies, admittance, passes=6) -> tuple:
     if c1 <= 0:
         raise ValueError("the fit gives no integrating capacitor")
     return float(tau / c1), float(c1), float(c2)
+
+
+def fit_node(frequencies, admittance, tolerance=0.05) -> tuple:
+    """C, R and C' of a capacitor C beside a series R C', from the admittance of a node.
+
+    It is the form of fit_filter, with the fit checked against every point, so a
+    node that the form can't describe fails rather than giving a loose triple.
+    """
+    r, series, parallel = fit_filter(frequencies, admittance)
+    s = 2j * np.pi * _offsets(frequencies)
+    y = np.asarray(admittance, dtype=complex).ravel()
+    fitted = s * parallel + s * series / (1 + s * r * series)
+    error = float(np.max(np.abs(fitted / y - 1)))
+    if error > tolerance:
+        raise ValueError(f"the fit misses the admittance by {error * 100:.1f} %")
+    return parallel, r, series
 
 
 def pump_current(up, down) -> float:

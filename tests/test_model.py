@@ -36,6 +36,8 @@ def synthetic(**changes) -> model.Fit:
     up = changes.pop("up", ICP)
     down = changes.pop("down", ICP)
     drift = changes.pop("drift", 0.0)
+    gain = changes.pop("gain", (up + down) / 2)
+    skew = changes.pop("skew", 0.0)
     oscillator = []
     for band, temps in ((16, TEMPS), (0, (27.0,)), (31, (27.0,))):
         for temp in temps:
@@ -43,12 +45,15 @@ def synthetic(**changes) -> model.Fit:
                 oscillator.append([band, temp, volts, f, 0.8])
     values = dict(
         corner="tt", temp_c=27.0, bank_temp_c=27.0, trim=8, overlap_s=OVERLAP,
-        charge_offset_c=0.0, static_offset_s=0.0, chain_delay_s=0.5e-9, pump_delay_s=0.0,
+        charge_offset_c=0.0, static_offset_s=0.0, pulse_gain_a=gain, chain_delay_s=0.5e-9,
+        pump_delay_s=0.0,
         wire_f=0.0, aac_tau_s=20e-9,
         oscillator=oscillator,
         varactor=[[temp, v, 0.0] for temp in (-40.0, 125.0) for v in (0.0, 1.2)],
         pump=[[temp, v, up, down] for temp in (-40.0, 125.0) for v in (0.0, 1.2)],
         pump_node=[[0.0, 0.0], [1.2, 0.0]],
+        pump_branch=[[0.0, 100e3, 1e-18], [1.2, 100e3, 1e-18]],
+        offset=[[0.6, skew]],
         filter=[[-40.0, R1, C1, C2], [125.0, R1, C1, C2]],
         held=[[-40.0, 0.6], [125.0, 0.6]],
         flags=[[-40.0, 0.6, 0.9], [125.0, 0.6, 0.9]],
@@ -133,15 +138,50 @@ def test_pump_charge_and_static_offset():
 
 def test_filter_step_against_its_closed_form():
     current, dt = 100e-6, 3e-9
-    vctrl, vmid = model.filter_step(0.5, 0.5, current, dt, R1, C1, C2)
+    vctrl, vmid, _ = model.filter_step(0.5, 0.5, 0.5, current, dt, R1, C1, C2, 0.0, 0.0)
     tau = R1 * C1 * C2 / (C1 + C2)
     difference = current * R1 * C1 / (C1 + C2) * (1 - math.exp(-dt / tau))
     charge = current * dt
     assert C1 * (vmid - 0.5) + C2 * (vctrl - 0.5) == pytest.approx(charge, rel=1e-12)
     assert vctrl - vmid == pytest.approx(difference, rel=1e-12)
-    late, _ = model.filter_step(0.5, 0.5, current, 200e-9, R1, C1, C2)
+    late, _, _ = model.filter_step(0.5, 0.5, 0.5, current, 200e-9, R1, C1, C2, 0.0, 0.0)
     assert late == pytest.approx(0.5 + charge * 200 / 3 / (C1 + C2) + current * R1 * (C1 / (C1 + C2)) ** 2,
                                  rel=1e-9)
+
+
+def test_filter_step_with_the_pump_branch_against_the_matrix_exponential():
+    from scipy.linalg import expm
+    rb, cb, c2, current = 100e3, 1e-12, 0.4e-12, 50e-6
+    start = np.array([0.62, 0.60, 0.58])
+    # states vctrl, vmid, vbranch; currents out of vctrl through R1 and Rb
+    a = np.array([[-(1 / R1 + 1 / rb) / c2, 1 / (R1 * c2), 1 / (rb * c2)],
+                  [1 / (R1 * C1), -1 / (R1 * C1), 0.0],
+                  [1 / (rb * cb), 0.0, -1 / (rb * cb)]])
+    b = np.array([current / c2, 0.0, 0.0])
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3], augmented[:3, 3] = a, b
+    for dt in (0.2e-9, 3e-9, 40e-9, 600e-9):
+        expected = (expm(augmented * dt) @ np.append(start, 1.0))[:3]
+        found = model.filter_step(*start, current, dt, R1, C1, c2, rb, cb)
+        assert found == pytest.approx(expected, abs=1e-9)
+    vctrl, vmid, vbranch = model.filter_step(*start, current, 3e-9, R1, C1, c2, rb, cb)
+    assert (C1 * vmid + c2 * vctrl + cb * vbranch) - (C1 * 0.60 + c2 * 0.62 + cb * 0.58) == \
+        pytest.approx(current * 3e-9, rel=1e-9)
+
+
+def test_branch_lowers_the_model_bandwidth_as_the_loop_arithmetic_says():
+    bare = model.loop_at(synthetic(), 16, 0.6, 27.0)
+    fit = synthetic(pump_branch=[[0.0, 100e3, 1e-12], [1.2, 100e3, 1e-12]])
+    loaded = model.loop_at(fit, 16, 0.6, 27.0)
+    assert (loaded.branch_r, loaded.branch_c) == (pytest.approx(100e3), pytest.approx(1e-12))
+    assert loaded.bandwidth() < bare.bandwidth()
+
+
+def test_loop_current_is_the_pulse_gain():
+    fit = synthetic(up=110e-6, down=90e-6, gain=80e-6)
+    assert model.loop_at(fit, 16, 0.6, 27.0).icp == pytest.approx(80e-6)
+    up, down = fit.pump_currents(0.6, 27.0)
+    assert (up, down) == (pytest.approx(88e-6), pytest.approx(72e-6))
 
 
 # ============================================================================
@@ -169,14 +209,14 @@ def test_phase_step_follows_the_second_order_response():
     assert abs(errors[-50:]).max() < 2e-12
 
 
-def test_lock_settles_at_the_static_offset_of_unequal_currents():
-    fit = synthetic(up=110e-6, down=100e-6)
-    plant = model.Plant(fit, 27.0)
-    plant.ref_delay_s = 1e-9
-    plant.preset_lock(0.6, 1e-9)
-    _, errors = phase_errors(plant, 1500)
-    assert np.mean(errors[-100:]) == pytest.approx(model.static_offset(110e-6, 100e-6, OVERLAP),
-                                                   abs=0.5e-12)
+def test_lock_settles_at_the_measured_zero_charge_skew_whatever_the_currents():
+    for up, down, skew in ((110e-6, 100e-6, 7e-12), (100e-6, 110e-6, -12e-12)):
+        fit = synthetic(up=up, down=down, offset=[[0.3, skew - 10e-12], [0.9, skew + 10e-12]])
+        plant = model.Plant(fit, 27.0)
+        plant.ref_delay_s = 1e-9
+        plant.preset_lock(0.6, 1e-9)
+        _, errors = phase_errors(plant, 1500)
+        assert np.mean(errors[-100:]) == pytest.approx(skew, abs=0.5e-12)
 
 
 def test_fbclk_runs_at_an_eighth_of_the_oscillator_over_four_fb():
@@ -275,6 +315,18 @@ def test_fit_file_round_trip(tmp_path):
     assert np.allclose(again.oscillator, fit.oscillator, rtol=1e-9, atol=0)
     assert again.overlap_s == fit.overlap_s
     assert again.frequency(16, 0.6, 27.0) == pytest.approx(16e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("table", ["pump_branch", "offset"])
+def test_fit_file_of_the_older_format_names_its_missing_table(tmp_path, table):
+    path = tmp_path / "model_tt.txt"
+    synthetic().save(path, "tests/test_model.py")
+    text = path.read_text()
+    start = text.index(f"[{table}]")
+    end = text.index("\n\n", start)
+    path.write_text(text[:start] + text[end + 2:])
+    with pytest.raises(ValueError, match=rf"missing \[{table}\]"):
+        model.Fit.load(path)
 
 
 def test_missing_fit_file_fails(tmp_path):

@@ -164,6 +164,47 @@ def test_resistive_loop_bandwidth_and_margin():
     assert delayed.phase_margin() == pytest.approx(90.0 - 360 * bandwidth * 1.3e-9, abs=0.1)
 
 
+def test_branch_at_its_corner_adds_half_its_conductance_to_each_part():
+    # C1 of 1 F shorts the filter to R1, and at omega Rb Cb = 1 the branch is
+    # (1 + j) / (2 Rb), so Y = 62.5 uS + 5 uS + j 5 uS and |Z| = 14.774 kohm at -4.236 deg.
+    corner = 1.5e6
+    loop = noise.Loop(icp=ICP, r1=R1, c1=1.0, c2=1e-20, kvco=KVCO, divide=DIVIDE,
+                      branch_r=100e3, branch_c=1 / (2 * np.pi * corner * 100e3))
+    z = loop.impedance([corner])[0]
+    assert abs(z) == pytest.approx(14774.3, rel=1e-4)
+    assert np.degrees(np.angle(z)) == pytest.approx(-4.236, abs=1e-3)
+
+
+def test_resistive_branch_halves_the_bandwidth():
+    # A branch of R1 and 1 F is R1 itself in the loop band, so Z = R1 / 2.
+    loop = noise.Loop(icp=ICP, r1=R1, c1=1.0, c2=1e-20, kvco=KVCO, divide=DIVIDE,
+                      branch_r=R1, branch_c=1.0)
+    bandwidth = ICP * R1 / 2 * KVCO / (2 * np.pi * DIVIDE)
+    assert loop.bandwidth() == pytest.approx(bandwidth, rel=1e-3)
+    assert loop.phase_margin() == pytest.approx(90.0, abs=0.1)
+    bare = noise.Loop(icp=ICP, r1=R1, c1=1.0, c2=1e-20, kvco=KVCO, divide=DIVIDE)
+    assert bare.bandwidth() == pytest.approx(2 * bandwidth, rel=1e-3)
+
+
+def test_design_loop_with_the_pump_branch():
+    # 100 kohm and 1 pF take about 9 uS and 0.1 pF from the node at 5 MHz, so
+    # the crossover falls and the margin with it.
+    bare = design_loop()
+    loaded = noise.Loop(icp=ICP, r1=R1, c1=C1, c2=C2, kvco=KVCO, divide=DIVIDE, delay=1.3e-9,
+                        branch_r=100e3, branch_c=1e-12)
+    assert loaded.bandwidth() < 0.95 * bare.bandwidth()
+    assert abs(loaded.impedance([1e3])[0]) == pytest.approx(
+        abs(1 / (2j * np.pi * 1e3 * (C1 + C2 + 1e-12))), rel=1e-3)
+
+
+def test_loop_refuses_half_a_branch():
+    with pytest.raises(ValueError):
+        noise.Loop(icp=ICP, r1=R1, c1=C1, c2=C2, kvco=KVCO, divide=DIVIDE, branch_r=100e3)
+    with pytest.raises(ValueError):
+        noise.Loop(icp=ICP, r1=R1, c1=C1, c2=C2, kvco=KVCO, divide=DIVIDE,
+                   branch_r=-100e3, branch_c=1e-12)
+
+
 def test_design_loop_lands_in_the_planned_window():
     loop = design_loop()
     assert 3e6 < loop.bandwidth() < 8e6
@@ -223,6 +264,36 @@ def test_filter_fit_refuses_what_is_no_filter():
         noise.fit_filter(f, np.full(f.size, np.nan))
     with pytest.raises(ValueError):
         noise.fit_filter(f, s[:-1] * C1)
+
+
+NODE_BAND = np.logspace(np.log10(0.3e6), np.log10(20e6), 19)
+
+
+def node_admittance(parallel, r, series, f=NODE_BAND):
+    s = 2j * np.pi * f
+    return s * parallel + s * series / (1 + s * r * series)
+
+
+def test_node_fit_recovers_its_parts_in_the_loop_band():
+    parallel, r, series = noise.fit_node(NODE_BAND, node_admittance(0.15e-12, 100e3, 1e-12))
+    assert parallel == pytest.approx(0.15e-12, rel=1e-6)
+    assert r == pytest.approx(100e3, rel=1e-6)
+    assert series == pytest.approx(1e-12, rel=1e-6)
+    parallel, r, series = noise.fit_node(NODE_BAND, node_admittance(1e-12, 100e3, 0.15e-12))
+    assert (parallel, series) == (pytest.approx(1e-12, rel=1e-6), pytest.approx(0.15e-12, rel=1e-6))
+
+
+def test_node_fit_refuses_what_the_form_can_not_describe():
+    good = node_admittance(0.15e-12, 100e3, 1e-12)
+    with pytest.raises(ValueError):
+        noise.fit_node(NODE_BAND, good + 5e-6)
+    second = good + node_admittance(0.0, 30e3, 0.5e-12)
+    with pytest.raises(ValueError):
+        noise.fit_node(NODE_BAND, second)
+    with pytest.raises(ValueError):
+        noise.fit_node(NODE_BAND[:-1], good)
+    with pytest.raises(ValueError):
+        noise.fit_node(NODE_BAND, np.full(NODE_BAND.size, np.nan))
 
 
 def test_pump_current_is_the_mean_of_both_sources():
