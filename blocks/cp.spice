@@ -20,8 +20,8 @@ xm1   ibias  ibias  vss    vss  sg13_lv_nmos w=10u l=5u
 * holds Icp within 4 % from -40 to 125 C at each process.
 * xm4 sets Icp: the wide diode takes 5.5/8 of the 25 uA, and the sink is five times the diode. At
 * 7 um Icp was 117 uA at tt and the loop's bandwidth reached 8.5 MHz at fast, against the 8 MHz of
-* row loop_bandwidth. At 5.5 um Icp is 94 uA at tt and the bandwidth 3.4 to 7.1 MHz over the
-* corners (cp-loop-bandwidth).
+* row loop_bandwidth. At 5.5 um Icp is 95 uA at tt and the bandwidth 3.2 to 6.9 MHz over the
+* corners (model-pump-node).
 xm2   vbp    ibias  vss    vss  sg13_lv_nmos w=10u l=5u
 xm3   vbp    vbp    vdd    vdd  sg13_lv_pmos w=8u  l=1u
 xm4   vbn    vbp    vdd    vdd  sg13_lv_pmos w=5.5u l=1u
@@ -70,9 +70,10 @@ xccr  vgp    rep    cap_cmim w=18u l=18u
 * vctrl low-pass for the amplifier input
 * Fed from vctrl directly, the amplifier carried each pump step into the up current of the next
 * pulse, and the settling run held a 34.5 MHz limit cycle (loop-pump-limit-cycle). The 1.6 MHz
-* corner passes the slow drift of vctrl in lock, so up and down still match at DC.
-xrcf  vctrl  vcf    vss    rppd     w=0.5u l=192u               ; 100 kohm
-xccf  vcf    vss    cap_cmim w=25.8u l=25.8u                    ; 1 pF
+* corner passes the slow drift of vctrl in lock, so up and down still match at DC. Above the
+* corner the resistor loads vctrl, so it is large and the capacitor small (model-pump-node).
+xrcf  vctrl  vcf    vss    rppd     w=0.5u l=768u               ; 400 kohm
+xccf  vcf    vss    cap_cmim w=12.9u l=12.9u                    ; 0.25 pF
 
 * nmos input half
 xm30  ta     vbn    vss    vss  sg13_lv_nmos w=12u l=5u ng=2

@@ -27,19 +27,26 @@ The table below lists them.
    * - Pump
      - Up and down current over vctrl 0.05 to 1.15 V, DC sweep at six
        temperatures from -40 to 125 C
-     - Charge of each detector cycle, and Icp = (up + down) / 2 in the open loop
+     - Shape of the currents over vctrl and temperature, scaled to the
+       detector's charge per skew
    * - Detector
-     - Overlap of up and dn, and the fb skew of zero net charge at vctrl 0.6 V,
-       from pfd and cp with real clock edges
-     - Overlap of each cycle, and one charge a cycle that makes the model's
+     - Overlap of up and dn, the fb skew of zero net charge and the charge per
+       skew at vctrl 0.6 V, from pfd and cp with real clock edges
+     - Overlap of each cycle, and Icp = (up + down) / 2 in the open loop
+   * - Zero-charge skew
+     - pfd and cp on the settling run's filter node with its ref source and
+       fb expression, at vctrl 0.35, 0.6 and 0.85 V
+     - One charge a cycle, interpolated in vctrl, that makes the model's
        static offset equal to the measured one
    * - Filter
      - R1, C1 and C2 fitted to the lpf block's admittance at five temperatures
      - Closed-form solution between events
    * - vctrl node
-     - Pump output by AC at 20 MHz, varactors by the charge of each control
-       step in the oscillator runs, top-level wire from the netlist
-     - Added to C2
+     - Pump output fitted over 0.3 to 20 MHz at 0.35, 0.6 and 0.85 V as a
+       capacitor beside a series R C (its amplifier input low-pass),
+       varactors by the charge of each control step in the oscillator runs,
+       top-level wire from the netlist
+     - Capacitors added to C2, and the branch as a third state of the filter
    * - Oscillator
      - Band 16 at five control voltages and -40, 0, 40, 85 and 125 C; bands 0
        and 31 at three voltages at the model temperature nearest the corner's
@@ -107,7 +114,8 @@ search that ends anywhere but in lock, a set lol, a phase error over half a
 reference period, or a band that differs at the end. vctrl is taken at every
 clk edge in lock. Every 64 steps the operating point (temperature, band,
 vctrl) is kept, and the open loop Icp Z(s) Kvco / (N s) exp(-s Td) is
-evaluated there, with Td the chain delay plus the detector-to-pump delay.
+evaluated there, with Td the chain delay plus the detector-to-pump delay. Z(s)
+holds C2 and the node, R1 C1, and the pump's series branch.
 bw_mhz is the bandwidth with the least margin to 3 or 8 MHz, and pm_deg the
 lowest phase margin.
 
@@ -116,7 +124,11 @@ lowest phase margin.
 
 * The pump current of a stretch is taken at vctrl at its start, and a stretch
   ends after 20 mV of change.
-* The charge offset is fitted at vctrl 0.6 V and the corner's temperature only.
+* The zero-charge skew is measured at the corner's temperature only, and the
+  charge per skew at vctrl 0.6 V only.
+* The pump node is fitted at 0.35 to 0.85 V and held flat outside. Above about
+  8 MHz the idle pump's conductance falls as f squared below the branch's,
+  which the fit can't hold (``model-pump-node``).
 * The bank term is fitted at one temperature, so the bank capacitance is taken
   as constant over temperature.
 * The amplitude loop is a first-order lag of vtail toward a value linear in
