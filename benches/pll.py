@@ -60,6 +60,7 @@ LOAD_SERIALIZER  = "60f"
 SETTLE_TOLERANCE = 5e-12
 FINAL_WINDOW     = 100e-9
 SETTLE_STOP      = 1.5e-6
+SETTLE_STEP      = 10e-12     # largest step; at 50 ps the pfd's reset delay jumped by 6 ps
 FIRST_FB         = 0.5e-9     # first fb edge of the settling run
 WHOLE_STEP       = 2e-12
 LOCK_STEP        = oscillator.STEP
@@ -93,7 +94,7 @@ POWER_STEP       = 2e-9
 FLAG_SWEEP       = (0.3, 1.2, 0.01)     # the top follows the corner's vdd
 NODE_POINTS      = (0.35, 0.6, 0.85)
 NODE_BAND        = (0.3e6, 20e6, 10)       # loop band, points a decade
-NODE_TOLERANCE   = 0.2        # the amplifier and follower lift C and drop G near 20 MHz
+NODE_TOLERANCE   = 0.25
 PULSE_POINTS     = (0.35, 0.6, 0.85)
 PULSE_SKEWS      = (-5e-12, 5e-12)
 PULSE_CYCLES     = 5
@@ -529,7 +530,12 @@ xlpf   vc 0 lpf
 
 
 def pump_node(corner_=None) -> list:
-    """C beside a series R C of the idle pump at vctrl, fitted over the loop band."""
+    """C beside a series R C of the idle pump at vctrl, fitted over the loop band.
+
+    Above about 8 MHz the idle pump's conductance falls below the branch's, as
+    f squared, to -1.3 uS at 20 MHz (fast, 0.6 V), which the form can't hold. It
+    stays under a tenth of R1's conductance, so the fit is allowed 25 %.
+    """
     start, stop, points = NODE_BAND
     body = SUPPLIES
     for volts in NODE_POINTS:
@@ -541,21 +547,26 @@ def pump_node(corner_=None) -> list:
     save = [f"i(vc{volts_tag(volts)})" for volts in NODE_POINTS]
     result = spice.run("model_pump_node", body, save=save, corner_=corner_)
     found = []
+    f = result["frequency"]
+    s = 2j * np.pi * f
     for volts in NODE_POINTS:
         admittance = -np.asarray(result[f"i(vc{volts_tag(volts)})"], dtype=complex)
         try:
-            found.append((volts, *noise.fit_node(result["frequency"], admittance, NODE_TOLERANCE)))
+            parallel, r, series = noise.fit_node(f, admittance, NODE_TOLERANCE)
         except ValueError as error:
             raise spice.SpiceError(f"model_pump_node at {volts} V: {error}") from None
+        fitted = s * parallel + s * series / (1 + s * r * series)
+        found.append((volts, parallel, r, series, float(np.max(np.abs(fitted / admittance - 1)))))
     return found
 
 
 def pulse_run(vctrl: float, cvar: float, corner_=None) -> tuple:
     """Zero-charge skew of pfd and cp on the settling run's filter node.
 
-    ref comes through the settling run's source and fb from its stand-in at a fixed
-    phase. The node is lpf, the stand-in's varactors and the pump's own node, held
-    at vctrl only through a large resistor, so it carries the pulses' ripple.
+    ref comes through the settling run's source, and fb is the stand-in's output
+    expression at a fixed phase. The node is lpf, the stand-in's varactors and the
+    pump's own node, held at vctrl only through a large resistor, so it carries the
+    pulses' ripple.
     Within five cycles the ripple has not settled through R1, which leaves the
     charge per skew short by about a fifth but the zero-charge skew within 0.3 ps,
     so the loop takes its gain from the detector run.
@@ -572,21 +583,20 @@ def pulse_run(vctrl: float, cvar: float, corner_=None) -> tuple:
 Vref{s}    refsrc{s} 0 pulse(0 {{vdd}} {FIRST_FB - skew - 15e-12:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
 Rref{s}    refsrc{s} ref{s} 50
 Crefdiv{s} ref{s} 0 3f
-xosc{s}    node{s} fb{s} vdd 0 vcofb_aid fref={F_REF:.6e} ratio={RATIO} f0={RATIO * F_REF:.6e}
-+ k1=0 k2=0 k3=0 cvar={cvar:.4e} delay=1e-9 phase0={phase0:.6f}
+Bfb{s}     fb{s} 0 v = v(vdd) * 0.5 * (1 + tanh(sin(6.283185307 * {F_REF:.6e} * time + {phase0:.6f}) / 0.05))
+Cvar{s}    node{s} 0 {cvar:.4e}
 Cfbin{s}   fb{s} 0 3f
 xpfd{s}    ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vdd 0 pfd
 xcp{s}     up{s} upb{s} dn{s} dnb{s} 0 out{s} vpreset{s} ib_cp{s} vdd 0 cp
 Vm{s}      out{s} node{s} 0
 xlpf{s}    node{s} 0 lpf
 Rhold{s}   node{s} vset {HOLD_RESISTOR}
-.ic v(node{s})={vctrl:.4f} v(xlpf{s}.mid)={vctrl:.4f} v(xosc{s}.phi)=0 v(xosc{s}.phid)=0
+.ic v(node{s})={vctrl:.4f} v(xlpf{s}.mid)={vctrl:.4f}
 """
         save += [f"v(ref{s})", f"v(fb{s})", f"i(vm{s})"]
     body += f".tran {DETECTOR_STEP:g} {stop:g} 0 {DETECTOR_STEP:g}\n"
     name = f"model_pulse_{volts_tag(vctrl)}"
-    result = spice.run(name, body, save=save, includes=[AIDS], options=TRAN_OPTIONS,
-                       corner_=corner_)
+    result = spice.run(name, body, save=save, options=TRAN_OPTIONS, corner_=corner_)
     time = result["time"]
     inside = time >= start
     span = time[inside][-1] - time[inside][0]
@@ -814,8 +824,8 @@ def build_fit(found: dict, bank_temp: float, trim: int,
         oscillator=oscillator_rows,
         varactor=varactor_rows,
         pump=pump_rows,
-        pump_node=[[v, c] for v, c, _, _ in found["pump_node"][0][1]],
-        pump_branch=[[v, r, c] for v, _, r, c in found["pump_node"][0][1]],
+        pump_node=[[v, c] for v, c, _, _, _ in found["pump_node"][0][1]],
+        pump_branch=[[v, r, c] for v, _, r, c, _ in found["pump_node"][0][1]],
         offset=[list(run) for run in found["pulse_run"]],
         filter=[[args[0], *value] for args, value in sorted(found["filter_ac"])],
         held=np.column_stack([held["temps"], held["vctrl"]]),
@@ -833,11 +843,12 @@ def build_fit(found: dict, bank_temp: float, trim: int,
     # measured figures
     for volts, skew in fit.offset:
         figures[f"offset_ps_node_{volts_tag(volts)}"] = skew * 1e12
-    for volts, parallel, resistance, series in found["pump_node"][0][1]:
+    for volts, parallel, resistance, series, _ in found["pump_node"][0][1]:
         s = volts_tag(volts)
         figures[f"pump_node_ff_{s}"] = parallel * 1e15
         figures[f"pump_branch_kohm_{s}"] = resistance / 1e3
         figures[f"pump_branch_ff_{s}"] = series * 1e15
+    figures["pump_node_fit_pct"] = 100 * max(run[4] for run in found["pump_node"][0][1])
     for temp in (-40, 27, 125):
         currents = [fit.pump_currents(v, temp) for v in (0.2, 0.35, 0.6, 0.85, 1.0)]
         figures[f"icp_{tag(temp)}_ua"] = sum(currents[2]) / 2e-6
@@ -993,7 +1004,7 @@ Crefdiv ref 0 3f
 Cfbin   fb 0 3f
 .ic v(vctrl)={vctrl:.4f} v(xlpf.mid)={vctrl:.4f} v(xosc.phi)=0 v(xosc.phid)=0
 .save v(ref) v(fb) v(vctrl)
-.tran 5p {SETTLE_STOP:.4e} 0 50p
+.tran 5p {SETTLE_STOP:.4e} 0 {SETTLE_STEP:g}
 """
     result = spice.run("settling", body, includes=[AIDS], options=TRAN_OPTIONS)
     corner = spice.corner()
