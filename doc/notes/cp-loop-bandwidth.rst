@@ -168,3 +168,15 @@ Row loop_bandwidth_low fails at every corner, and every other row of the
 bench is measured. Icp is 0.52 of its design value rather than 0.50, because
 the wider diode's drain sits at its lower gate voltage while the sink's drain
 stays where it was.
+
+6. Later change
+---------------
+
+The figures above took Icp from the pump sweep and the pump's node as one
+capacitance, without the series branch of its amplifier input low-pass. The
+model now carries that branch and takes Icp from the detector's charge per
+skew, and the branch is 400 kohm and 0.25 pF (``model-pump-node``). The model
+bench then gives 4.95 to 6.32 MHz at tt, 4.10 to 6.39 MHz at slow and 3.23 to
+6.88 MHz at fast (schematic, benches of 3afbfe3). With the fault
+``halved_pump_mirror`` it gives 2.58 to 3.52 MHz at tt, so loop_bandwidth
+still fails there.

@@ -219,3 +219,14 @@ the loop figures below, all met.
      - 0
      - 0
 
+
+6. Later change
+---------------
+
+The model's figures above took the pump's node as its capacitance at 20 MHz,
+which leaves out the series branch that this low-pass puts on vctrl. With the
+branch in the model the fast corner's lowest bandwidth fell to 2.99 MHz, so
+the low-pass is now 400 kohm and 0.25 pF with the same corner
+(``model-pump-node``). The settling runs above took steps of up to 50 ps, at
+which the pfd's reset delay jumped between two values. The settling run now
+takes 10 ps at most (``loop-settling-200ns``).

@@ -29,9 +29,9 @@ and pump_node now holds the parallel capacitor of the fit.
 
 With the branch left out, the model bench reported loop_bandwidth_low met at
 every corner. Carried in the model with the pump unchanged, the loop figures
-fell as the table below gives (model bench, ``signoff sim``, schematic; the
-before column is commit 225e36b, the after column the model of d2138ff with
-the pump of 225e36b). The slow corner was not run with the old pump, because
+fell as the table below gives (model bench, ``signoff sim``, schematic). The
+before column is commit 225e36b, and the after column the model of d2138ff
+with the pump of 225e36b. The slow corner was not run with the old pump, because
 its 1.0 V fit point failed the fit check at that time.
 
 .. list-table::
@@ -58,7 +58,7 @@ At fast the lowest point is under the 3 MHz of row loop_bandwidth_low.
 
 The fit of the idle pump at tt and 0.6 V (model bench, schematic, pump of
 225e36b) gives 159 fF beside 107 kohm in series with 1.01 pF. Above the
-1.5 MHz corner the branch puts 8.5 to 9 uS on vctrl from 3 to 10 MHz, which is
+1.5 MHz corner the branch puts 7 to 9 uS on vctrl from 2.5 to 10 MHz, up to
 a seventh of R1's 62.5 uS, so the filter's impedance at the crossover falls by
 about a tenth. The added real part also raises the phase margin by about
 3 deg. The model took the pump's node as one capacitance at 20 MHz (179 fF),
@@ -81,7 +81,7 @@ figures run again (scratch, the code of ``model_runs``), gave 3.24 to
 pump.
 
 The table gives the model bench with the new pump (``signoff sim``,
-schematic, the model of d2138ff) beside the runs of 225e36b. Icp is the
+schematic, the benches of 3afbfe3) beside the runs of 225e36b. Icp is the
 detector's charge per skew at 0.6 V and the corner's temperature.
 
 .. list-table::
