@@ -561,15 +561,15 @@ def pump_node(corner_=None) -> list:
 
 
 def pulse_run(vctrl: float, cvar: float, corner_=None) -> tuple:
-    """Zero-charge skew of pfd and cp on the settling run's filter node.
+    """Zero-charge skew and charge per skew of pfd and cp on the settling run's filter node.
 
     ref comes through the settling run's source, and fb is the stand-in's output
     expression at a fixed phase. The node is lpf, the stand-in's varactors and the
     pump's own node, held at vctrl only through a large resistor, so it carries the
     pulses' ripple.
-    Within five cycles the ripple has not settled through R1, which leaves the
-    charge per skew short by about a fifth but the zero-charge skew within 0.3 ps,
-    so the loop takes its gain from the detector run.
+    Within five cycles the ripple has not settled, which leaves the charge per
+    skew short by about a fifth but the zero-charge skew within 0.3 ps, so the
+    loop takes only the charge per skew's change over vctrl from these runs.
     """
     corner_ = corner_ or spice.corner()
     period = 1 / F_REF
@@ -614,7 +614,7 @@ Rhold{s}   node{s} vset {HOLD_RESISTOR}
     gain = (charge_b - charge_a) / (skew_b - skew_a)
     if not gain > 0:
         raise spice.SpiceError(f"{name}: pump charge does not rise with fb lag")
-    return vctrl, skew_a - charge_a / gain
+    return vctrl, skew_a - charge_a / gain, gain
 
 
 def varactor_estimate(found: dict, temp: float):
@@ -841,8 +841,9 @@ def build_fit(found: dict, bank_temp: float, trim: int,
                                                                       overlap))
 
     # measured figures
-    for volts, skew in fit.offset:
+    for volts, skew, gain in fit.offset:
         figures[f"offset_ps_node_{volts_tag(volts)}"] = skew * 1e12
+        figures[f"pulse_gain_node_ua_{volts_tag(volts)}"] = gain * 1e6
     for volts, parallel, resistance, series, _ in found["pump_node"][0][1]:
         s = volts_tag(volts)
         figures[f"pump_node_ff_{s}"] = parallel * 1e15

@@ -76,7 +76,7 @@ TABLES = {
     "pump":       ("temp_c", "vctrl_v", "up_a", "down_a"),
     "pump_node":  ("vctrl_v", "c_f"),
     "pump_branch": ("vctrl_v", "r_ohm", "c_f"),
-    "offset":     ("vctrl_v", "skew_s"),
+    "offset":     ("vctrl_v", "skew_s", "gain_a"),
     "filter":     ("temp_c", "r1_ohm", "c1_f", "c2_f"),
     "held":       ("temp_c", "vctrl_v"),
     "flags":      ("temp_c", "low_v", "high_v"),
@@ -193,6 +193,8 @@ class Fit:
             raise ValueError("a node capacitance is negative")
         if np.any(self.pump_branch[:, 1:] <= 0):
             raise ValueError("a pump branch element is zero or negative")
+        if np.any(self.offset[:, 2] <= 0):
+            raise ValueError("a charge per skew on the filter node is zero or negative")
         for name in ("pump", "varactor"):
             table = getattr(self, name)
             for temp in np.unique(table[:, 0]):
@@ -345,21 +347,24 @@ class Fit:
         return float(np.interp(vctrl, grid, up)), float(np.interp(vctrl, grid, down))
 
     def pump_tables(self, temp_c: float):
-        """Up and down currents over vctrl, scaled so that their mean at 0.6 V and the
-        corner temperature is the detector's charge per skew."""
+        """Up and down currents over vctrl, scaled so that their mean at the corner
+        temperature is the detector's charge per skew at 0.6 V, times the filter
+        node's charge per skew at vctrl over its value at 0.6 V."""
         grid, up, down = self._swept_currents(temp_c)
         if "pulse_scale" not in self._cache:
-            grid_corner, up_corner, down_corner = self._swept_currents(self.temp_c)
-            mean = float(np.interp(0.6, grid_corner, (up_corner + down_corner) / 2))
-            if not mean > 0:
-                raise ValueError("the swept pump gives no current at 0.6 V and the corner temperature")
-            self._cache["pulse_scale"] = self.pulse_gain_a / mean
+            _, up_corner, down_corner = self._swept_currents(self.temp_c)
+            mean = (up_corner + down_corner) / 2
+            if np.any(mean <= 0):
+                raise ValueError("the swept pump gives no current at the corner temperature")
+            volts, gains = self.offset[:, 0], self.offset[:, 2]
+            shape = np.interp(grid, volts, gains) / np.interp(0.6, volts, gains)
+            self._cache["pulse_scale"] = self.pulse_gain_a * shape / mean
         scale = self._cache["pulse_scale"]
         return grid, up * scale, down * scale
 
     def _swept_currents(self, temp_c: float):
         temps = np.unique(self.pump[:, 0])
-        grid = np.unique(self.pump[:, 1])
+        grid = np.union1d(self.pump[:, 1], self.offset[:, 0])
         up, down = [], []
         for temp in temps:
             rows = self.pump[self.pump[:, 0] == temp]

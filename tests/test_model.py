@@ -53,7 +53,7 @@ def synthetic(**changes) -> model.Fit:
         pump=[[temp, v, up, down] for temp in (-40.0, 125.0) for v in (0.0, 1.2)],
         pump_node=[[0.0, 0.0], [1.2, 0.0]],
         pump_branch=[[0.0, 100e3, 1e-18], [1.2, 100e3, 1e-18]],
-        offset=[[0.6, skew]],
+        offset=[[0.6, skew, gain]],
         filter=[[-40.0, R1, C1, C2], [125.0, R1, C1, C2]],
         held=[[-40.0, 0.6], [125.0, 0.6]],
         flags=[[-40.0, 0.6, 0.9], [125.0, 0.6, 0.9]],
@@ -184,6 +184,18 @@ def test_loop_current_is_the_pulse_gain():
     assert (up, down) == (pytest.approx(88e-6), pytest.approx(72e-6))
 
 
+def test_loop_current_follows_the_filter_node_over_vctrl():
+    # The node's charge per skew falls by a fifth from 0.6 to 0.8 V, so Icp does,
+    # whatever the level of the node's own figures.
+    offset = [[0.4, 0.0, 70e-6], [0.6, 0.0, 70e-6], [0.8, 0.0, 56e-6]]
+    fit = synthetic(gain=90e-6, offset=offset)
+    assert model.loop_at(fit, 16, 0.6, 27.0).icp == pytest.approx(90e-6)
+    assert model.loop_at(fit, 16, 0.8, 27.0).icp == pytest.approx(72e-6)
+    assert model.loop_at(fit, 16, 0.7, 27.0).icp == pytest.approx(81e-6)
+    with pytest.raises(ValueError):
+        synthetic(offset=[[0.6, 0.0, 0.0]])
+
+
 # ============================================================================
 # Plant
 # ============================================================================
@@ -211,7 +223,8 @@ def test_phase_step_follows_the_second_order_response():
 
 def test_lock_settles_at_the_measured_zero_charge_skew_whatever_the_currents():
     for up, down, skew in ((110e-6, 100e-6, 7e-12), (100e-6, 110e-6, -12e-12)):
-        fit = synthetic(up=up, down=down, offset=[[0.3, skew - 10e-12], [0.9, skew + 10e-12]])
+        fit = synthetic(up=up, down=down, offset=[[0.3, skew - 10e-12, 1e-4],
+                                                  [0.9, skew + 10e-12, 1e-4]])
         plant = model.Plant(fit, 27.0)
         plant.ref_delay_s = 1e-9
         plant.preset_lock(0.6, 1e-9)
