@@ -20,7 +20,7 @@ xm1   ibias  ibias  vss    vss  sg13_lv_nmos w=10u l=5u
 * holds Icp within 4 % from -40 to 125 C at each process.
 * xm4 sets Icp: the wide diode takes 5.5/8 of the 25 uA, and the sink is five times the diode. At
 * 7 um Icp was 117 uA at tt and the loop's bandwidth reached 8.5 MHz at fast, against the 8 MHz of
-* row loop_bandwidth. At 5.5 um Icp is 95 uA at tt and the bandwidth 3.2 to 6.9 MHz over the
+* row loop_bandwidth. At 5.5 um Icp is 95 uA at tt and the bandwidth 3.2 to 6.4 MHz over the
 * corners (model-pump-node).
 xm2   vbp    ibias  vss    vss  sg13_lv_nmos w=10u l=5u
 xm3   vbp    vbp    vdd    vdd  sg13_lv_pmos w=8u  l=1u

@@ -174,9 +174,10 @@ stays where it was.
 
 The figures above took Icp from the pump sweep and the pump's node as one
 capacitance, without the series branch of its amplifier input low-pass. The
-model now carries that branch and takes Icp from the detector's charge per
-skew, and the branch is 400 kohm and 0.25 pF (``model-pump-node``). The model
-bench then gives 4.95 to 6.32 MHz at tt, 4.10 to 6.39 MHz at slow and 3.23 to
-6.88 MHz at fast (schematic, benches of 3afbfe3). With the fault
-``halved_pump_mirror`` it gives 2.58 to 3.52 MHz at tt, so loop_bandwidth
+model now carries that branch, and the branch is 400 kohm and 0.25 pF
+(``model-pump-node``). Icp is the detector's charge per skew at 0.6 V, and its
+change over vctrl comes from the charge per skew on the settling run's filter
+node. The model bench then gives 4.92 to 6.25 MHz at tt, 3.53 to 6.25 MHz at
+slow and 3.21 to 6.35 MHz at fast (schematic, benches of a28f1e4). With the
+fault ``halved_pump_mirror`` it gives 2.56 to 3.47 MHz at tt, so loop_bandwidth
 still fails there.

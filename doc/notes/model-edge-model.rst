@@ -27,17 +27,18 @@ The table below lists them.
    * - Pump
      - Up and down current over vctrl 0.05 to 1.15 V, DC sweep at six
        temperatures from -40 to 125 C
-     - Shape of the currents over vctrl and temperature, scaled to the
-       detector's charge per skew
+     - Ratio of up to down, and the change of both over temperature
    * - Detector
      - Overlap of up and dn, the fb skew of zero net charge and the charge per
        skew at vctrl 0.6 V, from pfd and cp with real clock edges
-     - Overlap of each cycle, and Icp = (up + down) / 2 in the open loop
+     - Overlap of each cycle, and Icp = (up + down) / 2 at 0.6 V and the
+       corner's temperature
    * - Zero-charge skew
      - pfd and cp on the settling run's filter node with its ref source and
-       fb expression, at vctrl 0.35, 0.6 and 0.85 V
+       fb expression, at vctrl 0.35, 0.6 and 0.85 V, five cycles
      - One charge a cycle, interpolated in vctrl, that makes the model's
-       static offset equal to the measured one
+       static offset equal to the measured one, and the change of Icp over
+       vctrl from the charge per skew of the same runs
    * - Filter
      - R1, C1 and C2 fitted to the lpf block's admittance at five temperatures
      - Closed-form solution between events
