@@ -14,9 +14,10 @@ and it must be 20 % or less at every corner.
 ----------
 
 In the sign-off run of aadfb73 the row read 25.0 % at tt, 32.0 % at slow and
-35.2 % at fast (schematic). The settled offsets of the two loops differed by
-6.6, 2.7 and -10.2 ps, and at slow the transistor loop overshot to about
-150 ps where the model reached 120 ps.
+35.2 % at fast (schematic). The DOLAC plan review, section 5, gives the
+settled offsets of the two loops in that run as 6.6, 2.7 and -10.2 ps apart,
+and the slow transistor loop's overshoot as about 150 ps where the model
+reached 120 ps.
 
 3. Causes and fixes
 -------------------
@@ -93,7 +94,7 @@ level, which still rises after 25 cycles.
 --------------
 
 The pulse runs already measure the charge per skew at 0.35, 0.6 and 0.85 V,
-and the model now takes its change over vctrl from them: Icp at vctrl is the
+and the model now takes its change over vctrl from them. Icp at vctrl is the
 detector's charge per skew at 0.6 V times the node's charge per skew at vctrl
 over its value at 0.6 V, with the swept currents giving the change over
 temperature. At slow the model bench reads 67.5, 73.3 and 50.1 uA on the node

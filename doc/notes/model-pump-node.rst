@@ -71,7 +71,7 @@ where the branch no longer shows.
 
 The branch keeps its 1.6 MHz corner with four times the resistance and a
 quarter of the capacitance, so it loads vctrl with a quarter of the
-conductance: xrcf is rppd 0.5 by 768 um (400 kohm) and xccf cap_cmim 12.9 by
+conductance. xrcf is rppd 0.5 by 768 um (400 kohm) and xccf cap_cmim 12.9 by
 12.9 um (0.25 pF). The loop-pump-limit-cycle runs kept the settling run free
 of the limit cycle with 20 and 100 kohm at 1 pF, and the corner is what stops
 the pump step from reaching the amplifier.
