@@ -168,3 +168,16 @@ Row loop_bandwidth_low fails at every corner, and every other row of the
 bench is measured. Icp is 0.52 of its design value rather than 0.50, because
 the wider diode's drain sits at its lower gate voltage while the sink's drain
 stays where it was.
+
+6. Later change
+---------------
+
+The figures above took Icp from the pump sweep and the pump's node as one
+capacitance, without the series branch of its amplifier input low-pass. The
+model now carries that branch, and the branch is 400 kohm and 0.25 pF
+(``model-pump-node``). Icp is the detector's charge per skew at 0.6 V, and its
+change over vctrl comes from the charge per skew on the settling run's filter
+node. The model bench then gives 4.92 to 6.25 MHz at tt, 3.53 to 6.25 MHz at
+slow and 3.21 to 6.35 MHz at fast (schematic, benches of a28f1e4). With the
+fault ``halved_pump_mirror`` it gives 2.56 to 3.47 MHz at tt, so loop_bandwidth
+still fails there.
