@@ -453,9 +453,10 @@ def unity_crossing(gain) -> float:
 def tail_nodes(circuit) -> dict:
     """Detector node in aac and the tail device's gate in vco, as nodes of the oscillator deck.
 
-    The detector node is the emitter shared by two or more npn13G2 in aac, and
-    the tail gate the gate of the MOS below the emitters of the cross-coupled
-    pair. Both are found again on every run, so a filter placed in either
+    The detector node is the emitter shared by two or more npn13G2 in aac whose
+    bases are inner nodes, which passes over the comparator's detector on tp
+    and tn, and the tail gate the gate of the MOS below the emitters of the
+    cross-coupled pair. Both are found again on every run, so a filter placed in either
     block is followed. A structure that gives no single answer stops the bench.
     """
     cells = netlist.subcircuits(spice.corner().netlist.read_text())
@@ -479,7 +480,7 @@ def tail_nodes(circuit) -> dict:
     aac = cells[aac_name]
     shared = {}
     for device in aac.devices:
-        if device.model == "npn13g2":
+        if device.model == "npn13g2" and device.nodes[1] not in aac.ports:
             shared[device.nodes[2]] = shared.get(device.nodes[2], 0) + 1
     detectors = [node for node, count in shared.items() if count >= 2]
     if len(detectors) != 1:

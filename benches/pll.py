@@ -77,6 +77,7 @@ SETTLE_RATIO     = 0.5        # largest step ratio that a dwell's three windows 
 BANK_BANDS       = (0, 31)
 BANK_POINTS      = (0.2, 0.6, 1.0)
 TRIM_CODES       = (0, 15)
+COMPARATOR       = ("v(xaac.sd)", "v(xaac.td)")     # amp_set inputs, detector and reference
 CHAIN_LOAD       = "12f"      # Cw_fb and the pfd's fb gates
 
 # block sweeps of the model
@@ -370,7 +371,7 @@ def curve_run(band, temp, points, trim, held, chain=False, corner_=None) -> dict
     body += "* varactor bias nodes at their settled DC\n"
     for node, (temps, values) in held.items():
         body += f"Vheld_{node.replace('.', '_')} {node} 0 {np.interp(temp, temps, values):.5f}\n"
-    save = list(dict.fromkeys(list(oscillator.SAVE) + loop_vectors(corner_)))
+    save = list(dict.fromkeys(list(oscillator.SAVE) + loop_vectors(corner_) + list(COMPARATOR)))
     if chain:
         body += CHAIN.format(load=CHAIN_LOAD)
         save += CHAIN_SAVE
@@ -395,6 +396,8 @@ def curve_run(band, temp, points, trim, held, chain=False, corner_=None) -> dict
                      "loop_nodes": {vector[2:-1]: mean_over(time, result[vector], *windows[-1])
                                     for vector in loop_vectors(corner_)},
                      "vctrl": mean_over(time, result["v(vctrl)"], *windows[-1]),
+                     "comparator": mean_over(time, result[COMPARATOR[0]] - result[COMPARATOR[1]],
+                                             *windows[-1]),
                      "vtail": mean_over(time, result["v(vtail)"], *windows[-1])})
     current = (result["v(vctrl_set)"] - result["v(vctrl)"]) / oscillator.VCTRL_SOURCE
     chords = []
@@ -486,7 +489,7 @@ Vt3    trim3 0 {{vdd}}
 Vtail  vtail 0 0.8
 xbias  en ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
 xcpin  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
-xaac   vcc vcc 0 0 0 trim3 en vtail amp_lo amp_hi ib_aac vcc vdd 0 aac
+xaac   vcc vcc 0 0 0 trim3 en vtail amp_lo amp_hi amp_set ib_aac vcc vdd 0 aac
 """
     temps, rows = temperature_sweep("model_flags", body, f"Vtail {low} {high} {step}",
                                     SWEEP_TEMPS, ["v(amp_lo)", "v(amp_hi)"], corner_)
@@ -665,10 +668,12 @@ def build_fit(found: dict, bank_temp: float, trim: int,
 
     # oscillator curves and varactor charge
     oscillator_rows, varactor_rows, chain, trims, constants = [], [], None, [], []
+    amplitudes = []
     dropped = []
     for args, run in sorted(found["curve_run"], key=lambda item: (item[0][0], item[0][1])):
         if len(run["rows"]) == 1:
             trims.append((args[3], run["rows"][0]["vtail"]))
+            amplitudes.append((args[3], run["rows"][0]["amplitude"], run["rows"][0]["comparator"]))
             time, vtail = run["tail"]
             try:
                 constants.append(tail_constant(time, vtail, run["rows"][0]["vtail"], 0.3e-9,
@@ -695,6 +700,9 @@ def build_fit(found: dict, bank_temp: float, trim: int,
             chain = run
             trims.append((trim, float(np.interp(0.6, [r["vctrl"] for r in run["rows"]],
                                                 [r["vtail"] for r in run["rows"]]))))
+            amplitudes.append((trim, *(float(np.interp(0.6, [r["vctrl"] for r in run["rows"]],
+                                                       [r[key] for r in run["rows"]]))
+                                       for key in ("amplitude", "comparator"))))
     if not constants:
         raise spice.SpiceError("no trim run shows the amplitude loop settling")
     figures["curve_points_dropped"] = len(dropped)
@@ -740,6 +748,8 @@ def build_fit(found: dict, bank_temp: float, trim: int,
         held=np.column_stack([held["temps"], held["vctrl"]]),
         flags=np.column_stack([flags["temps"], flags["low"], flags["high"]]),
         trims=sorted(trims),
+        amplitudes=[row[:2] for row in sorted(amplitudes)],
+        amp_target_v=comparator_target(amplitudes),
         min_temperatures=min_temperatures,
     )
 
@@ -784,7 +794,26 @@ def build_fit(found: dict, bank_temp: float, trim: int,
                     "aac_tau_ns": fit.aac_tau_s * 1e9})
     for code, vtail in fit.trims:
         figures[f"vtail_t{int(code):02d}_v"] = vtail
+    for code, amplitude in fit.amplitudes:
+        figures[f"amplitude_t{int(code):02d}_v"] = amplitude
+    figures["amp_target_v"] = fit.amp_target_v
     return fit, figures
+
+
+def comparator_target(rows) -> float:
+    """Amplitude at which the amp_set inputs meet, from (code, amplitude, difference) rows.
+
+    The difference is close to linear in the amplitude (about 0.47 V/V), so a
+    straight line through every row is solved for zero. A difference that does
+    not rise with the amplitude leaves no target.
+    """
+    rows = np.array(sorted(rows), dtype=float)
+    if rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise spice.SpiceError("model: two trim runs at least are needed for the amp_set target")
+    slope, offset = np.polyfit(rows[:, 1], rows[:, 2], 1)
+    if not slope > 0:
+        raise spice.SpiceError("model: the amp_set inputs do not move with the tank amplitude")
+    return float(-offset / slope)
 
 
 # ============================================================================
@@ -819,6 +848,7 @@ def model_runs(fit: model.Fit) -> dict:
     figures["coldstart_us"] = start.time_s * 1e6
     figures["coldstart_band"] = start.band
     figures["coldstart_trim"] = start.trim
+    figures["coldstart_trim_miss"] = int(start.trim_miss)
 
     points, losses = [], 0
     low, high = math.inf, -math.inf
@@ -979,7 +1009,7 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
         "Ven en 0 {vdd}",
         f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
         "Rref refsrc ref 50",
-        f"xdolac ref {bits} {trims} hold en en oip oin oqp oqn clk fbclk amp_lo amp_hi vcc vdd 0 dolac",
+        f"xdolac ref {bits} {trims} hold en en oip oin oqp oqn clk fbclk amp_lo amp_hi amp_set vcc vdd 0 dolac",
         f"Cl_ip oip 0 {LOAD_SERIALIZER}",
         f"Cl_in oin 0 {LOAD_SERIALIZER}",
         f"Cl_qp oqp 0 {LOAD_SERIALIZER}",

@@ -2,7 +2,7 @@
 * aac.spice  amplitude loop: peak detectors, OTA and range flags
 * ----------------------------------------------------------------------------
 
-.subckt aac tp tn trim0 trim1 trim2 trim3 en vtail amp_lo amp_hi ibias vcc vdd vss
+.subckt aac tp tn trim0 trim1 trim2 trim3 en vtail amp_lo amp_hi amp_set ibias vcc vdd vss
 
 * ============================================================================
 * Bias
@@ -113,5 +113,50 @@ xmil   flb   fl    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
 xmpl   flb   fl    vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
 xmio   amp_lo flb  vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
 xmpo   amp_lo flb  vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
+
+* ============================================================================
+* Set-point comparator
+* ============================================================================
+
+* amp_set compares the tank with a target that moves with neither process nor
+* temperature. A second detector sits DC-coupled on tp and tn, so no coupling
+* ratio and no bias divider lies between the tank and amp_set, and its emitter
+* (se) sits one Vbe below the single-ended peak. The reference diode (qe) sits
+* one Vbe below vcc at about a fifth of the detector's current density, and
+* td takes 0.231 of its share from vcc, so vcc cancels. The target peak is
+* then 0.231 Vbe plus V_T ln 5.5 plus the detector's own rectification
+* offset, and these terms cancel over temperature. Only current and resistor
+* ratios set it. The single-ended peak is about 0.82 of the amplitude a side,
+* because the tank's common mode dips at twice the tank frequency.
+xmes   ns    en    vss   vss   sg13_lv_nmos  w=2u l=0.13u  ; off with en, 20 mV at 50 uA
+xmsd   se    ibias ns    vss   sg13_lv_nmos  w=2u l=1u     ; 20 uA, detector
+xmsq   qe    ibias ns    vss   sg13_lv_nmos  w=2u l=1u     ; 20 uA, reference diodes
+xqsp   vcc   tp    se    vss   npn13G2       Nx=1          ; smallest, under 10 fF on each tank side
+xqsn   vcc   tn    se    vss   npn13G2       Nx=1
+xcse   se    vss   cap_cmim    w=12u l=12u                 ; 0.2 pF, 5 mV ripple at 32 GHz
+xqsr   vcc   vcc   qe    vss   npn13G2       Nx=8          ; density ratio sets the slope
+
+* dividers, 25 kohm units, low enough that sd settles in 1 ns
+xrss   se    sd    vss   rppd  w=0.5u l=47u                ; se / 2
+xrsg   sd    vss   vss   rppd  w=0.5u l=47u
+xrtv   vcc   td    vss   rppd  w=0.5u l=203.5u             ; 108 kohm, vcc share
+xrtq   qe    td    vss   rppd  w=0.5u l=61.1u              ; 32.5 kohm, diode share
+xrtg   td    vss   vss   rppd  w=0.5u l=47u
+
+* comparator, amp_set high while sd lies above td
+* The pair runs from vcc like the OTA's, since sd and td sit at 0.45 to 0.62 V.
+* The second stage copies the load diode at the pair's half current, so it
+* switches where qb equals qa, that is at zero input.
+xmqt   qt    pbc   vcc   vcc   sg13_lv_pmos  w=8u l=0.5u   ; 20 uA
+xmqa   qa    td    qt    qt    sg13_lv_pmos  w=2u l=0.25u  ; short, gm at 10 uA
+xmqb   qb    sd    qt    qt    sg13_lv_pmos  w=2u l=0.25u
+xmqc   qa    qa    vss   vss   sg13_lv_nmos  w=0.5u l=0.5u ; small, so qb slews within 3 ns
+xmqd   qb    qa    vss   vss   sg13_lv_nmos  w=0.5u l=0.5u
+xmqe   qo    qb    vss   vss   sg13_lv_nmos  w=0.5u l=0.5u ; copy of xmqc
+xmqf   qo    pb    vdd   vdd   sg13_lv_pmos  w=2u l=1u     ; 10 uA, half the tail
+xmis   qob   qo    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u ; minimum inverters to the logic
+xmps   qob   qo    vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
+xmio2  amp_set qob vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmpo2  amp_set qob vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
 
 .ends aac

@@ -80,6 +80,16 @@ TABLES = {
     "trims":      ("trim", "vtail_v"),
 }
 
+# Keys that a fit of an earlier aac block lacks. A fit without them loads, and
+# only the trim search, which needs amp_set, refuses it.
+OPTIONAL_SCALARS = {
+    "amp_target_v":    float,    # amplitude a side at which amp_set switches
+}
+
+OPTIONAL_TABLES = {
+    "amplitudes": ("trim", "amplitude_v"),
+}
+
 MIN_TEMPERATURES = 5
 
 
@@ -88,7 +98,7 @@ def _table(value, name) -> np.ndarray:
         array = np.array(value, dtype=float)
     except (TypeError, ValueError):
         raise ValueError(f"table {name} is not numeric") from None
-    columns = len(TABLES[name])
+    columns = len({**TABLES, **OPTIONAL_TABLES}[name])
     if array.ndim != 2 or array.shape[1] != columns or array.shape[0] < 1:
         raise ValueError(f"table {name} must have rows of {columns} values, got shape {array.shape}")
     if not np.all(np.isfinite(array)):
@@ -123,6 +133,8 @@ class Fit:
     held: np.ndarray
     flags: np.ndarray
     trims: np.ndarray
+    amp_target_v: float | None = None
+    amplitudes: np.ndarray | None = None
     min_temperatures: int = MIN_TEMPERATURES
     _cache: dict = field(default_factory=dict, repr=False, compare=False)
 
@@ -138,6 +150,16 @@ class Fit:
             setattr(self, name, value)
         for name in TABLES:
             setattr(self, name, _table(getattr(self, name), name))
+        if (self.amp_target_v is None) != (self.amplitudes is None):
+            raise ValueError("amp_target_v and [amplitudes] come together or not at all")
+        if self.amplitudes is not None:
+            self.amp_target_v = float(self.amp_target_v)
+            self.amplitudes = _table(self.amplitudes, "amplitudes")
+            if not (math.isfinite(self.amp_target_v) and self.amp_target_v > 0):
+                raise ValueError("amp_target_v must be positive")
+            _increasing(self.amplitudes[:, 0], "amplitude trim codes")
+            if np.any(self.amplitudes[:, 1] <= 0) or np.any(np.diff(self.amplitudes[:, 1]) >= 0):
+                raise ValueError("the amplitude must be positive and fall as the trim code rises")
         if not self.corner:
             raise ValueError("corner is empty")
         if not 1 <= int(self.min_temperatures) <= MIN_TEMPERATURES:
@@ -209,7 +231,12 @@ class Fit:
             value = getattr(self, name)
             text = value if isinstance(value, str) else repr(value)
             lines.append(f"{name:<{width}} = {text}")
-        for name, columns in TABLES.items():
+        for name in OPTIONAL_SCALARS:
+            if getattr(self, name) is not None:
+                lines.append(f"{name:<{width}} = {getattr(self, name)!r}")
+        for name, columns in {**TABLES, **OPTIONAL_TABLES}.items():
+            if getattr(self, name) is None:
+                continue
             lines += ["", f"[{name}]", " ".join(f"{column:>16}" for column in columns)]
             for row in getattr(self, name):
                 lines.append(" ".join(f"{value:>16.10g}" for value in row))
@@ -231,7 +258,7 @@ class Fit:
             where = f"{path}:{number}"
             if line.startswith("[") and line.endswith("]"):
                 current = line[1:-1].strip()
-                if current not in TABLES:
+                if current not in TABLES and current not in OPTIONAL_TABLES:
                     raise ValueError(f"{where}: unknown table [{current}]")
                 if current in tables:
                     raise ValueError(f"{where}: table [{current}] appears twice")
@@ -240,7 +267,7 @@ class Fit:
             if current is None:
                 name, equals, value = line.partition("=")
                 name = name.strip()
-                if not equals or name not in SCALARS:
+                if not equals or name not in SCALARS and name not in OPTIONAL_SCALARS:
                     raise ValueError(f"{where}: not a known 'name = value' line: {raw!r}")
                 if name in values:
                     raise ValueError(f"{where}: {name} given twice")
@@ -248,19 +275,21 @@ class Fit:
                 continue
             words = line.split()
             if tables[current] is None:
-                if tuple(words) != TABLES[current]:
+                columns = {**TABLES, **OPTIONAL_TABLES}[current]
+                if tuple(words) != columns:
                     raise ValueError(f"{where}: table [{current}] must name its columns "
-                                     f"{' '.join(TABLES[current])}")
+                                     f"{' '.join(columns)}")
                 tables[current] = []
                 continue
             try:
                 tables[current].append([float(word) for word in words])
             except ValueError:
                 raise ValueError(f"{where}: not a row of numbers: {raw!r}") from None
-            if len(words) != len(TABLES[current]):
+            if len(words) != len({**TABLES, **OPTIONAL_TABLES}[current]):
                 raise ValueError(f"{where}: {len(words)} values in a row of [{current}]")
         missing = [name for name in SCALARS if name not in values]
         missing += [f"[{name}]" for name in TABLES if not tables.get(name)]
+        missing += [f"[{name}]" for name in OPTIONAL_TABLES if name in tables and not tables[name]]
         if missing:
             raise ValueError(f"{path}: missing {', '.join(missing)}")
         try:
@@ -378,6 +407,12 @@ class Fit:
         base = float(np.interp(temp_c, temps, values))
         codes, tails = self.trims[:, 0], self.trims[:, 1]
         return base + float(np.interp(trim, codes, tails) - np.interp(self.trim, codes, tails))
+
+    def amplitude(self, trim: int) -> float:
+        """Tank amplitude a side of band 16 at vctrl 0.6 V and the bank temperature, by trim code."""
+        if self.amplitudes is None:
+            raise ValueError(f"the fit of {self.corner} has no [amplitudes], so amp_set is unknown")
+        return float(np.interp(trim, self.amplitudes[:, 0], self.amplitudes[:, 1]))
 
     def thresholds(self, temp_c: float) -> tuple:
         temps = self.flags[:, 0]
@@ -501,6 +536,7 @@ class Plant:
         self.vctrl_clamp = None
         self.hold_stuck = False
         self.f_offset_hz = 0.0
+        self.amplitude_offset_v = 0.0
         self.f_ref_hz = F_REF
         self.ref_delay_s = 0.0
 
@@ -546,6 +582,14 @@ class Plant:
     @property
     def amp_hi(self) -> bool:
         return self._flags()[1]
+
+    @property
+    def amp_set(self) -> bool:
+        """Tank above the comparator's target; its temperature drift at a fixed code is left out."""
+        if not (self.bias_en and self.aac_en and self._running):
+            return False
+        amplitude = self.fit.amplitude(self.trim) + self.amplitude_offset_v
+        return amplitude > self.fit.amp_target_v
 
     def _flags(self):
         if not (self.bias_en and self.aac_en):
@@ -807,6 +851,8 @@ class Sequencer:
         self.delta = 0
         self.flags = (False, False)
         self.flags_meta = (False, False)
+        self.set_sync = False
+        self.set_meta = False
         self.difference = 0
         self.reference = 0
         self.locked = False
@@ -825,6 +871,8 @@ class Sequencer:
         self.fbclk_total += self.delta
         self.flags = self.flags_meta
         self.flags_meta = (self.plant.amp_lo, self.plant.amp_hi)
+        self.set_sync = self.set_meta
+        self.set_meta = self.plant.amp_set
         if self.state in ("CLOSE", "LOCKED"):
             self.difference += self.delta - 1
 
@@ -864,19 +912,21 @@ class Sequencer:
                 self.state = "NO_CLOCK"
                 return Start("NO_CLOCK", plant.band, plant.trim, False, self.cycle * self.period)
 
-        # amplitude set point
+        # amplitude set point, successive approximation on amp_set
         self.state = "TRIM"
-        step = TRIM_START // 2
-        while True:
+        base, bit = 0, TRIM_START
+        while bit:
+            plant.trim = base | bit
             self.wait(WINDOW)
-            low, high = self.flags
-            if not low and not high:
-                break
-            if step == 0:
-                self.trim_miss = True
-                break
-            plant.trim = plant.trim + step if high else plant.trim - step
-            step //= 2
+            if self.set_sync:
+                base |= bit
+            bit >>= 1
+        plant.trim = base
+        if base == 0:
+            self.wait(WINDOW)
+            self.trim_miss = not self.set_sync
+        else:
+            self.trim_miss = base == 15
 
         # band search with the pump held
         self.state = "SEARCH"

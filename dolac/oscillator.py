@@ -158,7 +158,7 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
         "xbias bias_en ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias",
         "xcoil tp tn vcc coil",
         "xvco tp tn vctrl b0 b1 b2 b3 b4 vtail vbvar vcc 0 vco",
-        f"xaac tp tn trim0 trim1 trim2 trim3 en {tail_node} amp_lo amp_hi ib_aac vcc vdd 0 aac",
+        f"xaac tp tn trim0 trim1 trim2 trim3 en {tail_node} amp_lo amp_hi amp_set ib_aac vcc vdd 0 aac",
         "",
         "* loads",
         "Vcp_sense ib_cp cp_load 0",

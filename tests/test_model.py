@@ -53,6 +53,8 @@ def synthetic(**changes) -> model.Fit:
         held=[[-40.0, 0.6], [125.0, 0.6]],
         flags=[[-40.0, 0.6, 0.9], [125.0, 0.6, 0.9]],
         trims=[[0, 0.9], [8, 0.8], [15, 0.7]],
+        amplitudes=[[0, 0.42], [8, 0.32], [15, 0.20]],
+        amp_target_v=0.33,
     )
     values.update(changes)
     return model.Fit(**values)
@@ -246,12 +248,54 @@ def test_cold_start_finds_the_band_nearest_the_target():
     assert 30e-6 < start.time_s < 45e-6
 
 
-def test_trim_search_steps_away_from_a_set_flag():
-    fit = synthetic(trims=[[0, 0.95], [8, 0.9], [15, 0.7]],
-                    flags=[[-40.0, 0.6, 0.78], [125.0, 0.6, 0.78]])
-    plant = model.Plant(fit, 27.0)
-    start = model.Sequencer(plant).cold_start()
-    assert (start.state, start.trim, start.trim_miss) == ("LOCKED", 12, False)
+def trim_search(offset):
+    """Cold start with the amplitude table shifted by offset, and every trim code the logic set."""
+    plant = model.Plant(synthetic(), 27.0)
+    plant.amplitude_offset_v = offset
+    sequencer = model.Sequencer(plant)
+    codes, step = [], sequencer.step
+
+    def logged():
+        step()
+        if sequencer.state == "TRIM" and (not codes or codes[-1] != plant.trim):
+            codes.append(plant.trim)
+    sequencer.step = logged
+    return sequencer.cold_start(), codes
+
+
+@pytest.mark.parametrize("offset, path, kept", [
+    (0.0, [8, 4, 6, 7], 7),                # target above code 8
+    (0.05, [8, 12, 10, 11], 10),           # below it
+    (0.0925, [8, 12, 14, 13], 12),
+    (-0.085, [8, 4, 2, 1, 0], 0),          # code 0 reaches it
+])
+def test_trim_search_steps_each_way_to_the_code_above_target(offset, path, kept):
+    start, codes = trim_search(offset)
+    assert codes[:len(path)] == path
+    assert (start.state, start.trim, start.trim_miss) == ("LOCKED", kept, False)
+    fit = synthetic()
+    assert fit.amplitude(kept) + offset > fit.amp_target_v
+    assert kept == 15 or fit.amplitude(kept + 1) + offset <= fit.amp_target_v
+
+
+@pytest.mark.parametrize("offset, path, kept", [
+    (0.2, [8, 12, 14, 15], 15),
+    (-0.2, [8, 4, 2, 1, 0], 0),
+])
+def test_target_that_no_code_reaches_sets_trim_miss(offset, path, kept):
+    start, codes = trim_search(offset)
+    assert codes == path
+    assert (start.trim, start.trim_miss) == (kept, True)
+
+
+def test_fit_without_amplitudes_loads_but_refuses_amp_set():
+    fit = synthetic(amplitudes=None, amp_target_v=None)
+    with pytest.raises(ValueError, match="amplitudes"):
+        fit.amplitude(8)
+    with pytest.raises(ValueError):
+        synthetic(amp_target_v=None)
+    with pytest.raises(ValueError):
+        synthetic(amplitudes=[[0, 0.3], [8, 0.32], [15, 0.2]])
 
 
 @pytest.mark.parametrize("target, band", [(17.5e9, 31), (14.5e9, 0)])
@@ -289,6 +333,9 @@ def test_missing_fit_file_fails(tmp_path):
     lambda text: text[:len(text) // 2],
     lambda text: text.replace("2e-10", "two"),
     lambda text: text.replace("[trims]\n", "[trims]\ntrim vtail_v code\n"),
+    lambda text: text.replace("amp_target_v", "amp_target"),
+    lambda text: text.replace("[amplitudes]", "[amplitude]"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("amp_target")),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("chain_delay_s")),
 ])
 def test_garbled_fit_file_fails(tmp_path, damage):

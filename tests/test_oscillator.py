@@ -16,7 +16,7 @@ xmvn vctrl gn vctrl vss sg13_lv_nmos w=4u l=2u
 xms0 sx0 g0 sy0 vss sg13_lv_nmos w=3u l=0.13u
 xq1 tp bp e vss npn13G2 Nx=4
 .ends vco
-.subckt aac tp tn trim0 trim1 trim2 trim3 en vtail amp_lo amp_hi ibias vcc vdd vss
+.subckt aac tp tn trim0 trim1 trim2 trim3 en vtail amp_lo amp_hi amp_set ibias vcc vdd vss
 xmn0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u
 xcdb dbias vss cap_cmim w=15u l=15u
 .ends aac

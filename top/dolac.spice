@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt dolac ref band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3
-+ hold bias_en aac_en outi_p outi_n outq_p outq_n clk fbclk amp_lo amp_hi
++ hold bias_en aac_en outi_p outi_n outq_p outq_n clk fbclk amp_lo amp_hi amp_set
 + vcc vdd vss
 
 * ============================================================================
@@ -23,7 +23,7 @@ xlpf    vctrl vss                                                    lpf
 * ============================================================================
 xcoil   tp tn vcc                                                    coil
 xvco    tp tn vctrl band0 band1 band2 band3 band4 vtail vbvar vcc vss vco
-xaac    tp tn trim0 trim1 trim2 trim3 aac_en vtail amp_lo amp_hi ib_aac vcc vdd vss  aac
+xaac    tp tn trim0 trim1 trim2 trim3 aac_en vtail amp_lo amp_hi amp_set ib_aac vcc vdd vss aac
 
 * ============================================================================
 * Quadrature divider and outputs

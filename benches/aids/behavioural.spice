@@ -103,10 +103,11 @@ rtp   tp ct 1meg
 rtn   tn ct 1meg
 .ends coil_aid
 
-.subckt aac_aid tp tn trim0 trim1 trim2 trim3 en vtail amp_lo amp_hi ibias vcc vdd vss
+.subckt aac_aid tp tn trim0 trim1 trim2 trim3 en vtail amp_lo amp_hi amp_set ibias vcc vdd vss
 vtail vtail  vss 0.7
 rlo   amp_lo vss 1meg
 rhi   amp_hi vss 1meg
+rset  amp_set vss 1meg
 .ends aac_aid
 
 .subckt obuf_aid inp inn outp outn vb_cml vcc vss
