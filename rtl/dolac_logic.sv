@@ -17,6 +17,7 @@ module dolac_logic (
     // analog side
     input  logic       amp_lo,
     input  logic       amp_hi,
+    input  logic       amp_set,
     output logic       bias_en,
     output logic       aac_en,
     output logic [3:0] trim,
@@ -102,6 +103,19 @@ module dolac_logic (
         end else begin
             flags_meta <= {amp_hi, amp_lo};
             flags      <= flags_meta;
+        end
+    end
+
+    logic set_meta;
+    logic set_sync;
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            set_meta <= 1'b0;
+            set_sync <= 1'b0;
+        end else begin
+            set_meta <= amp_set;
+            set_sync <= set_meta;
         end
     end
 
@@ -204,8 +218,12 @@ module dolac_logic (
                         < ($signed({2'b0, target}) - $signed({1'b0, low_count}));
     assign below_band_0 = (low_band == 5'd0) && (low_count > {1'b0, target});
 
-    logic [2:0] trim_step;
+    // trim search, the trial bit and the code kept after it
+    logic [3:0] trim_bit;
+    logic [3:0] trim_kept;
     logic [2:0] lock_windows;
+
+    assign trim_kept = set_sync ? trim : (trim & ~trim_bit);
 
     // ========================================================================
     // Sequencer
@@ -220,7 +238,7 @@ module dolac_logic (
             flags_last     <= 2'b00;
             flags_moved    <= 1'b0;
             trim           <= TRIM_START;
-            trim_step      <= 3'd4;
+            trim_bit       <= 4'b1000;
             trim_miss      <= 1'b0;
             band           <= BAND_START;
             search_bit     <= 5'b10000;
@@ -241,7 +259,7 @@ module dolac_logic (
             flags_last     <= 2'b00;
             flags_moved    <= 1'b0;
             trim           <= TRIM_START;
-            trim_step      <= 3'd4;
+            trim_bit       <= 4'b1000;
             trim_miss      <= 1'b0;
             band           <= BAND_START;
             search_bit     <= 5'b10000;
@@ -295,23 +313,30 @@ module dolac_logic (
                     end
                 end
 
-                // amplitude set point, binary search from code 8
+                // amplitude set point, successive approximation from code 8
+                // amp_set high keeps the trial bit, since a higher code lowers
+                // the amplitude. Code 0 is never a trial, so it gets a window
+                // of its own when no bit was kept.
                 S_TRIM: begin
                     if (phase == WINDOW_LAST) begin
                         phase <= '0;
-                        if (flags == 2'b00) begin
+                        if (trim_bit == 4'b0000) begin
+                            trim_miss    <= !set_sync;
                             state        <= S_SEARCH;
                             band         <= 5'b10000;
                             window_count <= '0;
-                        end else if (trim_step == 3'd0) begin
-                            trim_miss    <= 1'b1;
-                            state        <= S_SEARCH;
-                            band         <= 5'b10000;
-                            window_count <= '0;
+                        end else if (trim_bit != 4'b0001) begin
+                            trim     <= trim_kept | (trim_bit >> 1);
+                            trim_bit <= trim_bit >> 1;
+                        end else if (trim_kept == 4'd0) begin
+                            trim     <= 4'd0;
+                            trim_bit <= 4'b0000;
                         end else begin
-                            // amp_hi: vtail too high, so a higher code lowers the set point
-                            trim      <= flags[1] ? trim + {1'b0, trim_step} : trim - {1'b0, trim_step};
-                            trim_step <= trim_step >> 1;
+                            trim         <= trim_kept;
+                            trim_miss    <= (trim_kept == 4'd15);
+                            state        <= S_SEARCH;
+                            band         <= 5'b10000;
+                            window_count <= '0;
                         end
                     end else begin
                         phase <= phase + 1'b1;

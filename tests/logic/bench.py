@@ -93,6 +93,7 @@ class Loop:
         self.unknown = []
         self.band_moves = []
         self.released_band = None
+        self.trims = []
         self.restarting = False
         self.pending = []
         self.now = 0
@@ -107,6 +108,7 @@ class Loop:
         dut.wdata.value = 0
         dut.amp_lo.value = 0
         dut.amp_hi.value = 0
+        dut.amp_set.value = 0
         Clock(dut.clk, 8, unit="ns").start()
         cocotb.start_soon(self.run())
         await Timer(200, unit="ns")
@@ -127,6 +129,7 @@ class Loop:
                 self.pending.append((at + FBCLK_HIGH_PS, 0))
             self.dut.amp_lo.value = int(bool(self.plant.amp_lo))
             self.dut.amp_hi.value = int(bool(self.plant.amp_hi))
+            self.dut.amp_set.value = int(bool(self.plant.amp_set))
 
             self.pending.sort()
             while self.pending and self.pending[0][0] < end:
@@ -149,6 +152,8 @@ class Loop:
         plant = self.plant
         plant.band = values.get("band", plant.band)
         plant.trim = values.get("trim", plant.trim)
+        if int(self.dut.state.value) == S_TRIM and (not self.trims or self.trims[-1] != plant.trim):
+            self.trims.append(plant.trim)
         plant.hold = bool(values.get("cp_hold", 1))
         plant.bias_en = bool(values.get("bias_en", 0))
         plant.aac_en = bool(values.get("aac_en", 0))
@@ -321,6 +326,60 @@ async def start_fast_cold(dut):
 @cocotb.test(**CASE_LIMIT)
 async def start_fast_hot(dut):
     await start_case(dut, "fast", 125.0)
+
+
+# ============================================================================
+# Amplitude trim
+# ============================================================================
+
+def shift_between(fit, code):
+    """Offset of the amplitude table that puts the target halfway between code and code + 1."""
+    return fit.amp_target_v - (fit.amplitude(code) + fit.amplitude(code + 1)) / 2
+
+
+async def trim_case(dut, offset, kept, miss):
+    """The search from code 8 with the trim table shifted by offset: every step's sign and the kept code."""
+    loop = Loop(dut, "tt", 27.0)
+    loop.plant.amplitude_offset_v = offset
+    problems = await start_and_lock(loop)
+    fit, trims = loop.fit, loop.trims
+    dut._log.info("offset %.4f V, trim codes %s", offset, trims)
+
+    def above(code):
+        return fit.amplitude(code) + offset > fit.amp_target_v
+
+    if not trims or trims[0] != 8:
+        problems.append(f"the search did not start at code 8 ({trims})")
+    for before, after in zip(trims, trims[1:]):
+        if (after > before) != above(before):
+            problems.append(f"stepped from {before} to {after} with amp_set {int(above(before))}")
+    if loop.values.get("trim") != kept:
+        problems.append(f"kept code {loop.values.get('trim')}, not {kept}")
+    flags = await loop.read(ADDR_FLAGS)
+    if flags < 0 or bool(flags & 0x10) != miss:
+        problems.append(f"trim_miss reads {flags >> 4 & 1}, expected {int(miss)}")
+    finish(loop, problems)
+
+
+@cocotb.test(**CASE_LIMIT)
+async def trim_steps_up(dut):
+    """Tank above target at code 8 (a fast process): the search rises to code 12."""
+    fit = Fit.load(CASES / "model_tt.txt")
+    await trim_case(dut, shift_between(fit, 12), 12, False)
+
+
+@cocotb.test(**CASE_LIMIT)
+async def trim_steps_down(dut):
+    """Tank below target at code 8 (a slow process): the search falls to code 3."""
+    fit = Fit.load(CASES / "model_tt.txt")
+    await trim_case(dut, shift_between(fit, 3), 3, False)
+
+
+@cocotb.test(**CASE_LIMIT)
+async def trim_miss_below_code_0(dut):
+    """Target above the amplitude of code 0: code 0 is kept with trim_miss, and the loop still locks."""
+    fit = Fit.load(CASES / "model_tt.txt")
+    await trim_case(dut, fit.amp_target_v - fit.amplitude(0) - 0.02, 0, True)
 
 
 # ============================================================================

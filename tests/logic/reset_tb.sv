@@ -18,6 +18,7 @@ module reset_tb;
     logic [7:0] rdata;
     logic       amp_lo;
     logic       amp_hi;
+    logic       amp_set;
     logic       bias_en;
     logic       aac_en;
     logic [3:0] trim;
@@ -80,6 +81,7 @@ module reset_tb;
         wdata        = 8'h00;
         amp_lo       = 1'b0;
         amp_hi       = 1'b0;
+        amp_set      = 1'b0;
 
         #1 watching = 1'b1;
         expect_reset_values("at power-up");
@@ -109,6 +111,9 @@ module reset_tb;
                     #700 amp_hi = ~amp_hi;
                     #300 amp_lo = ~amp_lo;
                 end
+            end
+            begin : set_moving
+                forever #500 amp_set = ~amp_set;
             end
             begin : reads
                 sel = 1'b1;
