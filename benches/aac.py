@@ -15,7 +15,6 @@ from dolac import measure, oscillator, spice  # noqa: E402
 
 BAND        = 16
 VCTRL       = 0.6
-TRIMS       = (0, 15)
 COLD, HOT   = -40, 125
 SETTLE_RUN  = 50e-9
 ENABLE_AT   = 2e-9
@@ -23,7 +22,7 @@ TOLERANCE   = 0.05
 RETUNE      = 0.003
 DEAD        = 0.05
 WORKERS     = 5
-DETECTOR    = ["v(xaac.de)", "v(xaac.re)"]
+DETECTOR    = ["v(xaac.de)", "v(xaac.re)", "v(amp_set)"]
 SENSES      = ["i(vaac_vcc)", "i(vaac_vdd)", "i(vaac_ib)"]
 PRESET      = {"tt": 0.83, "slow": 0.90, "fast": 0.77}
 
@@ -70,6 +69,7 @@ def run_point(corner, code, temp, preset, name) -> dict:
         "vtail_moved":   float(vtail[-1] - vtail[0]),
         "amp_lo":        low,
         "amp_hi":        high,
+        "amp_set":       int(result["v(amp_set)"][-1] > corner.vdd / 2),
         "detector":      float(np.min(result["v(xaac.de)"][chosen])),
         "replica":       float(np.min(result["v(xaac.re)"][chosen])),
         "power":         oscillator_power,
@@ -79,7 +79,7 @@ def run_point(corner, code, temp, preset, name) -> dict:
     }
 
 
-def operate(code, temp, preset, retune=True, corner_=None) -> dict:
+def operate(code, temp, preset, retune=True, corner_=None, suffix="") -> dict:
     """The loop at one code and temperature, run again from its own end when the preset was far off.
 
     The amplitude loop takes longer than one run to pull vtail in from a distant
@@ -88,7 +88,7 @@ def operate(code, temp, preset, retune=True, corner_=None) -> dict:
     that has stopped is not run again.
     """
     corner_ = corner_ or spice.corner()
-    label = f"aac_t{code:02d}_{temp:+.0f}C"
+    label = f"aac_t{code:02d}_{temp:+.0f}C{suffix}"
     found = run_point(corner_, code, temp, preset, label)
     if retune and not stopped(found) and abs(found["vtail_moved"]) > RETUNE:
         found = run_point(corner_, code, temp, found["vtail_end"], label + "_again")
@@ -104,21 +104,41 @@ def stopped(state) -> bool:
 
 
 def search(temp, preset, corner_=None) -> list:
-    """The TRIM state's binary search at temp; every visited state in order, the last one kept.
+    """The TRIM state's successive approximation at temp; every visited state in order, the kept one last.
 
-    A stopped tank ends the search at that code. The logic enters TRIM only
-    after it has counted fbclk in range, so with no tank it times out in AMP
-    and never steps the code.
+    Each trial sets the next bit below the kept ones, from code 8 down to
+    code 1, and keeps it while amp_set reads the tank above its target. When
+    no trial keeps a bit, code 0 is run as the logic runs its last window. A
+    stopped tank ends the search at that code, because the logic enters TRIM
+    only after it has counted fbclk in range. Trials are single runs, and only
+    the kept code is run again under the retune rule.
     """
-    code, step, visited = oscillator.TRIM_DEFAULT, oscillator.TRIM_DEFAULT // 2, []
-    while True:
-        state = operate(code, temp, preset, corner_=corner_)
+    base, bit, visited, kept = 0, oscillator.TRIM_DEFAULT, [], None
+    while bit:
+        state = operate(base | bit, temp, preset, retune=False, corner_=corner_)
         visited.append(state)
-        if regulates(state) or stopped(state) or step == 0:
+        if stopped(state):
             return visited
         preset = state["vtail_end"]
-        code = code + step if state["amp_hi"] else code - step
-        step //= 2
+        if state["amp_set"]:
+            base, kept = base | bit, state
+        bit >>= 1
+    if kept is None:
+        kept = operate(0, temp, preset, retune=False, corner_=corner_)
+        visited.append(kept)
+        if stopped(kept):
+            return visited
+    if abs(kept["vtail_moved"]) > RETUNE:
+        kept = operate(kept["code"], temp, kept["vtail_end"], retune=False, corner_=corner_,
+                       suffix="_again")
+    visited.append(kept)
+    return visited
+
+
+def missed(state) -> int:
+    """1 when the kept code is an end code whose amp_set says no code reaches the target."""
+    return int(state["code"] == 15 and state["amp_set"] == 1
+               or state["code"] == 0 and state["amp_set"] == 0)
 
 
 # ============================================================================
@@ -132,7 +152,7 @@ def rest_deck(temp, tail) -> str:
             "Vvcc vcc 0 {vcc}\nVvdd vdd 0 {vdd}\nVen en 0 {vdd}\nVbias_en bias_en 0 {vdd}\n"
             f"{bits}\n"
             "xbias bias_en ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias\n"
-            f"xaac vcc vcc trim0 trim1 trim2 trim3 en {tail} amp_lo amp_hi ib_aac vcc vdd 0 aac\n")
+            f"xaac vcc vcc trim0 trim1 trim2 trim3 en {tail} amp_lo amp_hi amp_set ib_aac vcc vdd 0 aac\n")
 
 
 def ceiling(corner, temp) -> float:
@@ -215,9 +235,8 @@ def loop(corner):
     # one search a temperature, because slow and fast sit at an end of the range
     temps = list(dict.fromkeys([nominal, COLD, HOT]))
     jobs = [(("search", temp, preset), {}) for temp in temps]
-    jobs += [(("operate", code, nominal, preset, False), {}) for code in TRIMS]
     done = spice.pool(task, jobs, corner_=corner, workers=WORKERS)
-    paths, by_code = dict(zip(temps, done)), done[len(temps):]
+    paths = dict(zip(temps, done))
     at_nominal, cold_path, hot_path = paths[nominal], paths[COLD], paths[HOT]
 
     middle, cold, hot = at_nominal[0], cold_path[-1], hot_path[-1]
@@ -232,12 +251,13 @@ def loop(corner):
         cold_at_hot, hot_at_cold = hot, cold
 
     figures = {}
-    for state in [by_code[0], middle, by_code[1]]:
+    for state in sorted({s["code"]: s for s in at_nominal[:-1]}.values(), key=lambda s: s["code"]):
         tag = f"t{state['code']:02d}"
         figures[f"amplitude_{tag}_v"] = state["amplitude"]
         figures[f"vtail_{tag}_v"] = state["vtail"]
         figures[f"amp_lo_{tag}"] = state["amp_lo"]
         figures[f"amp_hi_{tag}"] = state["amp_hi"]
+        figures[f"amp_set_{tag}"] = state["amp_set"]
     figures["power_mw"] = middle["power"] * 1e3
     figures["aac_power_mw"] = middle["aac_power"] * 1e3
     figures["vcc_current_ma"] = middle["vcc_current"] * 1e3
@@ -256,7 +276,7 @@ def loop(corner):
         margin.append(top - high)
 
     window = [state["amplitude"] for _, state in ends.values()]
-    states = by_code + at_nominal + cold_path + hot_path + crossed
+    states = at_nominal + cold_path + hot_path + crossed
     figures.update({
         "amplitude_min_v":           min(window),
         "amplitude_max_v":           max(window),
@@ -271,6 +291,9 @@ def loop(corner):
         "rep_emitter_cold_v":        cold["replica"],
         "det_emitter_hot_v":         hot["detector"],
         "rep_emitter_hot_v":         hot["replica"],
+        "trim_miss_nominal":         missed(found),
+        "trim_miss_cold":            missed(cold),
+        "trim_miss_hot":             missed(hot),
         "trim_cold":                 cold["code"],
         "trim_cold_clear":           int(regulates(cold)),
         "trim_hot":                  hot["code"],

@@ -11,9 +11,9 @@ from benchload import load_bench
 aac = load_bench("aac")
 
 
-def state(code, amplitude=0.32, low=0, high=0, moved=0.0, end=0.78):
+def state(code, amplitude=0.32, low=0, high=0, moved=0.0, end=0.78, above=0):
     return {"code": code, "amplitude": amplitude, "amp_lo": low, "amp_hi": high,
-            "vtail_moved": moved, "vtail_end": end}
+            "amp_set": above, "vtail_moved": moved, "vtail_end": end}
 
 
 class FakeLoop:
@@ -22,8 +22,8 @@ class FakeLoop:
     def __init__(self, table):
         self.table, self.log = table, []
 
-    def operate(self, code, temp, preset, retune=True, corner_=None):
-        self.log.append((code, preset))
+    def operate(self, code, temp, preset, retune=True, corner_=None, suffix=""):
+        self.log.append((code, preset, suffix))
         return self.table[code]
 
 
@@ -40,26 +40,64 @@ def loop(monkeypatch):
 # Search path
 # ============================================================================
 
-def test_regulating_tank_keeps_the_first_code(loop):
-    fake = loop({8: state(8)})
-    visited = aac.search(27, 0.83)
-    assert [s["code"] for s in visited] == [8]
-    assert fake.log == [(8, 0.83)]
+def table(target, moved=0.0):
+    """States of every code for a tank whose amplitude falls 15 mV a code, amp_set above target."""
+    return {code: state(code, amplitude=0.44 - 0.015 * code, end=0.70 + code / 100,
+                        above=int(0.44 - 0.015 * code > target), moved=moved)
+            for code in range(16)}
 
 
-def test_amp_hi_steps_up_and_amp_lo_steps_down(loop):
-    fake = loop({8: state(8, high=1, end=0.95),
-                 12: state(12, low=1, end=0.61),
-                 10: state(10, end=0.77)})
+def codes(visited):
+    return [s["code"] for s in visited]
+
+
+def test_target_above_the_start_steps_down_to_its_code(loop):
+    fake = loop(table(0.36))
     visited = aac.search(27, 0.83)
-    assert [s["code"] for s in visited] == [8, 12, 10]
-    assert [preset for _, preset in fake.log] == [0.83, 0.95, 0.61]
+    assert codes(visited) == [8, 4, 6, 5, 5]
+    assert [preset for _, preset, _ in fake.log] == pytest.approx([0.83, 0.78, 0.74, 0.76])
+    assert aac.missed(visited[-1]) == 0
+
+
+def test_target_below_the_start_steps_up_to_its_code(loop):
+    loop(table(0.26))
+    visited = aac.search(27, 0.83)
+    assert codes(visited) == [8, 12, 10, 11, 11]
+    assert visited[-1]["amp_set"] == 1 and visited[-1]["amplitude"] > 0.26
+
+
+def test_every_code_is_reached(loop):
+    for kept in range(16):
+        loop(table(0.44 - 0.015 * kept - 0.005))
+        assert codes(aac.search(27, 0.83))[-1] == kept
+
+
+def test_code_zero_gets_its_own_window_and_misses_a_high_target(loop):
+    fake = loop(table(0.50))
+    visited = aac.search(27, 0.83)
+    assert codes(visited) == [8, 4, 2, 1, 0, 0]
+    assert [code for code, _, _ in fake.log] == [8, 4, 2, 1, 0]
+    assert aac.missed(visited[-1]) == 1
+
+
+def test_target_below_code_15_misses(loop):
+    loop(table(0.10))
+    visited = aac.search(27, 0.83)
+    assert codes(visited) == [8, 12, 14, 15, 15]
+    assert aac.missed(visited[-1]) == 1
+
+
+def test_moving_kept_code_is_run_again_from_its_end(loop):
+    fake = loop(table(0.36, moved=0.01))
+    visited = aac.search(27, 0.83)
+    assert fake.log[-1] == (5, pytest.approx(0.75), "_again")
+    assert len(fake.log) == 5 and codes(visited)[-1] == 5
 
 
 def test_stopped_tank_ends_the_search_where_it_stopped(loop):
     fake = loop({8: state(8, amplitude=0.0008, low=1, end=0.18)})
     visited = aac.search(27, 0.83)
-    assert [s["code"] for s in visited] == [8]
+    assert codes(visited) == [8]
     assert len(fake.log) == 1
 
 
@@ -67,14 +105,7 @@ def test_tank_that_stops_on_the_way_ends_there(loop):
     loop({8: state(8, low=1, end=0.70),
           4: state(4, amplitude=0.01, low=1, end=0.20)})
     visited = aac.search(125, 0.90)
-    assert [s["code"] for s in visited] == [8, 4]
-
-
-def test_live_tank_that_never_clears_walks_every_step(loop):
-    fake = loop({code: state(code, low=1) for code in (8, 4, 2, 1)})
-    visited = aac.search(-40, 0.83)
-    assert [s["code"] for s in visited] == [8, 4, 2, 1]
-    assert len(fake.log) == 4
+    assert codes(visited) == [8, 4]
 
 
 def test_amplitude_at_dead_or_garbled_counts_as_stopped():
