@@ -673,6 +673,8 @@ def build_fit(found: dict, bank_temp: float, trim: int,
     for args, run in sorted(found["curve_run"], key=lambda item: (item[0][0], item[0][1])):
         if len(run["rows"]) == 1:
             trims.append((args[3], run["rows"][0]["vtail"]))
+            # the chain run steps vctrl and its amplitude is still moving, so only
+            # these single-point runs give the amplitude table
             amplitudes.append((args[3], run["rows"][0]["amplitude"], run["rows"][0]["comparator"]))
             time, vtail = run["tail"]
             try:
@@ -700,9 +702,6 @@ def build_fit(found: dict, bank_temp: float, trim: int,
             chain = run
             trims.append((trim, float(np.interp(0.6, [r["vctrl"] for r in run["rows"]],
                                                 [r["vtail"] for r in run["rows"]]))))
-            amplitudes.append((trim, *(float(np.interp(0.6, [r["vctrl"] for r in run["rows"]],
-                                                       [r[key] for r in run["rows"]]))
-                                       for key in ("amplitude", "comparator"))))
     if not constants:
         raise spice.SpiceError("no trim run shows the amplitude loop settling")
     figures["curve_points_dropped"] = len(dropped)

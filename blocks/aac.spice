@@ -118,29 +118,31 @@ xmpo   amp_lo flb  vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
 * Set-point comparator
 * ============================================================================
 
-* amp_set compares the tank with a target that moves with neither process nor
-* temperature. A second detector sits DC-coupled on tp and tn, so no coupling
+* amp_set compares the tank with a target that only current and resistor
+* ratios set. A second detector sits DC-coupled on tp and tn, so no coupling
 * ratio and no bias divider lies between the tank and amp_set, and its emitter
-* (se) sits one Vbe below the single-ended peak. The reference diode (qe) sits
-* one Vbe below vcc at about a fifth of the detector's current density, and
-* td takes 0.231 of its share from vcc, so vcc cancels. The target peak is
-* then 0.231 Vbe plus V_T ln 5.5 plus the detector's own rectification
-* offset, and these terms cancel over temperature. Only current and resistor
-* ratios set it. The single-ended peak is about 0.82 of the amplitude a side,
-* because the tank's common mode dips at twice the tank frequency.
+* (se) sits one Vbe below the single-ended peak. The reference diodes (qe) sit
+* one Vbe below vcc at about a sixteenth of the detector's current density,
+* and td takes 0.198 of its share from vcc, so vcc cancels. The target peak is
+* then 0.198 Vbe plus V_T ln 16 plus the detector's own rectification offset,
+* and these terms nearly cancel over temperature. The single-ended peak is
+* about 0.82 of the amplitude a side, because the tank's common mode dips at
+* twice the tank frequency.
 xmes   ns    en    vss   vss   sg13_lv_nmos  w=2u l=0.13u  ; off with en, 20 mV at 50 uA
 xmsd   se    ibias ns    vss   sg13_lv_nmos  w=2u l=1u     ; 20 uA, detector
 xmsq   qe    ibias ns    vss   sg13_lv_nmos  w=2u l=1u     ; 20 uA, reference diodes
 xqsp   vcc   tp    se    vss   npn13G2       Nx=1          ; smallest, under 10 fF on each tank side
 xqsn   vcc   tn    se    vss   npn13G2       Nx=1
 xcse   se    vss   cap_cmim    w=12u l=12u                 ; 0.2 pF, 5 mV ripple at 32 GHz
-xqsr   vcc   vcc   qe    vss   npn13G2       Nx=8          ; density ratio sets the slope
+xqsr1  vcc   vcc   qe    vss   npn13G2       Nx=8          ; three, density ratio sets the slope
+xqsr2  vcc   vcc   qe    vss   npn13G2       Nx=8
+xqsr3  vcc   vcc   qe    vss   npn13G2       Nx=8
 
 * dividers, 25 kohm units, low enough that sd settles in 1 ns
 xrss   se    sd    vss   rppd  w=0.5u l=47u                ; se / 2
 xrsg   sd    vss   vss   rppd  w=0.5u l=47u
-xrtv   vcc   td    vss   rppd  w=0.5u l=203.5u             ; 108 kohm, vcc share
-xrtq   qe    td    vss   rppd  w=0.5u l=61.1u              ; 32.5 kohm, diode share
+xrtv   vcc   td    vss   rppd  w=0.5u l=237.4u             ; 126 kohm, vcc share
+xrtq   qe    td    vss   rppd  w=0.5u l=58.6u              ; 31.2 kohm, diode share
 xrtg   td    vss   vss   rppd  w=0.5u l=47u
 
 * comparator, amp_set high while sd lies above td

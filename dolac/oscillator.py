@@ -433,7 +433,11 @@ def flags(result, corner_: spice.Corner) -> tuple:
 
 def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
                 save=(), corner_: spice.Corner | None = None, **options):
-    """Binary search on trim as the TRIM state runs it, until amp_lo = amp_hi = 0.
+    """Binary search on trim by the range flags, until amp_lo = amp_hi = 0.
+
+    This is the search of the earlier TRIM state, which the stress testbench
+    keeps. It ends at code 8 wherever both flags are clear there. The TRIM state
+    now searches on amp_set (the aac testbench's search).
 
     A higher code lowers the amplitude set point and so vtail. Returns the code,
     its Point and its run; raises when no code clears both flags. options go to
