@@ -94,3 +94,8 @@ varactor bias nodes, which it leaves at rest, jump as the tank starts and pull
 the loop for several ns. A preset start also needs those nodes from an
 earlier run, as the tuning testbench presets them, before it can replace the
 present timing.
+
+The runs at trim 0 and 15 were later dropped, when the TRIM search became a
+successive approximation that visits four or five codes at each temperature.
+Its visits at the corner give the amplitude against trim, and the note on the
+trim decision gives the testbench's CPU time since.

@@ -34,3 +34,7 @@ The OTA was later rebuilt with its output mirrors on vdd, which moved the
 highest vtail it can drive up to about 1.10 V at slow and 125 C. The amp_hi
 degeneration is now 40 kohm, and the thresholds are given in the note on the
 amplitude set point.
+
+The TRIM state no longer reads the flags. It searches the code on amp_set,
+which compares the tank amplitude with a flat target (see the note on the trim
+decision), and amp_lo and amp_hi remain as alarms on vtail.

@@ -49,8 +49,11 @@ below that ceiling. amp_hi was moved up with a 40 kohm degeneration and
 switches at 1.02 V at slow and 125 C, below the 1.06 V ceiling there.
 
 The aac testbench prints the window. The table gives its figures at trim 8,
-which the TRIM search kept at every temperature (schematic, aac testbench,
-runs build/helpers/aac/runs/aac_tt2, aac_slow and aac_fast).
+which the TRIM search of that time kept at every temperature, because it
+stepped only on amp_lo and amp_hi and neither was ever set (schematic, aac
+testbench, runs build/helpers/aac/runs/aac_tt2, aac_slow and aac_fast). The
+search now reads amp_set, and the note on the trim decision gives the codes
+it keeps and their amplitudes.
 
 ==========  ===================  ===================  ================  =========
 corner      amplitude, -40 C,    vtail, -40 C,        ceiling, 125 C    settle

@@ -62,3 +62,8 @@ at -40 C at the slow corner.
 The figures above belong to the earlier loop, whose set point moved with
 temperature. The note on the amplitude set point gives the trim codes and vtail
 at both ends for the present blocks.
+
+The search described above stepped on amp_lo and amp_hi. It has been replaced
+by a successive approximation on amp_set, and the rows trim_cold_to_hot and
+trim_hot_to_cold now carry the codes that it keeps at -40 and 125 C across,
+as given in the note on the trim decision.

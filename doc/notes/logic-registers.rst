@@ -32,6 +32,7 @@ wdata[7:0]  in                   write data
 rdata[7:0]  out          0       read data, 0 while sel is low
 amp_lo      in                   amplitude loop near the bottom of its range
 amp_hi      in                   amplitude loop near the top of its range
+amp_set     in                   tank amplitude above the set-point comparator's target
 bias_en     out          0       bias block enable
 aac_en      out          0       amplitude loop and oscillator enable
 trim[3:0]   out          8       amplitude set-point code
@@ -43,7 +44,8 @@ no_band     out          0       the target lies beyond band 0 or band 31
 no_clock    out          0       no fbclk within 50 us of aac_en
 ==========  ===========  ======  ===================================================
 
-amp_lo and amp_hi are synchronised by two flip-flops. The register port
+amp_lo, amp_hi and amp_set are synchronised by two flip-flops. amp_lo and
+amp_hi are alarms, and only AMP reads them, for their stability. The register port
 leaves reset two clk cycles after rst_n rises, and a write in those cycles is
 lost.
 
@@ -60,8 +62,8 @@ BIAS        0      bias_en, cp_hold                            125 cycles (1 us)
 AMP         1      bias_en, aac_en, cp_hold                    a 128-cycle window counts 112 to 144 fbclk
                                                                edges with amp_lo and amp_hi unchanged, or
                                                                6250 cycles (50 us) pass, to NO_CLOCK
-TRIM        2      as AMP, trim searched                       amp_lo = amp_hi = 0 at the end of a 128-cycle
-                                                               window, or the search runs out of codes
+TRIM        2      as AMP, trim searched                       four 128-cycle windows, five when no trial
+                                                               bit is kept
 SEARCH      3      as AMP, band searched                       the nearer band of the pair across the target
                                                                is chosen, or the target lies beyond band 0 or
                                                                band 31, to NO_BAND
@@ -71,10 +73,13 @@ NO_BAND     6      as AMP, no_band                             restart or reset 
 NO_CLOCK    7      as AMP, no_clock                            restart or reset only
 ==========  =====  ==========================================  ===============================================
 
-The trim search starts at code 8 with a step of 4, which halves after every
-window. amp_hi raises the code, because a higher code lowers the amplitude set
-point and so vtail, and amp_lo lowers it. When the step has reached zero and a
-flag is still set, the last code is kept and trim_miss is set.
+The trim search is a successive approximation over codes 0 to 15. It tries
+code 8, then sets each lower bit in turn, and it keeps a trial bit when amp_set
+reads high at the end of its window, because a higher code lowers the
+amplitude. The kept code is the highest whose amplitude lies above the target.
+Code 0 is never a trial, so when no bit is kept, code 0 gets one more window.
+trim_miss is set when the kept code is 15 with amp_set high, or 0 with amp_set
+low, since no code reaches the target then.
 
 The band search holds the pump and counts fbclk over a 512-cycle window after
 64 cycles of settling, so one count is 31.25 MHz at the oscillator and the
