@@ -56,6 +56,10 @@ The table below lists them.
      - vtail at trim 0, 8 and 15, the range flags' thresholds over temperature
        with the tank at rest, and vtail's settling after the preset start
      - amp_lo and amp_hi at every trim code and temperature
+   * - Set-point comparator
+     - Tank amplitude and the comparator's input difference in the runs at
+       trim 0 and 15, and the amplitude at which that difference is zero
+     - amp_set at every trim code
 
 2. Oscillator runs
 ------------------
@@ -121,5 +125,8 @@ lowest phase margin.
   as constant over temperature.
 * The amplitude loop is a first-order lag of vtail toward a value linear in
   trim between codes 0, 8 and 15, with the measured time constant.
+* amp_set compares an amplitude linear in trim between codes 0 and 15 with the
+  target, at the bank temperature only, and leaves out the comparator's offset.
+  At tt this keeps code 8 where the aac testbench keeps code 7.
 * The oscillator starts at full amplitude when aac_en rises (plus any start
   delay a testbench sets), and its phase noise is not modelled.
