@@ -162,6 +162,15 @@ project, aac testbench, tt, schematic) still misses amplitude_window_low, with
 is highest and the new detector's emitter sits highest, gave an LV peak of
 1.296 V, set by the varactor as before (schematic, run build/trim/stress-fast).
 
+The new detector's bases add capacitance to the tank. At tt, 27 C and code 8
+the tank runs at 15.995 GHz against 16.058 GHz before (aac testbench runs
+above). At slow, the tuning testbench gave band_low 14.03 GHz, band_high
+16.74 GHz and band_overlap 72.4 %, and the drift testbench 41.7 ppm/C with the
+loop active and 41.9 ppm/C with the tail frozen (schematic, runs
+build/trim/tuning-slow and drift-slow), against 14.09 GHz, 16.82 GHz, 72.2 %
+and 41.6 ppm/C in the sign-off run listed in the design review. Neither was
+run at tt or fast.
+
 No search ended in trim_miss, and the codes kept at -40 C and at 125 C keep
 both flags clear at the other end at every corner (trim_cold_to_hot and
 trim_hot_to_cold).
