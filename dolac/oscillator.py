@@ -158,7 +158,7 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
         "xbias bias_en ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias",
         "xcoil tp tn vcc coil",
         "xvco tp tn vctrl b0 b1 b2 b3 b4 vtail vbvar vcc 0 vco",
-        f"xaac tp tn trim0 trim1 trim2 trim3 en {tail_node} amp_lo amp_hi ib_aac vcc vdd 0 aac",
+        f"xaac tp tn trim0 trim1 trim2 trim3 en {tail_node} amp_lo amp_hi amp_set ib_aac vcc vdd 0 aac",
         "",
         "* loads",
         "Vcp_sense ib_cp cp_load 0",
@@ -433,7 +433,11 @@ def flags(result, corner_: spice.Corner) -> tuple:
 
 def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
                 save=(), corner_: spice.Corner | None = None, **options):
-    """Binary search on trim as the TRIM state runs it, until amp_lo = amp_hi = 0.
+    """Binary search on trim by the range flags, until amp_lo = amp_hi = 0.
+
+    This is the search of the earlier TRIM state, which the stress testbench
+    keeps. It ends at code 8 wherever both flags are clear there. The TRIM state
+    now searches on amp_set (the aac testbench's search).
 
     A higher code lowers the amplitude set point and so vtail. Returns the code,
     its Point and its run; raises when no code clears both flags. options go to
