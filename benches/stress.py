@@ -56,7 +56,9 @@ def main():
     nodes = list(oscillator.preset_nodes(corner))
     timing = {"settle": TRIM_SETTLE, "dwell": TRIM_DWELL, "measure_time": TRIM_DWELL}
 
-    # trim at this temperature, as the start-up sequence would set it
+    # trim by the range flags, which keeps code 8 wherever both are clear
+    # The start-up sequence keeps the code of its amp_set search (5 to 10 over the
+    # corners and ends, aac bench), which this bench does not run yet.
     try:
         trim, middle, result = oscillator.trim_search(TRIM_BAND, TRIM_VCTRL, save=nodes,
                                                       corner_=corner, **timing)
