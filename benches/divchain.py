@@ -57,13 +57,14 @@ NODESET = """
 CML = ("xdivq", "xdiv2a", "xdiv2b", "xobuf_i", "xobuf_q")
 CMOS = ("xconv", "xfbdiv", "xcountdiv")
 SUPPLIES = ("vvcc_divq", "vvcc_div2", "vvcc_obuf", "vvdd_conv", "vvdd_div", "vvdd_load")
-# The converter's coupling caps and the tspc4 supply take 1 to 2 ns to settle,
-# and until then tspc4 drops clock edges near fmax. Search runs start them at
-# their running values, and the dynamic nodes of tspc4 in a state it passes
-# through with its clock low.
+# The converter's coupling caps take 1 to 2 ns to settle, and until then tspc4
+# drops clock edges near fmax. Search runs start them at their running values,
+# and the dynamic nodes of tspc4 in a state it passes through with its clock
+# low. The tspc4 rail is left to its regulator, because a rail held at a
+# running value while the operating point is solved puts the regulator's
+# amplifier at one end of its range.
 LEVELS = ("bp", "bn", "xconv.gp", "xconv.gn", "xconv.md", "xconv.mo", "xconv.h", "xconv.d")
-SUPPLY = "xfbdiv.vi"
-STATES = tuple(f"xfbdiv.{node}" for node in ("a1", "x1", "b1", "y1", "q1", "z1", "c2",
+STATES = tuple(f"xfbdiv.{node}" for node in ("ckb", "ck1", "a1", "x1", "b1", "y1", "q1", "z1", "c2",
                                              "a2", "x2", "b2", "y2", "q2", "z2"))
 TRACE = ["cp", "cn", "ip", "in", "ap", "an", "bp", "bn", "ck", "xfbdiv.c2", "fb", "vb_cml"]
 
@@ -322,14 +323,14 @@ def chip_levels(corner_=None):
 
 def start_values(corner_):
     """Running levels of the converter and tspc4 at 16 GHz, and a tspc4 state with its clock low."""
-    save = [f"v({node})" for node in LEVELS + STATES + (SUPPLY, "ck", "fb")]
+    save = [f"v({node})" for node in LEVELS + STATES + ("ck", "fb")]
     result = simulate("divchain_preset", BOTTOM, ROW_PEAK, save, corner_, SEARCH_POINTS,
                       stop=PRESET_STOP)
     t = result["time"]
     half = corner_.vdd / 2
     late = t >= t[-1] - PRESET_LATE
     levels = {node: float(np.trapezoid(result[f"v({node})"][late], t[late]) / PRESET_LATE)
-              for node in LEVELS + (SUPPLY,)}
+              for node in LEVELS}
 
     # middle of the last clock-low phase with fb low
     ck, fb = result["v(ck)"], result["v(fb)"]
@@ -345,16 +346,7 @@ def start_values(corner_):
             break
     else:
         raise spice.SpiceError("no clock-low phase with fb low in the preset run")
-    levels["rest"] = float(result[f"v({SUPPLY})"][0])
     return levels
-
-
-def preset_at(values, frequency):
-    """Start values at frequency, with the tspc4 supply drop scaled to the clock rate."""
-    preset = {node: value for node, value in values.items() if node != "rest"}
-    drop = values["rest"] - values[SUPPLY]
-    preset[SUPPLY] = values["rest"] - drop * frequency / BOTTOM
-    return preset
 
 
 class Search:
@@ -366,7 +358,7 @@ class Search:
         self.log = []
 
     def passes(self, frequency):
-        preset = preset_at(self.start, frequency) if self.start else None
+        preset = dict(self.start) if self.start else None
         result = simulate(f"divchain_{self.label}_{frequency / 1e6:.0f}mhz", frequency,
                           self.peak_of(frequency), ["v(cp)", "v(cn)", "v(fb)"], self.corner,
                           SEARCH_POINTS, preset=preset)

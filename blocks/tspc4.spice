@@ -5,16 +5,53 @@
 .subckt tspc4 clk out vdd vss
 
 * ============================================================================
-* Local supply
+* Local rail
 * ============================================================================
 
-* The stages run from 0.9 vdd. Clock feedthrough moves the dynamic and stack
-* nodes 0.1 to 0.2 V past their rails, which at full vdd put up to 1.5 V across
-* a device at the fast corner. The divider draws about twice the switching
-* current at 2 GHz, so the level moves by under 50 mV with the clock rate.
-xr_top    vdd     vi      vss  rppd  w=1u    l=4.2u  b=0     ; 1.1 kohm
-xr_bot    vi      vss     vss  rppd  w=0.5u  l=19u   b=0     ; 9.9 kohm, about 110 uA
-xc_vi     vi      vss     cap_cmim  w=26u l=26u              ; 1 pF, holds the clock-edge charge to 25 mV
+* The stages run from a regulated rail of about 1.12 V at tt, set by the
+* zero-temperature-coefficient gate voltage of xmref and the sense divider. It
+* sits near 1.03 V at fast and follows vdd, less about 20 mV, at slow, where
+* the setpoint lies above vdd. A rail that is a fixed fraction of vdd put
+* 1.38 V across xmp1c at fast with the clock at vdd.
+
+* reference
+xrref     rail    vref    vss  rppd  w=0.5u  l=119u  b=0     ; 60 kohm, 10 uA
+xmref     vref    vref    vss  vss   sg13_lv_nmos  w=1u    l=1u      ; near its ZTC current at 10 uA
+
+* sense divider
+xrsa      rail    sense   vss  rhigh w=0.5u  l=46u   b=0     ; 125 kohm
+xrsb      sense   vss     vss  rhigh w=0.5u  l=45u   b=0     ; 122 kohm, rail 2.02 vref
+
+* error amplifier
+xmtail    tail    vref    vss  vss   sg13_lv_nmos  w=0.5u  l=1u      ; 5 uA
+xmsense   mirror  sense   tail vss   sg13_lv_nmos  w=4u    l=1u      ; weak inversion, inputs near 0.5 V
+xmrefin   drive   vref    tail vss   sg13_lv_nmos  w=4u    l=1u
+xmload    mirror  mirror  vdd  vdd   sg13_lv_pmos  w=2u    l=1u
+xmout     drive   mirror  vdd  vdd   sg13_lv_pmos  w=2u    l=1u
+
+* start-up
+* The reference is fed from the rail, so nothing flows at power-up. A weak
+* current from vdd into vref starts the amplifier with drive low.
+xmstart   vref    vss     vdd  vdd   sg13_lv_pmos  w=0.15u l=10u     ; about 0.5 uA
+
+* pass device
+xmpass1   rail    drive   vdd  vdd   sg13_lv_pmos  w=10u   l=0.13u  ng=2  ; 40 um, 25 mV drop at slow
+xmpass2   rail    drive   vdd  vdd   sg13_lv_pmos  w=10u   l=0.13u  ng=2
+xmpass3   rail    drive   vdd  vdd   sg13_lv_pmos  w=10u   l=0.13u  ng=2
+xmpass4   rail    drive   vdd  vdd   sg13_lv_pmos  w=10u   l=0.13u  ng=2
+xccomp    drive   rail    cap_cmim  w=12u l=12u              ; 0.22 pF, Miller
+xcrail    rail    vss     cap_cmim  w=44u l=44u              ; 2.9 pF, holds the clock-edge charge
+
+* ============================================================================
+* Clock buffer
+* ============================================================================
+
+* The stages take their clock from the rail, because a clock at vdd against
+* b1 below vss overstressed xmp1c in the instances clocked by fb and ref.
+xmck1p    ckb     clk     rail rail  sg13_lv_pmos  w=0.8u  l=0.13u
+xmck1n    ckb     clk     vss  vss   sg13_lv_nmos  w=0.4u  l=0.13u
+xmck2p    ck1     ckb     rail rail  sg13_lv_pmos  w=1.6u  l=0.13u   ; 4 fF of clocked gates
+xmck2n    ck1     ckb     vss  vss   sg13_lv_nmos  w=0.8u  l=0.13u
 
 * ============================================================================
 * First toggle stage
@@ -22,41 +59,41 @@ xc_vi     vi      vss     cap_cmim  w=26u l=26u              ; 1 pF, holds the c
 
 * The clocked PMOS sits at the supply. Between a1 and the clock it coupled a1
 * to -0.35 V on every falling clock edge at the fast corner.
-xmp1a     a1      q1      x1   vi    sg13_lv_pmos  w=0.8u  l=0.13u
-xmp1b     x1      clk     vi   vi    sg13_lv_pmos  w=0.8u  l=0.13u
+xmp1a     a1      q1      x1   rail    sg13_lv_pmos  w=0.8u  l=0.13u
+xmp1b     x1      ck1     rail   rail    sg13_lv_pmos  w=0.8u  l=0.13u
 xmn1a     a1      q1      vss  vss   sg13_lv_nmos  w=0.4u  l=0.13u
 
 * precharge stage
 * The clocked NMOS is narrow and y1 carries a capacitor, because its channel
 * charge alone pushed y1 0.24 V below ground on falling clock edges.
-xmp1c     b1      clk     vi   vi    sg13_lv_pmos  w=0.8u  l=0.13u
+xmp1c     b1      ck1     rail   rail    sg13_lv_pmos  w=0.8u  l=0.13u
 xmn1b     b1      a1      y1   vss   sg13_lv_nmos  w=0.6u  l=0.13u
-xmn1c     y1      clk     vss  vss   sg13_lv_nmos  w=0.4u  l=0.13u
+xmn1c     y1      ck1     vss  vss   sg13_lv_nmos  w=0.4u  l=0.13u
 xc_y1     y1      vss     cap_cmim  w=1.14u l=1.14u          ; 2 fF
 
 * output stage
-xmp1d     q1      b1      vi   vi    sg13_lv_pmos  w=0.8u  l=0.13u
-xmn1d     q1      clk     z1   vss   sg13_lv_nmos  w=0.6u  l=0.13u
+xmp1d     q1      b1      rail   rail    sg13_lv_pmos  w=0.8u  l=0.13u
+xmn1d     q1      ck1     z1   vss   sg13_lv_nmos  w=0.6u  l=0.13u
 xmn1e     z1      b1      vss  vss   sg13_lv_nmos  w=0.6u  l=0.13u
 
 * stage buffer
-xmp1o     c2      q1      vi   vi    sg13_lv_pmos  w=0.8u  l=0.13u
+xmp1o     c2      q1      rail   rail    sg13_lv_pmos  w=0.8u  l=0.13u
 xmn1o     c2      q1      vss  vss   sg13_lv_nmos  w=0.4u  l=0.13u
 
 * ============================================================================
 * Second toggle stage
 * ============================================================================
 
-xmp2a     a2      q2      x2   vi    sg13_lv_pmos  w=0.8u  l=0.13u
-xmp2b     x2      c2      vi   vi    sg13_lv_pmos  w=0.8u  l=0.13u
+xmp2a     a2      q2      x2   rail    sg13_lv_pmos  w=0.8u  l=0.13u
+xmp2b     x2      c2      rail   rail    sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2a     a2      q2      vss  vss   sg13_lv_nmos  w=0.4u  l=0.13u
 
-xmp2c     b2      c2      vi   vi    sg13_lv_pmos  w=0.8u  l=0.13u
+xmp2c     b2      c2      rail   rail    sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2b     b2      a2      y2   vss   sg13_lv_nmos  w=0.6u  l=0.13u
 xmn2c     y2      c2      vss  vss   sg13_lv_nmos  w=0.4u  l=0.13u
 xc_y2     y2      vss     cap_cmim  w=1.14u l=1.14u
 
-xmp2d     q2      b2      vi   vi    sg13_lv_pmos  w=0.8u  l=0.13u
+xmp2d     q2      b2      rail   rail    sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2d     q2      c2      z2   vss   sg13_lv_nmos  w=0.6u  l=0.13u
 xmn2e     z2      b2      vss  vss   sg13_lv_nmos  w=0.6u  l=0.13u
 

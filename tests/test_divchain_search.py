@@ -236,7 +236,6 @@ def preset_run(fb_low_late=True):
     vectors = {"time": t, "v(ck)": ck, "v(fb)": fb}
     for node in divchain.LEVELS:
         vectors[f"v({node})"] = np.where(t < 2.5e-9, 1.0, 0.5)
-    vectors[f"v({divchain.SUPPLY})"] = np.where(t < 1e-9, 1.074, 1.03)
     for node in divchain.STATES:
         vectors[f"v({node})"] = t * 1e9
     return spice.Result(name="divchain_preset", vectors=vectors)
@@ -252,8 +251,7 @@ def test_start_values_average_the_levels_and_take_a_clock_low_state(monkeypatch,
     monkeypatch.setattr(divchain, "simulate", lambda *args, **kwargs: preset_run())
     values = divchain.start_values(corner)
     assert values["xconv.h"] == pytest.approx(0.5, abs=1e-3)
-    assert values[divchain.SUPPLY] == pytest.approx(1.03, abs=1e-3)
-    assert values["rest"] == pytest.approx(1.074)
+    assert not any(node.endswith(".rail") for node in values)
 
     # the last low clock with fb low that rises again runs from 3.25 to 3.5 ns
     assert values["xfbdiv.c2"] == pytest.approx(3.375, abs=0.01)
@@ -263,13 +261,3 @@ def test_start_values_fail_without_a_state_to_copy(monkeypatch, corner):
     monkeypatch.setattr(divchain, "simulate", lambda *args, **kwargs: preset_run(False))
     with pytest.raises(spice.SpiceError, match="clock-low"):
         divchain.start_values(corner)
-
-
-def test_supply_drop_scales_with_the_clock_rate():
-    values = {"rest": 1.074, divchain.SUPPLY: 1.030, "xconv.h": 0.6}
-    at_16 = divchain.preset_at(values, 16e9)
-    at_32 = divchain.preset_at(values, 32e9)
-    assert at_16[divchain.SUPPLY] == pytest.approx(1.030)
-    assert at_32[divchain.SUPPLY] == pytest.approx(0.986)
-    assert at_32["xconv.h"] == 0.6
-    assert "rest" not in at_32
