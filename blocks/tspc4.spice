@@ -30,9 +30,10 @@ xmload    mirror  mirror  vdd  vdd   sg13_lv_pmos  w=2u    l=1u
 xmout     drive   mirror  vdd  vdd   sg13_lv_pmos  w=2u    l=1u
 
 * start-up
-* The reference is fed from the rail, so nothing flows at power-up. A weak
-* current from vdd into vref starts the amplifier with drive low.
-xmstart   vref    vss     vdd  vdd   sg13_lv_pmos  w=0.15u l=10u     ; about 0.5 uA
+* The reference is fed from the rail, so nothing flows at power-up. About 1 uA
+* from vdd into vref starts the amplifier with drive low. A weak PMOS in its
+* place stopped the operating point of the chain at slow and -40 C.
+xrstart   vdd     vref    vss  rhigh w=0.5u  l=184u  b=0     ; 500 kohm
 
 * pass device
 xmpass1   rail    drive   vdd  vdd   sg13_lv_pmos  w=10u   l=0.13u  ng=2  ; 40 um, 25 mV drop at slow
