@@ -61,7 +61,7 @@ xmck2n    ck1     ckb     vss   vss    sg13_lv_nmos  w=0.8u  l=0.13u
 xmp1a     a1      q1      x1    rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmp1b     x1      ck1     rail  rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmn1a     a1      q1      vss   vss    sg13_lv_nmos  w=0.4u  l=0.13u
-xc_x1     x1      rail    cap_cmim  w=1.14u l=1.14u          ; 2 fF, holds x1 within 0.15 V of the rail
+xc_x1     x1      rail    cap_cmim  w=0.8u  l=0.8u           ; 1 fF
 
 * precharge stage
 * The clocked NMOS is narrow and y1 carries a capacitor, because its channel
@@ -87,7 +87,7 @@ xmn1o     c2      q1      vss   vss    sg13_lv_nmos  w=0.4u  l=0.13u
 xmp2a     a2      q2      x2    rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmp2b     x2      c2      rail  rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2a     a2      q2      vss   vss    sg13_lv_nmos  w=0.4u  l=0.13u
-xc_x2     x2      rail    cap_cmim  w=1.14u l=1.14u
+xc_x2     x2      rail    cap_cmim  w=0.8u  l=0.8u
 
 xmp2c     b2      c2      rail  rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2b     b2      a2      y2    vss    sg13_lv_nmos  w=0.6u  l=0.13u
@@ -97,6 +97,7 @@ xc_y2     y2      vss     cap_cmim  w=1.14u l=1.14u
 xmp2d     q2      b2      rail  rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2d     q2      c2      z2    vss    sg13_lv_nmos  w=0.6u  l=0.13u
 xmn2e     z2      b2      vss   vss    sg13_lv_nmos  w=0.6u  l=0.13u
+xc_q2     q2      vss     cap_cmim  w=0.8u  l=0.8u           ; 1 fF
 
 * output buffer
 * Three tapered inverters on vdd give fb the full swing and about 60 ps edges at
