@@ -10,9 +10,10 @@
 
 * The stages run from their own regulated rail, so the clock and the stage
 * nodes no longer ride on vdd. The setpoint is 2.02 times the gate voltage of
-* xmref at its zero-temperature-coefficient current, which holds it within a
-* few millivolts over temperature. It falls at fast process and rises at slow,
-* where it meets the dropout of the pass device at vdd 1.14 V.
+* xmref at its zero-temperature-coefficient current, which holds it within
+* 15 mV from -40 to 125 C. It follows the NMOS threshold, about 1.01 V at tt,
+* 1.10 V at slow and 0.93 V at fast. The loop takes 30 to 120 ns to settle
+* after the divider starts, and the rail dips by about 60 mV meanwhile.
 
 * reference
 xrref     rail    vref    vss   rppd   w=0.5u   l=119u  b=0            ; 60 kohm, 10 uA
@@ -34,11 +35,11 @@ xmout     drive   mirror  vdd   vdd    sg13_lv_pmos  w=2u    l=1u
 * The reference is fed from the rail, so xrstart gives the amplifier its
 * first current at power-up. A weak PMOS in its place stopped the chain's
 * operating point at slow and -40 C.
-xmpass1   rail    drive   vdd   vdd    sg13_lv_pmos  w=10u   l=0.13u  ng=2   ; 40 um in all, 25 mV drop at slow
+xmpass1   rail    drive   vdd   vdd    sg13_lv_pmos  w=10u   l=0.13u  ng=2   ; 40 um in all, 30 mV drop at slow and 200 uA
 xmpass2   rail    drive   vdd   vdd    sg13_lv_pmos  w=10u   l=0.13u  ng=2
 xmpass3   rail    drive   vdd   vdd    sg13_lv_pmos  w=10u   l=0.13u  ng=2
 xmpass4   rail    drive   vdd   vdd    sg13_lv_pmos  w=10u   l=0.13u  ng=2
-xccomp    drive   rail    cap_cmim  w=12u  l=12u                       ; 0.22 pF Miller, loop near 20 MHz
+xccomp    drive   rail    cap_cmim  w=12u  l=12u                       ; 0.22 pF Miller
 xcrail    rail    vss     cap_cmim  w=44u  l=44u                       ; 2.9 pF, holds each clock edge's charge
 
 * ============================================================================
@@ -61,7 +62,7 @@ xmck2n    ck1     ckb     vss   vss    sg13_lv_nmos  w=0.8u  l=0.13u
 xmp1a     a1      q1      x1    rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmp1b     x1      ck1     rail  rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmn1a     a1      q1      vss   vss    sg13_lv_nmos  w=0.4u  l=0.13u
-xc_x1     x1      rail    cap_cmim  w=0.8u  l=0.8u           ; 1 fF
+xc_x1     x1      rail    cap_cmim  w=0.8u  l=0.8u           ; 1 fF, holds x1 within 0.17 V of the rail
 
 * precharge stage
 * The clocked NMOS is narrow and y1 carries a capacitor, because its channel
@@ -97,7 +98,7 @@ xc_y2     y2      vss     cap_cmim  w=1.14u l=1.14u
 xmp2d     q2      b2      rail  rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2d     q2      c2      z2    vss    sg13_lv_nmos  w=0.6u  l=0.13u
 xmn2e     z2      b2      vss   vss    sg13_lv_nmos  w=0.6u  l=0.13u
-xc_q2     q2      vss     cap_cmim  w=0.8u  l=0.8u           ; 1 fF
+xc_q2     q2      vss     cap_cmim  w=0.8u  l=0.8u           ; 1 fF, holds q2 within 60 mV of vss
 
 * output buffer
 * Three tapered inverters on vdd give fb the full swing and about 60 ps edges at

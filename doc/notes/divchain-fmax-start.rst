@@ -50,14 +50,15 @@ Nodes                                    Start value
 =======================================  ===========================================
 bp, bn, and gp, gn, md, mo, h, d of      mean over the last 1 ns of the preset run
 the converter
-vi of tspc4                              rest less the 16 GHz drop, scaled by the
-                                         input frequency over 16 GHz
 dynamic nodes of tspc4                   sample in the middle of the last clock-low
                                          phase with fb low
 =======================================  ===========================================
 
 The div2 outputs bp and bn start level, so the converter's coupling caps hold
-no offset. A run now counts four output periods after 1.5 ns in place of
+no offset. The tspc4 supply was also started at its running level until
+tspc4 got its own regulated rail (Regulated rail of tspc4), which is now left
+to its regulator, because a rail held at a running value while the operating
+point is solved puts the regulator's amplifier at one end of its range. A run now counts four output periods after 1.5 ns in place of
 three and judges the last two, because the tspc4 delay still moves by up to
 20 ps in the first counted period near fmax. In the scratch runs at tt the
 runs at 29, 29.875 and 30.25 GHz divided from about 1 ns.

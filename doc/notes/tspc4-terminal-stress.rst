@@ -85,3 +85,10 @@ none                                         1.379       divides at 2.5 GHz
 cml2cmos output driver on 0.9 vdd            1.308       loses edges, 2 GHz
                                                          and -40 C
 ===========================================  ==========  ====================
+
+6. Closure
+----------
+
+tspc4 now runs its stages and its clock input from a regulated rail of its
+own, which closes the open point above. The design, its attempts and its
+figures are in the note Regulated rail of tspc4.
