@@ -48,9 +48,13 @@ ROW_START     = {"tt": 32.125e9, "slow": 22.75e9, "fast": 33.25e9}
 PRESET_STOP   = 4e-9        # run at 16 GHz that gives the start values of the searches
 PRESET_LATE   = 1e-9        # its last part, averaged
 
+# The retry also gives every node 1 Tohm to ground, which leaks 1 pA from the
+# rail. Without it the floating TSPC nodes and the tspc4 rail loop stopped the
+# operating point at slow and -40 C.
 NODESET = """
 .nodeset v(ip)={vcc-0.1} v(in)={vcc-0.1} v(qp)={vcc-0.1} v(qn)={vcc-0.1}
 .nodeset v(xdiv2a.sp)={vcc-0.1} v(xdiv2a.sn)={vcc-0.1} v(xdiv2b.sp)={vcc-0.1} v(xdiv2b.sn)={vcc-0.1}
+.options rshunt=1e12
 """
 
 CML = ("xdivq", "xdiv2a", "xdiv2b", "xobuf_i", "xobuf_q")

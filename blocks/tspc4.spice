@@ -98,7 +98,7 @@ xc_y2     y2      vss     cap_cmim  w=1.14u l=1.14u
 xmp2d     q2      b2      rail  rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2d     q2      c2      z2    vss    sg13_lv_nmos  w=0.6u  l=0.13u
 xmn2e     z2      b2      vss   vss    sg13_lv_nmos  w=0.6u  l=0.13u
-xc_q2     q2      vss     cap_cmim  w=0.8u  l=0.8u           ; 1 fF, holds q2 within 60 mV of vss
+xc_q2     q2      vss     cap_cmim  w=1.4u  l=1.4u           ; 3 fF
 
 * output buffer
 * Three tapered inverters on vdd give fb the full swing and about 60 ps edges at
