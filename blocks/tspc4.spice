@@ -11,9 +11,9 @@
 * The stages run from their own regulated rail, so the clock and the stage
 * nodes no longer ride on vdd. The setpoint is 2.02 times the gate voltage of
 * xmref at its zero-temperature-coefficient current, which holds it within
-* 15 mV from -40 to 125 C. It follows the NMOS threshold, about 1.01 V at tt,
-* 1.10 V at slow and 0.93 V at fast. The loop takes 30 to 120 ns to settle
-* after the divider starts, and the rail dips by about 60 mV meanwhile.
+* 40 mV from -40 to 125 C. It follows the NMOS threshold, about 1.01 V at tt,
+* 1.10 V at slow and 0.93 to 0.97 V at fast. The loop takes 30 to 120 ns to
+* settle after the divider starts, and the rail dips by about 60 mV meanwhile.
 
 * reference
 xrref     rail    vref    vss   rppd   w=0.5u   l=119u  b=0            ; 60 kohm, 10 uA
@@ -98,7 +98,7 @@ xc_y2     y2      vss     cap_cmim  w=1.14u l=1.14u
 xmp2d     q2      b2      rail  rail   sg13_lv_pmos  w=0.8u  l=0.13u
 xmn2d     q2      c2      z2    vss    sg13_lv_nmos  w=0.6u  l=0.13u
 xmn2e     z2      b2      vss   vss    sg13_lv_nmos  w=0.6u  l=0.13u
-xc_q2     q2      vss     cap_cmim  w=1.4u  l=1.4u           ; 3 fF
+xc_q2     q2      vss     cap_cmim  w=1.4u  l=1.4u           ; 3 fF, holds q2 within 0.11 V past the rail and 50 mV below vss
 
 * output buffer
 * Three tapered inverters on vdd give fb the full swing and about 60 ps edges at
