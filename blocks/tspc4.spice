@@ -16,6 +16,8 @@
 * settle after the divider starts, and the rail dips by about 60 mV meanwhile.
 
 * reference
+* The reference is fed from the rail, so nothing would flow at power-up.
+* xrstart gives the amplifier its first current.
 xrref     rail    vref    vss   rppd   w=0.5u   l=119u  b=0            ; 60 kohm, 10 uA
 xmref     vref    vref    vss   vss    sg13_lv_nmos  w=1u    l=1u      ; near its ZTC point at 10 uA
 xrstart   vdd     vref    vss   rhigh  w=0.5u   l=184u  b=0            ; 500 kohm start current
@@ -32,9 +34,6 @@ xmload    mirror  mirror  vdd   vdd    sg13_lv_pmos  w=2u    l=1u      ; long, f
 xmout     drive   mirror  vdd   vdd    sg13_lv_pmos  w=2u    l=1u
 
 * pass device
-* The reference is fed from the rail, so xrstart gives the amplifier its
-* first current at power-up. A weak PMOS in its place stopped the chain's
-* operating point at slow and -40 C.
 xmpass1   rail    drive   vdd   vdd    sg13_lv_pmos  w=10u   l=0.13u  ng=2   ; 40 um in all, 30 mV drop at slow and 200 uA
 xmpass2   rail    drive   vdd   vdd    sg13_lv_pmos  w=10u   l=0.13u  ng=2
 xmpass3   rail    drive   vdd   vdd    sg13_lv_pmos  w=10u   l=0.13u  ng=2
