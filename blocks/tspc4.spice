@@ -8,8 +8,8 @@
 * Local rail
 * ============================================================================
 
-* The stages run from their own regulated rail, so the clock and the stage
-* nodes no longer ride on vdd. The setpoint is 2.02 times the gate voltage of
+* The stages run from their own regulated rail, so neither the clock nor the
+* stage nodes ride on vdd. The setpoint is 2.02 times the gate voltage of
 * xmref at its zero-temperature-coefficient current, which holds it within
 * 40 mV from -40 to 125 C. It follows the NMOS threshold, about 1.01 V at tt,
 * 1.10 V at slow and 0.93 to 0.97 V at fast. The loop takes 30 to 120 ns to

@@ -147,4 +147,11 @@ two runs in place of one.
 
 The devices nearest the limit at fast and -40 C are now those that run from
 vdd and see its overshoot: the converter's driver and the first inverters of
-tspc4's output buffer and clock buffer, at 1.30 to 1.31 V. LOOP_SENTENCE
+tspc4's output buffer and clock buffer, at 1.30 to 1.31 V.
+
+The loop testbench was run at slow only, on c97d495 (schematic). lock_count
+and lock_correction are met there, the loop settles in 574 ns, its chain
+delay reads 928 ps and step_agreement reads 32.4 %. The loop at tt and fast
+and the jitter testbench were not run with the new rail. The loop testbench
+falls back on a power-up run when an operating point fails, and the jitter
+testbench has no such fallback.
