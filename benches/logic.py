@@ -17,6 +17,7 @@ ROOT     = Path(__file__).resolve().parent.parent
 RTL      = ROOT / "rtl"
 BENCH    = ROOT / "tests" / "logic"
 CASES    = ROOT / "tests" / "cases"
+PENDING  = ROOT / "signoff" / "pending"
 MODULE   = "bench"
 TOPLEVEL = "dolac_logic"
 CORNERS  = ("tt", "slow", "fast")
@@ -62,6 +63,25 @@ def read_results(path):
             message = (failure.get("message") or failure.text or "failed").strip()
         results[case.get("name")] = message
     return results
+
+
+def listed_misses(path=PENDING):
+    """Cases that signoff/pending lists as known misses, each with its reason.
+
+    A row keyed logic_case_NAME lists case NAME. Such a case still runs and is
+    printed, but does not count in failures.
+    """
+    if not path.is_file():
+        raise BenchError(f"no pending list {path}")
+    misses = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("logic_case_"):
+            continue
+        match = re.match(r"^logic_case_(\w+)\s+(\S.*\S)\s*$", line)
+        if not match:
+            raise BenchError(f"pending row without a case or a reason: {line!r}")
+        misses[match.group(1)] = match.group(2)
+    return misses
 
 
 def check_fits():
@@ -147,6 +167,10 @@ def main():
     start = time.monotonic()
     try:
         names = declared_cases()
+        misses = listed_misses()
+        unknown = sorted(set(misses) - set(names))
+        if unknown:
+            raise BenchError(f"pending lists cases the bench does not hold: {', '.join(unknown)}")
         check_fits()
         results = simulate(folder, names)
         missing = [name for name in names if name not in results]
@@ -159,7 +183,13 @@ def main():
     failures = 0
     for name in names:
         message = results[name]
-        if message is None:
+        if name in misses and message is None:
+            failures += 1
+            print(f"case {name}: FAIL listed as a miss in signoff/pending but passes", file=sys.stderr)
+        elif name in misses:
+            print(f"case {name}: FAIL, listed miss ({misses[name]}): "
+                  f"{message.splitlines()[0][:300]}", file=sys.stderr)
+        elif message is None:
             print(f"case {name}: pass", file=sys.stderr)
         else:
             failures += 1
@@ -168,6 +198,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     print(f"cases = {len(names)}")
+    print(f"listed_misses = {sum(results[name] is not None for name in misses)}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
     return 0

@@ -52,3 +52,26 @@ def test_every_case_of_the_bench_is_declared():
     names = logic_bench.declared_cases()
     assert len(names) == len(set(names)) >= 10
     assert {"unreachable_below_band_0", "stuck_hold", "oscillator_after_timeout"} <= set(names)
+
+
+def test_listed_misses_come_from_pending_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# rows\n"
+                    "dolac:spec:quadrature   2.9 deg against 2.0\n"
+                    "logic_case_stuck_hold   the held band sits 50 ppm from the target\n"
+                    "logic_case_registers    a second miss\n")
+    assert logic_bench.listed_misses(path) == {
+        "stuck_hold": "the held band sits 50 ppm from the target",
+        "registers": "a second miss"}
+
+
+def test_a_listed_miss_needs_a_reason(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("logic_case_stuck_hold\n")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.listed_misses(path)
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.listed_misses(tmp_path / "pending")
