@@ -111,27 +111,16 @@ module dolac_logic (
 
     logic [1:0] flags_meta;
     logic [1:0] flags;
+    logic       set_meta;
+    logic       set_sync;
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            flags_meta <= 2'b00;
-            flags      <= 2'b00;
+            {set_meta, flags_meta} <= 3'b000;
+            {set_sync, flags}      <= 3'b000;
         end else begin
-            flags_meta <= {amp_hi, amp_lo};
-            flags      <= flags_meta;
-        end
-    end
-
-    logic set_meta;
-    logic set_sync;
-
-    always_ff @(posedge clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            set_meta <= 1'b0;
-            set_sync <= 1'b0;
-        end else begin
-            set_meta <= amp_set;
-            set_sync <= set_meta;
+            {set_meta, flags_meta} <= {amp_set, amp_hi, amp_lo};
+            {set_sync, flags}      <= {set_meta, flags_meta};
         end
     end
 
