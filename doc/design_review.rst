@@ -79,7 +79,10 @@ loads, and section 3 gives each figure with the run that made it.
      - ``logic`` cases railed_loop_during_ramp and stuck_hold must set lol
        and end unlocked, as must frequency_jump. A held band within about
        2.6 MHz of the target moves the difference by 2 only after 256/df
-       seconds, so it reads as locked for over 100 us.
+       seconds, so it reads as locked for over 100 us. With the fits of
+       cc62044 the held tt band sits 0.8 MHz from the target, so stuck_hold
+       reads locked after its 100 us and is a listed miss in
+       ``signoff/pending``.
    * - R8
      - A late supply or oscillator parks the search in no_band, and the fbclk
        counter is unknown through reset.
@@ -658,3 +661,293 @@ they showed.
        under the OTA's ceiling and 0.010 V of amp_hi margin (ss with bcs
        passives), detector emitter at least 0.234 V. Design runs of the
        shortened aac bench with the 180 ohm divq loads.
+
+6. Review of the logic, the model and the corners
+-------------------------------------------------
+
+The logic, the edge model and the three corners were read as a netlist and
+logic review, and the loop arithmetic was recomputed by hand from the
+committed fits. Each finding below was shown with a failing case and is fixed
+at its cause, with no limit eased. Figures marked "design run" come from
+``signoff sim`` runs of the named bench on the schematic while the blocks were
+being changed. Figures marked "sign-off run" come from the sign-off run of
+``.ci/run`` on a clean clone of cc62044 (schematic, estimated wire
+loads), which section 7 describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, now
+   * - R21
+     - vb_cml copied (vdd - Vgs)/26 kohm while every CML load is rppd, so the
+       divider swing spread from 0.37 to 0.59 V, divider_vbc read 0.374,
+       0.487 and 0.594 V and divider_vce 0.309, 0.270 and 0.211 V at slow,
+       tt and fast (sign-off run of aadfb73).
+     - Blocks divider_vce, divider_vbc
+     - The vb_cml diode takes a copy of the pump core's bandgap current
+       (Vbe/R2 + dVbe/R1 in rppd, 128 uA at tt) less a 15 uA PTAT share, so
+       every tail goes as 1/rppd and every swing holds over process, supply
+       and temperature, easing slightly when hot to keep Vce. div2 and the Q
+       dummy tails are 0.74 of their width, the obuf tail 44 um, vb_cml
+       carries 2.4 pF (``doc/notes/bias-cml-flat-swing.rst``).
+     - Rows divider_vce, divider_vbc (``divchain``) and divider_count_ends
+       (``divlevels``). Sign-off run: divider_vbc 0.346, 0.308 and 0.366 V and divider_vce 0.420, 0.375 and 0.451 V at tt, slow and fast, and the chain divides by 32 at -40 and 125 C of every corner. Design runs of b606cc1 at
+       -40 and 125 C: Vbc 0.308 to 0.367 V and Vce 0.308 to 0.504 V at every
+       corner. obuf into 60 fF a side: 0.318, 0.364 and 0.391 V peak to peak
+       at slow, tt and fast (design run).
+   * - R22
+     - The edge model and its loop arithmetic left out the pump's 100 kohm
+       and 1 pF low-pass on vctrl and took Icp from the DC sweep. With the
+       branch carried, fast fell to 2.99 MHz against 3 MHz.
+     - Blocks loop_bandwidth_low
+     - The model bench fits the idle pump's admittance over 0.3 to 20 MHz at
+       0.35, 0.6 and 0.85 V as a capacitor beside a series R-C, carried as a
+       third filter state in the edge model and a term of ``noise.Loop``.
+       Icp is the detector's charge per skew. The branch is now 400 kohm and
+       0.25 pF, the same 1.6 MHz corner with a fifth of the load on vctrl
+       (``doc/notes/model-pump-node.rst``).
+     - Rows loop_bandwidth_low, loop_bandwidth_high and loop_phase_margin
+       (``model``). Sign-off run: 4.43 to 6.43, 3.90 to 6.29 and 3.74 to 6.52 MHz and at least 59.7, 58.2 and 59.8 deg at tt, slow and fast. The halved_pump_mirror fault still fails loop_bandwidth. ``tests/test_noise.py`` checks
+       the loop arithmetic with the branch against a figure computed by hand.
+   * - R23
+     - The model's static offset was one charge fitted at 0.6 V held by an
+       ideal source, and the transistor loop's error fell about 20 ps within
+       some 20 ns near 200 ns at tt. step_agreement read 25.0, 32.0 and
+       35.2 %.
+     - Blocks step_agreement
+     - The zero-charge skew is measured on the settling run's own filter node
+       with its own ref source and fb driver at 0.35, 0.6 and 0.85 V, and the
+       model interpolates it, with Icp following the charge per skew over
+       vctrl. The 200 ns step was numerical: a 50 ps largest step resolved
+       the pfd's reset ramp as 104 or 110 ps from cycle to cycle. The
+       settling run now steps at most 10 ps
+       (``doc/notes/loop-settling-200ns.rst``,
+       ``doc/notes/loop-step-agreement.rst``).
+     - Row step_agreement (``loop``). Sign-off run: 8.8, 10.3 and 11.0 % at tt, slow and fast, with settled offsets of 2.96, 0.31 and -1.89 ps and lock in 299, 529 and 364 ns.
+   * - R24
+     - The trim moved only on amp_lo or amp_hi, which never set at code 8,
+       so it kept code 8 everywhere and the tank kept 0.289 to 0.377 V a
+       side over the corners and ends. A 4, 2, 1 search from 8 never reached
+       code 0.
+     - The set-point trim existed only in form
+     - amp_set, a new output of aac, compares a DC-coupled HBT pair on the
+       tank with a reference made of diodes and rppd dividers that cancels
+       vcc, through a comparator on vcc with inverters on vdd. TRIM runs a
+       4-bit successive approximation on amp_set over codes 0 to 15 and sets
+       trim_miss where amp_set stays high at 15 or low at 0. The edge model
+       and the aac bench run the same search
+       (``doc/notes/aac-trim-decision.rst``).
+     - Rows amplitude_window_low/high, amplitude_flags_clear, trim_cold_to_hot
+       and trim_hot_to_cold (``aac``, at the kept code). The cocotb cases
+       trim_steps_up, trim_steps_down and trim_miss_below_code_0 check the
+       kept code and the sign of every step. The table below gives the
+       amplitude at the kept code.
+   * - R25
+     - tspc4 ran from a 0.9 vdd divider but was clocked at full vdd, so
+       xfbdiv.xmp1c saw 1.331 V at tt and 1.381 V at fast.
+     - Oxide over its limit
+     - Every tspc4 regulates its own stage rail (an NMOS diode near its
+       zero-temperature-coefficient point times a rhigh ratio of 2.02, a
+       five-transistor amplifier and a 40 um PMOS pass device) and clocks its
+       stages through two inverters on that rail. The output buffer stays on
+       vdd, so fb keeps its full swing. A rail shared with the converter's
+       last stages was tried and failed at fast and -40 C
+       (``doc/notes/tspc4-regulated-rail.rst``).
+     - Rows divider_lv_stress (``divchain``) and divider_lv_stress_ends
+       (``divlevels``), lock_count and lock_correction (``loop``). Sign-off
+       run: divider_lv_stress 1.247, 1.265 and 1.309 V at tt, slow and fast, 1.242 to 1.309 V at -40 and 125 C, and lock_count and lock_correction met at every corner. The chain delay of the loop bench is 763, 933 and 656 ps.
+   * - R26
+     - The logic runs on ref/4, so a reference that stops after lock froze
+       it with locked asserted.
+     - A lost reference read as locked
+     - A watchdog in the fbclk domain sees the ref/4 heartbeat stop, drops
+       locked within 10 fbclk periods of the last clk edge and sets the
+       sticky FLAGS bit 5 (ref_lost), which only a restart or a reset clears
+       (``doc/notes/logic-lost-reference.rst``).
+     - The cocotb case reference_lost_after_lock (locked low 67.1 ns after the
+       last clk edge, FLAGS 0x22 once the reference returns), the watchdog
+       sweep of ``tests/logic/test_watchdog.py`` (83 to 299 MHz fbclk, no
+       false trip) and the Icarus reset test with clk stopped.
+
+The table below sets the tank amplitude a side at the kept code against the
+amplitude at code 8, where the trim stayed before (``aac``, design runs of
+35c0747 and the amplitude set-point note, schematic). The kept code is given
+in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+     - Code 8 before (-40, 27, 125 C)
+   * - tt
+     - 0.355 (7)
+     - 0.338 (7)
+     - 0.329 (9)
+     - 0.337, 0.320, 0.347
+   * - slow
+     - 0.334 (5)
+     - not run
+     - 0.328 (7)
+     - 0.289, not run, 0.314
+   * - fast
+     - 0.334 (10)
+     - not run
+     - 0.333 (10)
+     - 0.377, not run, 0.362
+
+The whole spread is 0.328 to 0.355 V a side against 0.289 to 0.377 V. Only the
+aac bench and the model run the amp_set search. The other oscillator benches
+still run at code 8, which is listed in ``signoff/pending`` (trim_benches).
+
+7. Sign-off run of the repaired design
+--------------------------------------
+
+``.ci/run`` ran on a clean clone of cc62044 with an empty HOME and no other
+work on the machine. It took 35.0 minutes (2102 s) on 8 cores: spec stage
+27.0 minutes, faults 7.5. dolac and divq ended SIGNOFF OPEN with every failure
+on the pending list, and the three faults were caught. 48 of the 53 spec items
+of dolac passed. The five that failed are the quadrature row on the schematic
+and the four flow rows, which are not built. The logic bench ran 22 cases with
+no failure outside the listed miss stuck_hold. Power of the whole transistor
+deck in lock is 33.6 mW at tt (35.2 mW before the flat CML bias), 29.3 mW at
+slow and 40.8 mW at fast, where no row applies.
+
+The table gives the CPU minutes of ngspice in that run, with the totals of the
+run of aadfb73 beside them. The loop bench grew by the settling run's 10 ps
+steps and the aac bench by its trim search, which visits four or five codes
+at each temperature. The model bench, tuning, drift, quad and spur took less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 17 17
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Total
+     - aadfb73
+   * - loop
+     - 16.6
+     - 17.0
+     - 20.2
+     - 53.8
+     - 48.1
+   * - tuning
+     - 8.0
+     - 9.0
+     - 9.5
+     - 26.4
+     - 34.2
+   * - model
+     - 9.0
+     - 8.2
+     - 9.2
+     - 26.4
+     - 28.4
+   * - aac
+     - 8.9
+     - 6.9
+     - 5.1
+     - 20.9
+     - 15.0
+   * - drift
+     - 6.2
+     - 6.3
+     - 6.9
+     - 19.4
+     - 22.3
+   * - divchain
+     - 4.0
+     - 3.2
+     - 4.7
+     - 11.9
+     - 11.1
+   * - quad (20 samples)
+     -
+     - 9.8
+     -
+     - 9.8
+     - 15.7
+   * - stress (both ends)
+     - 2.9
+     - 2.6
+     - 3.3
+     - 8.9
+     - 13.8
+   * - divlevels (both ends)
+     - 2.4
+     - 2.2
+     - 1.9
+     - 6.4
+     - 7.6
+   * - divq quad (20 samples)
+     -
+     - 5.6
+     -
+     - 5.6
+     - 9.0
+   * - jitter
+     - 5.1
+     -
+     -
+     - 5.1
+     - 7.8
+   * - logic
+     - 4.8
+     -
+     -
+     - 4.8
+     - 4.4
+   * - spur
+     - 1.3
+     - 1.3
+     - 1.5
+     - 4.1
+     - 8.1
+   * - pump
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.3
+     - 0.4
+
+In all, 198.4 CPU minutes in dolac and 5.6 in divq, against 216.9 and 9.0.
+
+Each block's shortest bench was run again outside CI at the four crossings
+on the repaired design (design runs of 13167b2, schematic, a scratch
+configuration that is not kept). The table gives what they showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Bench
+     - Result at the crossings
+   * - ``aac``
+     - Met at all four: tank amplitude 0.315 to 0.353 V a side at the kept
+       code, flags clear, amp_hi margin at least 0.010 V (ss with bcs
+       passives), detector emitter at least 0.248 V, aac power at most
+       0.63 mW.
+   * - ``divlevels``
+     - The chain divides by 32 at all four and at -40 and 125 C of each,
+       including ss with bcs passives at 125 C, where it miscounted before.
+       Vce is at least 0.306 V and Vbc at most 0.363 V. At ss with bcs
+       passives the LV peak in tspc4 is 1.337 V at -40 C and 1.339 V at
+       125 C against 1.32 V, and 1.309 V at ff with wcs passives. Listed.
+   * - ``spur`` and ``pump``
+     - Met at fast and hot with low supplies and at both passive crossings:
+       pfd_overlap 151.5 to 205.5 ps, ref_spur -50.8 to -59.4 dBc, mismatch
+       within 2 %, hold error at most 3.2 mV. At slow and cold the spur
+       bench still stops at its settling check (lock ripple 1.52 against
+       0.57 mV over the two halves of its window), so pfd_overlap has no
+       figure there. Listed. The pump current spread is 4.3 % there.

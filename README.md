@@ -4,10 +4,14 @@ DOLAC is the transmit clock IP of a 16 Gb/s half-rate serializer in IHP SG13G2. 
 that multiplies a 500 MHz reference by 32 into a 16 GHz npn13G2 LC oscillator and divides that into 8 GHz I and Q
 for the serializer. An amplitude loop of peak detectors, a replica and an OTA sets the oscillator's tail and holds
 its swing, and a second varactor pair biased from a temperature-sloped node takes out the drift that the coil's
-resistance leaves. Every block is a hand-written ngspice subcircuit on the kit's devices. SystemVerilog logic at
-125 MHz starts the PLL, trims the amplitude set point, searches the band by frequency count and watches the lock,
-and an edge-by-edge Python model, fitted from transistor benches at each corner, carries the loop through cold
-start and temperature ramps. The drawn divider and the logic's OpenROAD flow are not built yet (see
+resistance leaves. A DC-coupled detector on the tank tells the logic whether the amplitude lies above a
+temperature-flat target (amp_set), and the logic trims the set point against process by a 4-bit search on it.
+Every CML tail copies a bandgap current over rppd, so the divider swings hold over process, supply and temperature,
+and each TSPC divider regulates its own stage rail below the oxide limit. Every block is a hand-written ngspice
+subcircuit on the kit's devices. SystemVerilog logic at 125 MHz starts the PLL, trims the amplitude set point,
+searches the band by frequency count, watches the lock and drops it when the reference stops, and an edge-by-edge
+Python model, fitted from transistor benches at each corner with the pump's whole node, carries the loop through
+cold start and temperature ramps. The drawn divider and the logic's OpenROAD flow are not built yet (see
 `signoff/pending`).
 
 ```
@@ -16,61 +20,70 @@ ref 500M ──┬────────────────────�
                                                                  ▼      ▼
   coil (pi, Q 10) ══ tp/tn ══ vco (npn13G2 pair, 5-bit bank, varactors) ──► divq ─I─► obuf_i ─► serializer
             │            ▲ vtail                                            │   └─Q─► obuf_q ─► serializer
-            └──────► aac ┘ (detectors, replica, trim, OTA, amp_lo/amp_hi)   I     Q ─► dummy div2
+            └──────► aac ┘ (detectors, replica, OTA, amp_set, amp flags)     I     Q ─► dummy div2
                                                                             ▼
                       div2 (8→4G) ► div2 (4→2G) ► cml2cmos ► tspc4 (fbdiv) ─fb 500M─► pfd
                                                                          └► tspc4 (countdiv) ─fbclk 125M─► logic
-  bias: one rppd-set current mirrored to every block, a pump reference, vb_cml, vbvar, vpreset
+  bias: an rppd-set current and a bandgap current (pump reference, vb_cml), vbvar, vpreset
+  tspc4: two toggle stages on a regulated local rail, output buffer on vdd
 ```
 
 ## Results
 
 The figures below come from the schematic, with estimated wire loads. Nothing is extracted yet. Each comes from the
-sign-off run of `.ci/run` on a clean clone of commit aadfb73 (`signoff run signoff/dolac.toml`, tt, slow and fast as
+sign-off run of `.ci/run` on a clean clone of commit cc62044 (`signoff run signoff/dolac.toml`, tt, slow and fast as
 the specification defines them), where dolac and divq ended SIGNOFF OPEN with every failure on the pending list.
 Rows marked "model" are figures of the edge model fitted from transistor benches in the same run; the others come
 from transistor simulation.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| band_low, GHz | at most 15.6 | 14.67 | 14.09 | 15.26 | met |
-| band_high, GHz | at least 16.4 | 17.45 | 16.82 | 18.04 | met |
-| band_overlap, % | at least 30 | 77.9 | 72.2 | 80.5 | met |
-| drift, ppm/C (amplitude loop active) | at most 50 | 25.7 | 41.6 | 19.5 | met (stretch 25 missed at tt and slow) |
-| drift_frozen, ppm/C (tail frozen at 27 C) | recorded | 28.9 | 40.8 | 29.9 | recorded |
-| tank amplitude window, V a side (corner, -40, 125 C) | 0.28 to 0.39 | 0.320 to 0.347 | 0.289 to 0.314 | 0.363 to 0.377 | met |
-| divider_fmax, GHz (0.3 V) | at least 18 | 32.5 | 20.9 | 40 (search top) | met |
-| ramp_vctrl_low / high, V (model) | 0.35 / 0.85 | 0.541 / 0.743 | 0.501 / 0.775 | 0.489 / 0.789 | met, no losses |
-| loop bandwidth, MHz (model, every ramp point) | 3 to 8 | 5.03 to 6.41 | 4.11 to 6.38 | 3.32 to 7.07 | met |
-| phase margin, deg (model) | at least 55 | 59.7 | 57.4 | 59.4 | met |
-| coldstart, us (model) | stretch, 30 | 35.8 | 35.8 | 35.8 | stretch missed |
-| pump current spread -40 to 125 C, % | at most 10 | 2.2 | 4.3 | 0.5 | met |
+| band_low, GHz | at most 15.6 | 14.62 | 14.03 | 15.21 | met |
+| band_high, GHz | at least 16.4 | 17.37 | 16.74 | 17.96 | met |
+| band_overlap, % | at least 30 | 77.7 | 72.3 | 80.6 | met |
+| drift, ppm/C (amplitude loop active) | at most 50 | 26.1 | 41.6 | 19.2 | met (stretch 25 missed at tt and slow) |
+| drift_frozen, ppm/C (tail frozen at 27 C) | recorded | 29.5 | 41.9 | 28.9 | recorded |
+| tank amplitude at the kept trim code, V a side (corner, -40, 125 C) | 0.28 to 0.39 | 0.329 to 0.355 | 0.329 to 0.335 | 0.333 to 0.334 | met |
+| kept trim code (corner, -40, 125 C) | | 7, 7, 9 | 7, 5, 7 | 10, 10, 10 | amp_set search |
+| divider_fmax, GHz (0.3 V) | at least 18 | 31.75 | 22.75 | 32.88 | met |
+| ramp_vctrl_low / high, V (model) | 0.35 / 0.85 | 0.527 / 0.756 | 0.482 / 0.755 | 0.519 / 0.768 | met, no losses |
+| loop bandwidth, MHz (model, every ramp point, pump branch carried) | 3 to 8 | 4.43 to 6.43 | 3.90 to 6.29 | 3.74 to 6.52 | met |
+| phase margin, deg (model) | at least 55 | 59.7 | 58.2 | 59.8 | met |
+| coldstart, us (model) | stretch, 30 | 38.9 | 39.9 | 38.9 | stretch missed |
+| pump current spread -40 to 125 C, % | at most 10 | 2.2 | 4.3 | 0.4 | met |
 | pfd_overlap, ps | 150 to 250 | 198 | 239 | 160 | met |
-| lock_typical and lock, settle ns (settling run) | at most 1000 | 188 | 582 | 459 | met |
-| step_agreement, % | at most 20 | 25.0 | 32.0 | 35.2 | missed, listed |
+| lock_typical and lock, settle ns (settling run) | at most 1000 | 299 | 529 | 364 | met |
+| step_agreement, % | at most 20 | 8.8 | 10.3 | 11.0 | met |
 | lock_count (ten transistor cycles) | right count | met | met | met | met |
 | lock_correction (ten transistor cycles) | right sign | met | met | met | met |
-| power, mW (whole transistor deck in lock) | at most 40, tt | 35.2 | | | met |
+| power, mW (whole transistor deck in lock) | at most 40, tt | 33.6 | 29.3 | 40.8 | met (row at tt only) |
 | jitter, ps rms, estimate | at most 1.5, tt | 0.47 | | | met (estimate) |
-| ref_spur, dBc | at most -40 | -55.0 | -55.5 | -57.5 | met |
-| quadrature, deg, worst of 20 samples | at most 2.0, slow | | 2.89 | | missed on the schematic, listed |
-| logic, failures of 18 cocotb cases (model fits) | 0 | 0 | | | met |
-| divider Vce / Vbc, V | 0.3 / 0.4 | 0.270 / 0.487 | 0.309 / 0.374 | 0.211 / 0.594 | missed at tt and fast, listed |
-| divider LV stress, V | at most 1.32 | 1.331 | 1.237 | 1.381 | missed at tt and fast, listed |
+| ref_spur, dBc | at most -40 | -56.0 | -56.4 | -58.3 | met |
+| quadrature, deg, worst of 20 samples | at most 2.0, slow | | 3.29 | | missed on the schematic, listed |
+| logic, failures of 22 cocotb cases (model fits) | 0 | 0 | | | met, stuck_hold a listed miss |
+| divider Vce / Vbc, V | 0.3 / 0.4 | 0.420 / 0.346 | 0.375 / 0.308 | 0.451 / 0.366 | met |
+| divider LV stress, V (corner, -40, 125 C) | at most 1.32 | 1.242 to 1.255 | 1.265 to 1.292 | 1.296 to 1.309 | met |
 | flow rows | | | | | not built |
 
 The lock rows are judged by the specification's two-run form, because the whole transistor deck takes about 8 CPU
 seconds a simulated ns. The settling run has the transistor bias, pfd, cp and lpf around a stand-in for the
-oscillator and dividers that is fitted at the corner. The pump's replica amplifier takes vctrl through a 100 kohm
-and 1 pF low-pass, which removed the limit cycle of the first loop (`doc/notes/loop-pump-limit-cycle.rst`). The
-ten transistor cycles of lock_count and lock_correction start from a settled tank and amplitude loop and judge each
-pulse by the charge it leaves on the filter, and tspc4 drives fb through three inverters on vdd, so that fb reaches
-the detector with the full swing and the edge of the detector bench's clocks (`doc/notes/loop-lock-correction.rst`). The jitter figure is an
-estimate from `.noise` at the oscillator's cycle points and its impulse sensitivity, with the pump, filter,
-varactor bias and divider noise shaped by the loop, whose figures (pump current, filter, Kvco, chain and detector
-delay) are measured from the transistor blocks in the same run. `make whole` ran once at tt on the blocks of the
-first loop and settled in 566 ns (`doc/design_review.rst`, section 5). Plots: `doc/lock.png`, `doc/tuning.png` and
-`doc/phase_noise.png` come from the first loop's sign-off run and have not been redrawn.
+oscillator and dividers that is fitted at the corner, stepped at most 10 ps (`doc/notes/loop-settling-200ns.rst`).
+The pump's replica amplifier takes vctrl through a 400 kohm and 0.25 pF low-pass, which removed the limit cycle of
+the first loop (`doc/notes/loop-pump-limit-cycle.rst`). The edge model and its loop arithmetic carry that branch,
+fitted from the idle pump's admittance over the loop band, take Icp from the detector's charge per skew and the
+static offset from a table of zero-charge skews measured on the settling run's own filter node
+(`doc/notes/model-pump-node.rst`, `doc/notes/loop-step-agreement.rst`). The ten transistor cycles of lock_count and
+lock_correction start from a settled tank and amplitude loop and judge each pulse by the charge it leaves on the
+filter, and tspc4 drives fb through three inverters on vdd, so that fb reaches the detector with the full swing
+(`doc/notes/loop-lock-correction.rst`). The power row is judged at tt; the fast corner's 40.8 mW is printed for the
+record. The cocotb case stuck_hold is a listed miss: with these fits the band held at vpreset sits 50 ppm from the
+target, and the count-difference detector needs about 320 us to set lol where the case waits 100 us
+(`signoff/pending`). The jitter figure is an estimate from `.noise` at the oscillator's cycle points and its impulse
+sensitivity, with the pump, filter, varactor bias and divider noise shaped by the loop, whose figures (pump
+current, filter and pump branch, Kvco, chain and detector delay) are measured from the transistor blocks in the same
+run. `make whole` ran once at tt on the blocks of the first loop and settled in 566 ns (`doc/design_review.rst`,
+section 5). Plots: `doc/lock.png`, `doc/tuning.png` and `doc/phase_noise.png` come from the first loop's sign-off
+run and have not been redrawn.
 
 ## Set-up, sign-off run and tests
 
@@ -91,9 +104,9 @@ make signoff
 make test
 ```
 
-`make test` runs both configurations at once; `.ci/run` took 38.3 minutes on 8 cores for aadfb73 (sign-off spec
-stage 29.3 minutes, faults 8.2), 41.6 minutes for 75bfb4e and 42.1 minutes for affbf2d, which gave the same
-figures, and it prints the CPU minutes of every bench and corner at its end. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
+`make test` runs both configurations at once; `.ci/run` took 35.0 minutes on 8 cores for cc62044 (sign-off spec
+stage 27.0 minutes, faults 7.5, 198.4 CPU minutes of ngspice in dolac and 5.6 in divq), and it prints the CPU
+minutes of every bench and corner at its end. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `make test` accepts and prints; `SIGNOFF FAIL` fails the tests and CI.
 `make sim BENCH=tuning CORNER=tt` runs one bench while designing, `make whole` runs the whole transistor loop at tt
 (about two hours of one core), `make quad200` the 200-sample quadrature statistics, `make aac-start` the amplitude
