@@ -923,6 +923,12 @@ at each temperature. The model bench, tuning, drift, quad and spur took less.
 
 In all, 198.4 CPU minutes in dolac and 5.6 in divq, against 216.9 and 9.0.
 
+A second run of ``.ci/run`` on a clean clone of bc3665f, which adds the
+records and one change in the logic (amp_set crosses into clk in the range
+flags' synchroniser), gave the same figure for every row of dolac and divq
+and took 34.8 minutes (2089 s: spec stage 26.5 minutes, faults 7.7), with
+198.3 CPU minutes of ngspice in dolac and 6.1 in divq.
+
 Each block's shortest bench was run again outside CI at the four crossings
 on the repaired design (design runs of 13167b2, schematic, a scratch
 configuration that is not kept). The table gives what they showed.

@@ -106,7 +106,7 @@ make test
 
 `make test` runs both configurations at once; `.ci/run` took 35.0 minutes on 8 cores for cc62044 (sign-off spec
 stage 27.0 minutes, faults 7.5, 198.4 CPU minutes of ngspice in dolac and 5.6 in divq), and it prints the CPU
-minutes of every bench and corner at its end. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
+minutes of every bench and corner at its end. A second run on bc3665f, which adds one synchroniser change in the logic and the records, gave the same figure for every row in 34.8 minutes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `make test` accepts and prints; `SIGNOFF FAIL` fails the tests and CI.
 `make sim BENCH=tuning CORNER=tt` runs one bench while designing, `make whole` runs the whole transistor loop at tt
 (about two hours of one core), `make quad200` the 200-sample quadrature statistics, `make aac-start` the amplitude
