@@ -613,11 +613,17 @@ Rhold{s}   node{s} vset {HOLD_RESISTOR}
             raise spice.SpiceError(f"{name}: too few clock edges")
         charge = np.trapezoid(result[f"i(vm{s})"][inside], time[inside]) / span * period
         points.append((float(np.mean(fb_edges[:count] - ref_edges[:count])), float(charge)))
+    skew, gain = zero_charge(points, name)
+    return vctrl, skew, gain
+
+
+def zero_charge(points, name: str) -> tuple:
+    """Zero-charge skew and charge per skew of the line through two (skew, charge) points."""
     (skew_a, charge_a), (skew_b, charge_b) = points
     gain = (charge_b - charge_a) / (skew_b - skew_a)
     if not gain > 0:
         raise spice.SpiceError(f"{name}: pump charge does not rise with fb lag")
-    return vctrl, skew_a - charge_a / gain, gain
+    return skew_a - charge_a / gain, gain
 
 
 def varactor_estimate(found: dict, temp: float):
@@ -811,12 +817,8 @@ def build_fit(found: dict, bank_temp: float, trim: int,
 
     # detector
     detector = found["detector_run"][0][1]
-    (skew_a, charge_a), (skew_b, charge_b) = [(detector[s]["skew"], detector[s]["charge"])
-                                              for s in ("s0", "s1")]
-    slope = (charge_b - charge_a) / (skew_b - skew_a)
-    if not slope > 0:
-        raise spice.SpiceError("model_detector: pump charge does not rise with fb lag")
-    offset = skew_a - charge_a / slope
+    offset, slope = zero_charge([(detector[s]["skew"], detector[s]["charge"]) for s in ("s0", "s1")],
+                                "model_detector")
     overlap = float(np.mean([detector[s]["overlap"] for s in ("s0", "s1")]))
     if overlap <= 0:
         raise spice.SpiceError("up and dn never overlap")

@@ -93,6 +93,8 @@ OPTIONAL_TABLES = {
     "amplitudes": ("trim", "amplitude_v"),
 }
 
+ALL_TABLES = {**TABLES, **OPTIONAL_TABLES}
+
 MIN_TEMPERATURES = 5
 
 
@@ -101,7 +103,7 @@ def _table(value, name) -> np.ndarray:
         array = np.array(value, dtype=float)
     except (TypeError, ValueError):
         raise ValueError(f"table {name} is not numeric") from None
-    columns = len({**TABLES, **OPTIONAL_TABLES}[name])
+    columns = len(ALL_TABLES[name])
     if array.ndim != 2 or array.shape[1] != columns or array.shape[0] < 1:
         raise ValueError(f"table {name} must have rows of {columns} values, got shape {array.shape}")
     if not np.all(np.isfinite(array)):
@@ -247,7 +249,7 @@ class Fit:
         for name in OPTIONAL_SCALARS:
             if getattr(self, name) is not None:
                 lines.append(f"{name:<{width}} = {getattr(self, name)!r}")
-        for name, columns in {**TABLES, **OPTIONAL_TABLES}.items():
+        for name, columns in ALL_TABLES.items():
             if getattr(self, name) is None:
                 continue
             lines += ["", f"[{name}]", " ".join(f"{column:>16}" for column in columns)]
@@ -271,7 +273,7 @@ class Fit:
             where = f"{path}:{number}"
             if line.startswith("[") and line.endswith("]"):
                 current = line[1:-1].strip()
-                if current not in TABLES and current not in OPTIONAL_TABLES:
+                if current not in ALL_TABLES:
                     raise ValueError(f"{where}: unknown table [{current}]")
                 if current in tables:
                     raise ValueError(f"{where}: table [{current}] appears twice")
@@ -288,7 +290,7 @@ class Fit:
                 continue
             words = line.split()
             if tables[current] is None:
-                columns = {**TABLES, **OPTIONAL_TABLES}[current]
+                columns = ALL_TABLES[current]
                 if tuple(words) != columns:
                     raise ValueError(f"{where}: table [{current}] must name its columns "
                                      f"{' '.join(columns)}")
@@ -298,7 +300,7 @@ class Fit:
                 tables[current].append([float(word) for word in words])
             except ValueError:
                 raise ValueError(f"{where}: not a row of numbers: {raw!r}") from None
-            if len(words) != len({**TABLES, **OPTIONAL_TABLES}[current]):
+            if len(words) != len(ALL_TABLES[current]):
                 raise ValueError(f"{where}: {len(words)} values in a row of [{current}]")
         missing = [name for name in SCALARS if name not in values]
         missing += [f"[{name}]" for name in TABLES if not tables.get(name)]
