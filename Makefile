@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 PYTHON      ?= python3
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 BENCH       ?= tuning
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup signoff test unit sim whole quad200 aac-start plots lock clean model-cases
+.PHONY: setup signoff test unit layout layout-png sim whole quad200 aac-start plots lock clean model-cases
 
 # ============================================================================
 # Set-up
@@ -23,6 +24,17 @@ signoff:
 	signoff run signoff/dolac.toml
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+# The drawn divider's GDS, which the divq configuration checks and extracts
+layout:
+	$(KLAYOUT_PY) layout/divq.py
+
+layout-png: layout
+	$(KLAYOUT_PY) layout/png.py
+
+# ============================================================================
 # Tests
 # ============================================================================
 unit:
@@ -30,7 +42,7 @@ unit:
 
 # Both configurations run at once, so that divq's samples fill the cores that dolac's last
 # benches leave idle; each log is printed whole when both have ended.
-test: unit
+test: unit layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \

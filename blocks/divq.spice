@@ -97,23 +97,4 @@ xmd_fn    dfn     vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u
 xcd_lp    dfp     vss     cap_cmim  w=4.5u l=4.5u                 ; next div2 clock input
 xcd_ln    dfn     vss     cap_cmim  w=4.5u l=4.5u
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-cw_gp     gp      vss  4f     ; wire estimate, 25 um of Metal2 to both latches
-cw_gn     gn      vss  4f     ; wire estimate, 25 um of Metal2 to both latches
-cw_ip     ip      vss  3f     ; wire estimate, 20 um of Metal3 inside the ring
-cw_in     in      vss  3f     ; wire estimate, 20 um of Metal3 inside the ring
-cw_qp     qp      vss  3f     ; wire estimate, 20 um of Metal3 inside the ring
-cw_qn     qn      vss  3f     ; wire estimate, 20 um of Metal3 inside the ring
-cw_dgp    dgp     vss  3f     ; wire estimate, 20 um of Metal2 to both latches
-cw_dgn    dgn     vss  3f     ; wire estimate, 20 um of Metal2 to both latches
-cw_dmp    dmp     vss  2f     ; wire estimate, 15 um of Metal3
-cw_dmn    dmn     vss  2f     ; wire estimate, 15 um of Metal3
-cw_dop    dop     vss  2f     ; wire estimate, 15 um of Metal3
-cw_don    don     vss  2f     ; wire estimate, 15 um of Metal3
-cw_dfp    dfp     vss  3f     ; wire estimate, 20 um of Metal3
-cw_dfn    dfn     vss  3f     ; wire estimate, 20 um of Metal3
-
 .ends divq

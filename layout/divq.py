@@ -1,0 +1,500 @@
+# ----------------------------------------------------------------------------
+# divq.py  layout of the CML quadrature divider
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import pya  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LIB = db.Library.library_by_name("SG13_dev")
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "divq.gds")
+
+# ============================================================================
+# Device sizes
+# ============================================================================
+
+# One table for the divider and one for its Q dummy, as in blocks/divq.spice.
+MAIN = {
+    "tail":   ("40u", "0.5u", 10),
+    "clock":  ("16u", "0.13u", 4),
+    "npn":    2,
+    "load":   ("6u", "3.9u"),
+    "couple": ("4.5u", "4.5u"),
+    "bias":   ("0.5u", "9.5u"),
+    "top":    ("0.5u", "17u"),
+    "rep":    ("1u", "0.13u", 1),
+    "bottom": ("0.5u", "6u"),
+    "vcm":    ("10u", "10u"),
+}
+DUMMY = {
+    "tail":   ("7.4u", "0.5u", 4),
+    "clock":  ("16u", "0.13u", 4),
+    "npn":    1,
+    "load":   ("1u", "2.58u"),
+    "couple": ("10u", "10u"),
+    "bias":   ("0.5u", "6u"),
+    "top":    ("0.5u", "17u"),
+    "rep":    ("0.5u", "0.13u", 1),
+    "bottom": ("0.5u", "6u"),
+    "vcm":    ("10u", "10u"),
+}
+FOLLOWER = ("6u", "0.5u", 1)
+FOLLOWER_LOAD = ("4.5u", "4.5u")
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+
+# Rows in um, shared by the divider and the dummy. Each half of a divider is
+# drawn at u from its axis, mirrored to the left.
+Y_TAIL = 0.0
+Y_CLOCK = 8.0
+Y_NPN = 20.4
+Y_VCC = 29.53
+Y_VSS = -1.2
+Y_BOTTOM = -34.5
+TRACK = 0.3
+
+# Channel tracks, by role
+Y_T = {"vb": 5.3, "s": 6.1}
+Y_C = {"gp": 13.3, "gn": 14.1, "et": 14.9, "eh": 15.7, "ip": 16.5, "in": 17.3, "qp": 18.1, "qn": 18.9}
+
+X_MAIN = 0.0
+X_DUMMY = 68.0
+U_PORT = 35.0        # I and Q leave the divider's channel here
+U_FOLLOWER = 33.0    # dummy followers, from the dummy's axis
+
+NPN_PITCH = {1: 7.2, 2: 9.0}
+U_TAIL, U_CLOCK = 1.5, 3.0
+U_RISER = 0.75       # clock risers either side of the vcc riser on the axis
+
+# ============================================================================
+# Layers
+# ============================================================================
+
+L = {name: (number, 0) for name, number in (
+    ("activ", 1), ("gatpoly", 5), ("cont", 6), ("m1", 8), ("m2", 10), ("m3", 30), ("m4", 50), ("m5", 67),
+    ("tm1", 126), ("via1", 19), ("via2", 29), ("via3", 49), ("via4", 66), ("topvia1", 125))}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+KIT_NAME = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("divq")
+cells = {}
+
+
+def layer(name):
+    return layout.layer(*L[name])
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(name, x1, x2, y, width=TRACK):
+    box(name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width=TRACK):
+    box(name, x - width / 2, y1, x + width / 2, y2)
+
+
+def label(name, text, x, y):
+    top.shapes(layout.layer(L[name][0], 25)).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(name, "SG13_dev", params)
+    return cells[key]
+
+
+def place(cell, x, y, mirror=False):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))))
+
+
+def via(x, y, bottom, top_metal, columns=1, rows=1):
+    place(pcell("via_stack", b_layer=KIT_NAME[bottom], t_layer=KIT_NAME[top_metal],
+                vn_columns=columns, vn_rows=rows, vt1_columns=1, vt1_rows=1), x, y)
+
+    # Landing pads between the two ends meet the minimum metal area
+    for metal in METALS[METALS.index(bottom) + 1:METALS.index(top_metal)]:
+        box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def shapes_of(cell, name):
+    return sorted((box.to_dtype(layout.dbu) for box in
+                   (poly.bbox() for poly in db.Region(cell.begin_shapes_rec(layer(name))).merged().each())),
+                  key=lambda b: (b.left, b.bottom))
+
+
+class Half:
+    """Coordinates of one half of a divider: u from the axis, mirrored when side is -1."""
+
+    def __init__(self, axis, side):
+        self.axis, self.side = axis, side
+
+    def x(self, u):
+        return self.axis + self.side * u
+
+    def box(self, name, u1, y1, u2, y2):
+        box(name, self.x(u1), y1, self.x(u2), y2)
+
+    def vwire(self, name, u, y1, y2, width=TRACK):
+        vwire(name, self.x(u), y1, y2, width)
+
+    def hwire(self, name, u1, u2, y, width=TRACK):
+        hwire(name, self.x(u1), self.x(u2), y, width)
+
+    def via(self, u, y, bottom, top_metal, columns=1, rows=1):
+        via(self.x(u), y, bottom, top_metal, columns, rows)
+
+    def place(self, cell, u, y):
+        place(cell, self.x(u), y, self.side < 0)
+
+
+# ============================================================================
+# Devices with their local wiring
+# ============================================================================
+
+def mosfet(half, u, y, size):
+    """nmos PCell: sources to an M1 bar below, drains to an M2 bar across the
+    middle, gates to a poly bar above. Returns the places to connect."""
+    width, length, fingers = size
+    cell = pcell("nmos", w=width, l=length, ng=str(fingers))
+    half.place(cell, u, y)
+    strips = shapes_of(cell, "m1")
+    gates = shapes_of(cell, "gatpoly")
+    finger = strips[0].top
+    centre = [(s.left + s.right) / 2 for s in strips]
+
+    # Sources
+    for c in centre[0::2]:
+        half.box("m1", u + c - 0.08, y - 1.2, u + c + 0.08, y)
+    half.box("m1", u + centre[0] - 0.08, y - 1.2, u + centre[-1 if fingers % 2 == 0 else -2] + 0.08, y - 0.9)
+
+    # Drains
+    drains = centre[1::2]
+    middle = y + finger / 2
+    for c in drains:
+        half.box("m1", u + c - 0.15, middle - 0.2, u + c + 0.15, middle + 0.2)
+        half.via(u + c, middle, "m1", "m2")
+    half.box("m2", u + drains[0] - 0.15, middle - 0.2, u + max(drains[-1] + 0.15, drains[0] + 0.35), middle + 0.2)
+
+    # Gates
+    bar = y + finger + 0.34
+    first, last = u + gates[0].left - 0.1, u + gates[-1].right + 0.1
+    last = max(last, first + 0.5)
+    half.box("gatpoly", first, y + finger + 0.18, last, y + finger + 0.5)
+    for g in gates:
+        c = u + (g.left + g.right) / 2
+        half.box("cont", c - 0.08, bar - 0.08, c + 0.08, bar + 0.08)
+    half.box("m1", first, bar - 0.13, last, bar + 0.13)
+    return {"source": y - 1.05, "drain": (u + drains[-1], middle), "drains": [u + c for c in drains],
+            "gate": bar, "right": u + strips[-1].right}
+
+
+def npn(half, u, y, emitters):
+    """npn13G2 PCell: base M1 below, emitter M2 in the middle, collector M1 above."""
+    cell = pcell("npn13G2", Nx=emitters)
+    half.place(cell, u, y)
+    bars = shapes_of(cell, "m1")
+    base = min(bars, key=lambda b: b.bottom)
+    collector = max(bars, key=lambda b: b.top)
+    emitter = shapes_of(cell, "m2")[0]
+    return {"base": y + (base.bottom + base.top) / 2, "collector": (u + collector.left, u + collector.right,
+            y + collector.bottom, y + collector.top), "emitter": (u + emitter.left, u + emitter.right,
+            y + emitter.bottom, y + emitter.top)}
+
+
+def stub(half, u, y_from, y_to, from_m1=True):
+    """Vertical M2 from a device pin to its channel track on M3."""
+    if from_m1:
+        half.via(u, y_from, "m1", "m2")
+    end = 0.1 if y_from > y_to else -0.1
+    half.vwire("m2", u, min(y_from + end, y_to - end * 1.5), max(y_from + end, y_to - end * 1.5))
+    half.via(u, y_to, "m2", "m3")
+
+
+def resistor(half, u, y, size):
+    """rppd PCell with its bar along y. Returns the centres of its bottom and top contacts."""
+    width, length = size
+    cell = pcell("rppd", w=width, l=length, b="0")
+    half.place(cell, u, y)
+    contacts = shapes_of(cell, "m1")
+    return y + (contacts[0].bottom + contacts[0].top) / 2, y + (contacts[-1].bottom + contacts[-1].top) / 2
+
+
+def capacitor(half, u, y, size):
+    """cmim PCell at its lower left corner (in u)."""
+    cell = pcell("cmim", w=size[0], l=size[1])
+    side = float(size[0].rstrip("u"))
+    half.place(cell, u, y)
+    return side
+
+
+# ============================================================================
+# One latch
+# ============================================================================
+
+def latch(half, size, nets):
+    """Tail, clock pair, four npn13G2 and two loads. nets maps roles to track
+    names: out_p, out_n (collectors), in_1, in_2 (bases of the tracking pair),
+    gate_t, gate_h (clock gates), and the local s, et, eh."""
+    tail = mosfet(half, U_TAIL, Y_TAIL, size["tail"])
+    track = mosfet(half, U_CLOCK, Y_CLOCK, size["clock"])
+    hold = mosfet(half, track["right"] + 0.66 - 0.07, Y_CLOCK, size["clock"])
+    u_hold = track["right"] + 0.66 - 0.07
+
+    # Tail
+    stub(half, U_TAIL + 0.7, tail["gate"], Y_T["vb"])
+    stub(half, tail["drain"][0], tail["drain"][1], Y_T["s"], from_m1=False)
+
+    # Clock pair
+    half.box("m1", U_CLOCK + 0.07, Y_CLOCK - 1.2, u_hold + 2.27, Y_CLOCK - 0.9)
+    stub(half, u_hold - 0.3, track["source"], Y_T["s"])
+    stub(half, U_CLOCK + 1.0, track["gate"], Y_C[nets["gate_t"]])
+    stub(half, u_hold + 1.0, hold["gate"], Y_C[nets["gate_h"]])
+    stub(half, track["drain"][0], track["drain"][1], Y_C["et"], from_m1=False)
+    stub(half, hold["drain"][0], hold["drain"][1], Y_C["eh"], from_m1=False)
+
+    # Bipolar quad: t1, h1, h2, t2 from the axis
+    pitch = NPN_PITCH[size["npn"]]
+    places = [4.0 + k * pitch for k in range(4)]
+    quad = [npn(half, u, Y_NPN, size["npn"]) for u in places]
+    for device, net in zip(quad, ("in_1", "out_p", "out_n", "in_2")):
+        stub(half, device["emitter"][0] + 0.4, device["base"], Y_C[nets[net]])
+    # The first emitter shares the clock drain's via where the two come close
+    u_emitter = quad[0]["emitter"][1] - 0.3
+    if abs(u_emitter - track["drain"][0]) < 0.6:
+        u_emitter = track["drain"][0]
+    stub(half, u_emitter, Y_NPN, Y_C["et"], from_m1=False)
+    stub(half, quad[3]["emitter"][1] - 0.3, Y_NPN, Y_C["et"], from_m1=False)
+    e1, e2 = quad[1]["emitter"], quad[2]["emitter"]
+    half.box("m2", e1[1] - 0.1, e1[2], e2[0] + 0.1, e1[3])
+    stub(half, (e1[1] + e2[0]) / 2, Y_NPN, Y_C["eh"], from_m1=False)
+
+    # Collectors joined in pairs, each pair to its load
+    loads = []
+    for a, b, net in ((quad[0], quad[1], "out_n"), (quad[2], quad[3], "out_p")):
+        ca, cb = a["collector"], b["collector"]
+        half.box("m1", ca[1] - 0.1, ca[2], cb[0] + 0.1, ca[3])
+        centre = (ca[1] + cb[0]) / 2
+        y_joint = (ca[2] + ca[3]) / 2
+        width, length = size["load"]
+        w = float(width.rstrip("u"))
+        bottom, top_contact = resistor(half, centre - w / 2,
+                                       Y_VCC + 0.3 - 0.43 - float(length.rstrip("u")), size["load"])
+        half.via(centre, bottom, "m1", "m4")
+        half.via(centre, y_joint, "m1", "m4")
+        half.vwire("m4", centre, Y_C[nets[net]] - 0.15, bottom + 0.15)
+        half.via(centre, Y_C[nets[net]], "m3", "m4")
+        loads.append(centre)
+
+    # Local tracks end short of the axis
+    far = places[3] + pitch / 2
+    for role in ("et", "eh"):
+        half.hwire("m3", 0.6, far, Y_C[role])
+    half.hwire("m3", 0.6, max(tail["drain"][0], u_hold - 0.3) + 0.5, Y_T["s"])
+    return far
+
+
+# ============================================================================
+# Clock coupling and common mode
+# ============================================================================
+
+def clock_bias(axis, size, couple_nets, gate_nets):
+    """Coupling caps either side of the axis, their bias resistors, the
+    common-mode replica and its cap. Returns the lowest y drawn."""
+    left, right = Half(axis, -1), Half(axis, 1)
+    side = float(size["couple"][0].rstrip("u"))
+    y_cap = -3.0 - side
+
+    # Clock risers from the caps to their tracks
+    for half, gate in ((left, gate_nets[0]), (right, gate_nets[1])):
+        capacitor(half, 2.0, y_cap, size["couple"])
+        y_tab = y_cap + side / 2
+        half.box("m5", U_RISER - 0.35, y_tab - 0.35, 2.0, y_tab + 0.35)
+        half.via(U_RISER, y_tab, "m4", "m5")
+
+    # Bias resistors, top to the clock riser, bottom to vcm
+    y_bias_top = y_cap - 1.5
+    length = float(size["bias"][1].rstrip("u"))
+    for half, gate in ((left, gate_nets[0]), (right, gate_nets[1])):
+        bottom, top_contact = resistor(half, 2.5, y_bias_top - length, size["bias"])
+        half.via(2.75, top_contact, "m1", "m3")
+        half.hwire("m3", U_RISER, 2.75, top_contact)
+        half.via(U_RISER, top_contact, "m3", "m4")
+        half.vwire("m4", U_RISER, top_contact - 0.15, Y_C[gate] + 0.15)
+        half.via(U_RISER, Y_C[gate], "m3", "m4")
+    y_vcm = bottom
+    left.via(2.75, y_vcm, "m1", "m3")
+    right.via(2.75, y_vcm, "m1", "m3")
+    hwire("m3", axis - 2.75, axis + 2.75, y_vcm)
+
+    # Top resistor on the axis, vcc from the rail
+    length = float(size["top"][1].rstrip("u"))
+    bottom, top_contact = resistor(right, -0.25, -3.5 - length, size["top"])
+    via(axis, top_contact, "m1", "m4")
+    via(axis, Y_VCC + 0.4, "m1", "m4")
+    vwire("m4", axis, top_contact - 0.15, Y_VCC + 0.55)
+    via(axis, bottom, "m1", "m3")
+    vwire("m3", axis, min(bottom, y_vcm) - 0.15, max(bottom, y_vcm) + 0.15)
+    y_low = min(bottom, y_vcm)
+
+    # Replica diode and its resistor, right of the axis
+    width, length_rep, _ = size["rep"]
+    finger = float(width.rstrip("u"))
+    y_rep = y_low - 0.8 - 0.34 - finger
+    rep = mosfet(right, 4.0, y_rep, size["rep"])
+    right.via(4.0 + 0.405, rep["gate"], "m1", "m3")
+    right.via(rep["drain"][0], rep["drain"][1], "m2", "m3")
+    right.box("m2", 4.0 + 0.405 - 0.2, rep["drain"][1] - 0.2, rep["drain"][0] + 0.35, rep["gate"] + 0.2)
+    right.box("m3", 4.0 + 0.405 - 0.15, min(rep["drain"][1], y_vcm) - 0.15, rep["drain"][0] + 0.15, rep["gate"] + 0.15)
+    right.vwire("m3", 4.0 + 0.405, rep["gate"], y_vcm)
+    right.hwire("m3", 2.75, 4.0 + 0.405, y_vcm)
+    length_bottom = float(size["bottom"][1].rstrip("u"))
+    bottom_r, top_r = resistor(right, 6.0, rep["source"] - 0.28 - length_bottom, size["bottom"])
+    right.box("m1", 4.0, rep["source"] - 0.15, 6.5, rep["source"] + 0.15)
+
+    # Common-mode cap, left of the axis: vcm on top, vss below
+    side_vcm = float(size["vcm"][0].rstrip("u"))
+    y_vcm_cap = y_low - 1.5 - side_vcm
+    capacitor(left, 2.0, y_vcm_cap, size["vcm"])
+    left.box("tm1", 2.0 + side_vcm / 2 - 0.82, y_vcm_cap + side_vcm - 1.0, 2.0 + side_vcm / 2 + 0.82, y_low + 0.82)
+    left.via(2.0 + side_vcm / 2, y_low, "m3", "tm1")
+    left.hwire("m3", 0.0, 2.0 + side_vcm / 2, y_low)
+
+    y_bottom = Y_BOTTOM
+    assert y_vcm_cap - 1.5 > y_bottom and bottom_r - 1.0 > y_bottom
+    left.box("m5", 2.0 + side_vcm / 2 - 0.35, y_bottom, 2.0 + side_vcm / 2 + 0.35, y_vcm_cap)
+    left.via(2.0 + side_vcm / 2, y_bottom, "m1", "m5")
+    right.vwire("m1", 6.25, y_bottom, bottom_r, width=0.4)
+    return y_bottom, couple_nets
+
+
+# ============================================================================
+# Substrate taps and rails
+# ============================================================================
+
+def rails(x1, x2, y_bottom, centres):
+    box("m1", x1, Y_VSS - 0.3, x2, Y_VSS + 0.3)
+    box("m1", x1, Y_VCC, x2, Y_VCC + 0.8)
+    box("m1", x1, y_bottom - 0.3, x2, y_bottom + 0.3)
+    tap = pcell("ptap1", w="1u", l="1u")
+    for x in [x1 + 0.5 + 3.0 * k for k in range(int((x2 - x1 - 1.0) / 3.0) + 1)]:
+        if all(abs(x + 0.5 - c) > 2.0 for c in centres):
+            place(tap, x, Y_VSS - 1.5)
+            box("m1", x + 0.08, Y_VSS - 1.5, x + 0.92, Y_VSS)
+        place(tap, x, y_bottom - 1.5)
+        box("m1", x + 0.08, y_bottom - 1.5, x + 0.92, y_bottom)
+    for x in (x1 + 0.2, x2 - 0.2):
+        vwire("m1", x, y_bottom, Y_C["qn"], width=0.4)
+
+    # Taps up both ends, beside the channels
+    for y in [Y_VSS + 1.0 + 3.0 * k for k in range(6)]:
+        place(tap, x1 + 0.5, y)
+        box("m1", x1, y + 0.08, x1 + 0.6, y + 0.92)
+        place(tap, x2 - 1.5, y)
+        box("m1", x2 - 0.6, y + 0.08, x2, y + 0.92)
+
+
+# ============================================================================
+# Divider and dummy
+# ============================================================================
+
+def divider(axis, size, nets):
+    left, right = Half(axis, -1), Half(axis, 1)
+    far = latch(left, size, nets["master"])
+    latch(right, size, nets["slave"])
+    for name in ("gp", "gn", "ip", "in", "qp", "qn"):
+        hwire("m3", axis - far, axis + far, Y_C[name])
+    y_bottom, _ = clock_bias(axis, size, None, ("gp", "gn"))
+    return far, y_bottom
+
+
+MASTER = {"out_p": "ip", "out_n": "in", "in_1": "qn", "in_2": "qp", "gate_t": "gp", "gate_h": "gn"}
+SLAVE = {"out_p": "qp", "out_n": "qn", "in_1": "ip", "in_2": "in", "gate_t": "gn", "gate_h": "gp"}
+
+far_main, y_main = divider(X_MAIN, MAIN, {"master": MASTER, "slave": SLAVE})
+far_dummy, y_dummy = divider(X_DUMMY, DUMMY, {"master": MASTER, "slave": SLAVE})
+
+# Dummy followers on dop and don, with their tails and next-stage caps
+dummy = Half(X_DUMMY, 1)
+for k, (base, emitter) in enumerate((("qp", "et"), ("qn", "eh"))):
+    u = U_FOLLOWER + k * NPN_PITCH[1]
+    device = npn(dummy, u, Y_NPN, 1)
+    stub(dummy, device["emitter"][0] + 0.4, device["base"], Y_C[base])
+    c = device["collector"]
+    dummy.box("m1", c[0] + 0.6, c[2], c[0] + 1.2, Y_VCC)
+
+    # Tail drain right under the emitter, one M2 line from both to the track
+    u_emitter = device["emitter"][1] - 0.3
+    tail = mosfet(dummy, u_emitter - 1.03, Y_TAIL, FOLLOWER)
+    stub(dummy, u_emitter - 1.03 + 0.3, tail["gate"], Y_T["vb"])
+    stub(dummy, u_emitter, tail["drain"][1], Y_C[emitter], from_m1=False)
+    dummy.vwire("m2", u_emitter, Y_C[emitter], Y_NPN)
+    dummy.hwire("m3", u - 1.0, u + 1.5, Y_C[emitter])
+    capacitor(dummy, u - 2.0, -8.0, FOLLOWER_LOAD)
+    dummy.box("tm1", u - 2.0 + 1.43, -4.0, u + 2.07, -0.68)
+    dummy.via(u + 1.25, -1.5, "m4", "tm1")
+    dummy.vwire("m4", u + 1.25, -1.5, Y_C[emitter] + 0.15)
+    dummy.via(u + 1.25, Y_C[emitter], "m3", "m4")
+    dummy.box("m5", u - 2.0 + 1.9, -8.6 - 2.0, u - 2.0 + 2.6, -8.0)
+    dummy.via(u + 0.25, -10.3, "m1", "m5")
+    dummy.vwire("m1", u + 0.25, y_dummy, -10.3, width=0.4)
+for name in ("qp", "qn"):
+    dummy.hwire("m3", far_dummy - 1.0, U_FOLLOWER + NPN_PITCH[1] + 1.0, Y_C[name])
+
+# ============================================================================
+# I and Q to the ports and the dummy
+# ============================================================================
+
+# Both outputs leave the channel at U_PORT and run the same TopMetal1 path, Q
+# into the dummy's coupling caps and I to its port labels, so I and Q see the
+# same wire.
+side_dummy = float(DUMMY["couple"][0].rstrip("u"))
+y_dummy_cap = -3.0 - side_dummy
+for half, (near, far_net) in ((Half(X_MAIN, 1), ("qp", "qn")), (Half(X_MAIN, -1), ("ip", "in"))):
+    for k, net in enumerate((near, far_net)):
+        u = U_PORT + 0.8 * k
+        half.hwire("m3", far_main - 0.5, u, Y_C[net])
+        half.via(u, Y_C[net], "m3", "m4")
+        y_turn = -5.2 if k == 0 else 0.0
+        half.vwire("m4", u, y_turn, Y_C[net])
+        half.via(u, y_turn, "m4", "tm1")
+        reach = X_DUMMY - 3.0 if k == 0 else X_DUMMY + 3.0
+        half.box("tm1", u - 0.82, y_turn - 0.82, reach + 0.82, y_turn + 0.82)
+        if k == 1:
+            half.box("tm1", reach - 0.82, y_dummy_cap + side_dummy - 1.0, reach + 0.82, y_turn)
+        if half.side < 0:
+            label("tm1", net, half.x(reach), y_turn)
+
+# ============================================================================
+# Rails, taps and ports
+# ============================================================================
+
+x_left = X_MAIN - U_PORT - 2.0
+x_right = X_DUMMY + U_FOLLOWER + NPN_PITCH[1] + 4.0
+rails(x_left, x_right, min(y_main, y_dummy), (X_MAIN, X_DUMMY))
+label("m1", "vcc", x_left + 1.0, Y_VCC + 0.4)
+label("m1", "vss", x_left + 1.0, Y_VSS)
+hwire("m3", x_left + 0.5, x_right - 0.5, Y_T["vb"])
+label("m3", "vb_cml", x_left + 1.0, Y_T["vb"])
+label("tm1", "cp", X_MAIN - 2.0 - 2.25, -3.0 - 2.25)
+label("tm1", "cn", X_MAIN + 2.0 + 2.25, -3.0 - 2.25)
+label("m3", "qp", X_MAIN + far_main, Y_C["qp"])
+label("m3", "qn", X_MAIN + far_main, Y_C["qn"])
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+top.flatten(True)
+layout.write(OUT)
+print(f"wrote {os.path.normpath(OUT)}")

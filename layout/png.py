@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# png.py  picture of the drawn quadrature divider
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+GDS = os.path.join(ROOT, "build", "gds", "divq.gds")
+PNG = os.path.join(ROOT, "doc", "divq_layout.png")
+
+# Drawn layers, bottom up, with their colours
+LAYERS = [
+    ((1, 0),   "Activ",     0x00cc66),
+    ((14, 0),  "pSD",       0xccaa00),
+    ((5, 0),   "GatPoly",   0xcc0000),
+    ((128, 0), "PolyRes",   0xff8800),
+    ((33, 0),  "EmWind",    0xff00ff),
+    ((8, 0),   "Metal1",    0x3366ff),
+    ((10, 0),  "Metal2",    0x99cc33),
+    ((30, 0),  "Metal3",    0xff6666),
+    ((50, 0),  "Metal4",    0x9966ff),
+    ((67, 0),  "Metal5",    0x33cccc),
+    ((36, 0),  "MIM",       0x666666),
+    ((126, 0), "TopMetal1", 0xffcc66),
+]
+
+if not os.path.exists(GDS):
+    sys.exit(f"png.py: {GDS} is missing; run make layout first")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+index = view.load_layout(GDS, True)
+view.max_hier()
+view.clear_layers()
+for (number, datatype), name, colour in LAYERS:
+    props = lay.LayerPropertiesNode()
+    props.source = f"{number}/{datatype}@1"
+    props.name = name
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = 5
+    props.transparent = True
+    view.insert_layer(view.end_layers(), props)
+for metal in (8, 30, 126):
+    props = lay.LayerPropertiesNode()
+    props.source = f"{metal}/25@1"
+    props.frame_color = 0x000000
+    view.insert_layer(view.end_layers(), props)
+view.zoom_fit()
+view.save_image(PNG, 1400, 560)
+print(f"wrote {os.path.normpath(PNG)} ({os.path.getsize(PNG)} bytes)")
