@@ -55,15 +55,19 @@ FOLLOWER_LOAD = ("4.5u", "4.5u")
 # drawn at u from its axis, mirrored to the left.
 Y_TAIL = 0.0
 Y_CLOCK = 8.0
-Y_NPN = 20.4
-Y_VCC = 29.53
+Y_NPN = 22.6
+Y_VCC = 31.8
 Y_VSS = -1.2
 Y_BOTTOM = -34.5
 TRACK = 0.3
 
-# Channel tracks, by role
+# Channel tracks, by role. Grounded shields part the pairs, so that every
+# output track has its partner on one side and a shield on the other, and no
+# I track runs beside a Q track.
 Y_T = {"vb": 5.3, "s": 6.1}
-Y_C = {"gp": 13.3, "gn": 14.1, "et": 14.9, "eh": 15.7, "ip": 16.5, "in": 17.3, "qp": 18.1, "qn": 18.9}
+Y_C = {"gp": 13.6, "gn": 14.6, "et": 15.8, "eh": 16.6, "ip": 17.8, "in": 18.8, "qp": 20.0, "qn": 21.0}
+Y_SHIELD = [13.0, 15.2, 17.2, 19.4, 21.6]
+SHIELD = 0.2
 
 X_MAIN = 0.0
 X_DUMMY = 68.0
@@ -304,7 +308,7 @@ def latch(half, size, nets):
     for role in ("et", "eh"):
         half.hwire("m3", 0.6, far, Y_C[role])
     half.hwire("m3", 0.6, max(tail["drain"][0], u_hold - 0.3) + 0.5, Y_T["s"])
-    return far
+    return far, (U_CLOCK + 1.0, u_hold + 1.0)
 
 
 # ============================================================================
@@ -397,7 +401,11 @@ def rails(x1, x2, y_bottom, centres):
         place(tap, x, y_bottom - 1.5)
         box("m1", x + 0.08, y_bottom - 1.5, x + 0.92, y_bottom)
     for x in (x1 + 0.2, x2 - 0.2):
-        vwire("m1", x, y_bottom, Y_C["qn"], width=0.4)
+        vwire("m1", x, y_bottom, Y_SHIELD[-1] + 0.3, width=0.4)
+        for y in Y_SHIELD:
+            via(x, y, "m1", "m3")
+    for y in Y_SHIELD:
+        hwire("m3", x1, x2, y, width=SHIELD)
 
     # Taps up both ends, beside the channels
     for y in [Y_VSS + 1.0 + 3.0 * k for k in range(6)]:
@@ -413,10 +421,15 @@ def rails(x1, x2, y_bottom, centres):
 
 def divider(axis, size, nets):
     left, right = Half(axis, -1), Half(axis, 1)
-    far = latch(left, size, nets["master"])
+    far, gates = latch(left, size, nets["master"])
     latch(right, size, nets["slave"])
-    for name in ("gp", "gn", "ip", "in", "qp", "qn"):
+    for name in ("ip", "in", "qp", "qn"):
         hwire("m3", axis - far, axis + far, Y_C[name])
+
+    # Each clock track reaches its riser and one gate on either side
+    reach = gates[0] + 0.3, gates[1] + 0.3
+    hwire("m3", axis - reach[0], axis + reach[1], Y_C["gp"])
+    hwire("m3", axis - reach[1], axis + reach[0], Y_C["gn"])
     y_bottom, _ = clock_bias(axis, size, None, ("gp", "gn"))
     return far, y_bottom
 
@@ -494,7 +507,20 @@ label("tm1", "cn", X_MAIN + 2.0 + 2.25, -3.0 - 2.25)
 label("m3", "qp", X_MAIN + far_main, Y_C["qp"])
 label("m3", "qn", X_MAIN + far_main, Y_C["qn"])
 
+# The dummy's symmetric nets are named by label, since the benches probe them
+for net, role in (("dmp", "ip"), ("dmn", "in"), ("dop", "qp"), ("don", "qn")):
+    label("m3", net, X_DUMMY - far_dummy + 0.5, Y_C[role])
+label("m3", "dfp", dummy.x(U_FOLLOWER + 1.2), Y_C["et"])
+label("m3", "dfn", dummy.x(U_FOLLOWER + NPN_PITCH[1] + 1.2), Y_C["eh"])
+
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 top.flatten(True)
+
+# The taps' sub! texts would name an unrelated net in the extraction. The kit's
+# deck reads the other device texts, so they stay.
+for number in (40, 63):
+    texts = top.shapes(layout.layer(number, 0))
+    for shape in [shape for shape in texts.each() if shape.is_text() and shape.text_string == "sub!"]:
+        texts.erase(shape)
 layout.write(OUT)
 print(f"wrote {os.path.normpath(OUT)}")
