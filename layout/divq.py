@@ -76,7 +76,11 @@ U_FOLLOWER = 33.0    # dummy followers, from the dummy's axis
 
 NPN_PITCH = {1: 7.2, 2: 9.0}
 U_TAIL, U_CLOCK = 1.5, 3.0
-U_RISER = 0.75       # clock risers either side of the vcc riser on the axis
+U_RISER = 1.25       # clock risers either side of the axis
+U_VCC = 13.5         # vcc down to the common-mode resistor
+Y_VCC_JOG = -2.0
+Y_TAB = -3.7         # clock risers take the coupling caps here
+Y_BIAS_TOP = -4.5
 
 # ============================================================================
 # Layers
@@ -322,15 +326,14 @@ def clock_bias(axis, size, couple_nets, gate_nets):
     side = float(size["couple"][0].rstrip("u"))
     y_cap = -3.0 - side
 
-    # Clock risers from the caps to their tracks
+    # Clock risers from the tops of the caps to their tracks
     for half, gate in ((left, gate_nets[0]), (right, gate_nets[1])):
         capacitor(half, 2.0, y_cap, size["couple"])
-        y_tab = y_cap + side / 2
-        half.box("m5", U_RISER - 0.35, y_tab - 0.35, 2.0, y_tab + 0.35)
-        half.via(U_RISER, y_tab, "m4", "m5")
+        half.box("m5", U_RISER - 0.35, Y_TAB - 0.35, 2.0, Y_TAB + 0.35)
+        half.via(U_RISER, Y_TAB, "m4", "m5")
 
-    # Bias resistors, top to the clock riser, bottom to vcm
-    y_bias_top = y_cap - 1.5
+    # Bias resistors under the caps, top to the clock riser, bottom to vcm
+    y_bias_top = Y_BIAS_TOP
     length = float(size["bias"][1].rstrip("u"))
     for half, gate in ((left, gate_nets[0]), (right, gate_nets[1])):
         bottom, top_contact = resistor(half, 2.5, y_bias_top - length, size["bias"])
@@ -344,12 +347,17 @@ def clock_bias(axis, size, couple_nets, gate_nets):
     right.via(2.75, y_vcm, "m1", "m3")
     hwire("m3", axis - 2.75, axis + 2.75, y_vcm)
 
-    # Top resistor on the axis, vcc from the rail
+    # Top resistor on the axis. Its vcc comes down beside the latches and
+    # not between the clock risers, which it would load by 2 fF each.
     length = float(size["top"][1].rstrip("u"))
     bottom, top_contact = resistor(right, -0.25, -3.5 - length, size["top"])
     via(axis, top_contact, "m1", "m4")
-    via(axis, Y_VCC + 0.4, "m1", "m4")
-    vwire("m4", axis, top_contact - 0.15, Y_VCC + 0.55)
+    vwire("m4", axis, top_contact - 0.15, Y_VCC_JOG + 0.15)
+    via(axis, Y_VCC_JOG, "m3", "m4")
+    hwire("m3", axis, right.x(U_VCC), Y_VCC_JOG)
+    right.via(U_VCC, Y_VCC_JOG, "m3", "m4")
+    right.vwire("m4", U_VCC, Y_VCC_JOG - 0.15, Y_VCC + 0.55)
+    right.via(U_VCC, Y_VCC + 0.4, "m1", "m4")
     via(axis, bottom, "m1", "m3")
     vwire("m3", axis, min(bottom, y_vcm) - 0.15, max(bottom, y_vcm) + 0.15)
     y_low = min(bottom, y_vcm)
