@@ -22,20 +22,20 @@ OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "g
 # One table for the divider and one for its Q dummy, as in blocks/divq.spice.
 MAIN = {
     "tail":   ("40u", "0.5u", 10),
-    "clock":  ("16u", "0.13u", 4),
-    "npn":    2,
+    "clock":  ("10.4u", "0.2u", 4),
+    "quad":   [("t1", 2), ("h1", 1), ("h1", 1), ("h2", 1), ("h2", 1), ("t2", 2)],
     "load":   ("6u", "3.9u"),
     "couple": ("4.5u", "4.5u"),
     "bias":   ("0.5u", "9.5u"),
     "top":    ("0.5u", "17u"),
-    "rep":    ("1u", "0.13u", 1),
+    "rep":    ("0.65u", "0.2u", 1),
     "bottom": ("0.5u", "6u"),
     "vcm":    ("10u", "10u"),
 }
 DUMMY = {
     "tail":   ("7.4u", "0.5u", 4),
     "clock":  ("16u", "0.13u", 4),
-    "npn":    1,
+    "quad":   [("t1", 1), ("h1", 1), ("h2", 1), ("t2", 1)],
     "load":   ("1u", "2.58u"),
     "couple": ("10u", "10u"),
     "bias":   ("0.5u", "6u"),
@@ -70,11 +70,13 @@ Y_SHIELD = [13.0, 15.2, 17.2, 19.4, 21.6]
 SHIELD = 0.2
 
 X_MAIN = 0.0
-X_DUMMY = 68.0
-U_PORT = 35.0        # I and Q leave the divider's channel here
+X_DUMMY = 80.0
 U_FOLLOWER = 33.0    # dummy followers, from the dummy's axis
 
-NPN_PITCH = {1: 7.2, 2: 9.0}
+U_NPN = 4.0          # first emitter from the axis
+NPN_PSD = (-3.35, 3.35)  # pSD of an Nx=1 npn13G2 about its first emitter
+NPN_GAP = 0.5
+NPN_PITCH = 7.2      # dummy followers
 U_TAIL, U_CLOCK = 1.5, 3.0
 U_RISER = 1.25       # clock risers either side of the axis
 U_VCC = 13.5         # vcc down to the common-mode resistor
@@ -254,7 +256,7 @@ def capacitor(half, u, y, size):
 # ============================================================================
 
 def latch(half, size, nets):
-    """Tail, clock pair, four npn13G2 and two loads. nets maps roles to track
+    """Tail, clock pair, the npn13G2 row and two loads. nets maps roles to track
     names: out_p, out_n (collectors), in_1, in_2 (bases of the tracking pair),
     gate_t, gate_h (clock gates), and the local s, et, eh."""
     tail = mosfet(half, U_TAIL, Y_TAIL, size["tail"])
@@ -267,48 +269,66 @@ def latch(half, size, nets):
     stub(half, tail["drain"][0], tail["drain"][1], Y_T["s"], from_m1=False)
 
     # Clock pair
-    half.box("m1", U_CLOCK + 0.07, Y_CLOCK - 1.2, u_hold + 2.27, Y_CLOCK - 0.9)
+    half.box("m1", U_CLOCK + 0.07, Y_CLOCK - 1.2, hold["right"], Y_CLOCK - 0.9)
     stub(half, u_hold - 0.3, track["source"], Y_T["s"])
     stub(half, U_CLOCK + 1.0, track["gate"], Y_C[nets["gate_t"]])
     stub(half, u_hold + 1.0, hold["gate"], Y_C[nets["gate_h"]])
     stub(half, track["drain"][0], track["drain"][1], Y_C["et"], from_m1=False)
     stub(half, hold["drain"][0], hold["drain"][1], Y_C["eh"], from_m1=False)
 
-    # Bipolar quad: t1, h1, h2, t2 from the axis
-    pitch = NPN_PITCH[size["npn"]]
-    places = [4.0 + k * pitch for k in range(4)]
-    quad = [npn(half, u, Y_NPN, size["npn"]) for u in places]
-    for device, net in zip(quad, ("in_1", "out_p", "out_n", "in_2")):
-        stub(half, device["emitter"][0] + 0.4, device["base"], Y_C[nets[net]])
-    # The first emitter shares the clock drain's via where the two come close
-    u_emitter = quad[0]["emitter"][1] - 0.3
+    # Bipolar row, from the axis: the tracking npn for in_1, the hold npns
+    # with collectors on out_n, those with collectors on out_p, then the
+    # tracking npn for in_2
+    row, u = [], U_NPN + NPN_PSD[0]
+    for role, emitters in size["quad"]:
+        u -= NPN_PSD[0]
+        row.append((role, npn(half, u, Y_NPN, emitters)))
+        u += NPN_PSD[1] + 1.85 * (emitters - 1) + NPN_GAP
+    base_net = {"t1": "in_1", "h1": "out_p", "h2": "out_n", "t2": "in_2"}
+    collector_net = {"t1": "out_n", "h1": "out_n", "h2": "out_p", "t2": "out_p"}
+
+    # Bases, halves of one device joined on Metal1
+    for role in base_net:
+        devices = [device for name, device in row if name == role]
+        if len(devices) > 1:
+            half.box("m1", devices[0]["emitter"][1], devices[0]["base"] - 0.12,
+                     devices[-1]["emitter"][0], devices[0]["base"] + 0.12)
+        stub(half, devices[0]["emitter"][0] + 0.4, devices[0]["base"], Y_C[nets[base_net[role]]])
+
+    # Emitters: each tracking npn to et, the hold npns joined on Metal2 to eh.
+    # The first emitter shares the clock drain's via where the two come close.
+    first, last = row[0][1]["emitter"], row[-1][1]["emitter"]
+    u_emitter = first[1] - 0.3
     if abs(u_emitter - track["drain"][0]) < 0.6:
         u_emitter = track["drain"][0]
     stub(half, u_emitter, Y_NPN, Y_C["et"], from_m1=False)
-    stub(half, quad[3]["emitter"][1] - 0.3, Y_NPN, Y_C["et"], from_m1=False)
-    e1, e2 = quad[1]["emitter"], quad[2]["emitter"]
-    half.box("m2", e1[1] - 0.1, e1[2], e2[0] + 0.1, e1[3])
-    stub(half, (e1[1] + e2[0]) / 2, Y_NPN, Y_C["eh"], from_m1=False)
+    stub(half, last[1] - 0.3, Y_NPN, Y_C["et"], from_m1=False)
+    holds = [device["emitter"] for name, device in row if name[0] == "h"]
+    half.box("m2", holds[0][1] - 0.1, holds[0][2], holds[-1][0] + 0.1, holds[0][3])
+    middle = len(holds) // 2
+    stub(half, (holds[middle - 1][1] + holds[middle][0]) / 2, Y_NPN, Y_C["eh"], from_m1=False)
 
-    # Collectors joined in pairs, each pair to its load
-    loads = []
-    for a, b, net in ((quad[0], quad[1], "out_n"), (quad[2], quad[3], "out_p")):
-        ca, cb = a["collector"], b["collector"]
-        half.box("m1", ca[1] - 0.1, ca[2], cb[0] + 0.1, ca[3])
-        centre = (ca[1] + cb[0]) / 2
-        y_joint = (ca[2] + ca[3]) / 2
+    # Collectors joined on Metal1 in two groups, each to its load from the
+    # gap after its first device
+    for net in ("out_n", "out_p"):
+        devices = [device for name, device in row if collector_net[name] == net]
+        ca, cb = devices[0]["collector"], devices[-1]["collector"]
+        y_low, y_high = max(d["collector"][2] for d in devices), min(d["collector"][3] for d in devices)
+        half.box("m1", ca[1] - 0.1, y_low, cb[0] + 0.1, y_high)
+        gap = (devices[0]["collector"][1], devices[1]["collector"][0]) if net == "out_n" else \
+            (devices[-2]["collector"][1], devices[-1]["collector"][0])
+        centre = sum(gap) / 2
         width, length = size["load"]
         w = float(width.rstrip("u"))
         bottom, top_contact = resistor(half, centre - w / 2,
                                        Y_VCC + 0.3 - 0.43 - float(length.rstrip("u")), size["load"])
         half.via(centre, bottom, "m1", "m4")
-        half.via(centre, y_joint, "m1", "m4")
+        half.via(centre, (y_low + y_high) / 2, "m1", "m4")
         half.vwire("m4", centre, Y_C[nets[net]] - 0.15, bottom + 0.15)
         half.via(centre, Y_C[nets[net]], "m3", "m4")
-        loads.append(centre)
 
     # Local tracks end short of the axis
-    far = places[3] + pitch / 2
+    far = u
     for role in ("et", "eh"):
         half.hwire("m3", 0.6, far, Y_C[role])
     half.hwire("m3", 0.6, max(tail["drain"][0], u_hold - 0.3) + 0.5, Y_T["s"])
@@ -446,12 +466,13 @@ MASTER = {"out_p": "ip", "out_n": "in", "in_1": "qn", "in_2": "qp", "gate_t": "g
 SLAVE = {"out_p": "qp", "out_n": "qn", "in_1": "ip", "in_2": "in", "gate_t": "gn", "gate_h": "gp"}
 
 far_main, y_main = divider(X_MAIN, MAIN, {"master": MASTER, "slave": SLAVE})
+U_PORT = far_main    # I and Q leave the divider's channel here
 far_dummy, y_dummy = divider(X_DUMMY, DUMMY, {"master": MASTER, "slave": SLAVE})
 
 # Dummy followers on dop and don, with their tails and next-stage caps
 dummy = Half(X_DUMMY, 1)
 for k, (base, emitter) in enumerate((("qp", "et"), ("qn", "eh"))):
-    u = U_FOLLOWER + k * NPN_PITCH[1]
+    u = U_FOLLOWER + k * NPN_PITCH
     device = npn(dummy, u, Y_NPN, 1)
     stub(dummy, device["emitter"][0] + 0.4, device["base"], Y_C[base])
     c = device["collector"]
@@ -473,7 +494,7 @@ for k, (base, emitter) in enumerate((("qp", "et"), ("qn", "eh"))):
     dummy.via(u + 0.25, -10.3, "m1", "m5")
     dummy.vwire("m1", u + 0.25, y_dummy, -10.3, width=0.4)
 for name in ("qp", "qn"):
-    dummy.hwire("m3", far_dummy - 1.0, U_FOLLOWER + NPN_PITCH[1] + 1.0, Y_C[name])
+    dummy.hwire("m3", far_dummy - 1.0, U_FOLLOWER + NPN_PITCH + 1.0, Y_C[name])
 
 # ============================================================================
 # I and Q to the ports and the dummy
@@ -504,7 +525,7 @@ for half, (near, far_net) in ((Half(X_MAIN, 1), ("qp", "qn")), (Half(X_MAIN, -1)
 # ============================================================================
 
 x_left = X_MAIN - U_PORT - 2.0
-x_right = X_DUMMY + U_FOLLOWER + NPN_PITCH[1] + 4.0
+x_right = X_DUMMY + U_FOLLOWER + NPN_PITCH + 4.0
 rails(x_left, x_right, min(y_main, y_dummy), (X_MAIN, X_DUMMY))
 label("m1", "vcc", x_left + 1.0, Y_VCC + 0.4)
 label("m1", "vss", x_left + 1.0, Y_VSS)
@@ -519,7 +540,7 @@ label("m3", "qn", X_MAIN + far_main, Y_C["qn"])
 for net, role in (("dmp", "ip"), ("dmn", "in"), ("dop", "qp"), ("don", "qn")):
     label("m3", net, X_DUMMY - far_dummy + 0.5, Y_C[role])
 label("m3", "dfp", dummy.x(U_FOLLOWER + 1.2), Y_C["et"])
-label("m3", "dfn", dummy.x(U_FOLLOWER + NPN_PITCH[1] + 1.2), Y_C["eh"])
+label("m3", "dfn", dummy.x(U_FOLLOWER + NPN_PITCH + 1.2), Y_C["eh"])
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 top.flatten(True)
