@@ -55,8 +55,8 @@ FOLLOWER_LOAD = ("4.5u", "4.5u")
 # drawn at u from its axis, mirrored to the left.
 Y_TAIL = 0.0
 Y_CLOCK = 8.0
-Y_NPN = 22.6
-Y_VCC = 31.8
+Y_NPN = 26.0
+Y_VCC = 35.2
 Y_VSS = -1.2
 Y_BOTTOM = -34.5
 TRACK = 0.3
@@ -65,8 +65,9 @@ TRACK = 0.3
 # output track has its partner on one side and a shield on the other, and no
 # I track runs beside a Q track.
 Y_T = {"vb": 5.3, "s": 6.1}
-Y_C = {"gp": 13.6, "gn": 14.6, "et": 15.8, "eh": 16.6, "ip": 17.8, "in": 18.8, "qp": 20.0, "qn": 21.0}
-Y_SHIELD = [13.0, 15.2, 17.2, 19.4, 21.6]
+Y_C = {"gp": 13.6, "gn": 14.6, "et": 15.7, "eh": 16.7, "ip": 18.4, "in": 19.8, "qp": 22.2, "qn": 23.6}
+Y_SHIELD = [13.0, 15.2, 17.2, 21.0, 24.8]
+OUTPUT = 0.2         # output tracks, narrow and 1 um from their shields
 SHIELD = 0.2
 
 X_MAIN = 0.0
@@ -75,7 +76,7 @@ U_FOLLOWER = 33.0    # dummy followers, from the dummy's axis
 
 U_NPN = 4.0          # first emitter from the axis
 NPN_PSD = (-3.35, 3.35)  # pSD of an Nx=1 npn13G2 about its first emitter
-NPN_GAP = 0.5
+NPN_GAP = -0.15
 NPN_PITCH = 7.2      # dummy followers
 U_TAIL, U_CLOCK = 1.5, 3.0
 U_RISER = 1.25       # clock risers either side of the axis
@@ -304,9 +305,10 @@ def latch(half, size, nets):
     stub(half, u_emitter, Y_NPN, Y_C["et"], from_m1=False)
     stub(half, last[1] - 0.3, Y_NPN, Y_C["et"], from_m1=False)
     holds = [device["emitter"] for name, device in row if name[0] == "h"]
-    half.box("m2", holds[0][1] - 0.1, holds[0][2], holds[-1][0] + 0.1, holds[0][3])
+    half.box("m2", holds[0][1] - 0.1, Y_NPN - 0.2, holds[-1][0] + 0.1, Y_NPN + 0.2)
     middle = len(holds) // 2
-    stub(half, (holds[middle - 1][1] + holds[middle][0]) / 2, Y_NPN, Y_C["eh"], from_m1=False)
+    u_hold_emitter = (holds[middle - 1][1] + holds[middle][0]) / 2
+    stub(half, u_hold_emitter, Y_NPN, Y_C["eh"], from_m1=False)
 
     # Collectors joined on Metal1 in two groups, each to its load from the
     # gap after its first device
@@ -329,8 +331,10 @@ def latch(half, size, nets):
 
     # Local tracks end short of the axis
     far = u
-    for role in ("et", "eh"):
-        half.hwire("m3", 0.6, far, Y_C[role])
+    # Emitter tracks end at their last tap, since every fF there slows the
+    # latch at the clock rate
+    half.hwire("m3", 0.6, last[1] - 0.3 + 0.3, Y_C["et"], width=OUTPUT)
+    half.hwire("m3", 0.6, max(u_hold_emitter, hold["drain"][0]) + 0.3, Y_C["eh"], width=OUTPUT)
     half.hwire("m3", 0.6, max(tail["drain"][0], u_hold - 0.3) + 0.5, Y_T["s"])
     return far, (U_CLOCK + 1.0, u_hold + 1.0)
 
@@ -422,7 +426,7 @@ def rails(x1, x2, y_bottom, centres):
     box("m1", x1, Y_VCC, x2, Y_VCC + 0.8)
     box("m1", x1, y_bottom - 0.3, x2, y_bottom + 0.3)
     tap = pcell("ptap1", w="1u", l="1u")
-    for x in [x1 + 0.5 + 3.0 * k for k in range(int((x2 - x1 - 1.0) / 3.0) + 1)]:
+    for x in [x1 + 1.5 + 3.0 * k for k in range(int((x2 - x1 - 3.5) / 3.0) + 1)]:
         if all(abs(x + 0.5 - c) > 2.0 for c in centres):
             place(tap, x, Y_VSS - 1.5)
             box("m1", x + 0.08, Y_VSS - 1.5, x + 0.92, Y_VSS)
@@ -452,7 +456,7 @@ def divider(axis, size, nets):
     far, gates = latch(left, size, nets["master"])
     latch(right, size, nets["slave"])
     for name in ("ip", "in", "qp", "qn"):
-        hwire("m3", axis - far, axis + far, Y_C[name])
+        hwire("m3", axis - far, axis + far, Y_C[name], width=OUTPUT)
 
     # Each clock track reaches its riser and one gate on either side
     reach = gates[0] + 0.3, gates[1] + 0.3
@@ -507,10 +511,10 @@ side_dummy = float(DUMMY["couple"][0].rstrip("u"))
 y_dummy_cap = -3.0 - side_dummy
 for half, (near, far_net) in ((Half(X_MAIN, 1), ("qp", "qn")), (Half(X_MAIN, -1), ("ip", "in"))):
     for k, net in enumerate((near, far_net)):
-        u = U_PORT + 0.8 * k
-        half.hwire("m3", far_main - 0.5, u, Y_C[net])
+        u = U_PORT + 2.0 * k
+        half.hwire("m3", far_main - 0.5, u, Y_C[net], width=OUTPUT)
         half.via(u, Y_C[net], "m3", "m4")
-        y_turn = -5.2 if k == 0 else 0.0
+        y_turn = -9.0 if k == 0 else 0.0
         half.vwire("m4", u, y_turn, Y_C[net])
         half.via(u, y_turn, "m4", "tm1")
         reach = X_DUMMY - 3.0 if k == 0 else X_DUMMY + 3.0
