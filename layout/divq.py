@@ -55,8 +55,8 @@ FOLLOWER_LOAD = ("4.5u", "4.5u")
 # drawn at u from its axis, mirrored to the left.
 Y_TAIL = 0.0
 Y_CLOCK = 8.0
-Y_NPN = 26.0
-Y_VCC = 35.2
+Y_NPN = 26.7
+Y_VCC = 35.9
 Y_VSS = -1.2
 Y_BOTTOM = -34.5
 TRACK = 0.3
@@ -64,9 +64,9 @@ TRACK = 0.3
 # Channel tracks, by role. Grounded shields part the pairs, so that every
 # output track has its partner on one side and a shield on the other, and no
 # I track runs beside a Q track.
-Y_T = {"vb": 5.3, "s": 6.1}
-Y_C = {"gp": 13.6, "gn": 14.6, "et": 15.7, "eh": 16.7, "ip": 18.4, "in": 19.8, "qp": 22.2, "qn": 23.6}
-Y_SHIELD = [13.0, 15.2, 17.2, 21.0, 24.8]
+Y_T = {"vb": 5.3, "s": 6.5}
+Y_C = {"gp": 13.6, "gn": 14.6, "et": 16.0, "eh": 17.0, "ip": 19.1, "in": 20.5, "qp": 22.9, "qn": 24.3}
+Y_SHIELD = [13.0, 15.2, 17.9, 21.7, 25.5]
 OUTPUT = 0.2         # output tracks, narrow and 1 um from their shields
 SHIELD = 0.2
 
@@ -267,7 +267,10 @@ def latch(half, size, nets):
 
     # Tail
     stub(half, U_TAIL + 0.7, tail["gate"], Y_T["vb"])
-    stub(half, tail["drain"][0], tail["drain"][1], Y_T["s"], from_m1=False)
+    # The tail node leaves from the drain nearest the clock sources, so its
+    # track stays short
+    u_tail = min(tail["drains"], key=lambda u: abs(u - (U_CLOCK + 1.3)))
+    stub(half, u_tail, tail["drain"][1], Y_T["s"], from_m1=False)
 
     # Clock pair
     half.box("m1", U_CLOCK + 0.07, Y_CLOCK - 1.2, hold["right"], Y_CLOCK - 0.9)
@@ -335,7 +338,7 @@ def latch(half, size, nets):
     # latch at the clock rate
     half.hwire("m3", 0.6, last[1] - 0.3 + 0.3, Y_C["et"], width=OUTPUT)
     half.hwire("m3", 0.6, max(u_hold_emitter, hold["drain"][0]) + 0.3, Y_C["eh"], width=OUTPUT)
-    half.hwire("m3", 0.6, max(tail["drain"][0], u_hold - 0.3) + 0.5, Y_T["s"])
+    half.hwire("m3", 0.6, max(u_tail, u_hold - 0.3) + 0.5, Y_T["s"])
     return far, (U_CLOCK + 1.0, u_hold + 1.0)
 
 
