@@ -133,7 +133,12 @@ tracking npns side by side with the collectors on Metal3     0.145, 0.141 V   di
 ===========================================================  ===============  =======================
 
 The div2 behind divq divides or not at about the same swing, so a single
-sample decides little. With the matching sizes the drawn divq leaves that div2
+sample decides little. All 20 samples at slow on the extraction of a2cc6fb
+(design run, -j 2, 5 minutes) gave 10 values from 0.19 to 1.73 deg (sample 3),
+and in the other 10 samples the div2 behind divq did not divide (2.6 to 6.6 GHz
+in place of 4 GHz). With every wiring capacitor of that extraction halved, 18
+of 20 samples divided (worst 1.76 deg, sample 17) and samples 11 and 20 did
+not. With the matching sizes the drawn divq leaves that div2
 at its edge at slow. Most of the margin went with the sizes. In sample 1 the
 schematic of the matching sizes swings 0.165 V against 0.212 V for the earlier
 sizes, and the wiring takes it on to 0.14 V.
