@@ -18,7 +18,7 @@ xrb_n     vcm     gn      vss  rppd  w=0.5u  l=9.5u b=0
 * Clock common mode, one replica Vgs above a resistor drop, so the tail keeps
 * its Vds as the NMOS threshold moves with corner.
 xr_top    vcc     vcm     vss  rppd  w=0.5u  l=17u  b=0           ; about 60 uA
-xm_rep    vcm     vcm     vrep vss   sg13_lv_nmos  w=1u   l=0.13u  ng=1
+xm_rep    vcm     vcm     vrep vss   sg13_lv_nmos  w=0.65u l=0.2u  ng=1    ; clock-pair current density
 xr_bot    vrep    vss     vss  rppd  w=0.5u  l=6u   b=0           ; 0.2 V below the replica
 xc_vcm    vcm     vss     cap_cmim  w=10u  l=10u
 
@@ -27,12 +27,14 @@ xc_vcm    vcm     vss     cap_cmim  w=10u  l=10u
 * ============================================================================
 
 xm_tail_m sm      vb_cml  vss  vss   sg13_lv_nmos  w=40u  l=0.5u   ng=10  ; 1.9 mA at tt
-xm_ck_mt  etm     gp      sm   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4   ; steers at 0.2 V gate swing
-xm_ck_mh  ehm     gn      sm   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
+xm_ck_mt  etm     gp      sm   vss   sg13_lv_nmos  w=10.4u l=0.2u   ng=4   ; long for offset, steers at 0.23 V gate swing
+xm_ck_mh  ehm     gn      sm   vss   sg13_lv_nmos  w=10.4u l=0.2u   ng=4
 xq_mt1    in      qn      etm  vss   npn13G2  Nx=2                        ; near peak fT at 2 mA
 xq_mt2    ip      qp      etm  vss   npn13G2  Nx=2
-xq_mh1    in      ip      ehm  vss   npn13G2  Nx=2
-xq_mh2    ip      in      ehm  vss   npn13G2  Nx=2
+xq_mh1a   in      ip      ehm  vss   npn13G2  Nx=1                        ; hold pair in halves, averages the area mismatch
+xq_mh1b   in      ip      ehm  vss   npn13G2  Nx=1
+xq_mh2a   ip      in      ehm  vss   npn13G2  Nx=1
+xq_mh2b   ip      in      ehm  vss   npn13G2  Nx=1
 * The loads are 180 ohm, because at 150 ohm the 8 GHz swing of 0.29 V at slow
 * left the clock of the Q dummy 0.22 V, and in one mismatch sample it ran free.
 xrl_mp    vcc     ip      vss  rppd  w=6u  l=3.9u  b=0                    ; 180 ohm, 0.20 to 0.33 V at 8 GHz, wide for matching
@@ -43,12 +45,14 @@ xrl_mn    vcc     in      vss  rppd  w=6u  l=3.9u  b=0
 * ============================================================================
 
 xm_tail_s ss      vb_cml  vss  vss   sg13_lv_nmos  w=40u  l=0.5u   ng=10
-xm_ck_st  ets     gn      ss   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
-xm_ck_sh  ehs     gp      ss   vss   sg13_lv_nmos  w=16u  l=0.13u  ng=4
+xm_ck_st  ets     gn      ss   vss   sg13_lv_nmos  w=10.4u l=0.2u   ng=4
+xm_ck_sh  ehs     gp      ss   vss   sg13_lv_nmos  w=10.4u l=0.2u   ng=4
 xq_st1    qn      ip      ets  vss   npn13G2  Nx=2
 xq_st2    qp      in      ets  vss   npn13G2  Nx=2
-xq_sh1    qn      qp      ehs  vss   npn13G2  Nx=2
-xq_sh2    qp      qn      ehs  vss   npn13G2  Nx=2
+xq_sh1a   qn      qp      ehs  vss   npn13G2  Nx=1
+xq_sh1b   qn      qp      ehs  vss   npn13G2  Nx=1
+xq_sh2a   qp      qn      ehs  vss   npn13G2  Nx=1
+xq_sh2b   qp      qn      ehs  vss   npn13G2  Nx=1
 xrl_sp    vcc     qp      vss  rppd  w=6u  l=3.9u  b=0
 xrl_sn    vcc     qn      vss  rppd  w=6u  l=3.9u  b=0
 
