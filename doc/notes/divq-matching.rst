@@ -151,15 +151,21 @@ divchain slow, Vce / Vbc          0.375 / 0.308 V      0.375 / 0.310 V
 divchain slow, divq current       4.59 mA              4.34 mA
 ================================  ===================  ===================
 
-The stress testbench at fast gives lv_peak_v 1.296 V at 125 C and 1.276 V at
--40 C with the chosen sizing, set by oscillator devices. The divq clock gates
-rise by about 40 mV at slow, because the longer replica sits at a higher
-Vgs. The clock pairs steer less of the tail current at 0.2 um. At slow with
-mismatch off the divq swing falls from 0.40 to 0.33 V peak-to-peak between
-the outputs and the obuf swing from 319 to 295 mV, which is the main cost of
-the change. The Q dummy divided in all 20 samples.
-Note that the quad testbench at slow with mismatch off stops in its
-clock common-mode preset at either sizing (the secant gain is outside 0.2 to
+The divchain testbench at tt and fast meets every row with the chosen sizing
+(fmax 31.75 and 32.875 GHz, Vbc at most 0.369 V at fast, Vce at least
+0.416 V at tt, design runs of 16473e8, schematic). Its largest LV terminal
+pair at fast, 1.309 V, lies in tspc4. The stress testbench at fast gives
+lv_peak_v 1.296 V at 125 C and 1.276 V at -40 C, set by oscillator devices.
+
+The divq clock gates rise by about 40 mV at slow, because the longer replica
+sits at a higher Vgs. The clock pairs steer less of the tail current at
+0.2 um. At slow with mismatch off the divq swing falls from 0.40 to 0.33 V
+peak-to-peak between the outputs and the obuf swing from 319 to 295 mV, which
+is the main cost of the change. The Q dummy divided in every sample of the
+20-sample and the 200-sample runs.
+
+Note that the quad testbench at slow with mismatch off stops in its clock
+common-mode preset at either sizing (the secant gain is outside 0.2 to
 1.5 V/V), so the slow figures above come from the mismatch runs.
 
 The quadrature row at the oscillator's own amplitude was run with 200
