@@ -61,13 +61,13 @@ xm_fn     on      vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u
 * Wire loads
 * ============================================================================
 
-cw_gp     gp      vss  3f     ; wire estimate, 20 um of Metal2 to both latches
-cw_gn     gn      vss  3f     ; wire estimate, 20 um of Metal2 to both latches
-cw_mp     mp      vss  2f     ; wire estimate, 15 um of Metal3
-cw_mn     mn      vss  2f     ; wire estimate, 15 um of Metal3
-cw_sp     sp      vss  2f     ; wire estimate, 15 um of Metal3
-cw_sn     sn      vss  2f     ; wire estimate, 15 um of Metal3
-cw_op     op      vss  3f     ; wire estimate, 20 um of Metal3 to the next stage
-cw_on     on      vss  3f     ; wire estimate, 20 um of Metal3 to the next stage
+cw_gp     gp      vss  10.5f   ; wire estimate, the drawn Q dummy of divq (extracted)
+cw_gn     gn      vss  10.5f   ; wire estimate, the drawn Q dummy of divq (extracted)
+cw_mp     mp      vss  15f     ; wire estimate, the drawn Q dummy of divq (extracted)
+cw_mn     mn      vss  15f     ; wire estimate, the drawn Q dummy of divq (extracted)
+cw_sp     sp      vss  17.5f   ; wire estimate, the drawn Q dummy of divq (extracted)
+cw_sn     sn      vss  17.5f   ; wire estimate, the drawn Q dummy of divq (extracted)
+cw_op     op      vss  6f      ; wire estimate, the drawn Q dummy of divq (extracted)
+cw_on     on      vss  6f      ; wire estimate, the drawn Q dummy of divq (extracted)
 
 .ends div2
