@@ -236,9 +236,9 @@ def stress(result, devices):
         worst = max(worst, (peak, name))
         if group == "cml" and model == "sg13_lv_nmos":
             if nets[1] == "vb_cml":
-                tail_vds.append(np.min(volts[0] - volts[2]))
-            elif nets[0] != nets[1]:
-                clock_vds.append(np.min(volts[0] - volts[2]))
+                tail_vds.append(measure.vds_min(volts[0], volts[2]))
+            elif nets[1] not in (nets[0], nets[2]):
+                clock_vds.append(measure.vds_min(volts[0], volts[2]))
     if not (vce and clock_vds and tail_vds) or not all(groups.values()):
         raise spice.SpiceError("devices missing from the netlist of the chain")
     print(f"note: largest LV terminal pair {worst[0]:.3f} V at {worst[1]}")

@@ -31,6 +31,7 @@ START        = 0.8e-9
 STOP         = 1.8e-9       # halves of one 2 GHz period, whose load pattern they must hold whole
 LATE         = 1.0e-9       # both ends of the window move this much in a second run
 SETTLED_DEG  = 0.05         # phase change allowed between the window halves
+MIN_RISE     = 2e-3        # a smaller rise keeps the first start value
 
 OSC_SETTLE   = 2.0e-9
 OSC_DWELL    = 1.3e-9
@@ -137,11 +138,11 @@ def stress(result, devices, start=START):
         mos_peak += [np.max(np.abs(volts[i] - volts[j])) for i in range(4) for j in range(i + 1, 4)]
         if model != "sg13_lv_nmos":
             continue
-        drain, gate = nets[:2]
+        gate = nets[1]
         if gate == "vb_cml":
-            tail_vds.append(np.min(volts[0] - volts[2]))
-        elif drain != gate:
-            clock_vds.append(np.min(volts[0] - volts[2]))
+            tail_vds.append(measure.vds_min(volts[0], volts[2]))
+        elif gate not in (nets[0], nets[2]):
+            clock_vds.append(measure.vds_min(volts[0], volts[2]))
     if not (vce and clock_vds and tail_vds):
         raise spice.SpiceError("no devices found in the checked blocks")
     return {"hbt_vce_min_v": min(vce), "hbt_vbc_max_v": max(vbc),
@@ -234,7 +235,8 @@ def bias_preset(corner, tank_peak, cells):
     _, first_means = means("quad_first", first)
     try:
         return {node: measure.preset_step(rest[node], (rest[node], rest_means[node]),
-                                          (first[node], first_means[node]))
+                                          (first[node], first_means[node]),
+                                          resolution=MIN_RISE)
                 for node in nodes}
     except ValueError as error:
         raise spice.SpiceError(f"clock common-mode preset: {error}") from None

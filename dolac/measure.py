@@ -447,6 +447,22 @@ def worst(values, key=max) -> float:
 
 
 # ============================================================================
+# Device headroom
+# ============================================================================
+
+def vds_min(drain, source) -> float:
+    """Smallest drain-source voltage of an NMOS over a window.
+
+    An extraction may name the two channel terminals in either order, so the
+    drain is whichever of them sits higher.
+    """
+    drain, source = _vector(drain, "drain"), _vector(source, "source")
+    if drain.shape != source.shape:
+        raise ValueError("drain and source traces differ in length")
+    return float(np.min(np.abs(drain - source)))
+
+
+# ============================================================================
 # Preset start
 # ============================================================================
 
@@ -500,18 +516,22 @@ def time_both_above(t, a, b, level, start=0.0) -> float:
     return float(np.sum(np.clip(high - low, 0.0, None) * span))
 
 
-def preset_step(target, first, second, gain=(0.2, 1.5)) -> float:
+def preset_step(target, first, second, gain=(0.2, 1.5), resolution=0.0) -> float:
     """Next start value from two (start value, mean reached) pairs, by the secant through them.
 
     A gain (change of the mean over change of the start value) outside gain
-    means the node does not follow its start value, and raises.
+    means the node does not follow its start value, and raises. Starts closer
+    than resolution give the second start value back, because the secant
+    through two such runs reads their settling noise and not the node's gain.
     """
     (p0, m0), (p1, m1) = ((float(a), float(b)) for a, b in (first, second))
-    values = (target, p0, m0, p1, m1)
+    values = (target, p0, m0, p1, m1, resolution)
     if not np.all(np.isfinite(values)):
         raise ValueError("start values and means must be finite")
     if p1 == p0:
         raise ValueError("both runs started from the same value")
+    if abs(p1 - p0) < resolution:
+        return p1
     slope = (m1 - m0) / (p1 - p0)
     if not gain[0] <= slope <= gain[1]:
         raise ValueError(f"the mean moves {slope:.2f} V a volt of start value, "

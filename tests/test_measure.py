@@ -511,3 +511,25 @@ def test_divides_within_half_a_period_in_either_direction():
     assert not measure.divides([32.6, 32.0], 32)
     assert not measure.divides([16.0, 16.0], 32)
     assert not measure.divides([], 32)
+
+
+# ============================================================================
+# Device headroom
+# ============================================================================
+
+def test_vds_min_reads_the_channel_in_either_order():
+    drain = np.array([0.50, 0.42, 0.61])
+    source = np.array([0.10, 0.12, 0.09])
+    assert measure.vds_min(drain, source) == pytest.approx(0.30)
+    assert measure.vds_min(source, drain) == pytest.approx(0.30)
+
+
+def test_vds_min_takes_the_lowest_instant():
+    drain = np.array([0.40, 0.20, 0.40])
+    assert measure.vds_min(drain, np.zeros(3)) == pytest.approx(0.20)
+
+
+@pytest.mark.parametrize("source", [np.zeros(2), np.array([0.0, np.nan, 0.0])])
+def test_vds_min_refuses_unequal_or_garbled_traces(source):
+    with pytest.raises(ValueError):
+        measure.vds_min(np.ones(3), source)

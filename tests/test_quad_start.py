@@ -166,3 +166,13 @@ def test_divider_check_stops_a_free_running_dummy():
 def test_divider_check_notes_a_netlist_without_the_dummy(capsys):
     quad.divider_check(divider_result(4e9, with_dummy=False), 16e9, quad.START)
     assert "not checked" in capsys.readouterr().out
+
+
+def test_preset_step_keeps_a_start_within_its_resolution():
+    # A 1.7 mV step with settling noise on the means would read a gain of 2.2.
+    first, second = (1.0000, 1.0020), (0.9983, 1.0057)
+    with pytest.raises(ValueError):
+        measure.preset_step(1.0, first, second)
+    assert measure.preset_step(1.0, first, second, resolution=2e-3) == 0.9983
+    assert measure.preset_step(1.0, first, (0.9970, 0.9995), resolution=2e-3) == pytest.approx(
+        measure.preset_step(1.0, first, (0.9970, 0.9995)))
