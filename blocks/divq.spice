@@ -26,15 +26,19 @@ xc_vcm    vcm     vss     cap_cmim  w=10u  l=10u
 * Master latch, I outputs
 * ============================================================================
 
+* Each half of the hold pair has its own emitter node and half of the hold
+* clock device, because the extraction merges two HBTs on the same three nets
+* into one device, which then draws one area mismatch for both.
 xm_tail_m sm      vb_cml  vss  vss   sg13_lv_nmos  w=40u  l=0.5u   ng=10  ; 1.9 mA at tt
 xm_ck_mt  etm     gp      sm   vss   sg13_lv_nmos  w=10.4u l=0.2u   ng=4   ; long for offset, steers at 0.23 V gate swing
-xm_ck_mh  ehm     gn      sm   vss   sg13_lv_nmos  w=10.4u l=0.2u   ng=4
+xm_ck_mha ehm_a   gn      sm   vss   sg13_lv_nmos  w=5.2u  l=0.2u   ng=2   ; half the track device, one for each half pair
+xm_ck_mhb ehm_b   gn      sm   vss   sg13_lv_nmos  w=5.2u  l=0.2u   ng=2
 xq_mt1    in      qn      etm  vss   npn13G2  Nx=2                        ; near peak fT at 2 mA
 xq_mt2    ip      qp      etm  vss   npn13G2  Nx=2
-xq_mh1a   in      ip      ehm  vss   npn13G2  Nx=1                        ; hold pair in halves, averages the area mismatch
-xq_mh1b   in      ip      ehm  vss   npn13G2  Nx=1
-xq_mh2a   ip      in      ehm  vss   npn13G2  Nx=1
-xq_mh2b   ip      in      ehm  vss   npn13G2  Nx=1
+xq_mh1a   in      ip      ehm_a vss  npn13G2  Nx=1                        ; hold pair in halves, averages the area mismatch
+xq_mh2a   ip      in      ehm_a vss  npn13G2  Nx=1
+xq_mh1b   in      ip      ehm_b vss  npn13G2  Nx=1
+xq_mh2b   ip      in      ehm_b vss  npn13G2  Nx=1
 * The loads are 180 ohm, because at 150 ohm the 8 GHz swing of 0.29 V at slow
 * left the clock of the Q dummy 0.22 V, and in one mismatch sample it ran free.
 xrl_mp    vcc     ip      vss  rppd  w=6u  l=3.9u  b=0                    ; 180 ohm, 0.20 to 0.33 V at 8 GHz, wide for matching
@@ -46,13 +50,14 @@ xrl_mn    vcc     in      vss  rppd  w=6u  l=3.9u  b=0
 
 xm_tail_s ss      vb_cml  vss  vss   sg13_lv_nmos  w=40u  l=0.5u   ng=10
 xm_ck_st  ets     gn      ss   vss   sg13_lv_nmos  w=10.4u l=0.2u   ng=4
-xm_ck_sh  ehs     gp      ss   vss   sg13_lv_nmos  w=10.4u l=0.2u   ng=4
+xm_ck_sha ehs_a   gp      ss   vss   sg13_lv_nmos  w=5.2u  l=0.2u   ng=2
+xm_ck_shb ehs_b   gp      ss   vss   sg13_lv_nmos  w=5.2u  l=0.2u   ng=2
 xq_st1    qn      ip      ets  vss   npn13G2  Nx=2
 xq_st2    qp      in      ets  vss   npn13G2  Nx=2
-xq_sh1a   qn      qp      ehs  vss   npn13G2  Nx=1
-xq_sh1b   qn      qp      ehs  vss   npn13G2  Nx=1
-xq_sh2a   qp      qn      ehs  vss   npn13G2  Nx=1
-xq_sh2b   qp      qn      ehs  vss   npn13G2  Nx=1
+xq_sh1a   qn      qp      ehs_a vss  npn13G2  Nx=1
+xq_sh2a   qp      qn      ehs_a vss  npn13G2  Nx=1
+xq_sh1b   qn      qp      ehs_b vss  npn13G2  Nx=1
+xq_sh2b   qp      qn      ehs_b vss  npn13G2  Nx=1
 xrl_sp    vcc     qp      vss  rppd  w=6u  l=3.9u  b=0
 xrl_sn    vcc     qn      vss  rppd  w=6u  l=3.9u  b=0
 

@@ -67,6 +67,10 @@ TRACK = 0.3
 Y_T = {"vb": 5.3, "s": 6.5}
 Y_C = {"gp": 13.6, "gn": 14.6, "et": 16.0, "eh": 17.0, "ip": 19.1, "in": 20.5, "qp": 22.9, "qn": 24.3}
 Y_SHIELD = [13.0, 15.2, 17.9, 21.7, 25.5]
+
+# A latch whose hold pair is drawn as two half pairs has three emitter nodes,
+# which share the channel between the second and third shields.
+Y_SPLIT = {"eh_b": 15.8, "et": 16.5, "eh_a": 17.2}
 OUTPUT = 0.2         # output tracks, narrow and 1 um from their shields
 SHIELD = 0.2
 
@@ -176,9 +180,10 @@ class Half:
 # Devices with their local wiring
 # ============================================================================
 
-def mosfet(half, u, y, size):
+def mosfet(half, u, y, size, joined=True):
     """nmos PCell: sources to an M1 bar below, drains to an M2 bar across the
-    middle, gates to a poly bar above. Returns the places to connect."""
+    middle (or each to its own via when not joined), gates to a poly bar
+    above. Returns the places to connect."""
     width, length, fingers = size
     cell = pcell("nmos", w=width, l=length, ng=str(fingers))
     half.place(cell, u, y)
@@ -198,7 +203,8 @@ def mosfet(half, u, y, size):
     for c in drains:
         half.box("m1", u + c - 0.15, middle - 0.2, u + c + 0.15, middle + 0.2)
         half.via(u + c, middle, "m1", "m2")
-    half.box("m2", u + drains[0] - 0.15, middle - 0.2, u + max(drains[-1] + 0.15, drains[0] + 0.35), middle + 0.2)
+    if joined:
+        half.box("m2", u + drains[0] - 0.15, middle - 0.2, u + max(drains[-1] + 0.15, drains[0] + 0.35), middle + 0.2)
 
     # Gates
     bar = y + finger + 0.34
@@ -259,10 +265,13 @@ def capacitor(half, u, y, size):
 def latch(half, size, nets):
     """Tail, clock pair, the npn13G2 row and two loads. nets maps roles to track
     names: out_p, out_n (collectors), in_1, in_2 (bases of the tracking pair),
-    gate_t, gate_h (clock gates), and the local s, et, eh."""
+    gate_t, gate_h (clock gates), and the local s, et, eh (eh_a and eh_b when
+    the hold pair is split)."""
+    split = sum(1 for role, _ in size["quad"] if role[0] == "h") == 4
+    y_e = Y_SPLIT if split else Y_C
     tail = mosfet(half, U_TAIL, Y_TAIL, size["tail"])
     track = mosfet(half, U_CLOCK, Y_CLOCK, size["clock"])
-    hold = mosfet(half, track["right"] + 0.66 - 0.07, Y_CLOCK, size["clock"])
+    hold = mosfet(half, track["right"] + 0.66 - 0.07, Y_CLOCK, size["clock"], joined=not split)
     u_hold = track["right"] + 0.66 - 0.07
 
     # Tail
@@ -276,9 +285,16 @@ def latch(half, size, nets):
     half.box("m1", U_CLOCK + 0.07, Y_CLOCK - 1.2, hold["right"], Y_CLOCK - 0.9)
     stub(half, u_hold - 0.3, track["source"], Y_T["s"])
     stub(half, U_CLOCK + 1.0, track["gate"], Y_C[nets["gate_t"]])
-    stub(half, u_hold + 1.0, hold["gate"], Y_C[nets["gate_h"]])
-    stub(half, track["drain"][0], track["drain"][1], Y_C["et"], from_m1=False)
-    stub(half, hold["drain"][0], hold["drain"][1], Y_C["eh"], from_m1=False)
+    stub(half, track["drain"][0], track["drain"][1], y_e["et"], from_m1=False)
+    if split:
+        # Each hold drain feeds one half pair, and the gate leaves between them
+        u_gate_hold = sum(hold["drains"]) / 2
+        stub(half, hold["drains"][0], hold["drain"][1], y_e["eh_b"], from_m1=False)
+        stub(half, hold["drains"][1], hold["drain"][1], y_e["eh_a"], from_m1=False)
+    else:
+        u_gate_hold = u_hold + 1.0
+        stub(half, hold["drain"][0], hold["drain"][1], y_e["eh"], from_m1=False)
+    stub(half, u_gate_hold, hold["gate"], Y_C[nets["gate_h"]])
 
     # Bipolar row, from the axis: the tracking npn for in_1, the hold npns
     # with collectors on out_n, those with collectors on out_p, then the
@@ -305,13 +321,22 @@ def latch(half, size, nets):
     u_emitter = first[1] - 0.3
     if abs(u_emitter - track["drain"][0]) < 0.6:
         u_emitter = track["drain"][0]
-    stub(half, u_emitter, Y_NPN, Y_C["et"], from_m1=False)
-    stub(half, last[1] - 0.3, Y_NPN, Y_C["et"], from_m1=False)
+    stub(half, u_emitter, Y_NPN, y_e["et"], from_m1=False)
+    stub(half, last[1] - 0.3, Y_NPN, y_e["et"], from_m1=False)
     holds = [device["emitter"] for name, device in row if name[0] == "h"]
-    half.box("m2", holds[0][1] - 0.1, Y_NPN - 0.2, holds[-1][0] + 0.1, Y_NPN + 0.2)
     middle = len(holds) // 2
+    half.box("m2", holds[middle - 1][1] - 0.1, Y_NPN - 0.2, holds[middle][0] + 0.1, Y_NPN + 0.2)
     u_hold_emitter = (holds[middle - 1][1] + holds[middle][0]) / 2
-    stub(half, u_hold_emitter, Y_NPN, Y_C["eh"], from_m1=False)
+    stub(half, u_hold_emitter, Y_NPN, y_e["eh_a" if split else "eh"], from_m1=False)
+
+    # Split hold pair: the inner half pair is joined above on Metal2, the
+    # outer one on Metal3 over it, and leaves from the emitter nearest the axis
+    if split:
+        u_outer = holds[0][1] - 0.3, holds[-1][0] + 0.3
+        for u_via in u_outer:
+            half.via(u_via, Y_NPN, "m2", "m3")
+        half.hwire("m3", u_outer[0], u_outer[1], Y_NPN)
+        stub(half, u_outer[0], Y_NPN, y_e["eh_b"], from_m1=False)
 
     # Collectors joined on Metal1 in two groups, each to its load from the
     # gap after its first device
@@ -336,10 +361,19 @@ def latch(half, size, nets):
     far = u
     # Emitter tracks end at their last tap, since every fF there slows the
     # latch at the clock rate
-    half.hwire("m3", 0.6, last[1] - 0.3 + 0.3, Y_C["et"], width=OUTPUT)
-    half.hwire("m3", 0.6, max(u_hold_emitter, hold["drain"][0]) + 0.3, Y_C["eh"], width=OUTPUT)
+    half.hwire("m3", 0.6, last[1] - 0.3 + 0.3, y_e["et"], width=OUTPUT)
+    if split:
+        half.hwire("m3", hold["drains"][1] - 0.3, u_hold_emitter + 0.3, y_e["eh_a"], width=OUTPUT)
+        half.hwire("m3", hold["drains"][0] - 0.3, u_outer[0] + 0.3, y_e["eh_b"], width=OUTPUT)
+
+        # The two half pairs are alike, so only labels tell their emitter
+        # nodes apart in the extraction
+        label("m3", nets["eh_a"], half.x(u_hold_emitter), y_e["eh_a"])
+        label("m3", nets["eh_b"], half.x(u_outer[0]), y_e["eh_b"])
+    else:
+        half.hwire("m3", 0.6, max(u_hold_emitter, hold["drain"][0]) + 0.3, Y_C["eh"], width=OUTPUT)
     half.hwire("m3", 0.6, max(u_tail, u_hold - 0.3) + 0.5, Y_T["s"])
-    return far, (U_CLOCK + 1.0, u_hold + 1.0)
+    return far, (U_CLOCK + 1.0, u_gate_hold)
 
 
 # ============================================================================
@@ -469,8 +503,10 @@ def divider(axis, size, nets):
     return far, y_bottom
 
 
-MASTER = {"out_p": "ip", "out_n": "in", "in_1": "qn", "in_2": "qp", "gate_t": "gp", "gate_h": "gn"}
-SLAVE = {"out_p": "qp", "out_n": "qn", "in_1": "ip", "in_2": "in", "gate_t": "gn", "gate_h": "gp"}
+MASTER = {"out_p": "ip", "out_n": "in", "in_1": "qn", "in_2": "qp", "gate_t": "gp", "gate_h": "gn",
+          "eh_a": "ehm_a", "eh_b": "ehm_b"}
+SLAVE = {"out_p": "qp", "out_n": "qn", "in_1": "ip", "in_2": "in", "gate_t": "gn", "gate_h": "gp",
+         "eh_a": "ehs_a", "eh_b": "ehs_b"}
 
 far_main, y_main = divider(X_MAIN, MAIN, {"master": MASTER, "slave": SLAVE})
 U_PORT = far_main    # I and Q leave the divider's channel here
