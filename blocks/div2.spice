@@ -61,13 +61,13 @@ xm_fn     on      vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u
 * Wire loads
 * ============================================================================
 
-cw_gp     gp      vss  10.5f   ; wire estimate, the drawn Q dummy of divq (extracted)
-cw_gn     gn      vss  10.5f   ; wire estimate, the drawn Q dummy of divq (extracted)
-cw_mp     mp      vss  15f     ; wire estimate, the drawn Q dummy of divq (extracted)
-cw_mn     mn      vss  15f     ; wire estimate, the drawn Q dummy of divq (extracted)
-cw_sp     sp      vss  17.5f   ; wire estimate, the drawn Q dummy of divq (extracted)
-cw_sn     sn      vss  17.5f   ; wire estimate, the drawn Q dummy of divq (extracted)
-cw_op     op      vss  6f      ; wire estimate, the drawn Q dummy of divq (extracted)
-cw_on     on      vss  6f      ; wire estimate, the drawn Q dummy of divq (extracted)
+cw_gp     gp      vss  10.5f   ; wire estimate, dgp and dgn of the drawn Q dummy of divq (extracted)
+cw_gn     gn      vss  10.5f
+cw_mp     mp      vss  9.2f    ; wire estimate, dmp and dmn of the drawn Q dummy of divq (extracted)
+cw_mn     mn      vss  9.2f
+cw_sp     sp      vss  10.2f   ; wire estimate, dop and don of the drawn Q dummy of divq (extracted)
+cw_sn     sn      vss  10.2f
+cw_op     op      vss  6.4f    ; wire estimate, dfp and dfn of the drawn Q dummy of divq (extracted)
+cw_on     on      vss  6.4f
 
 .ends div2

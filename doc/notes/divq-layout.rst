@@ -42,8 +42,9 @@ them and the extraction names them only from labels.
 The tracking pairs are single npn13G2 PCells with Nx=2. LVS matches such a
 device as it is, because signoff counts the two emitters in one base, so the
 schematic keeps its Nx=2 devices. The hold halves of the matching sizes are
-drawn as two Nx=1 PCells each, with their bases, emitters and collectors
-joined.
+drawn as single Nx=1 PCells in two half pairs, each on its own emitter node
+and half of the hold clock device, so that the extraction keeps them apart
+(Hold halves of the drawn divider, section 1).
 
 2. DRC and LVS
 --------------
