@@ -69,8 +69,10 @@ Y_C = {"gp": 13.6, "gn": 14.6, "et": 16.0, "eh": 17.0, "ip": 19.1, "in": 20.5, "
 Y_SHIELD = [13.0, 15.2, 17.9, 21.7, 25.5]
 
 # A latch whose hold pair is drawn as two half pairs has three emitter nodes,
-# which share the channel between the second and third shields.
-Y_SPLIT = {"eh_b": 15.8, "et": 16.5, "eh_a": 17.2}
+# which share the channel between the second and third shields. The two hold
+# tracks swing together and sit side by side, while the tracking pair's track
+# swings against them and keeps 0.9 um away.
+Y_SPLIT = {"et": 15.9, "eh_b": 16.8, "eh_a": 17.4}
 OUTPUT = 0.2         # output tracks, narrow and 1 um from their shields
 SHIELD = 0.2
 
@@ -287,8 +289,11 @@ def latch(half, size, nets):
     stub(half, U_CLOCK + 1.0, track["gate"], Y_C[nets["gate_t"]])
     stub(half, track["drain"][0], track["drain"][1], y_e["et"], from_m1=False)
     if split:
-        # Each hold drain feeds one half pair, and the gate leaves between them
-        u_gate_hold = sum(hold["drains"]) / 2
+        # Each hold drain feeds one half pair. The gate leaves beyond the
+        # device, since a gate stub between the two drain stubs coupled the
+        # clock into the hold emitters and cost divq its speed at slow.
+        u_gate_hold = hold["right"] + 0.5
+        half.box("m1", hold["right"] - 0.2, hold["gate"] - 0.13, u_gate_hold + 0.2, hold["gate"] + 0.13)
         stub(half, hold["drains"][0], hold["drain"][1], y_e["eh_b"], from_m1=False)
         stub(half, hold["drains"][1], hold["drain"][1], y_e["eh_a"], from_m1=False)
     else:
@@ -316,10 +321,11 @@ def latch(half, size, nets):
         stub(half, devices[0]["emitter"][0] + 0.4, devices[0]["base"], Y_C[nets[base_net[role]]])
 
     # Emitters: each tracking npn to et, the hold npns joined on Metal2 to eh.
-    # The first emitter shares the clock drain's via where the two come close.
+    # The first emitter shares the clock drain's via where the two come close,
+    # and in a split latch, whose hold drains rise beside it.
     first, last = row[0][1]["emitter"], row[-1][1]["emitter"]
     u_emitter = first[1] - 0.3
-    if abs(u_emitter - track["drain"][0]) < 0.6:
+    if split or abs(u_emitter - track["drain"][0]) < 0.6:
         u_emitter = track["drain"][0]
     stub(half, u_emitter, Y_NPN, y_e["et"], from_m1=False)
     stub(half, last[1] - 0.3, Y_NPN, y_e["et"], from_m1=False)
@@ -335,7 +341,7 @@ def latch(half, size, nets):
         u_outer = holds[0][1] - 0.3, holds[-1][0] + 0.3
         for u_via in u_outer:
             half.via(u_via, Y_NPN, "m2", "m3")
-        half.hwire("m3", u_outer[0], u_outer[1], Y_NPN)
+        half.hwire("m3", u_outer[0], u_outer[1], Y_NPN, width=OUTPUT)
         stub(half, u_outer[0], Y_NPN, y_e["eh_b"], from_m1=False)
 
     # Collectors joined on Metal1 in two groups, each to its load from the
