@@ -290,8 +290,8 @@ def latch(half, size, nets):
     stub(half, track["drain"][0], track["drain"][1], y_e["et"], from_m1=False)
     if split:
         # Each hold drain feeds one half pair. The gate leaves beyond the
-        # device, since a gate stub between the two drain stubs coupled the
-        # clock into the hold emitters and cost divq its speed at slow.
+        # device, because a gate stub between the two drain stubs couples the
+        # clock into the hold emitters and slows the latch.
         u_gate_hold = hold["right"] + 0.5
         half.box("m1", hold["right"] - 0.2, hold["gate"] - 0.13, u_gate_hold + 0.2, hold["gate"] + 0.13)
         stub(half, hold["drains"][0], hold["drain"][1], y_e["eh_b"], from_m1=False)
