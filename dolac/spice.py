@@ -93,7 +93,17 @@ def _spiceinit(folder: Path) -> None:
         raise SpiceError(f"no compiled device models in {osdi}")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {path}" for path in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+
+    # Two workers can share a folder, and ngspice that reads a half-written
+    # file loads no device models, so the file is left alone when it is
+    # already right and is otherwise swapped in whole.
+    target = folder / ".spiceinit"
+    if target.is_file() and target.read_text() == text:
+        return
+    partial = folder / f".spiceinit.{os.getpid()}"
+    partial.write_text(text)
+    os.replace(partial, target)
 
 
 # ============================================================================

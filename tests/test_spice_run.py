@@ -94,3 +94,26 @@ def test_dc_analysis_keeps_the_default_solver_and_saves_all(corner):
 def test_own_save_lines_are_left_alone(corner):
     spice.run("own", RC + ".save v(in)\n.tran 10p 1n\n", save=["v(in)"], corner_=corner)
     assert deck(corner, "own").count(".save") == 1
+
+
+# ============================================================================
+# Start-up file
+# ============================================================================
+
+def test_spiceinit_is_written_whole_and_left_alone_when_right(tmp_path):
+    spice._spiceinit(tmp_path)
+    target = tmp_path / ".spiceinit"
+    text = target.read_text()
+    assert text.startswith("set num_threads=1\n") and "osdi " in text
+    before = target.stat().st_ino
+    spice._spiceinit(tmp_path)
+    assert target.stat().st_ino == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_spiceinit_replaces_a_truncated_file(tmp_path):
+    target = tmp_path / ".spiceinit"
+    target.write_text("set num_threads=1\n")
+    spice._spiceinit(tmp_path)
+    assert "osdi " in target.read_text()
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
