@@ -957,3 +957,273 @@ configuration that is not kept). The table gives what they showed.
        bench still stops at its settling check (lock ripple 1.52 against
        0.57 mV over the two halves of its window), so pfd_overlap has no
        figure there. Listed. The pump current spread is 4.3 % there.
+
+8. The drawn quadrature divider
+-------------------------------
+
+divq is drawn by layout/divq.py, a klayout.db script that places the kit's
+PCells (nmos, npn13G2, rppd, cmim, ptap1, via_stack) at coordinates written in
+the script and draws their wires by hand. The master latch (I) and the slave
+latch (Q) are one drawing mirrored about a vertical axis, the four output
+tracks run the full width of both latches with grounded shields between the
+pairs, and the Q dummy sits right of the slave with the I and Q feeds drawn
+alike (``doc/notes/divq-layout.rst``, plot ``doc/divq_layout.png``). Both
+configurations simulate its capacitance-only extraction, so every bench of
+the loop now carries the drawn divider and divq's wire estimates have left
+its schematic. Figures marked "design run" come from ``signoff sim`` while the
+block was being changed. Figures marked "sign-off run" come from the run of
+``.ci/run`` on a clean clone of 6579c69 described at the end of this section.
+
+Matching came first. With mismatch off, one device group at a time was
+offset at slow in a copy of the quad testbench, and the sensitivities times
+the kit's mismatch sigmas gave 0.99 deg of phase sigma against 1.27 deg
+measured (``doc/notes/divq-matching.rst``). The clock-pair threshold (0.72 deg)
+acts through the current it steers, so a longer device at the same gate area
+helps where a larger coupling ratio does not, and the kit draws the npn13G2
+area mismatch once for each instance whatever its Nx, so only more instances
+average the hold pairs (0.60 deg). The table gives the 20-sample runs of the
+quad testbench of the divq configuration (slow, 0.28 V tank).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Sizing and netlist
+     - Worst of 20
+     - Sigma
+     - Mean phase
+   * - 1d6784e, schematic with estimates (design run)
+     - 3.29 deg (18)
+     - 1.27 deg
+     - -90.15 deg
+   * - clock pairs 10.4/0.2 um in place of 16/0.13 um (design run)
+     - 2.15 deg (18)
+     - 1.00 deg
+     - -90.13 deg
+   * - and each hold HBT as two Nx=1 halves, 16473e8 (design run)
+     - 1.33 deg (8)
+     - 0.70 deg
+     - -90.09 deg
+   * - the same drawn, ae8d818, extracted (design run)
+     - 3.55 deg (17)
+     - 1.00 deg
+     - -89.23 deg
+   * - half pairs on their own emitter nodes, extracted (sign-off run)
+     - 1.41 deg (4)
+     - 0.56 deg
+     - -89.75 deg
+
+The extraction folded the two Nx=1 halves of each hold HBT, which shared all
+three nets, into one nx=2 device, and so drew one area mismatch where the
+layout has two. Each hold pair is now two half pairs, each on its own emitter
+node and on half of the hold clock device (5.2/0.2 um, ng=2), so the eight hold
+HBTs stay apart in the extracted netlist (``doc/notes/divq-hold-split.rst``).
+div2's wire estimates were raised to the extracted wiring of the drawn Q
+dummy (gp, gn 10.5 fF, mp, mn 9.2 fF, sp, sn 10.2 fF, op, on 6.4 fF), because
+div2 will be drawn like the dummy and a lighter I load left I and Q 0.6 deg
+apart. With the split and those estimates the 8 GHz div2 behind divq divides
+in every sample at slow, which it did in only 10 of 20 samples on the first
+drawing of the matching sizes. The remaining mean offset of about 0.25 deg
+lies between the div2 schematic and the drawn dummy and goes when div2 is
+drawn.
+
+`make quad200` runs 200 fixed-seed samples of the loop configuration's quad
+testbench at slow. The table gives its two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - Samples
+     - Mean phase
+     - Sigma
+     - Worst
+   * - 16473e8, schematic with estimates (design run)
+     - 199 of 200
+     - -90.01 deg
+     - 0.75 deg
+     - 2.63 deg (81)
+   * - 6579c69, extracted divq (design run)
+     - 200 of 200
+     - -89.75 deg
+     - 0.63 deg
+     - 1.74 deg (99)
+
+In the first run, 3 of 199 samples lay above 2.0 deg (81, 47 at 2.35 deg,
+149 at 2.27 deg), and sample 158 stopped in the testbench's clock common-mode
+preset, where a rise of 1.7 mV gave a secant gain of 2.2. The preset now keeps
+its first start value when the rise is under 2 mV (70ecc5b), which also lets
+the testbench run at slow with mismatch off. On the extracted divq every one
+of the 200 samples lies within 2.0 deg.
+
+The drawn block passes the kit's DRC deck with no error, its 73 devices and 37
+nets match LVS, and its extraction holds 316 fF of wiring in 15,129 um2
+(sign-off run). The fourth fault, dropped_divq_via, leaves out the via from
+the qp track to the Q dummy's feed, and LVS finds the open ("port qp lacks 1
+cap_cmim top plate"). The row quadrature_drawn is met on the extracted divq,
+but its testbench loads divq with div2 and obuf and feeds it from bias, which
+are not drawn, so the row is not judged as drawn and stays on the pending
+list with its figure.
+
+The table sets the schematic of the final sizing (design runs of a29bc35
+with ``--schematic``, the same divq and div2 netlists as 6579c69) against the
+extracted divq (sign-off run). divider_fmax falls most, because the wiring of
+divq's emitter and clock nodes slows the first stage, and at slow it keeps
+1.0 GHz over its limit of 18 GHz. The schematic's quadrature is no reference
+now: its divq carries no wire loads, while div2 on I carries the estimates of
+the drawn dummy, so Q runs light and the 20 samples sit 1.70 deg from
+quadrature on average (sigma 0.88 deg, design run of 6579c69 with
+``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - quadrature, worst of 20 (schematic / extracted)
+     -
+     - 2.98 (11) / 1.40 (4)
+     -
+   * - ref_spur, dBc
+     - -55.92 / -56.05
+     - -56.33 / -56.39
+     - -58.28 / -58.29
+   * - lock_count and lock_correction
+     - met / met
+     - met / met
+     - met / met
+   * - divider_fmax, GHz
+     - 32.13 / 25.38
+     - 22.38 / 19.00
+     - 32.88 / 31.38
+   * - chain delay in the loop deck, ps
+     - 799.9 / 773.9
+     - 944.9 / 945.4
+     - 662.7 / 664.6
+   * - chain delay in the divchain testbench, ps
+     - 796.1 / 798.9
+     - 930.9 / 931.8
+     - 667.6 / 692.0
+   * - divq current, mA
+     - 5.60 / 5.58
+     - 4.34 / 4.33
+     - 6.94 / 6.92
+   * - power of the whole deck in lock, mW
+     - 33.29 / 33.25
+     - 28.89 / 28.91
+     - 40.47 / 40.04
+
+``.ci/run`` ran on a clean clone of 6579c69 with an empty HOME and no other
+work on the machine. It took 26.9 minutes (1614 s) on 8 cores: spec stage
+21.5 minutes, faults 5.1. dolac and divq ended SIGNOFF OPEN with every failure
+on the pending list, and the four faults were caught. 49 of the 53 spec items
+of dolac passed, the four that failed being the flow rows, which are not
+built. A run of 6ba641f before it stopped in the loop bench at slow, where two
+workers that share the corner's folder rewrote ngspice's start-up file while
+the other read it (``doc/notes/loop-spiceinit-race.rst``). The table gives
+the CPU minutes of ngspice in the run of 6579c69, with the totals of the run
+of cc62044 beside them. The extraction made divchain slower. The model and
+aac benches, which the drawn divider barely touches, took 25 and 20 % less
+than in the run of cc62044, so the fall in the total can't be read as the
+design's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 17 17
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Total
+     - cc62044
+   * - loop
+     - 12.1
+     - 11.7
+     - 12.8
+     - 36.5
+     - 53.8
+   * - tuning
+     - 6.7
+     - 7.1
+     - 7.1
+     - 20.9
+     - 26.4
+   * - model
+     - 6.6
+     - 6.5
+     - 6.8
+     - 19.9
+     - 26.4
+   * - divchain
+     - 6.6
+     - 4.8
+     - 6.9
+     - 18.3
+     - 11.9
+   * - aac
+     - 6.9
+     - 5.6
+     - 4.3
+     - 16.8
+     - 20.9
+   * - drift
+     - 4.7
+     - 4.5
+     - 5.2
+     - 14.5
+     - 19.4
+   * - quad (20 samples)
+     -
+     - 8.5
+     -
+     - 8.5
+     - 9.8
+   * - stress (both ends)
+     - 2.6
+     - 2.5
+     - 2.7
+     - 7.8
+     - 8.9
+   * - divlevels (both ends)
+     - 1.7
+     - 1.5
+     - 1.8
+     - 5.0
+     - 6.4
+   * - divq quad (20 samples)
+     -
+     - 4.7
+     -
+     - 4.7
+     - 5.6
+   * - jitter
+     - 4.5
+     -
+     -
+     - 4.5
+     - 5.1
+   * - spur
+     - 1.1
+     - 1.3
+     - 1.4
+     - 3.8
+     - 4.1
+   * - logic
+     - 3.0
+     -
+     -
+     - 3.0
+     - 4.8
+   * - pump
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.2
+     - 0.3
+
+In all, 159.8 CPU minutes in dolac and 4.7 in divq, against 198.4 and 5.6.

@@ -151,7 +151,9 @@ With mismatch off the quad testbench stops at slow in its clock common-mode
 preset ("the mean moves 2.18 V a volt of start value, outside 0.2 to 1.5"), on
 the schematic of 1d6784e as well as on this drawing, and signoff sim takes no
 single sample. The slow figures are therefore those of samples 1 and 2, and
-the comparison with mismatch off is made at tt. The mismatch draws follow each
+the comparison with mismatch off is made at tt. Since 70ecc5b the preset keeps
+its first start value when the rise is under 2 mV, and the mismatch-off run at
+slow reads 0.85 deg on the extraction of ae8d818 (design run). The mismatch draws follow each
 netlist's own device order, so sample 1 of the extraction is not sample 1 of
 the schematic. Moving only wires between ecef9a9 and 478108e took sample 1
 from 1.56 to 1.13 deg and sample 2 from 1.05 to 1.54 deg.
