@@ -1117,6 +1117,18 @@ quadrature on average (sigma 0.88 deg, design run of 6579c69 with
      - 28.89 / 28.91
      - 40.47 / 40.04
 
+The divider benches were run again at the four crossings with the extracted
+divq (design runs of 6579c69, the scratch configuration of section 7, quad
+with mismatch off). The chain divides by 32 at all four and at -40 and 125 C
+of each (divlevels). divider_fmax reads 23.5, 23.5 and 25.4 GHz and the
+quadrature 0.26, 0.004 and 0.28 deg at slow and cold, at fast and hot with
+low supplies and at ff with wcs passives. At ss with bcs passives both
+testbenches stop. In the quad testbench the second div2 miscounts in the
+first run, and in the rerun to 2.8 ns the Q dummy reads 4.77 GHz from 16 GHz.
+divchain finds no clock-low phase with fb low in its preset run. The drawn
+divider's margin at that crossing therefore has no figure, and it is listed
+with the corners in ``signoff/pending``.
+
 ``.ci/run`` ran on a clean clone of 6579c69 with an empty HOME and no other
 work on the machine. It took 26.9 minutes (1614 s) on 8 cores: spec stage
 21.5 minutes, faults 5.1. dolac and divq ended SIGNOFF OPEN with every failure
