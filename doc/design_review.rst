@@ -1027,7 +1027,7 @@ drawing of the matching sizes. The remaining mean offset of about 0.25 deg
 lies between the div2 schematic and the drawn dummy and goes when div2 is
 drawn.
 
-`make quad200` runs 200 fixed-seed samples of the loop configuration's quad
+``make quad200`` runs 200 fixed-seed samples of the loop configuration's quad
 testbench at slow. The table gives its two runs.
 
 .. list-table::
@@ -1068,7 +1068,8 @@ list with its figure.
 
 The table sets the schematic of the final sizing (design runs of a29bc35
 with ``--schematic``, the same divq and div2 netlists as 6579c69) against the
-extracted divq (sign-off run). divider_fmax falls most, because the wiring of
+extracted divq (sign-off run), the schematic figure first in each cell.
+divider_fmax falls most, because the wiring of
 divq's emitter and clock nodes slows the first stage, and at slow it keeps
 1.0 GHz over its limit of 18 GHz. The schematic's quadrature is no reference
 now: its divq carries no wire loads, while div2 on I carries the estimates of
