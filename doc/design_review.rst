@@ -1240,3 +1240,8 @@ design's.
      - 0.3
 
 In all, 159.8 CPU minutes in dolac and 4.7 in divq, against 198.4 and 5.6.
+
+A second run of ``.ci/run`` on a clean clone of 3dab5b9, which adds the
+records of this section and the crossings to 6579c69, gave the same figure
+for every row of dolac and divq and took 27.0 minutes (1620 s), with 158.2
+CPU minutes of ngspice in dolac and 4.6 in divq.

@@ -117,7 +117,8 @@ make test
 
 `make test` draws the divider (`make layout`) and runs both configurations at once; `.ci/run` took 26.9 minutes on 8
 cores for 6579c69 (sign-off spec stage 21.5 minutes, faults 5.1, 159.8 CPU minutes of ngspice in dolac and 4.7 in
-divq), and it prints the CPU minutes of every bench and corner at its end. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
+divq), and it prints the CPU minutes of every bench and corner at its end. A second run on 3dab5b9, which adds the
+records, gave the same figure for every row in 27.0 minutes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `make test` accepts and prints; `SIGNOFF FAIL` fails the tests and CI.
 `make sim BENCH=tuning CORNER=tt` runs one bench while designing, `make whole` runs the whole transistor loop at tt
 (about two hours of one core), `make quad200` the 200-sample quadrature statistics, `make aac-start` the amplitude
