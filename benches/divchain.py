@@ -294,7 +294,7 @@ def currents(result, corner_):
 def chip_levels(corner_=None):
     """The chain at 16 GHz, fed from the bias block at the oscillator's own amplitude."""
     corner_ = corner_ or spice.corner()
-    point = oscillator.measure_band(BAND, [VCTRL], corner_=corner_)[0]
+    trim, point = oscillator.startup(BAND, VCTRL, corner_=corner_)
     placed, devices = chain(corner_)
     nodes = set(TRACE) | {net for _, _, nets in devices for net in nets}
     nodes.discard("0")
@@ -308,6 +308,7 @@ def chip_levels(corner_=None):
     tank = result["v(cp)"][result["time"] >= SETTLE]
     figures = {"osc_amplitude_v":   point.amplitude,
                "osc_ghz":           point.frequency / 1e9,
+               "osc_trim":          trim,
                "clock_peak_v":      float(np.max(tank) - np.mean(tank)),
                "chip_divides":      int(ok)}
     if periods.size:

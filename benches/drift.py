@@ -90,7 +90,7 @@ def main():
         "ppm_per_c":                 loop_drift,
         "frozen_ppm_per_c":          frozen_drift,
         "trim":                      trim,
-        "trim_clear":                clear,
+        "trim_reached":              clear,
         "f_27c_ghz":                 nominal.frequency / 1e9,
         "vtail_27c_v":               nominal.vtail,
     }

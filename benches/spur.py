@@ -325,7 +325,9 @@ xlpf   vctrl 0 lpf
 # ============================================================================
 
 def kvco(corner_: spice.Corner | None = None) -> float:
-    return abs(oscillator.kvco(KVCO_BAND, KVCO_VCTRL, corner_=corner_))
+    """Kvco at the trim code that the start-up sequence keeps at the corner."""
+    trim, _ = oscillator.startup(KVCO_BAND, KVCO_VCTRL, corner_=corner_)
+    return abs(oscillator.kvco(KVCO_BAND, KVCO_VCTRL, trim, corner_=corner_))
 
 
 def _dispatch(function, args, corner_=None):

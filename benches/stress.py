@@ -56,9 +56,7 @@ def main():
     nodes = list(oscillator.preset_nodes(corner))
     timing = {"settle": TRIM_SETTLE, "dwell": TRIM_DWELL, "measure_time": TRIM_DWELL}
 
-    # trim by the range flags, which keeps code 8 wherever both are clear
-    # The start-up sequence keeps the code of its amp_set search (5 to 10 over the
-    # corners and ends, aac bench), which this bench does not run yet.
+    # trim, as the start-up sequence searches it at this temperature
     try:
         trim, middle, result = oscillator.trim_search(TRIM_BAND, TRIM_VCTRL, save=nodes,
                                                       corner_=corner, **timing)
@@ -90,7 +88,7 @@ def main():
         "amplitude_max_v":           float(np.max(amplitudes)),
         "amplitude_min_v":           float(np.min(amplitudes)),
         "trim":                      trim,
-        "trim_clear":                clear,
+        "trim_reached":              clear,
     })
 
 

@@ -256,7 +256,7 @@ def main():
         "kvco_min":                  min(every_gain) / 1e6,
         "kvco_max":                  max(every_gain) / 1e6,
         "trim":                      trim,
-        "trim_clear":                clear,
+        "trim_reached":              clear,
         "amplitude_v":               middle.amplitude,
         "vtail_v":                   middle.vtail,
         "varactor_peak_v":           stress["varactor"],

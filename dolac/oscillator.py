@@ -55,7 +55,7 @@ SAVE = ["v(tp)", "v(tn)", "v(vtail)", "v(vctrl)", "v(vctrl_set)", "v(amp_lo)", "
 
 
 class TrimError(spice.SpiceError):
-    """No trim code clears both range flags; code is where the search ended."""
+    """No trim code brings the tank to amp_set's target; code is where the search ended."""
 
     def __init__(self, message, code):
         super().__init__(message)
@@ -433,30 +433,56 @@ def flags(result, corner_: spice.Corner) -> tuple:
 
 def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
                 save=(), corner_: spice.Corner | None = None, **options):
-    """Binary search on trim by the range flags, until amp_lo = amp_hi = 0.
+    """The TRIM state's successive approximation on amp_set; returns the kept code, its Point and its run.
 
-    This is the search of the earlier TRIM state, which the stress testbench
-    keeps. It ends at code 8 wherever both flags are clear there. The TRIM state
-    now searches on amp_set (the aac testbench's search).
-
-    A higher code lowers the amplitude set point and so vtail. Returns the code,
-    its Point and its run; raises when no code clears both flags. options go to
-    run() (settle, dwell, measure_time).
+    Each trial sets the next bit below the kept ones, from code 8 down to code
+    1, and keeps it while amp_set reads the tank above its target. Code 0 is run
+    when no trial keeps a bit. Each trial starts from the vtail where the one
+    before ended. A higher code lowers the amplitude set point. Raises TrimError
+    with the end code when amp_set says that no code reaches the target (code 15
+    still above it, or code 0 still below), as the logic then sets trim_miss.
+    options go to run() (settle, dwell, measure_time).
     """
     corner_ = corner_ or spice.corner()
-    code, step, visited = TRIM_DEFAULT, TRIM_DEFAULT // 2, []
     label = "" if temp is None else f"_{temp:+.0f}C"
-    while True:
-        points, result = run(band, [vctrl], trim=code, temp=temp, save=save,
+    save = list(dict.fromkeys(list(save) + ["v(amp_set)"]))
+    preset = options.pop("vtail_preset", VTAIL_PRESET)
+
+    def trial(code, preset):
+        points, result = run(band, [vctrl], trim=code, temp=temp, vtail_preset=preset, save=save,
                              name=f"trim_search{label}_t{code:02d}", corner_=corner_, **options)
-        visited.append(code)
-        low, high = flags(result, corner_)
-        if not low and not high:
-            return code, points[0], result
-        if step == 0:
-            raise TrimError(f"no trim code clears both flags (tried {visited})", code)
-        code = code + step if high else code - step
-        step //= 2
+        return points[0], result, result["v(amp_set)"][-1] > corner_.vdd / 2
+
+    base, bit, kept, visited = 0, TRIM_DEFAULT, None, []
+    while bit:
+        point, result, above = trial(base | bit, preset)
+        visited.append(base | bit)
+        preset = float(result["v(vtail)"][-1])
+        if above:
+            base |= bit
+            kept = (point, result, above)
+        bit >>= 1
+    if kept is None:
+        kept = trial(0, preset)
+        visited.append(0)
+    point, result, above = kept
+    if base == 15 and above or base == 0 and not above:
+        raise TrimError(f"amp_set reads no code at the target (tried {visited})", base)
+    return base, point, result
+
+
+def startup(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
+            corner_: spice.Corner | None = None, **options) -> tuple:
+    """Trim code that the start-up sequence keeps at the corner and the Point of its run.
+
+    Where the search misses, the end code is kept, as the logic keeps it, and run once more.
+    """
+    try:
+        code, point, _ = trim_search(band, vctrl, temp, corner_=corner_, **options)
+    except TrimError as error:
+        code = error.code
+        (point,), _ = run(band, [vctrl], trim=code, temp=temp, corner_=corner_, **options)
+    return code, point
 
 
 # ============================================================================
@@ -551,15 +577,16 @@ def stress_summary(peaks: dict) -> dict:
 # ============================================================================
 
 def settled_point(band: int, vctrl: float, settle: float, dwell: float, measure_time: float,
-                  tolerance: float, corner_: spice.Corner | None = None) -> Point:
+                  tolerance: float, corner_: spice.Corner | None = None,
+                  trim: int = TRIM_DEFAULT) -> Point:
     """Point of a run of settle + dwell, or of measure_band when its amplitude still moves.
 
     The amplitude over the two halves of the timed window must agree within
     tolerance (a fraction), or the full run is made and its point returned.
     """
     corner_ = corner_ or spice.corner()
-    (point,), result = run(band, [vctrl], settle=settle, dwell=dwell, measure_time=measure_time,
-                           name=f"osc_b{band:02d}_short", corner_=corner_)
+    (point,), result = run(band, [vctrl], trim=trim, settle=settle, dwell=dwell,
+                           measure_time=measure_time, name=f"osc_b{band:02d}_short", corner_=corner_)
     end = settle + dwell
     middle = end - measure_time / 2
     tank = result["v(tp)"] - result["v(tn)"]
@@ -569,4 +596,4 @@ def settled_point(band: int, vctrl: float, settle: float, dwell: float, measure_
         return point
     print(f"note: tank amplitude still moves from {halves[0]:.4f} to {halves[1]:.4f} V "
           f"in the short run, so the full run is made")
-    return measure_band(band, [vctrl], corner_=corner_)[0]
+    return measure_band(band, [vctrl], trim=trim, corner_=corner_)[0]

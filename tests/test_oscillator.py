@@ -262,3 +262,66 @@ def test_run_takes_its_largest_step(corner, monkeypatch, step):
     assert points[0].frequency == pytest.approx(16e9, rel=1e-3)
     assert points[0].amplitude == pytest.approx(0.15, rel=0.02)
 
+
+
+# ============================================================================
+# Trim search
+# ============================================================================
+
+class FakeCorner:
+    vdd = 1.2
+
+
+def fake_trials(monkeypatch, last_above):
+    """amp_set reads the tank above its target at every code up to last_above."""
+    trials = []
+
+    def run(band, points, trim, vtail_preset, **kwargs):
+        trials.append((trim, vtail_preset))
+        above = trim <= last_above
+        result = {"v(amp_set)": np.array([0.0, 1.2 if above else 0.0]),
+                  "v(vtail)": np.array([0.8, 0.70 + 0.01 * trim])}
+        return [oscillator.Point(points[0], 16e9, 0.4 - 0.01 * trim, 0.8)], result
+
+    monkeypatch.setattr(oscillator, "run", run)
+    return trials
+
+
+@pytest.mark.parametrize("last_above, codes", [
+    (9,  [8, 12, 10, 9]),
+    (5,  [8, 4, 6, 5]),
+    (10, [8, 12, 10, 11]),
+])
+def test_trim_search_keeps_the_highest_code_above_target(monkeypatch, last_above, codes):
+    trials = fake_trials(monkeypatch, last_above)
+    code, point, _ = oscillator.trim_search(corner_=FakeCorner())
+    assert code == last_above
+    assert [trim for trim, _ in trials] == codes
+    assert point.amplitude == pytest.approx(0.4 - 0.01 * last_above)
+
+
+def test_trim_search_starts_each_trial_where_the_last_ended(monkeypatch):
+    trials = fake_trials(monkeypatch, 9)
+    oscillator.trim_search(corner_=FakeCorner())
+    presets = [preset for _, preset in trials]
+    assert presets[0] == oscillator.VTAIL_PRESET
+    assert presets[1:] == pytest.approx([0.70 + 0.01 * code for code, _ in trials[:-1]])
+
+
+@pytest.mark.parametrize("last_above, code, codes", [
+    (15, 15, [8, 12, 14, 15]),
+    (-1, 0,  [8, 4, 2, 1, 0]),
+])
+def test_trim_search_misses_at_either_end(monkeypatch, last_above, code, codes):
+    trials = fake_trials(monkeypatch, last_above)
+    with pytest.raises(oscillator.TrimError) as error:
+        oscillator.trim_search(corner_=FakeCorner())
+    assert error.value.code == code
+    assert [trim for trim, _ in trials] == codes
+
+
+def test_trim_search_of_code_zero_above_target(monkeypatch):
+    trials = fake_trials(monkeypatch, 0)
+    code, _, _ = oscillator.trim_search(corner_=FakeCorner())
+    assert code == 0
+    assert [trim for trim, _ in trials] == [8, 4, 2, 1, 0]
