@@ -188,9 +188,9 @@ def noise_sweep(start, stop, points=2) -> str:
 # Impulse sensitivity of the oscillator
 # ============================================================================
 
-def oscillator_circuit(preset, kick) -> str:
+def oscillator_circuit(preset, kick, trim) -> str:
     """coil, vco, aac, bias and the divq load at band 16 and vctrl 0.6 V, from the preset state."""
-    return oscillator.deck(band=BAND, vctrl=VCTRL, preset=preset, kick=kick)
+    return oscillator.deck(band=BAND, vctrl=VCTRL, trim=trim, preset=preset, kick=kick)
 
 
 def kick_times(rises, count):
@@ -384,11 +384,11 @@ def tail_noise(circuit, state, nodes):
     return np.interp(np.log(OFFSETS), np.log(result["frequency"]), white + flicker)
 
 
-def tail_pushing(vtail, detector):
+def tail_pushing(vtail, detector, trim):
     """Frequency and detector output against vtail frozen either side of its settled value."""
     readings = []
     for side, sign in (("low", -1), ("high", 1)):
-        points, result = oscillator.run(BAND, [VCTRL], vtail=vtail + sign * TAIL_STEP,
+        points, result = oscillator.run(BAND, [VCTRL], trim, vtail=vtail + sign * TAIL_STEP,
                                         save=[f"v({detector})"], name=f"jitter_tail_{side}")
         start, end = oscillator.window(0)
         t = result["time"]
@@ -419,7 +419,7 @@ def amplitude_loop(circuit, state, nodes, detector_gain):
     return (real + 1j * imaginary) * detector_gain
 
 
-def oscillator_noise(circuit):
+def oscillator_noise(circuit, trim):
     """Phase noise of the oscillator alone at 16 GHz, by mechanism, with the figures behind it."""
     nodes = tail_nodes(circuit)
     state = impulse_sensitivity(circuit)
@@ -429,7 +429,7 @@ def oscillator_noise(circuit):
     tank = noise.oscillator_phase_noise(OFFSETS, gamma, white, zero, state["q_max"])
     upconverted = sum(noise.oscillator_phase_noise(OFFSETS, gamma, zero, coefficient, state["q_max"])
                       for coefficient in flicker.values())
-    pushing, detector_gain = tail_pushing(state["vtail"], nodes["detector"])
+    pushing, detector_gain = tail_pushing(state["vtail"], nodes["detector"], trim)
     loop_gain = amplitude_loop(circuit, state, nodes, detector_gain)
     if loop_gain[0].real > 0:
         raise spice.SpiceError("the amplitude loop reads as positive feedback at the held state")
@@ -835,7 +835,7 @@ def write_sources(path, parts):
                                                   for name in parts])
 
 
-def oscillator_gain():
+def oscillator_gain(trim):
     """Kvco in Hz/V at band 16 and vctrl 0.6 V, with the preset state and kick for the other runs.
 
     The Kvco run starts at rest as oscillator.kvco() does, so Kvco is the spur
@@ -845,7 +845,8 @@ def oscillator_gain():
     took its start-up step of about 13 mV and the amplitude fell 6 % over 3 ns.
     """
     nodes = list(oscillator.preset_nodes())
-    (low, high), result = oscillator.run(BAND, [VCTRL - KVCO_DELTA, VCTRL + KVCO_DELTA], save=nodes)
+    (low, high), result = oscillator.run(BAND, [VCTRL - KVCO_DELTA, VCTRL + KVCO_DELTA], trim,
+                                         save=nodes)
     kvco = (high.frequency - low.frequency) / (2 * KVCO_DELTA)
     operating = {node: float(result[f"v({node})"][0])
                  for node in oscillator.CHARGE_NODES + oscillator.GATE_NODES if f"v({node})" in nodes}
@@ -853,7 +854,7 @@ def oscillator_gain():
     seed = {node: (states[0][node] + states[1][node]) / 2 for node in states[0]}
     kick = (low.amplitude + high.amplitude) / 2 * oscillator.KICK_PER_VOLT
 
-    (point,), anchor = oscillator.run(BAND, [VCTRL], save=nodes, settle=ANCHOR_SETTLE,
+    (point,), anchor = oscillator.run(BAND, [VCTRL], trim, save=nodes, settle=ANCHOR_SETTLE,
                                       dwell=3 * ANCHOR_WINDOW, measure_time=ANCHOR_WINDOW,
                                       preset=seed, kick=kick, name="jitter_anchor")
     ends = [ANCHOR_SETTLE + k * ANCHOR_WINDOW for k in range(4)]
@@ -875,9 +876,10 @@ def bench_cpu() -> float:
 
 def main():
     corner = spice.corner()
-    kvco, preset, kick = oscillator_gain()
-    circuit = oscillator_circuit(preset, kick)
-    mechanisms, state = oscillator_noise(circuit)
+    trim, _ = oscillator.startup(BAND, VCTRL, corner_=corner)
+    kvco, preset, kick = oscillator_gain(trim)
+    circuit = oscillator_circuit(preset, kick, trim)
+    mechanisms, state = oscillator_noise(circuit, trim)
     vco_level = sum(mechanisms.values())
     sources = loop_sources()
     edges, chain = chain_edges(state["amplitude"] / 2)
@@ -912,6 +914,7 @@ def main():
     at_fom = float(noise.to_dbc(noise.level_at(OFFSETS, vco_level, FOM_OFFSET)))
     figures = {
         "rms_ps":                 integrate(total, F_OUT) * 1e12,
+        "trim":                   trim,
         "inband_pn_dbc":          float(noise.to_dbc(noise.level_at(OFFSETS, total, INBAND))),
         "vco_pn_1mhz_dbc":        at_fom,
         "vco_fom_dbc":            noise.figure_of_merit(at_fom, f_osc, FOM_OFFSET, state["power"]),
