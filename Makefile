@@ -9,7 +9,7 @@ CORNER      ?= tt
 BENCH       ?= tuning
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup signoff test unit layout layout-png sim whole quad200 aac-start plots lock clean model-cases
+.PHONY: setup signoff test unit layout layout-png sim whole quad200 aac-start drift-compensation plots lock clean model-cases
 
 # ============================================================================
 # Set-up
@@ -79,6 +79,11 @@ whole:
 aac-start:
 	@for corner in tt slow fast; do \
 	  signoff sim signoff/dolac.toml aacstart --corner $$corner --out build/aac-start/$$corner || exit 1; \
+	done
+
+drift-compensation:
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/dolac.toml driftcomp --corner $$corner --out build/drift-compensation/$$corner || exit 1; \
 	done
 
 quad200:

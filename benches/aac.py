@@ -24,7 +24,6 @@ DEAD        = 0.05
 WORKERS     = 5
 DETECTOR    = ["v(xaac.de)", "v(xaac.re)", "v(amp_set)"]
 SENSES      = ["i(vaac_vcc)", "i(vaac_vdd)", "i(vaac_ib)"]
-PRESET      = {"tt": 0.83, "slow": 0.90, "fast": 0.77}
 
 
 # ============================================================================
@@ -230,7 +229,7 @@ def start_up(corner):
 
 def loop(corner):
     nominal = corner.temp
-    preset = PRESET.get(corner.name, oscillator.VTAIL_PRESET)
+    preset = oscillator.SEARCH_PRESET.get(corner.name, oscillator.VTAIL_PRESET)
 
     # one search a temperature, because slow and fast sit at an end of the range
     temps = list(dict.fromkeys([nominal, COLD, HOT]))

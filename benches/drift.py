@@ -2,8 +2,11 @@
 # drift.py  frequency drift over temperature, loop active and frozen
 # ----------------------------------------------------------------------------
 
+import argparse
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -20,9 +23,10 @@ WORKERS      = 2
 # every frequency about 0.4 % low, but the drift is a ratio of frequencies
 # within 0.5 % of each other, so it moves by well under 0.5 ppm/C.
 STEP         = 2.5e-12
+COMPENSATION = "xvco.vtc"
 
 
-def settled(corner, trim, temp, preset, name):
+def settled(corner, trim, temp, preset, name, held=None, save=()):
     """The active loop at temp, run again from where vtail ended when the preset was far off.
 
     The loop needs more than one run to pull vtail in from a distant preset at
@@ -31,21 +35,23 @@ def settled(corner, trim, temp, preset, name):
     timed window is repeated from where it ended.
     """
     points, result = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail_preset=preset,
-                                    name=name, corner_=corner, step=STEP)
+                                    name=name, corner_=corner, step=STEP, held=held, save=save)
     t = result["time"]
     vtail = result["v(vtail)"][t >= t[-1] - oscillator.MEASURE]
     end = float(vtail[-1])
     if abs(end - vtail[0]) > RETUNE:
         points, result = oscillator.run(BAND, [VCTRL], trim=trim, temp=temp, vtail_preset=end,
-                                        name=name + "_again", corner_=corner, step=STEP)
-    return points[0]
+                                        name=name + "_again", corner_=corner, step=STEP,
+                                        held=held, save=save)
+    return points[0], result
 
 
-def chain(trim, temps, preset, corner_=None) -> list:
+def chain(trim, temps, preset, held=None, corner_=None) -> list:
     """Active points at temps in order, each preset from the one before."""
     points = []
+    label = "active" if held is None else "compensation"
     for temp in temps:
-        point = settled(corner_, trim, temp, preset, f"drift_active_{temp:+d}C")
+        point, _ = settled(corner_, trim, temp, preset, f"drift_{label}_{temp:+d}C", held)
         preset = point.vtail
         points.append(point)
     return points
@@ -62,7 +68,39 @@ def task(kind, *args, corner_=None):
     return {"chain": chain, "frozen": frozen}[kind](*args, corner_=corner_)
 
 
+def compensation_frozen(corner, trim, start) -> dict:
+    """The active loop with the compensation varactors' channel held at its 27 C value."""
+    nominal, result = settled(corner, trim, NOMINAL, start, f"drift_active_{NOMINAL:+d}C",
+                              save=[f"v({COMPENSATION})"])
+    t = result["time"]
+    start_time, end_time = oscillator.window(0)
+    chosen = (t >= start_time) & (t <= end_time)
+    held = {COMPENSATION: float(np.mean(result[f"v({COMPENSATION})"][chosen]))}
+    colder = [temp for temp in reversed(TEMPERATURES) if temp < NOMINAL]
+    hotter = [temp for temp in TEMPERATURES if temp > NOMINAL]
+    jobs = [(("chain", trim, colder, nominal.vtail, held), {}),
+            (("chain", trim, hotter, nominal.vtail, held), {})]
+    cold_side, hot_side = spice.pool(task, jobs, corner_=corner, workers=WORKERS)
+    by_temp = {p_temp: p for p_temp, p in zip(colder + hotter, cold_side + hot_side)}
+    by_temp[NOMINAL] = nominal
+    points = [by_temp[temp] for temp in TEMPERATURES]
+    figures = {
+        "comp_frozen_ppm_per_c":     measure.drift_ppm_per_c(TEMPERATURES,
+                                                             [p.frequency for p in points]),
+        "comp_frozen_vtc_v":         held[COMPENSATION],
+        "trim":                      trim,
+    }
+    for temp, point in zip(TEMPERATURES, points):
+        tag = f"{'m' if temp < 0 else 'p'}{abs(temp):03d}c"
+        figures[f"comp_frozen_f_{tag}_ghz"] = point.frequency / 1e9
+    return figures
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--compensation-frozen", action="store_true",
+                        help="hold the compensation varactors' channel at its 27 C value")
+    args = parser.parse_args()
     corner = spice.corner()
 
     try:
@@ -71,7 +109,10 @@ def main():
     except oscillator.TrimError as error:
         trim, clear, middle = error.code, 0, None
     start = oscillator.VTAIL_PRESET if middle is None else middle.vtail
-    nominal = settled(corner, trim, NOMINAL, start, f"drift_active_{NOMINAL:+d}C")
+    if args.compensation_frozen:
+        spice.report(compensation_frozen(corner, trim, start))
+        return
+    nominal, _ = settled(corner, trim, NOMINAL, start, f"drift_active_{NOMINAL:+d}C")
     colder = [temp for temp in reversed(TEMPERATURES) if temp < NOMINAL]
     hotter = [temp for temp in TEMPERATURES if temp > NOMINAL]
     jobs = [(("chain", trim, colder, nominal.vtail), {}),

@@ -34,6 +34,9 @@ VTAIL_PRESET   = 0.8
 DIVIDER_LOAD   = 20e-15       # next stage on each divq output
 KICK_PER_VOLT  = 45e-3        # kick that starts the tank near a given peak, A per V
 
+# vtail that the trim search starts from at each corner, near its settled value
+SEARCH_PRESET  = {"tt": 0.83, "slow": 0.90, "fast": 0.77}
+
 # Preset start. Loop and bias nodes are carried at their settled mean. The
 # varactors pump charge onto the charge nodes as the tank starts, and those nodes
 # take 5 to 40 ns to bleed it off through their bias resistors, so they are
@@ -118,7 +121,7 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
          vtail: float | None = None, vtail_preset: float = VTAIL_PRESET,
          settle: float = SETTLE, dwell: float = DWELL, enable_at: float | None = None,
          preset: dict | None = None, kick: float = KICK, band_steps=(),
-         corner_: spice.Corner | None = None) -> str:
+         held: dict | None = None, corner_: spice.Corner | None = None) -> str:
     """Circuit text of the oscillator with its load and presets, without an analysis line.
 
     vctrl is one voltage, or a sequence stepped every dwell after settle. With vtail
@@ -127,7 +130,8 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
     rises at that time, with the bias already on, instead of the preset start.
     preset adds initial voltages (node name to V) to the preset start, and kick is
     the peak of the start-up current pulse in A. band_steps holds (time, band)
-    pairs at which the band code changes after the start.
+    pairs at which the band code changes after the start. held drives nodes (node
+    name to V, such as xvco.vtc) from bench sources for the whole run.
     """
     for code in [band] + [code for _, code in band_steps]:
         if not 0 <= code <= 31:
@@ -169,6 +173,9 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
     ]
     if vtail is not None:
         lines += ["", "* frozen tail", f"Vtail_frozen vtail 0 {vtail:.6f}"]
+    if held:
+        lines += ["", "* held nodes"]
+        lines += [f"Vheld_{node.replace('.', '_')} {node} 0 {value:.6f}" for node, value in held.items()]
     start = 0.0 if enable_at is None else enable_at
     before = "" if enable_at is None else f"{start:.4e} 0 "
     lines += ["", "* start-up kick and presets",
@@ -322,18 +329,19 @@ def run(band: int, vctrl_points=VCTRL_POINTS, trim: int = TRIM_DEFAULT,
         vtail_preset: float = VTAIL_PRESET, name: str | None = None, save=(),
         settle: float = SETTLE, corner_: spice.Corner | None = None,
         dwell: float = DWELL, measure_time: float = MEASURE,
-        preset: dict | None = None, kick: float = KICK, step: float = STEP):
+        preset: dict | None = None, kick: float = KICK, step: float = STEP,
+        held: dict | None = None):
     """One transient stepping vctrl through vctrl_points; returns (points, result).
 
     Each point is timed over the last measure_time of its dwell, and save adds
-    vectors to the default set. preset and kick go to deck(). step is the
+    vectors to the default set. preset, kick and held go to deck(). step is the
     largest time step.
     """
     corner_ = corner_ or spice.corner()
     points = [float(v) for v in vctrl_points]
     stop = settle + len(points) * dwell
     body = deck(band, points, trim, temp, vtail, vtail_preset, settle=settle, dwell=dwell,
-                preset=preset, kick=kick, corner_=corner_)
+                preset=preset, kick=kick, held=held, corner_=corner_)
     body += f".tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
     name = name or f"osc_b{band:02d}_t{trim:02d}" + ("" if temp is None else f"_{temp:+.0f}C")
     result = simulate(name, body, save=list(dict.fromkeys(SAVE + list(save))), corner_=corner_)
@@ -437,8 +445,8 @@ def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
 
     Each trial sets the next bit below the kept ones, from code 8 down to code
     1, and keeps it while amp_set reads the tank above its target. Code 0 is run
-    when no trial keeps a bit. Each trial starts from the vtail where the one
-    before ended. A higher code lowers the amplitude set point. Raises TrimError
+    when no trial keeps a bit. The first trial starts from the corner's
+    SEARCH_PRESET and each later one from the vtail where the one before ended. A higher code lowers the amplitude set point. Raises TrimError
     with the end code when amp_set says that no code reaches the target (code 15
     still above it, or code 0 still below), as the logic then sets trim_miss.
     options go to run() (settle, dwell, measure_time).
@@ -446,7 +454,7 @@ def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
     corner_ = corner_ or spice.corner()
     label = "" if temp is None else f"_{temp:+.0f}C"
     save = list(dict.fromkeys(list(save) + ["v(amp_set)"]))
-    preset = options.pop("vtail_preset", VTAIL_PRESET)
+    preset = options.pop("vtail_preset", SEARCH_PRESET.get(corner_.name, VTAIL_PRESET))
 
     def trial(code, preset):
         points, result = run(band, [vctrl], trim=code, temp=temp, vtail_preset=preset, save=save,

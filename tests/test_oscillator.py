@@ -269,6 +269,7 @@ def test_run_takes_its_largest_step(corner, monkeypatch, step):
 # ============================================================================
 
 class FakeCorner:
+    name = "tt"
     vdd = 1.2
 
 
@@ -304,7 +305,7 @@ def test_trim_search_starts_each_trial_where_the_last_ended(monkeypatch):
     trials = fake_trials(monkeypatch, 9)
     oscillator.trim_search(corner_=FakeCorner())
     presets = [preset for _, preset in trials]
-    assert presets[0] == oscillator.VTAIL_PRESET
+    assert presets[0] == oscillator.SEARCH_PRESET["tt"]
     assert presets[1:] == pytest.approx([0.70 + 0.01 * code for code, _ in trials[:-1]])
 
 
