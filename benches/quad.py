@@ -332,12 +332,9 @@ def main():
         raise spice.SpiceError("netlist lacks " + ", ".join(sorted(missing)))
 
     # Tank amplitude of the oscillator at this corner and sample, or the one asked for
-    trim = None
     if args.tank_peak is None:
-        trim, _ = oscillator.startup(BAND, VCTRL, corner_=corner, settle=OSC_SETTLE,
-                                     dwell=OSC_DWELL, measure_time=OSC_MEASURE)
         tank_peak = oscillator.settled_point(BAND, VCTRL, OSC_SETTLE, OSC_DWELL, OSC_MEASURE,
-                                             OSC_SETTLED, corner, trim).amplitude
+                                             OSC_SETTLED, corner).amplitude
     elif 0 < args.tank_peak < 1:
         tank_peak = args.tank_peak
     else:
@@ -366,8 +363,6 @@ def main():
                 raise
             print(f"note: {error}, so the run is made again to {stop + LATE:.3g} s")
     figures["osc_amplitude_v"] = tank_peak
-    if trim is not None:
-        figures["osc_trim"] = trim
     spice.report(figures)
 
 
