@@ -36,8 +36,8 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Floorplan and placement
 # ============================================================================
 
-export CORE_UTILIZATION = 60
-export PLACE_DENSITY   = 0.72
+export CORE_UTILIZATION = 65
+export PLACE_DENSITY   = 0.76
 export MAKE_TRACKS     = $(FLOW_DIR)/make_tracks.tcl
 
 # ============================================================================
@@ -57,6 +57,7 @@ export FILL_CELLS      = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED         = 42
 
 # Metal fill down to the kit's smallest filler (1 um, 0.42 um apart), because
-# the stock shapes leave Metal1 to Metal3 far below their density
+# the stock shapes leave Metal1 to Metal3 far below their density. The
+# platform sets FILL_CONFIG after this file, hence the override.
 export USE_FILL        = 1
-export FILL_CONFIG     = $(FLOW_DIR)/fill.json
+override export FILL_CONFIG = $(FLOW_DIR)/fill.json
