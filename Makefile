@@ -9,7 +9,7 @@ CORNER      ?= tt
 BENCH       ?= tuning
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup signoff test unit layout layout-png sim whole quad200 aac-start plots lock clean model-cases
+.PHONY: setup signoff test unit layout layout-png flow flow-png sim whole quad200 aac-start plots lock clean model-cases
 
 # ============================================================================
 # Set-up
@@ -33,6 +33,13 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PY) layout/png.py
+
+# The control logic through the stock OpenROAD flow, with the kit's fill
+flow:
+	sh flow/run.sh build/flow/make
+
+flow-png: flow
+	$(KLAYOUT_PY) layout/logic_png.py
 
 # ============================================================================
 # Tests
