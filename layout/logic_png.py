@@ -47,5 +47,5 @@ for (number, datatype), name, colour in LAYERS:
     props.transparent = True
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(PNG, 800, 800)
+view.save_image(PNG, 560, 560)
 print(f"wrote {os.path.normpath(PNG)} ({os.path.getsize(PNG)} bytes)")
