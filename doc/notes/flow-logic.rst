@@ -105,12 +105,12 @@ fill rules unused  the platform sets FILL_CONFIG after the     FILL_CONFIG set w
                    were low again (first bench run)
 =================  ==========================================  ==========================================
 
-The global density rules (AFil.g, M1.j to M5.j, minimum 35 %) are not all
-met. The attempts are listed below, each with the densities that the kit's
+The global density rules (AFil.g and M1.j to M5.j, 35 % at least, Metal5 at
+most 60 %) are not all met. The attempts are listed below, each with the densities that the kit's
 deck reads on the filled GDS.
 
 ===========  ============================================  ======================================  =======
-utilisation  fill                                          densities below the minimum (%)         markers
+utilisation  fill                                          densities out of range (%)              markers
 ===========  ============================================  ======================================  =======
 40 %         the flow's stock fill and the kit's fillers   Activ 31.5, Metal1 25.5,                4
                                                            Metal2 22.9, Metal3 23.1
@@ -118,12 +118,18 @@ utilisation  fill                                          densities below the m
                                                            Metal2 18.9, Metal3 18.8, Metal4 32.1
 60 %         metal down to 1 um and the kit's fillers      Activ 34.7, Metal2 24.8, Metal3 29.5    3
 65 %         the same (kept)                               Metal2 24.9, Metal3 29.0                2
+40 %         metal down to 1 um and the kit's fillers      Activ 31.5, and Metal5 60.4 above its   2
+                                                           60 % maximum
 ===========  ============================================  ======================================  =======
 
 Metal2 and Metal3 carry almost all the routing, and a 1 um filler needs a gap
-of 1.84 um, about four empty tracks, which the routed rows seldom leave. The
-rules are global ones, taken over the whole chip, where the pad ring and the
-large free areas are filled too. No other rule of the deck is broken.
+of 1.84 um, about four empty tracks, which the routed rows seldom leave. A
+lower utilisation frees Metal2 and Metal3 but lowers Activ, which the kit's
+filler cannot add inside the rows because it keeps 1 um from NWell and 1.1 um
+from GatPoly. The Activ and Metal2 densities at the two ends, 31.5 % and
+33.2 % at 40 %, 36.6 % and 24.9 % at 65 %, leave no utilisation that meets
+both. The rules are global ones, taken over the whole chip, where the pad ring
+and the large free areas are filled too. No other rule of the deck is broken.
 
 5. Results
 ----------
