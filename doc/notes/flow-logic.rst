@@ -105,8 +105,8 @@ fill rules unused  the platform sets FILL_CONFIG after the     FILL_CONFIG set w
                    were low again (first bench run)
 =================  ==========================================  ==========================================
 
-The global density rules (AFil.g and M1.j to M5.j, 35 % at least, Metal5 at
-most 60 %) are not all met. The attempts are listed below, each with the densities that the kit's
+The global density rules (at least 35 % in AFil.g and M1.j to M5.j, at most
+60 % on each metal) are not all met. The attempts are listed below, each with the densities that the kit's
 deck reads on the filled GDS.
 
 ===========  ============================================  ======================================  =======
