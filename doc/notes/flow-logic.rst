@@ -154,4 +154,7 @@ die                 225.5 x 225.5   50,862 um2
 bench CPU           689 s           563 s wall on two cores
 ==================  ==============  ======================================
 
-The routed block is pictured in doc/logic_layout.png (make flow-png).
+A rerun at 087a3dc gave the same figures, with 916 s of CPU and 729 s of wall
+time, since the machine was loaded more. The routed block is pictured in
+doc/logic_layout.png (make flow-png), and make flow gives the same routing as
+the bench.
