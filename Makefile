@@ -97,8 +97,14 @@ quad200:
 	signoff sim signoff/dolac.toml quad --corner slow --samples 200 --out build/signoff/quad200
 	$(PYTHON) benches/quad.py --statistics build/signoff/quad200/spec/quad
 
+# Datasheet plots and results table from the sign-off run in build/signoff; RUN names it
 plots:
+	@test -n "$(RUN)" || { echo "plots: name the run, as in make plots RUN='sign-off run of 1234abc'"; exit 1; }
 	$(PYTHON) doc/plots.py
+	@gds=$$(find build/signoff/dolac/spec/flow -name 6_final.gds | head -n 1); \
+	test -n "$$gds" || { echo "plots: no routed logic under build/signoff"; exit 1; }; \
+	$(KLAYOUT_PY) layout/logic_png.py $$gds
+	$(PYTHON) doc/results.py "$(RUN)"
 
 # Fits of the edge model for the logic testbench; tests/cases/ keeps them
 model-cases:
