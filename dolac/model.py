@@ -35,6 +35,7 @@ SEARCH_SETTLE  = 64
 SEARCH_COUNT   = 512
 CLOSE_CYCLES   = 125
 LOCK_WINDOWS   = 4
+WIDE_LIMIT     = 16           # net clk samples of a wide phase that set lol
 TRIM_START     = 8
 TARGET         = 512
 
@@ -45,6 +46,9 @@ GRID_STEP      = 1e-3
 EXTRAPOLATE    = 0.1          # V past the measured control points, then flat
 TEMP_RESOLUTION = 0.02        # C between rebuilt tables
 MAX_STEP_V     = 0.02         # vctrl change a step while the pump drives
+
+# phase window of the pfd's lock detector, a design value until the pfd is measured
+PHASE_WINDOW   = 500e-12
 
 # Gauss-Legendre nodes and weights on [0, 1]
 _GAUSS_NODES   = (0.0694318442, 0.3300094782, 0.6699905218, 0.9305681558)
@@ -618,6 +622,7 @@ class Plant:
         self.amplitude_offset_v = 0.0
         self.f_ref_hz = F_REF
         self.ref_delay_s = 0.0
+        self.phase_window_s = PHASE_WINDOW
 
         # state
         self.time = 0.0
@@ -636,6 +641,7 @@ class Plant:
         self._up = self._down = False
         self._reset_at = math.inf
         self._ref_time = self._fb_time = 0.0
+        self._wide = False
         self._tables = {}
         self._last_state = None
 
@@ -676,6 +682,21 @@ class Plant:
             return False, False
         low, high = self._state()["thresholds"]
         return self.vtail < low, self.vtail > high
+
+    @property
+    def phase_wide(self) -> bool:
+        """The pfd's window flag: the later of the two edges came more than the window after the earlier.
+
+        The detector samples up xor dn one window after the earlier edge and holds the
+        verdict for a cycle. Here a cycle's verdict is taken at its reset, or earlier
+        while one edge still waits beyond the window, which is the same verdict at most
+        one overlap later.
+        """
+        if self._up != self._down:
+            first = self._ref_time if self._up else self._fb_time
+            if self.time - first > self.phase_window_s:
+                return True
+        return self._wide
 
     def reference_edge(self, index: int) -> float:
         return self.ref_delay_s + index / self.f_ref_hz
@@ -906,6 +927,7 @@ class Plant:
         self._up = self._down = False
         self._reset_at = math.inf
         self.phase_error_s = self._fb_time - self._ref_time
+        self._wide = abs(self.phase_error_s) > self.phase_window_s
         if self.bias_en and not self._held():
             c_node, _, _, charge = self._node(self.vctrl)
             self.vctrl += charge / c_node
@@ -944,6 +966,9 @@ class Sequencer:
         self.set_meta = False
         self.difference = 0
         self.reference = 0
+        self.wide = False
+        self.wide_meta = False
+        self.wide_count = 0
         self.locked = False
         self.lol = False
         self.trim_miss = False
@@ -962,8 +987,21 @@ class Sequencer:
         self.flags_meta = (self.plant.amp_lo, self.plant.amp_hi)
         self.set_sync = self.set_meta
         self.set_meta = self.plant.amp_set
+        self.wide = self.wide_meta
+        self.wide_meta = self.plant.phase_wide
         if self.state in ("CLOSE", "LOCKED"):
             self.difference += self.delta - 1
+
+    def judge(self) -> None:
+        """One LOCKED cycle's verdict: lol when the count difference moves by 2 or the phase
+        has stayed outside the pfd's window for WIDE_LIMIT samples more than inside it."""
+        if self.wide:
+            self.wide_count = min(self.wide_count + 1, WIDE_LIMIT)
+        elif self.wide_count:
+            self.wide_count -= 1
+        if abs(self.difference - self.reference) >= 2 or self.wide_count >= WIDE_LIMIT:
+            self.lol = True
+            self.locked = False
 
     def wait(self, cycles: int) -> int:
         """Counts fbclk edges over cycles."""
@@ -1062,16 +1100,18 @@ class Sequencer:
         self.wait(CLOSE_CYCLES - 1)
         self.state = "LOCKED"
         self.reference = self.difference
+        self.wide_count = 0
         windows = 0
         while not self.locked:
+            wide_seen = False
             for _ in range(WINDOW):
                 self.step()
-                if abs(self.difference - self.reference) >= 2:
-                    self.lol = True
+                wide_seen = wide_seen or self.wide
+                self.judge()
                 if self.cycle * self.period > limit_s:
                     return Start("LOCKED", plant.band, plant.trim, self.trim_miss,
                                  self.cycle * self.period, close, counts)
-            if not self.lol:
+            if not self.lol and not wide_seen:
                 windows += 1
                 if windows >= LOCK_WINDOWS:
                     self.locked = True
@@ -1079,12 +1119,10 @@ class Sequencer:
                      self.cycle * self.period, close, counts)
 
     def hold_lock(self, cycles: int) -> None:
-        """LOCKED state for cycles more, setting lol when the difference moves by 2."""
+        """LOCKED state for cycles more."""
         for _ in range(cycles):
             self.step()
-            if abs(self.difference - self.reference) >= 2:
-                self.lol = True
-                self.locked = False
+            self.judge()
 
 
 # ============================================================================
@@ -1134,8 +1172,7 @@ def ramp(fit: Fit, target_hz: float, start_c: float, end_c: float, leg_s: float 
         plant.temp_c = float(temp)
         for _ in range(step_cycles):
             logic.step()
-            if abs(logic.difference - logic.reference) >= 2:
-                logic.lol = True
+            logic.judge()
             low, high = min(low, plant.vctrl), max(high, plant.vctrl)
             worst_error = max(worst_error, abs(plant.phase_error_s))
         if index % point_every == 0 or index == temps.size - 1:

@@ -18,6 +18,7 @@ module dolac_logic (
     input  logic       amp_lo,
     input  logic       amp_hi,
     input  logic       amp_set,
+    input  logic       phase_wide,
     output logic       bias_en,
     output logic       aac_en,
     output logic [3:0] trim,
@@ -42,6 +43,7 @@ module dolac_logic (
     localparam logic [9:0]  SEARCH_SETTLE  = 10'd64;
     localparam logic [9:0]  SEARCH_LAST    = 10'd575;     // settling, then 512 cycles counted
     localparam logic [2:0]  LOCK_WINDOWS   = 3'd4;
+    localparam logic [4:0]  WIDE_LIMIT     = 5'd16;     // net samples outside the phase window
 
     // fbclk counts in one 128-cycle window that pass as a running oscillator
     localparam logic [10:0] AMP_COUNT_MIN  = 11'd112;
@@ -113,14 +115,16 @@ module dolac_logic (
     logic [1:0] flags;
     logic       set_meta;
     logic       set_sync;
+    logic       wide_meta;
+    logic       wide;
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            {set_meta, flags_meta} <= 3'b000;
-            {set_sync, flags}      <= 3'b000;
+            {wide_meta, set_meta, flags_meta} <= 4'b0000;
+            {wide, set_sync, flags}           <= 4'b0000;
         end else begin
-            {set_meta, flags_meta} <= {amp_set, amp_hi, amp_lo};
-            {set_sync, flags}      <= {set_meta, flags_meta};
+            {wide_meta, set_meta, flags_meta} <= {phase_wide, amp_set, amp_hi, amp_lo};
+            {wide, set_sync, flags}           <= {wide_meta, set_meta, flags_meta};
         end
     end
 
@@ -200,6 +204,14 @@ module dolac_logic (
     assign deviation = difference - reference;
     assign moved     = ($signed(deviation) >= 12'sd2) || ($signed(deviation) <= -12'sd2);
 
+    // Samples outside the pfd's phase window count up and those inside count down,
+    // so a phase that slips through the window now and then still reaches the limit.
+    logic [4:0] wide_count;
+    logic       wide_seen;
+    logic       slipped;
+
+    assign slipped = wide && (wide_count == WIDE_LIMIT - 5'd1);
+
     // amplitude flags unchanged through a window
     logic [1:0] flags_last;
     logic       flags_moved;
@@ -258,6 +270,8 @@ module dolac_logic (
             difference     <= '0;
             reference      <= '0;
             lock_windows   <= '0;
+            wide_count     <= '0;
+            wide_seen      <= 1'b0;
             lock_held      <= 1'b0;
             lol            <= 1'b0;
         end else if (restart) begin
@@ -279,6 +293,8 @@ module dolac_logic (
             difference     <= '0;
             reference      <= '0;
             lock_windows   <= '0;
+            wide_count     <= '0;
+            wide_seen      <= 1'b0;
             lock_held      <= 1'b0;
             lol            <= 1'b0;
         end else begin
@@ -404,26 +420,35 @@ module dolac_logic (
                         phase        <= '0;
                         reference    <= difference_next;
                         lock_windows <= '0;
+                        wide_count   <= '0;
+                        wide_seen    <= 1'b0;
                     end
                 end
 
-                // lock held while the difference stays within one count
+                // lock held while the difference stays within one count and the
+                // phase within the window
                 S_LOCKED: begin
                     difference <= difference_next;
-                    if (moved || ref_lost) begin
+                    if (wide && wide_count != WIDE_LIMIT)
+                        wide_count <= wide_count + 1'b1;
+                    else if (!wide && wide_count != '0)
+                        wide_count <= wide_count - 1'b1;
+                    if (moved || slipped || ref_lost) begin
                         lol       <= 1'b1;
                         lock_held <= 1'b0;
                     end
                     if (phase == WINDOW_LAST) begin
-                        phase <= '0;
-                        if (!moved && !lol) begin
+                        phase     <= '0;
+                        wide_seen <= 1'b0;
+                        if (!moved && !wide && !wide_seen && !lol) begin
                             if (lock_windows != LOCK_WINDOWS)
                                 lock_windows <= lock_windows + 1'b1;
                             if (lock_windows >= LOCK_WINDOWS - 3'd1)
                                 lock_held <= 1'b1;
                         end
                     end else begin
-                        phase <= phase + 1'b1;
+                        phase     <= phase + 1'b1;
+                        wide_seen <= wide_seen || wide;
                     end
                 end
 

@@ -268,6 +268,61 @@ def test_held_pump_lets_a_frequency_offset_through():
     del start
 
 
+def held_phase_plant(fb_late_s, window_s=model.PHASE_WINDOW):
+    """Pump held at 16 GHz with fb late by fb_late_s, so the phase stays where it was set."""
+    plant = model.Plant(synthetic(), 27.0)
+    plant.phase_window_s = window_s
+    first = 1e-9
+    plant.ref_delay_s = first - fb_late_s
+    plant.preset_lock(0.6, first)
+    plant.hold_stuck = True
+    return plant
+
+
+@pytest.mark.parametrize("fb_late, window, wide", [
+    (600e-12, 500e-12, True),
+    (-600e-12, 500e-12, True),
+    (400e-12, 500e-12, False),
+    (-400e-12, 500e-12, False),
+    (400e-12, 250e-12, True),
+    (-400e-12, 250e-12, True),
+])
+def test_phase_window_flag_against_a_held_phase(fb_late, window, wide):
+    plant = held_phase_plant(fb_late, window)
+    seen = []
+    for k in range(20, 60):
+        plant.advance(plant.reference_edge(k) + 0.7 / plant.f_ref_hz)
+        seen.append(plant.phase_wide)
+    assert plant.phase_error_s == pytest.approx(fb_late, abs=2e-12)
+    assert seen == [wide] * len(seen)
+
+
+def test_phase_window_flag_rises_while_the_late_edge_is_still_missing():
+    plant = held_phase_plant(0.0)
+    plant.advance(plant.reference_edge(20) + 0.7 / plant.f_ref_hz)
+    assert not plant.phase_wide
+    plant._pending.clear()
+    plant._next_crossing = math.inf
+    plant.advance(plant.reference_edge(21) + 0.4e-9)
+    assert not plant.phase_wide
+    plant.advance(plant.reference_edge(21) + 0.6e-9)
+    assert plant.phase_wide
+
+
+def test_phase_window_flag_follows_a_held_frequency_offset():
+    plant = held_phase_plant(0.0)
+    plant.f_offset_hz = 0.8e6
+    flags = []
+    for k in range(20, 20000, 50):
+        plant.advance(plant.reference_edge(k) + 0.7 / plant.f_ref_hz)
+        flags.append(plant.phase_wide)
+    first = flags.index(True)
+
+    # 50 ppm moves fb by 100 fs a reference cycle, so 500 ps takes 5000 cycles
+    assert 4800 < 20 + 50 * first < 5200
+    assert all(flags[first:first + 200])
+
+
 def test_amplitude_flags_follow_trim():
     fit = synthetic()
     plant = model.Plant(fit, 27.0)
@@ -349,6 +404,32 @@ def test_fit_without_amplitudes_loads_but_refuses_amp_set():
         synthetic(amp_target_v=None)
     with pytest.raises(ValueError):
         synthetic(amplitudes=[[0, 0.3], [8, 0.32], [15, 0.2]])
+
+
+def judged(pattern, repeats, moved=0):
+    """The cycle at which a run of wide samples, pattern over and over, sets lol, or None."""
+    logic = model.Sequencer(model.Plant(synthetic(), 27.0))
+    logic.difference = moved
+    for cycle in range(len(pattern) * repeats):
+        logic.wide = pattern[cycle % len(pattern)]
+        logic.judge()
+        if logic.lol:
+            return cycle + 1
+    return None
+
+
+def test_lol_after_a_net_count_of_wide_samples():
+    assert judged([True], 100) == model.WIDE_LIMIT
+    assert judged([True, True, True, False], 100) == 2 * model.WIDE_LIMIT - 2
+    assert judged([True, False], 1000) is None
+    assert judged([False, True], 1000) is None
+    assert judged([True] * (model.WIDE_LIMIT - 1) + [False] * (model.WIDE_LIMIT - 1), 100) is None
+    assert judged([False], 100) is None
+
+
+@pytest.mark.parametrize("moved, lol", [(2, 1), (-2, 1), (1, None), (-1, None)])
+def test_lol_when_the_count_difference_moves_by_two(moved, lol):
+    assert judged([False], 10, moved) == lol
 
 
 @pytest.mark.parametrize("target, band", [(17.5e9, 31), (14.5e9, 0)])

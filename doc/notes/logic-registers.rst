@@ -39,6 +39,7 @@ rdata[7:0]  out          0       read data, 0 while sel is low
 amp_lo      in                   amplitude loop near the bottom of its range
 amp_hi      in                   amplitude loop near the top of its range
 amp_set     in                   tank amplitude above the set-point comparator's target
+phase_wide  in                   pfd phase window flag, the last cycle's phase beyond 500 ps
 bias_en     out          0       bias block enable
 aac_en      out          0       amplitude loop and oscillator enable
 trim[3:0]   out          8       amplitude set-point code
@@ -50,7 +51,7 @@ no_band     out          0       the target lies beyond band 0 or band 31
 no_clock    out          0       no fbclk within 50 us of aac_en
 ==========  ===========  ======  ===================================================
 
-amp_lo, amp_hi and amp_set are synchronised by two flip-flops. amp_lo and
+amp_lo, amp_hi, amp_set and phase_wide are synchronised by two flip-flops. amp_lo and
 amp_hi are alarms, and only AMP reads them, for their stability. The register port
 leaves reset two clk cycles after rst_n rises, and a write in those cycles is
 lost.
@@ -101,8 +102,10 @@ From CLOSE on, the logic keeps the difference of the fbclk count and the clk
 count since cp_hold was released, saturated at 12 bits. It is never cleared
 until a restart. LOCKED takes the difference on entry as its reference.
 locked is asserted after four 128-cycle windows in which the difference stays
-within 1 of the reference. lol is set, and locked cleared, as soon as the
-difference moves by 2 or ref_lost is set. Both stay until a restart. The band and the trim never
+within 1 of the reference and phase_wide is never sampled high. In LOCKED a
+5-bit count rises on each clk cycle that samples phase_wide high and falls on
+each that samples it low. lol is set, and locked cleared, as soon as the
+difference moves by 2, the count reaches 16 or ref_lost is set. Both stay until a restart. The band and the trim never
 change after SEARCH unless a restart is written.
 
 4. Registers

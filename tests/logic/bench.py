@@ -111,6 +111,7 @@ class Loop:
         dut.amp_lo.value = 0
         dut.amp_hi.value = 0
         dut.amp_set.value = 0
+        dut.phase_wide.value = 0
         self.clock = Clock(dut.clk, 8, unit="ns")
         self.clock.start()
         cocotb.start_soon(self.run())
@@ -133,6 +134,7 @@ class Loop:
             self.dut.amp_lo.value = int(bool(self.plant.amp_lo))
             self.dut.amp_hi.value = int(bool(self.plant.amp_hi))
             self.dut.amp_set.value = int(bool(self.plant.amp_set))
+            self.dut.phase_wide.value = int(bool(self.plant.phase_wide))
 
             self.pending.sort()
             while self.pending and self.pending[0][0] < end:

@@ -20,6 +20,7 @@ module reset_tb;
     logic       amp_lo;
     logic       amp_hi;
     logic       amp_set;
+    logic       phase_wide;
     logic       bias_en;
     logic       aac_en;
     logic [3:0] trim;
@@ -84,6 +85,7 @@ module reset_tb;
         amp_lo       = 1'b0;
         amp_hi       = 1'b0;
         amp_set      = 1'b0;
+        phase_wide   = 1'b0;
 
         #1 watching = 1'b1;
         expect_reset_values("at power-up");
@@ -116,6 +118,9 @@ module reset_tb;
             end
             begin : set_moving
                 forever #500 amp_set = ~amp_set;
+            end
+            begin : wide_moving
+                forever #2.3 phase_wide = ~phase_wide;
             end
             begin : reads
                 sel = 1'b1;
