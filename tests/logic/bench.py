@@ -38,6 +38,8 @@ ADDR_DIFF      = 0x7
 
 S_BIAS, S_AMP, S_TRIM, S_SEARCH, S_CLOSE, S_LOCKED, S_NO_BAND, S_NO_CLOCK = range(8)
 
+PLANT_OUTPUTS = ("amp_lo", "amp_hi", "amp_set", "phase_wide")
+
 OUTPUTS = ("bias_en", "aac_en", "trim", "band", "cp_hold",
            "locked", "lol", "no_band", "no_clock", "rdata")
 
@@ -99,6 +101,7 @@ class Loop:
         self.restarting = False
         self.pending = []
         self.now = 0
+        self.driven = {}
 
     # start-up with fbclk stopped (undriven) through reset
     async def start(self):
@@ -108,10 +111,9 @@ class Loop:
         dut.we.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
-        dut.amp_lo.value = 0
-        dut.amp_hi.value = 0
-        dut.amp_set.value = 0
-        dut.phase_wide.value = 0
+        for name in PLANT_OUTPUTS:
+            getattr(dut, name).value = 0
+            self.driven[name] = 0
         self.clock = Clock(dut.clk, 8, unit="ns")
         self.clock.start()
         cocotb.start_soon(self.run())
@@ -131,10 +133,7 @@ class Loop:
                 at = max(round(edge * 1e12), self.now)
                 self.pending.append((at, 1))
                 self.pending.append((at + FBCLK_HIGH_PS, 0))
-            self.dut.amp_lo.value = int(bool(self.plant.amp_lo))
-            self.dut.amp_hi.value = int(bool(self.plant.amp_hi))
-            self.dut.amp_set.value = int(bool(self.plant.amp_set))
-            self.dut.phase_wide.value = int(bool(self.plant.phase_wide))
+            self.drive()
 
             self.pending.sort()
             while self.pending and self.pending[0][0] < end:
@@ -145,6 +144,15 @@ class Loop:
                 self.dut.fbclk.value = level
             await Timer(end - self.now, unit="ps")
             self.now = end
+
+    # Each input is written only when it changes, because a write a step on every
+    # input took a few per cent of the bench's CPU time.
+    def drive(self):
+        for name in PLANT_OUTPUTS:
+            level = int(bool(getattr(self.plant, name)))
+            if self.driven.get(name) != level:
+                getattr(self.dut, name).value = level
+                self.driven[name] = level
 
     def sample(self):
         for name in OUTPUTS:
