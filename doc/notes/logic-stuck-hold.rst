@@ -139,14 +139,13 @@ zero, as 500 ps at 100 fs a cycle gives.
 In good lock the count never left zero. The table below gives the largest
 phase error and count.
 
-==================================================  ==================  ======
-run                                                 largest phase error  count
-==================================================  ==================  ======
-model sequencer, LOCKED from entry to locked,       3.2 ps              0
-9 points
-model sequencer, 100 us after locked, 9 points      3.2 ps              0
-ramps of the model bench, 3 corners, 18 ramps       6.1 ps              0
-==================================================  ==================  ======
+=================================================  ===================  =====
+run                                                largest phase error  count
+=================================================  ===================  =====
+model sequencer, LOCKED to locked, 9 points        3.2 ps               0
+model sequencer, 100 us after locked, 9 points     3.2 ps               0
+ramps of the model bench, 3 corners, 18 ramps      6.1 ps               0
+=================================================  ===================  =====
 
 Every ramp prints the same losses (0), largest phase error and control
 range as at 2d9b7ae, and the cold start locks at 38.9, 39.9 and 38.9 us at
