@@ -52,10 +52,11 @@ set_output_delay -clock clk -min 0.0 $controls
 # Asynchronous inputs
 # ============================================================================
 
-# The amplitude flags and the reset are asynchronous to both clocks. They are
+# The amplitude flags, the phase window flag and the reset are asynchronous to
+# both clocks. They are
 # referred to clk only to start their paths, and each gets a 2 ns bound to its
 # synchroniser or reset pins in place of a clocked check.
-set asynchronous_inputs [get_ports {rst_n amp_lo amp_hi amp_set}]
+set asynchronous_inputs [get_ports {rst_n amp_lo amp_hi amp_set phase_wide}]
 set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_max_delay 2.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

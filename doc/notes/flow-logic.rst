@@ -47,7 +47,7 @@ rdata              output delay 3.0 ns max, 0 ns min       leaves 2 ns for the r
                    on clk
 analog and status  output delay 4.0 ns max, 0 ns min       bias_en, aac_en, trim, band, cp_hold and the
                    on clk                                  status flags go to unclocked blocks
-asynchronous       max delay 2.0 ns, no hold check         rst_n, amp_lo, amp_hi and amp_set
+asynchronous       max delay 2.0 ns, no hold check         rst_n, amp_lo, amp_hi, amp_set and phase_wide
 crossings          max delay 2.0 ns without clock          Gray count and stop flag into clk, heartbeat
                    latency, no hold check                  into fbclk
 locked             max delay 8.0 ns from fbclk with the    the stop flag gets the same 4 ns inside the
