@@ -27,12 +27,14 @@ signoff:
 # Layout
 # ============================================================================
 
-# The drawn divider's GDS, which the divq configuration checks and extracts
+# The drawn blocks' GDS, which both configurations check or extract
+DRAWN       := divq div2 obuf
+
 layout:
-	$(KLAYOUT_PY) layout/divq.py
+	@for cell in $(DRAWN); do $(KLAYOUT_PY) layout/$$cell.py || exit 1; done
 
 layout-png: layout
-	$(KLAYOUT_PY) layout/png.py
+	@for cell in $(DRAWN); do $(KLAYOUT_PY) layout/png.py $$cell || exit 1; done
 
 # ============================================================================
 # Tests

@@ -22,6 +22,7 @@ L_SIDE       = 0.175e-9     # half of the 0.35 nH differential coil
 Q_TANK       = 10
 DIVQ_INPUT   = 20e-15       # divq clock input per side, for the drive at the tank node
 SERIALIZER   = 60e-15       # serializer clock input, per side
+OUTPUT_WIRE  = 6e-15        # wire estimate, 40 um of Metal5 from obuf to the serializer
 PFD_INPUT    = 4e-15        # fb gates of the pfd
 RATIO        = 32
 
@@ -126,6 +127,10 @@ coip      oip 0 {SERIALIZER}
 coin      oin 0 {SERIALIZER}
 coqp      oqp 0 {SERIALIZER}
 coqn      oqn 0 {SERIALIZER}
+cwoip     oip 0 {OUTPUT_WIRE}
+cwoin     oin 0 {OUTPUT_WIRE}
+cwoqp     oqp 0 {OUTPUT_WIRE}
+cwoqn     oqn 0 {OUTPUT_WIRE}
 cpfd      fb  0 {PFD_INPUT}
 xcountdiv fb fbclk vdd_load 0 tspc4
 

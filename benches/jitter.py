@@ -63,6 +63,7 @@ PFD_STOP     = 12e-9
 
 Q_TANK       = 10
 SERIALIZER   = 60e-15
+OUTPUT_WIRE  = 6e-15        # wire estimate, 40 um of Metal5 from obuf to the serializer
 PFD_INPUT    = 3e-15
 FEEDBACK     = ("div8", "div4", "c2c", "fbdiv")
 CHAIN_STOP   = 6e-9
@@ -721,6 +722,10 @@ Coip      oip 0 {SERIALIZER:.3e}
 Coin      oin 0 {SERIALIZER:.3e}
 Coqp      oqp 0 {SERIALIZER:.3e}
 Coqn      oqn 0 {SERIALIZER:.3e}
+Cwoip     oip 0 {OUTPUT_WIRE:.3e}
+Cwoin     oin 0 {OUTPUT_WIRE:.3e}
+Cwoqp     oqp 0 {OUTPUT_WIRE:.3e}
+Cwoqn     oqn 0 {OUTPUT_WIRE:.3e}
 xdiv8     ip in d4p d4n vb_cml vcc 0 div2
 xdiv4     d4p d4n d2p d2n vb_cml vcc 0 div2
 xc2c      d2p d2n f2g vb_cml vcc vdd 0 cml2cmos

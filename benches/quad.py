@@ -21,6 +21,7 @@ L_SIDE       = 0.175e-9     # half of the 0.35 nH differential coil
 Q_TANK       = 10
 C_DIVIDER    = 20e-15       # divq clock input, subtracted from the tank capacitor
 SERIALIZER   = 60e-15       # serializer clock input, per side
+OUTPUT_WIRE  = 6e-15        # wire estimate, 40 um of Metal5 from obuf to the serializer
 NEXT_INPUT   = 20e-15       # cml2cmos input behind the second div2, per side
 
 STEP         = 0.5e-12      # 1 ps leaves the phase drifting by 0.1 deg a ns
@@ -107,6 +108,10 @@ coip      oip 0 {SERIALIZER}
 coin      oin 0 {SERIALIZER}
 coqp      oqp 0 {SERIALIZER}
 coqn      oqn 0 {SERIALIZER}
+cwoip     oip 0 {OUTPUT_WIRE}
+cwoin     oin 0 {OUTPUT_WIRE}
+cwoqp     oqp 0 {OUTPUT_WIRE}
+cwoqn     oqn 0 {OUTPUT_WIRE}
 
 .ic {" ".join(f"v({node})={value:.5f}" for node, value in held.items())}
 .tran {step} {stop}

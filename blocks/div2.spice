@@ -57,17 +57,4 @@ xq_fn     vcc     sn      on   vss   npn13G2  Nx=1
 xm_fp     op      vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u          ; 0.3 mA, slews 0.3 V into 40 fF in 40 ps
 xm_fn     on      vb_cml  vss  vss   sg13_lv_nmos  w=6u  l=0.5u
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-cw_gp     gp      vss  10.5f   ; wire estimate, dgp and dgn of the drawn Q dummy of divq (extracted)
-cw_gn     gn      vss  10.5f
-cw_mp     mp      vss  9.2f    ; wire estimate, dmp and dmn of the drawn Q dummy of divq (extracted)
-cw_mn     mn      vss  9.2f
-cw_sp     sp      vss  10.2f   ; wire estimate, dop and don of the drawn Q dummy of divq (extracted)
-cw_sn     sn      vss  10.2f
-cw_op     op      vss  6.4f    ; wire estimate, dfp and dfn of the drawn Q dummy of divq (extracted)
-cw_on     on      vss  6.4f
-
 .ends div2

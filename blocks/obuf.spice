@@ -19,12 +19,4 @@ xq_n      outp    inn     tail  vss  npn13G2  Nx=2
 xrl_p     vcc     outp    vss   rppd  w=4u  l=1.7u  b=0   ; 128 ohm, 0.32 to 0.39 V a side into 60 fF
 xrl_n     vcc     outn    vss   rppd  w=4u  l=1.7u  b=0
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-cw_outp   outp    vss   6f      ; wire estimate, 40 um of Metal5 to the serializer
-cw_outn   outn    vss   6f      ; wire estimate, 40 um of Metal5 to the serializer
-cw_tail   tail    vss   2f      ; wire estimate, 10 um of Metal1
-
 .ends obuf

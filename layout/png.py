@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# png.py  picture of the drawn quadrature divider
+# png.py  picture of one drawn block
 # ----------------------------------------------------------------------------
 
 import os
@@ -9,8 +9,12 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-GDS = os.path.join(ROOT, "build", "gds", "divq.gds")
-PNG = os.path.join(ROOT, "doc", "divq_layout.png")
+CELL = sys.argv[1] if len(sys.argv) > 1 else "divq"
+GDS = os.path.join(ROOT, "build", "gds", f"{CELL}.gds")
+PNG = os.path.join(ROOT, "doc", f"{CELL}_layout.png")
+
+# Image size in pixels, about the aspect of each block
+SIZE = {"divq": (1400, 560), "div2": (700, 600), "obuf": (600, 400), "bias": (1200, 700)}
 
 # Drawn layers, bottom up, with their colours
 LAYERS = [
@@ -53,5 +57,5 @@ for metal in (8, 30, 126):
     props.frame_color = 0x000000
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(PNG, 1400, 560)
+view.save_image(PNG, *SIZE.get(CELL, (1000, 600)))
 print(f"wrote {os.path.normpath(PNG)} ({os.path.getsize(PNG)} bytes)")

@@ -56,6 +56,10 @@ Cw_ip     ip     vss 5f     $ wire estimate, 50 um Metal4 divq to div2 and obuf
 Cw_in     in     vss 5f     $ wire estimate, 50 um Metal4 divq to div2 and obuf
 Cw_qp     qp     vss 5f     $ wire estimate, 50 um Metal4 divq to obuf
 Cw_qn     qn     vss 5f     $ wire estimate, 50 um Metal4 divq to obuf
+Cw_outi_p outi_p vss 6f     $ wire estimate, 40 um Metal5 obuf to the serializer
+Cw_outi_n outi_n vss 6f     $ wire estimate, 40 um Metal5 obuf to the serializer
+Cw_outq_p outq_p vss 6f     $ wire estimate, 40 um Metal5 obuf to the serializer
+Cw_outq_n outq_n vss 6f     $ wire estimate, 40 um Metal5 obuf to the serializer
 Cw_fb     fb     vss 8f     $ wire estimate, 100 um Metal2 divider to pfd
 Cw_vtail  vtail  vss 3f     $ wire estimate, 40 um Metal2 aac to tail
 
