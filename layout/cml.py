@@ -173,12 +173,12 @@ class Half:
 # Devices with their local wiring
 # ============================================================================
 
-def mosfet(half, u, y, size, joined=True):
-    """nmos PCell: sources to an M1 bar below, drains to an M2 bar across the
+def mosfet(half, u, y, size, joined=True, kind="nmos"):
+    """MOS PCell: sources to an M1 bar below, drains to an M2 bar across the
     middle (or each to its own via when not joined), gates to a poly bar
     above. Returns the places to connect."""
     width, length, fingers = size
-    cell = pcell("nmos", w=width, l=length, ng=str(fingers))
+    cell = pcell(kind, w=width, l=length, ng=str(fingers))
     half.place(cell, u, y)
     strips = shapes_of(cell, "m1")
     gates = shapes_of(cell, "gatpoly")
