@@ -28,7 +28,7 @@ signoff:
 # ============================================================================
 
 # The drawn blocks' GDS, which both configurations check or extract
-DRAWN       := divq div2 obuf
+DRAWN       := divq div2 obuf bias
 
 layout:
 	@for cell in $(DRAWN); do $(KLAYOUT_PY) layout/$$cell.py || exit 1; done

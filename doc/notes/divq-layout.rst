@@ -6,7 +6,8 @@ Drawn quadrature divider
 
 layout/divq.py draws divq with the kit's PCells (nmos, npn13G2, rppd, cmim,
 ptap1, via_stack) at coordinates given in the script, and writes
-build/gds/divq.gds (make layout). The master latch (I outputs) sits left of a
+build/gds/divq.gds (make layout). The latch, clock coupling, follower and
+rail functions that it shares with div2 are in layout/cml.py. The master latch (I outputs) sits left of a
 vertical axis and the slave latch (Q outputs) right of it, drawn by one
 function and mirrored. Each half holds, from the bottom up, the tail, the
 clock pair, the npn13G2 row and the two rppd loads under the vcc rail. The
