@@ -116,7 +116,7 @@ def track(net):
 
 def rise(x, y, net, from_m1=True):
     """Metal2 from a pin below the channel up to its track."""
-    stub(Half(0.0, 1), x, y, track(net), from_m1)
+    stub(right, x, y, track(net), from_m1)
     pins[net].append(x)
 
 
@@ -130,8 +130,9 @@ def drop(x, y, net, bottom):
 
 
 def device(kind, x, y, size, flip=False):
-    """MOS PCell with its local wiring in its own cell, placed at x, y (mirrored
-    about y when flip). Gate and source bars reach out left for their stubs."""
+    """MOS PCell with its local wiring in its own cell, placed at x, y and
+    turned upside down when flip. Gate and source bars reach out left for
+    their stubs."""
     cell = cml.layout.create_cell(f"{kind}_{x:.2f}")
     saved, cml.top = cml.top, cell
     at = mosfet(Half(0.0, 1), 0.0, 0.0, size, kind=kind)

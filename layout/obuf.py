@@ -4,7 +4,7 @@
 
 import os
 
-from cml import Half, begin, box, finish, hwire, label, mosfet, npn, pcell, place, resistor, stub, via
+from cml import Half, begin, box, finish, hwire, label, mosfet, npn, pcell, place, resistor, stub
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "obuf.gds")
 
