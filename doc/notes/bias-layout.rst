@@ -108,7 +108,32 @@ worst error of 1.35 deg (sample 6), a phase sigma of 0.64 deg and a mean
 phase of -89.90 deg, and every sample divided (run of 8069a63, extracted).
 DRC, LVS, the extraction and the dropped_divq_via fault passed.
 
-The divchain testbench at slow (run of 8069a63, extracted) read a
-divider_fmax of 18.62 GHz and a divider_fmax_window_low of 18.62 GHz, Vce
-at least 0.417 V and Vbc at most 0.284 V, against 19.00 GHz, 0.406 V and
-0.288 V in the sign-off run of 6579c69.
+The following table sets the benches of the PLL configuration with every
+block drawn (design runs of 8069a63, extracted) against the sign-off run of
+6579c69, in which only divq was drawn. Every row that met there still meets.
+
+================================  ========  ====================  ====================
+figure                            corner    6579c69               every block drawn
+================================  ========  ====================  ====================
+divider_fmax                      tt        25.38 GHz             25.00 GHz
+divider_fmax                      slow      19.00 GHz             18.62 GHz
+divider_fmax                      fast      31.38 GHz             31.00 GHz
+divider_fmax_window_low           tt                              25.50 GHz
+divider_fmax_window_low           slow                            18.62 GHz
+divider_fmax_window_low           fast                            32.00 GHz
+divider_vce / divider_vbc         tt        0.446 / 0.328 V       0.447 / 0.331 V
+divider_vce / divider_vbc         slow      0.406 / 0.288 V       0.417 / 0.284 V
+divider_vce / divider_vbc         fast      0.480 / 0.351 V       0.477 / 0.358 V
+divider_lv_stress                 fast      1.309 V               1.309 V
+quadrature, worst of 20           slow      1.40 deg              1.32 deg (sample 6)
+lock_count, lock_correction       tt        met, met              met, met
+lock settling                     tt        407 ns                407 ns
+step_agreement                    tt        10.2 %                10.2 %
+power                             tt        33.2 mW               33.15 mW
+ref_spur                          tt        -56.1 dBc             -56.05 dBc
+================================  ========  ====================  ====================
+
+The quadrature row of the PLL configuration read a phase sigma of 0.63 deg
+and a mean of -89.90 deg. divider_fmax fell by 0.38 GHz at each corner. At
+slow the drawn obuf accounts for it, as described in the obuf layout note
+(``obuf-layout``), and 0.62 GHz of margin is left over the 18 GHz limit.

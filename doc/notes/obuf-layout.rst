@@ -69,6 +69,6 @@ the cause. With the schematic obuf, or with the drawn obuf less the 1.1 fF of
 wiring on each input, divq divided. With the input wiring cut to 0.76 fF (a
 shorter base line, not kept) it still failed, and leaving out the extra tail
 wiring did not help either. divq at slow is at its edge near 19 GHz, where
-about 1 fF on its outputs decides whether one run divides, so the search's
-step from 19.00 to 18.25 GHz is a threshold and no slope. With bias drawn too
-the same search read 18.62 GHz (``bias-layout``).
+less than 1 fF on its I outputs decides whether a run divides, so the search
+moves by a step where the load moves a little. With bias drawn too the same
+search read 18.62 GHz (``bias-layout``).
