@@ -137,3 +137,26 @@ The quadrature row of the PLL configuration read a phase sigma of 0.63 deg
 and a mean of -89.90 deg. divider_fmax fell by 0.38 GHz at each corner. At
 slow the drawn obuf accounts for it, as described in the obuf layout note
 (``obuf-layout``), and 0.62 GHz of margin is left over the 18 GHz limit.
+
+6. Run time
+-----------
+
+The extractions hold more devices than the schematics, because every MOS
+finger becomes its own instance (div2 48 against 30, obuf 15 against 5, bias
+46 against 42). The table gives the CPU seconds of ngspice that the benches
+printed, for the base of these drawings (2d9b7ae, only divq drawn) and for
+8069a63 with every block drawn, both run on the same two cores under the same
+machine load.
+
+=============================  ========  ===========  ==================
+bench                          corner    2d9b7ae      every block drawn
+=============================  ========  ===========  ==================
+quad, drawn-divider config     slow, 20  292 s        435 s
+quad, PLL config               slow, 20  563 s        655 s
+divchain                       slow      358 s        332 s
+=============================  ========  ===========  ==================
+
+The quad testbench, whose blocks are nearly all drawn ones, became 16 to
+49 % slower. The divchain search took one run fewer, and the benches of the
+whole loop (loop, jitter, spur, tuning, aac) stayed within the spread of
+machine load of the CPU table in the design review.
