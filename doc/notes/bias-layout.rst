@@ -157,6 +157,8 @@ divchain                       slow      358 s        332 s
 =============================  ========  ===========  ==================
 
 The quad testbench, whose blocks are nearly all drawn ones, became 16 to
-49 % slower. The divchain search took one run fewer, and the benches of the
-whole loop (loop, jitter, spur, tuning, aac) stayed within the spread of
-machine load of the CPU table in the design review.
+49 % slower. The divchain search took one run fewer. At tt the loop,
+jitter, spur, tuning and aac benches printed within 4 % of the CPU table of
+the sign-off run of 6579c69 (loop 707 s against 726 s), and the model bench
+16 % above it (458 s against 396 s). No base was run under the same load for
+those.
