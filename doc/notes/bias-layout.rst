@@ -105,8 +105,8 @@ drawn and as a schematic (design runs of 8069a63 and bf26493).
 With divq, div2, obuf and bias drawn, ``signoff run signoff/divq.toml``
 judges quadrature_drawn as drawn. The 20 fixed-seed samples at slow read a
 worst error of 1.35 deg (sample 6), a phase sigma of 0.64 deg and a mean
-phase of -89.90 deg, and every sample divided (design run of 8069a63 with signoff run, extracted).
-DRC, LVS, the extraction and the dropped_divq_via fault passed.
+phase of -89.90 deg, and every sample divided (design run of 8069a63,
+extracted). DRC, LVS, the extraction and the dropped_divq_via fault passed.
 
 The following table sets the benches of the PLL configuration with every
 block drawn (design runs of 8069a63, extracted) against the sign-off run of
