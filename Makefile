@@ -27,12 +27,14 @@ signoff:
 # Layout
 # ============================================================================
 
-# The drawn divider's GDS, which the divq configuration checks and extracts
+# The drawn blocks' GDS, which both configurations check or extract
+DRAWN       := divq div2 obuf bias
+
 layout:
-	$(KLAYOUT_PY) layout/divq.py
+	@for cell in $(DRAWN); do $(KLAYOUT_PY) layout/$$cell.py || exit 1; done
 
 layout-png: layout
-	$(KLAYOUT_PY) layout/png.py
+	@for cell in $(DRAWN); do $(KLAYOUT_PY) layout/png.py $$cell || exit 1; done
 
 # The control logic through the stock OpenROAD flow, with the kit's fill
 flow:
