@@ -592,13 +592,20 @@ Vhold     vctrl_hold 0 {VCTRL}
 
 
 def varactor_gates() -> list:
-    """Gate nodes of the rfmode=1 devices in the vco, as nodes of the xvco instance."""
+    """AC-coupled terminals of the rfmode=1 devices in the vco, as nodes of the xvco instance.
+
+    That is the gate of an NMOS varactor, whose channel sits at vctrl or vtc, and
+    the joined source, drain and well of a PMOS varactor, whose gate sits at vctrl.
+    """
     text = (spice.ROOT / "blocks" / "vco.spice").read_text()
     gates = []
     for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and any(w.lower() == "rfmode=1" for w in words):
-            gates.append(f"xvco.{words[2].lower()}")
+            coupled = {w.lower() for w in words[1:4]} - {"vctrl", "vtc"}
+            if len(coupled) != 1:
+                raise spice.SpiceError(f"vco: varactor {words[0]} has no single coupled terminal")
+            gates.append(f"xvco.{coupled.pop()}")
     if not gates:
         raise spice.SpiceError("no varactor (rfmode=1) found in blocks/vco.spice")
     return sorted(set(gates))

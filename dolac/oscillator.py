@@ -42,7 +42,7 @@ KICK_PER_VOLT  = 45e-3        # kick that starts the tank near a given peak, A p
 LOOP_NODES     = ("vtail", "xaac.de")
 BIAS_NODES     = ("xvco.vbc",)
 CHARGE_NODES   = ("vbvar", "xvco.vtc")
-GATE_NODES     = ("xvco.gp", "xvco.gn", "xvco.hp", "xvco.hn")
+GATE_NODES     = ("xvco.gp", "xvco.gn", "xvco.up", "xvco.un", "xvco.hp", "xvco.hn")
 
 # The tail device's gate takes a step of about 10 mV through its overlap
 # capacitance as the emitters rise with the swing, so vtail is preset short of its
