@@ -31,7 +31,7 @@ xcbc   vbc   vss   cap_cmim    w=20u l=20u
 xmt    e     vtail vss   vss   sg13_lv_nmos  w=60u l=0.13u ng=15
 
 * fixed tank capacitance, centres band 16 at 16 GHz
-xcfix  tp    tn    cap_cmim    w=9.08u l=9.08u
+xcfix  tp    tn    cap_cmim    w=8.97u l=8.97u
 
 * ============================================================================
 * Varactor
@@ -52,12 +52,12 @@ xrvn   gn    vbvar vss   rppd  w=0.5u l=10u
 xmvp   vctrl gp    vctrl vss   sg13_lv_nmos  w=2.4u l=0.5u ng=8 rfmode=1 ; short channel, step near vctrl 0.4 V
 xmvn   vctrl gn    vctrl vss   sg13_lv_nmos  w=2.4u l=0.5u ng=8 rfmode=1
 
-xcup   tp    up    cap_cmim    w=7.8u l=7.8u               ; 92 fF, near the varactor, for the node swing
-xcun   tn    un    cap_cmim    w=7.8u l=7.8u
-xrup   up    vhi   vss   rppd  w=0.5u l=2.5u               ; 1.3 kohm, so the node follows a vctrl step within 0.3 ns
-xrun   un    vhi   vss   rppd  w=0.5u l=2.5u
-xmvup  up    vctrl up    up    sg13_lv_pmos  w=5.5u l=2u ng=8 rfmode=1   ; wide C-V step over vctrl 0.6 to 1.0 V
-xmvun  un    vctrl un    un    sg13_lv_pmos  w=5.5u l=2u ng=8 rfmode=1
+xcup   tp    up    cap_cmim    w=8.5u l=8.5u               ; 110 fF, near the varactor, for the node swing
+xcun   tn    un    cap_cmim    w=8.5u l=8.5u
+xrup   up    vhi   vss   rppd  w=0.5u l=2.1u               ; 1.1 kohm, so the node follows a vctrl step within 0.3 ns
+xrun   un    vhi   vss   rppd  w=0.5u l=2.1u
+xmvup  up    vctrl up    up    sg13_lv_pmos  w=6.5u l=2u ng=8 rfmode=1   ; wide C-V step over vctrl 0.6 to 1.0 V
+xmvun  un    vctrl un    un    sg13_lv_pmos  w=6.5u l=2u ng=8 rfmode=1
 
 * vhi = vbvar + 0.63 (vcc - vbvar), about 1.4 uA drawn from vcc into vbvar
 xrh1   vcc   vhi   vss   rhigh w=0.5u l=54u                ; 147 kohm
@@ -157,7 +157,7 @@ xcg4   g4    vss   cap_cmim    w=10u l=10u
 Cw_tp  tp    vss   10f                                     ; wire estimate, 60 um of TopMetal2 to coil and divider
 Cw_tn  tn    vss   10f                                     ; wire estimate, 60 um of TopMetal2 to coil and divider
 Cw_e   e     vss   5f                                      ; wire estimate, 30 um of Metal3 to the tail
-Cw_up  up    vss   20f                                     ; n-well of xmvup to substrate, about 50 um2 and 45 um of edge, and its wire
-Cw_un  un    vss   20f                                     ; n-well of xmvun to substrate, about 50 um2 and 45 um of edge, and its wire
+Cw_up  up    vss   24f                                     ; n-well of xmvup to substrate, about 60 um2 and 50 um of edge, and its wire
+Cw_un  un    vss   24f                                     ; n-well of xmvun to substrate, about 60 um2 and 50 um of edge, and its wire
 
 .ends vco
