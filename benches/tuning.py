@@ -27,7 +27,7 @@ ANCHOR_WINDOW  = 0.3e-9                  # three of them end each anchor run
 FIRST_SETTLE   = 1.0e-9                  # preset start to the first timed window
 PAIR_SETTLE    = 0.2e-9                  # bit 0 flipped to the second timed window
 MEASURE        = 0.3e-9                  # about five cycles
-CAP_DWELL      = 1.6e-9                  # four time constants of vctrl through 1 kohm
+CAP_DWELL      = 1.2e-9                  # four time constants of vctrl through 1 kohm
 
 # A run whose vctrl strays from its source over a timed window is run again
 # from the loop nodes alone, then stepped from the lowest control voltage. An

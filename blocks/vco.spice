@@ -31,38 +31,21 @@ xcbc   vbc   vss   cap_cmim    w=20u l=20u
 xmt    e     vtail vss   vss   sg13_lv_nmos  w=60u l=0.13u ng=15
 
 * fixed tank capacitance, centres band 16 at 16 GHz
-xcfix  tp    tn    cap_cmim    w=8.97u l=8.97u
+xcfix  tp    tn    cap_cmim    w=9.64u l=9.64u
 
 * ============================================================================
 * Varactor
 * ============================================================================
 
-* Two pairs tune the tank, each AC-coupled with its own bias. The NMOS pair has
-* its channel at vctrl and its gate at vbvar (about 0.96 V), and its C-V step
-* lies in the lower half of 0.2 to 1.0 V. The PMOS pair has its gate at vctrl
-* and its source, drain and well at vhi (about 1.28 V), so its step lies in the
-* upper half. The PMOS gate-to-well voltage peaks at vhi plus the node swing
-* less the lowest vctrl and must stay under 1.32 V, so vhi is taken between
-* vbvar and vcc, which halves its supply sensitivity, and the node swing is
-* held near 0.15 V by a coupling capacitor no larger than the varactor.
-xcvp   tp    gp    cap_cmim    w=11u l=11u                 ; 180 fF, 10x the varactor
-xcvn   tn    gn    cap_cmim    w=11u l=11u
-xrvp   gp    vbvar vss   rppd  w=0.5u l=10u                ; 5 kohm, 0.5 ns with the gate
+* The gates are AC-coupled and biased at vbvar (about 0.97 V). The long channel
+* spreads the C-V slope over 0.35 to 0.85 V of vctrl, and the gate peak stays
+* under 1.32 V to vss with the tank at 0.3 V per side.
+xcvp   tp    gp    cap_cmim    w=14u l=14u                 ; 300 fF, 10x the varactor
+xcvn   tn    gn    cap_cmim    w=14u l=14u
+xrvp   gp    vbvar vss   rppd  w=0.5u l=10u                ; 5 kohm, 0.6 ns with the gate
 xrvn   gn    vbvar vss   rppd  w=0.5u l=10u
-xmvp   vctrl gp    vctrl vss   sg13_lv_nmos  w=2.4u l=0.5u ng=8 rfmode=1 ; short channel, step near vctrl 0.4 V
-xmvn   vctrl gn    vctrl vss   sg13_lv_nmos  w=2.4u l=0.5u ng=8 rfmode=1
-
-xcup   tp    up    cap_cmim    w=8.5u l=8.5u               ; 110 fF, near the varactor, for the node swing
-xcun   tn    un    cap_cmim    w=8.5u l=8.5u
-xrup   up    vhi   vss   rppd  w=0.5u l=2.1u               ; 1.1 kohm, so the node follows a vctrl step within 0.3 ns
-xrun   un    vhi   vss   rppd  w=0.5u l=2.1u
-xmvup  up    vctrl up    up    sg13_lv_pmos  w=6.5u l=2u ng=8 rfmode=1   ; wide C-V step over vctrl 0.6 to 1.0 V
-xmvun  un    vctrl un    un    sg13_lv_pmos  w=6.5u l=2u ng=8 rfmode=1
-
-* vhi = vbvar + 0.63 (vcc - vbvar), about 1.4 uA drawn from vcc into vbvar
-xrh1   vcc   vhi   vss   rhigh w=0.5u l=54u                ; 147 kohm
-xrh2   vhi   vbvar vss   rhigh w=0.5u l=93u                ; 253 kohm
-xchi   vhi   vss   cap_cmim    w=40u l=40u                 ; 2.4 pF, 1 MHz with the divider
+xmvp   vctrl gp    vctrl vss   sg13_lv_nmos  w=4u l=2u ng=8 rfmode=1
+xmvn   vctrl gn    vctrl vss   sg13_lv_nmos  w=4u l=2u ng=8 rfmode=1
 
 * ============================================================================
 * Temperature compensation
@@ -157,7 +140,5 @@ xcg4   g4    vss   cap_cmim    w=10u l=10u
 Cw_tp  tp    vss   10f                                     ; wire estimate, 60 um of TopMetal2 to coil and divider
 Cw_tn  tn    vss   10f                                     ; wire estimate, 60 um of TopMetal2 to coil and divider
 Cw_e   e     vss   5f                                      ; wire estimate, 30 um of Metal3 to the tail
-Cw_up  up    vss   24f                                     ; n-well of xmvup to substrate, about 60 um2 and 50 um of edge, and its wire
-Cw_un  un    vss   24f                                     ; n-well of xmvun to substrate, about 60 um2 and 50 um of edge, and its wire
 
 .ends vco
