@@ -39,17 +39,17 @@ slow    1.58          1.43            19 to 31     1.23
 fast    1.50          1.46            0 to 17      1.21
 ======  ============  ==============  ===========  ==============
 
-The measured ratio stays under the cube law because the bank's switch and
-bottom-plate capacitance dilutes the tank less at the low bands. The budget is
+The measured ratio is 10 % under the cube law at tt and slow and 2 % under
+it at fast. The budget is
 a ratio of 900 / 550 = 1.64. Over all 32 bands the band law alone takes 1.37
 to 1.46 of it, which leaves 1.12 to 1.19 for the shape within a band and for
 the corners together. Over the bands that hold the targets it takes about
 1.22 and leaves about 1.34.
 
 The shape took the rest and more. Within each band the largest of the three
-Kvco figures was 2.3 to 2.7 times the smallest, because the C-V step of the
-pair is centred near vctrl 0.47 V in the oscillator and has fallen to a
-fifth of its peak slope by 0.95 V. The 0.85 V figure comes from a parabola
+Kvco figures was 2.3 to 2.7 times the smallest, because the slope of the
+pair is highest between 0.35 and 0.6 V and has fallen to a fifth of that
+between 0.85 and 1.0 V (band 16, tt). The 0.85 V figure comes from a parabola
 through 0.6, 0.85 and 1.0 V, so a slope that ends near 0.9 V reads low there
 even when it is flat up to 0.85 V. Its gate cannot be biased higher, because
 the gate-to-substrate voltage is the bias plus the gate swing and already
@@ -60,8 +60,9 @@ at slow, tt and fast, a spread of 1.27, but the bands that hold the targets
 move the other way (slow uses the upper bands and fast the lower ones), so
 that at a fixed frequency the spread is smaller.
 
-With one fixed varactor, every corner and band cannot be reached: the band
-law and the corner spread together exceed 1.64 even with a flat C-V curve.
+With one fixed varactor the budget cannot be met at every corner and band,
+because the band law and the corner spread together exceed 1.64 even with a
+flat C-V curve.
 Over the bands that hold the targets it can be reached only if the shape
 stays within about 1.2.
 
@@ -71,7 +72,7 @@ stays within about 1.2.
 The single pair was replaced by two pairs, each AC-coupled to the tank with
 its own bias. An NMOS pair (w=2.4u l=0.5u ng=8, gate at vbvar through 5 kohm,
 180 fF coupling) has its step in the lower half of the control range, because
-the short channel puts it about 0.1 V lower than the 2 um one. A PMOS pair
+the short channel puts it about 0.05 V lower than the 2 um one. A PMOS pair
 (w=5.5u l=2u ng=8) has its gate at vctrl and its source, drain and well at vhi,
 about 1.28 V, through 1.3 kohm and 92 fF of coupling, so its C falls as vctrl
 rises and its step lies over 0.6 to 1.0 V. vhi is divided from vcc down to
@@ -119,21 +120,23 @@ at 0.6 V is 1.36, 1.45 and 1.40), and the corners move the level by about
 to well at vctrl 0.2 V, 19 mV from the limit, because vhi rises with vcc.
 
 The PMOS gate adds its full channel capacitance to vctrl, because vhi is held
-by 2.4 pF. The node at 0.6 V grew from 208 to 233 fF to 351 to 411 fF, and vctrl
-settles after a step with a tail of about 1 ns. At fast the 1.2 ns dwell of the
-capacitance run left vctrl 22 mV short of 1.0 V, beyond the 20 mV at which the
-testbench rejects the run, so the dwell was raised to 1.6 ns (8a16ec1). The
-tail comes from the PMOS model with rfmode=1: in a scratch copy of the tt
-capacitance run of attempt 2 it stayed when the node resistors were cut to a
-fifth, the PMOS channel shortened to 1 or 0.5 um or its well tied to vhi, and
-it went away with the PMOS gate moved off vctrl (vctrl within 0.3 mV of its
-source) and mostly with rfmode=0 (11 mV short instead of 22 mV).
+by 2.4 pF. The node at 0.6 V grew from 208 to 233 fF to 351 to 411 fF, and
+vctrl settles after a step with a tail of about 1 ns. At fast the 1.2 ns
+dwell of the capacitance run left vctrl 22 mV short of 1.0 V, beyond the
+20 mV at which the testbench rejects the run, so the dwell was raised to
+1.6 ns (8a16ec1). In a scratch copy of the tt capacitance run of attempt 2 the
+tail stayed when the node resistors were cut to a fifth, the PMOS channel was
+shortened to 1 or 0.5 um or its well was tied to vhi. It went away with the
+PMOS gate moved off vctrl (vctrl within 1 mV of its source), and it was halved
+with rfmode=0 (11 mV short instead of 22 mV), so it lies mostly in the
+rfmode=1 model of the PMOS.
 
 The other testbenches ran once on 8a16ec1 (design runs, schematic vco). The
 drift testbench at tt read 26.1 ppm/C active and 31.7 ppm/C frozen, within
 the 50 ppm/C limit (35.0 ppm/C active in the note on oscillator drift over
-temperature, on earlier blocks). The stress testbench at slow read 1.216 V for the
-varactors and every LV device and 1.113 V for the switches, at 125 C. The
+temperature, on earlier blocks). The stress testbench at slow read 1.216 V
+for the varactors and every LV device and 1.113 V for the switches, at
+125 C. The
 jitter testbench at tt read 0.426 ps rms, with 0.040 ps from the varactor
 bias, Kvco 644 MHz/V at band 16 and a loop bandwidth of 4.25 MHz. Its
 varactor part is the noise at one NMOS gate shared over the pairs, so the
@@ -151,9 +154,8 @@ testbenches) read 4.65 to 6.19 MHz and 60.2 deg, with the ramps at 0.50 to
 and 15.83 GHz for the single pair. vpreset, whose slope was set from the
 single pair's drift, still holds vctrl at 0.543 and 0.713 V at -40 and 125 C,
 so at 125 C the band search lands two bands lower (band 10 instead of 12 for
-15.6 GHz) and the loop settles higher in vctrl. The vctrl node
-that the model measures grew to 0.76 to 0.86 pF. By the model's loop
-arithmetic, 0.6 against 0.81 pF costs about 3 % of bandwidth and 3 deg of
+15.6 GHz) and the loop settles higher in vctrl. The vctrl node that the
+model measures grew to 0.76 to 0.86 pF. By the model's loop arithmetic, 0.6 against 0.81 pF costs about 3 % of bandwidth and 3 deg of
 margin at 600 MHz/V. coldstart read 38.9 us as before.
 
 4. Attempt 2: a share of the PMOS pair switched with the bank
@@ -176,8 +178,8 @@ The runs it finished give band 16 from its anchors at 691, 879 and 766 MHz/V
 against 654, 797 and 647 MHz/V for the anchors of attempt 1, so the one copy
 raised the 0.85 V figure by 18 % and the 0.6 V figure by 10 %. Band 16 sat
 at 16.01 GHz. Measured at 0.2 and 1.0 V, the band steps across bit 3 were 81
-and 47 MHz and across bit 4 98 and 50 MHz (93, 102, 73 and 81 MHz in attempt 1),
-because the copies' capacitance moves with vctrl while the bank's does not,
+and 47 MHz and across bit 4 98 and 50 MHz (93, 102, 73 and 81 MHz in
+attempt 1), because the copies' capacitance moves with vctrl while the bank's does not,
 and every step stayed positive. The Kvco runs of bands 0 and 31 were not
 reached, and the design was not kept.
 
