@@ -209,9 +209,25 @@ to 735 and 508 to 825 MHz/V against 227 to 805 and 263 to 1043 MHz/V. The
 budget of 550 to 900 MHz/V is met at none of the corners. By the analysis
 above, every band at every corner needs a varactor share that switches with
 the bank as well as a flat C-V curve. A two-pair oscillator also needs the
-slope of vpreset set again from its own drift and Kvco before the model's
-loop rows can be judged, and its larger vctrl node and slower vctrl tail
-must be taken into the loop filter and the capacitance run.
+slope of vpreset set again from its own drift and Kvco, and more pump
+current. The model fits of the three tt model runs were run again through
+the six ramps and the loop figures with the held vctrl set to 0.6 V plus
+band 16's own drift from 40 C over its Kvco (scratch, the model testbench's
+ramp and loop code). The table gives the result.
+
+==================  =========================  =========================
+model fit           held vctrl as measured     held from own drift
+==================  =========================  =========================
+single pair         4.65 to 6.19 MHz, 60.2 deg 4.88 to 6.08 MHz, 60.5 deg
+attempt 1           2.64 to 5.07 MHz, 57.7 deg 3.00 to 4.64 MHz, 59.1 deg
+attempt 3           2.84 to 5.13 MHz, 56.8 deg 3.05 to 4.71 MHz, 58.3 deg
+==================  =========================  =========================
+
+With vpreset re-sloped the two-pair designs sit at the lower limit of
+loop_bandwidth, because their Kvco over 0.5 to 0.7 V is below the single
+pair's, for which the pump current was chosen. Their larger vctrl node and
+slower vctrl tail must also be taken into the loop filter and the
+capacitance run.
 
 The presets of the oscillator testbenches list the PMOS nodes (xvco.up and
 xvco.un), which the single pair does not have and which are then skipped, and
