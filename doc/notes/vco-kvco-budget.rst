@@ -196,16 +196,22 @@ band_low 14.659 GHz, band_high 17.499 GHz, band_overlap 79.9 %, varactor
 1.259 V, switch 1.171 V, cvctrl 418 fF at 0.6 V and cpu_s 521.5 (design run
 of 7406509, schematic). The model testbench at tt still missed
 loop_bandwidth, at 2.84 to 5.13 MHz with 56.8 deg of margin, and the vctrl
-node read 0.80 to 0.90 pF. Slow and fast were not run.
+node read 0.80 to 0.90 pF. At slow the tuning testbench gave 484 / 539 / 464,
+589 / 660 / 553 and 744 / 786 / 619 MHz/V for bands 0, 16 and 31, 464 to
+786 MHz/V over all bands, with band_low 14.095 GHz, band_high 16.964 GHz,
+band_overlap 76.1 %, varactor 1.240 V, switch 1.122 V and cpu_s 442.9. At
+fast it stopped: the run of bands 18 and 19 at 0.2 V failed on its first
+picosecond (time step too small at vctrl) after its capacitance run had
+passed 12 mV short of 1.0 V. That failure was not traced.
 
 6. State
 --------
 
 Neither two-pair design was kept, because both move loop_bandwidth at tt from
 a pass to a miss, and the oscillator is back to the single pair (4a657ce).
-The best Kvco figures are those of attempt 3 at tt, 529 to 881 MHz/V against
-269 to 893 MHz/V for the single pair, and of attempt 1 at slow and fast, 414
-to 735 and 508 to 825 MHz/V against 227 to 805 and 263 to 1043 MHz/V. The
+The best Kvco figures are those of attempt 3 at tt and slow, 529 to 881 and
+464 to 786 MHz/V against 269 to 893 and 227 to 805 MHz/V for the single pair,
+and of attempt 1 at fast, 508 to 825 MHz/V against 263 to 1043 MHz/V. The
 budget of 550 to 900 MHz/V is met at none of the corners. By the analysis
 above, every band at every corner needs a varactor share that switches with
 the bank as well as a flat C-V curve. A two-pair oscillator also needs the
