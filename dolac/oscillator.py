@@ -45,7 +45,7 @@ SEARCH_PRESET  = {"tt": 0.83, "slow": 0.90, "fast": 0.77}
 LOOP_NODES     = ("vtail", "xaac.de")
 BIAS_NODES     = ("xvco.vbc",)
 CHARGE_NODES   = ("vbvar", "xvco.vtc")
-GATE_NODES     = ("xvco.gp", "xvco.gn", "xvco.up", "xvco.un", "xvco.hp", "xvco.hn")
+GATE_NODES     = ("xvco.gp", "xvco.gn", "xvco.hp", "xvco.hn")
 
 # The tail device's gate takes a step of about 10 mV through its overlap
 # capacitance as the emitters rise with the swing, so vtail is preset short of its
