@@ -9,10 +9,11 @@ temperature-flat target (amp_set), and the logic trims the set point against pro
 Every CML tail copies a bandgap current over rppd, so the divider swings hold over process, supply and temperature,
 and each TSPC divider regulates its own stage rail below the oxide limit. Every block is a hand-written ngspice
 subcircuit on the kit's devices. SystemVerilog logic at 125 MHz starts the PLL, trims the amplitude set point,
-searches the band by frequency count, watches the lock and drops it when the reference stops, and an edge-by-edge
-Python model, fitted from transistor benches at each corner with the pump's whole node, carries the loop through
-cold start and temperature ramps. The quadrature divider is drawn by a klayout.db script, passes the kit's DRC and
-LVS, and every bench simulates its extraction. The logic's OpenROAD flow is not built yet (see `signoff/pending`).
+searches the band by frequency count, watches the lock by count and by a phase window on the detector's pulses,
+and drops it when the reference stops. An edge-by-edge Python model, fitted from transistor benches at each corner
+with the pump's whole node, carries the loop through cold start and temperature ramps. The quadrature divider, the
+divide-by-2 stages, the output buffers and the bias block are drawn by klayout.db scripts, pass the kit's DRC and
+LVS, and every bench simulates their extractions. The logic is routed by the kit's stock OpenROAD flow.
 
 ```
 ref 500M ──┬──────────────────────────────────────────► pfd ─up/dn─► cp ─vctrl─► lpf
