@@ -15,11 +15,6 @@ CASES          = [(band, vctrl) for band in (0, 31) for vctrl in (0.2, 1.0)]
 TRIM_BAND      = 16
 TRIM_VCTRL     = 0.6
 
-# The trim search runs shorter than the other benches' (3.5 ns to the flags
-# instead of 6 ns), because this bench runs at both temperature ends of every
-# corner. vtail is within a few mV of its settled value by then.
-TRIM_SETTLE    = 3.5e-9
-TRIM_DWELL     = 1.0e-9
 SETTLE         = 4.0e-9                  # preset start to the timed window
 WINDOW         = 0.5e-9                  # eight cycles
 VCTRL_STRAY    = 20e-3                   # a run off its control voltage is run again
@@ -54,20 +49,21 @@ def main():
     corner = spice.corner()
     devices = oscillator.stress_devices(corner)
     nodes = list(oscillator.preset_nodes(corner))
-    timing = {"settle": TRIM_SETTLE, "dwell": TRIM_DWELL, "measure_time": TRIM_DWELL}
 
     # trim, as the start-up sequence searches it at this temperature
+    # The trials run as long as the amplitude testbench's, because the 4.5 ns
+    # trials of this bench kept codes 10 and 12 at slow and -40 and 125 C, where
+    # that testbench keeps 5 and 7.
     try:
         trim, middle, result = oscillator.trim_search(TRIM_BAND, TRIM_VCTRL, save=nodes,
-                                                      corner_=corner, **timing)
+                                                      corner_=corner)
         clear = 1
     except oscillator.TrimError as error:
         trim, clear = error.code, 0
         points, result = oscillator.run(TRIM_BAND, [TRIM_VCTRL], trim=trim, save=nodes,
-                                        corner_=corner, **timing)
+                                        corner_=corner)
         middle = points[0]
-    seed = oscillator.settled(result, *oscillator.window(0, TRIM_SETTLE, TRIM_DWELL, TRIM_DWELL),
-                              nodes, step=False)
+    seed = oscillator.settled(result, *oscillator.window(0), nodes, step=False)
     kick = middle.amplitude * oscillator.KICK_PER_VOLT
 
     # band ends
