@@ -34,8 +34,10 @@ VTAIL_PRESET   = 0.8
 DIVIDER_LOAD   = 20e-15       # next stage on each divq output
 KICK_PER_VOLT  = 45e-3        # kick that starts the tank near a given peak, A per V
 
-# vtail that the trim search starts from at each corner, near its settled value
+# vtail that the trim search starts from at each corner, near its settled value,
+# and the movement over the timed window after which its kept code is run again
 SEARCH_PRESET  = {"tt": 0.83, "slow": 0.90, "fast": 0.77}
+RETUNE         = 0.003
 
 # Preset start. Loop and bias nodes are carried at their settled mean. The
 # varactors pump charge onto the charge nodes as the tank starts, and those nodes
@@ -440,27 +442,30 @@ def flags(result, corner_: spice.Corner) -> tuple:
 
 
 def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
-                save=(), corner_: spice.Corner | None = None, **options):
+                save=(), corner_: spice.Corner | None = None):
     """The TRIM state's successive approximation on amp_set; returns the kept code, its Point and its run.
 
     Each trial sets the next bit below the kept ones, from code 8 down to code
     1, and keeps it while amp_set reads the tank above its target. Code 0 is run
-    when no trial keeps a bit. The first trial starts from the corner's
-    SEARCH_PRESET and each later one from the vtail where the one before ended. A higher code lowers the amplitude set point. Raises TrimError
-    with the end code when amp_set says that no code reaches the target (code 15
-    still above it, or code 0 still below), as the logic then sets trim_miss.
-    options go to run() (settle, dwell, measure_time).
+    when no trial keeps a bit. A higher code lowers the amplitude set point. The
+    first trial starts from the corner's SEARCH_PRESET and each later one from
+    the vtail where the one before ended. Every trial runs as long as the
+    amplitude testbench's, and the kept code is run again from its own end when
+    vtail still moved by more than RETUNE over its timed window, as there.
+    Raises TrimError with the end code when amp_set says that no code reaches
+    the target (code 15 still above it, or code 0 still below), as the logic
+    then sets trim_miss.
     """
     corner_ = corner_ or spice.corner()
     label = "" if temp is None else f"_{temp:+.0f}C"
     save = list(dict.fromkeys(list(save) + ["v(amp_set)"]))
-    preset = options.pop("vtail_preset", SEARCH_PRESET.get(corner_.name, VTAIL_PRESET))
 
-    def trial(code, preset):
+    def trial(code, preset, suffix=""):
         points, result = run(band, [vctrl], trim=code, temp=temp, vtail_preset=preset, save=save,
-                             name=f"trim_search{label}_t{code:02d}", corner_=corner_, **options)
+                             name=f"trim_search{label}_t{code:02d}{suffix}", corner_=corner_)
         return points[0], result, result["v(amp_set)"][-1] > corner_.vdd / 2
 
+    preset = SEARCH_PRESET.get(corner_.name, VTAIL_PRESET)
     base, bit, kept, visited = 0, TRIM_DEFAULT, None, []
     while bit:
         point, result, above = trial(base | bit, preset)
@@ -476,20 +481,26 @@ def trim_search(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
     point, result, above = kept
     if base == 15 and above or base == 0 and not above:
         raise TrimError(f"amp_set reads no code at the target (tried {visited})", base)
+
+    start, end = window(0)
+    t = result["time"]
+    timed = result["v(vtail)"][(t >= start) & (t <= end)]
+    if timed.size and abs(timed[-1] - timed[0]) > RETUNE:
+        point, result, _ = trial(base, float(timed[-1]), "_again")
     return base, point, result
 
 
 def startup(band: int = 16, vctrl: float = 0.6, temp: float | None = None,
-            corner_: spice.Corner | None = None, **options) -> tuple:
+            corner_: spice.Corner | None = None) -> tuple:
     """Trim code that the start-up sequence keeps at the corner and the Point of its run.
 
     Where the search misses, the end code is kept, as the logic keeps it, and run once more.
     """
     try:
-        code, point, _ = trim_search(band, vctrl, temp, corner_=corner_, **options)
+        code, point, _ = trim_search(band, vctrl, temp, corner_=corner_)
     except TrimError as error:
         code = error.code
-        (point,), _ = run(band, [vctrl], trim=code, temp=temp, corner_=corner_, **options)
+        (point,), _ = run(band, [vctrl], trim=code, temp=temp, corner_=corner_)
     return code, point
 
 

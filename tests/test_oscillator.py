@@ -273,15 +273,21 @@ class FakeCorner:
     vdd = 1.2
 
 
-def fake_trials(monkeypatch, last_above):
-    """amp_set reads the tank above its target at every code up to last_above."""
-    trials = []
+def fake_trials(monkeypatch, last_above, moved=0.0):
+    """amp_set reads the tank above its target at every code up to last_above.
 
-    def run(band, points, trim, vtail_preset, **kwargs):
+    vtail ends each trial at 0.70 + 0.01 code and moves by moved over the timed window.
+    """
+    trials = []
+    start, end = oscillator.window(0)
+
+    def run(band, points, trim, vtail_preset, name, **kwargs):
         trials.append((trim, vtail_preset))
         above = trim <= last_above
-        result = {"v(amp_set)": np.array([0.0, 1.2 if above else 0.0]),
-                  "v(vtail)": np.array([0.8, 0.70 + 0.01 * trim])}
+        settled = 0.70 + 0.01 * trim
+        result = {"time": np.array([0.0, start + 1e-12, end - 1e-12]),
+                  "v(amp_set)": np.array([0.0, 0.0, 1.2 if above else 0.0]),
+                  "v(vtail)": np.array([0.8, settled - moved, settled])}
         return [oscillator.Point(points[0], 16e9, 0.4 - 0.01 * trim, 0.8)], result
 
     monkeypatch.setattr(oscillator, "run", run)
@@ -326,3 +332,17 @@ def test_trim_search_of_code_zero_above_target(monkeypatch):
     code, _, _ = oscillator.trim_search(corner_=FakeCorner())
     assert code == 0
     assert [trim for trim, _ in trials] == [8, 4, 2, 1, 0]
+
+
+def test_trim_search_runs_a_moving_kept_code_again(monkeypatch):
+    trials = fake_trials(monkeypatch, 9, moved=0.01)
+    code, _, _ = oscillator.trim_search(corner_=FakeCorner())
+    assert code == 9
+    assert trials[-1] == (9, pytest.approx(0.79))
+    assert [trim for trim, _ in trials] == [8, 12, 10, 9, 9]
+
+
+def test_trim_search_keeps_a_still_kept_code(monkeypatch):
+    trials = fake_trials(monkeypatch, 9, moved=0.002)
+    oscillator.trim_search(corner_=FakeCorner())
+    assert len(trials) == 4
