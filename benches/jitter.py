@@ -437,9 +437,32 @@ def oscillator_noise(circuit):
     tail = noise.phase_noise_of(pushing / OFFSETS, closed)
     state.update(pushing=pushing, detector_gain=detector_gain, nodes=nodes,
                  aac_gain_db=float(20 * np.log10(np.abs(loop_gain[0]))),
-                 aac_bandwidth=unity_crossing(loop_gain),
+                 aac_bandwidth=unity_crossing(loop_gain), aac_margin=phase_margin(loop_gain),
                  corner=float(OFFSETS[0] * upconverted[0] / tank[0]))
     return dict(tank=tank + upconverted, tail=tail), state
+
+
+def phase_margin(gain) -> float:
+    """Phase margin in degrees of the amplitude loop, from its loop gain at OFFSETS.
+
+    The loop gain carries the loop's sign, so the return ratio is -gain. Its
+    phase is unwrapped from the lowest offset and read at the first unity
+    crossing, interpolated in log |gain|. A gain that never falls below one
+    or starts as positive feedback has no margin to give.
+    """
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != OFFSETS.shape or not np.all(np.isfinite(gain)):
+        raise ValueError("one finite loop gain an offset is needed")
+    if gain[0].real >= 0:
+        raise ValueError("the loop gain starts as positive feedback")
+    below = np.nonzero(np.abs(gain) < 1)[0]
+    if not below.size or below[0] == 0:
+        raise ValueError("the loop gain does not cross unity within the offsets")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(-gain)))
+    level = np.log(np.abs(gain[k - 1: k + 1]))
+    share = level[0] / (level[0] - level[1])
+    return float(180 + phase[k - 1] + share * (phase[k] - phase[k - 1]))
 
 
 def unity_crossing(gain) -> float:
@@ -843,6 +866,8 @@ def oscillator_gain():
     short anchor run at 0.6 V, whose last three windows are extrapolated to the
     preset, as in the tuning bench. Started from the seed alone, the tail gate
     took its start-up step of about 13 mV and the amplitude fell 6 % over 3 ns.
+    The Kvco and anchor runs see the fast loop of the trim search, and the
+    preset returned starts the filtered loop that runs after it.
     """
     nodes = list(oscillator.preset_nodes())
     (low, high), result = oscillator.run(BAND, [VCTRL - KVCO_DELTA, VCTRL + KVCO_DELTA], save=nodes)
@@ -864,7 +889,13 @@ def oscillator_gain():
         far.append("vctrl")
     if far:
         raise spice.SpiceError(f"jitter_anchor: {', '.join(far)} left the seed state")
-    return kvco, preset, point.amplitude * oscillator.KICK_PER_VOLT
+
+    # the kicked and held runs see the loop as it runs after start-up
+    plain = [oscillator.settled(anchor, a, b, nodes, operating, step=False)
+             for a, b in zip(ends, ends[1:])]
+    means = {node: oscillator.extrapolated([w[node] for w in plain])
+             for node in oscillator.STEP_NODES if node in plain[0]}
+    return kvco, oscillator.after_start(preset, means), point.amplitude * oscillator.KICK_PER_VOLT
 
 
 def bench_cpu() -> float:
@@ -950,6 +981,7 @@ def main():
         "detector_gain":          state["detector_gain"],
         "aac_loop_gain_db":       state["aac_gain_db"],
         "aac_unity_mhz":          state["aac_bandwidth"] / 1e6,
+        "aac_phase_margin_deg":   state["aac_margin"],
         "tank_amplitude_v":       state["amplitude"],
         "chain_peak_v":           chain["peak"],
         "chain_vb_cml_v":         chain["vb_cml"],

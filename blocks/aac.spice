@@ -87,11 +87,41 @@ xmp2   nb    de    ot    ot    sg13_lv_pmos  w=4u l=1u
 xmna   na    na    vss   vss   sg13_lv_nmos  w=2u l=2u
 xmnb   nb    nb    vss   vss   sg13_lv_nmos  w=2u l=2u
 xmnc   nc    nb    vss   vss   sg13_lv_nmos  w=2u l=2u
-xmnd   vtail na    vss   vss   sg13_lv_nmos  w=2u l=2u
+xmnd   vota  na    vss   vss   sg13_lv_nmos  w=2u l=2u
 xmpc   nc    nc    vdd   vdd   sg13_lv_pmos  w=8u l=0.5u
-xmpu   vtail nc    vdd   vdd   sg13_lv_pmos  w=8u l=0.5u
+xmpu   vota  nc    vdd   vdd   sg13_lv_pmos  w=8u l=0.5u
 xcc    vtail vss   cap_cmim    w=10u l=10u                 ; 150 fF, dominant pole with the tail gate
-xrof   vtail vss   vss   rhigh w=0.5u l=370u               ; 1 Mohm, holds vtail at vss when en is low
+xrof   vota  vss   vss   rhigh w=0.5u l=370u               ; 1 Mohm, holds vtail at vss when en is low
+
+* ============================================================================
+* Tail filter
+* ============================================================================
+
+* Once started, the OTA feeds vtail through xrfl with xcfl on vtail, so the
+* loop crosses unity near 0.15 MHz and the OTA's noise is filtered at 1 MHz
+* offsets. For about 15 us after en, which covers the trim search, the bypass
+* shorts xrfl and xcfl hangs on vtail through xrpc alone. The loop is then as
+* fast as the OTA alone, and xcfl follows vtail so that closing its switch
+* moves vtail by a few mV only.
+xrfl   vota  vtail vss   rhigh w=0.5u l=980u               ; 2.6 Mohm, 10 kHz with xcfl
+xcfl   vfil  vss   cap_cmim    w=63u l=63u                 ; 6 pF
+xrpc   vtail vfil  vss   rhigh w=0.5u l=111u               ; 300 kohm, xcfl follows in 1.8 us
+xmbn   vota  fast  vtail vss   sg13_lv_nmos  w=4u l=0.13u  ; bypass, under 1 kohm
+xmbp   vota  slow  vtail vdd   sg13_lv_pmos  w=8u l=0.13u
+xmfn   vtail slow  vfil  vss   sg13_lv_nmos  w=2u l=0.13u  ; xcfl switch, under 1 kohm, its noise lands on vtail
+xmfp   vtail fast  vfil  vdd   sg13_lv_pmos  w=8u l=0.13u
+
+* mode timer, fast while timer is low
+xmtc   timer pb    vdd   vdd   sg13_lv_pmos  w=0.3u l=60u  ; xmp0 over 800, slow 10 to 24 us after en
+xctm   timer vss   cap_cmim    w=28u l=28u                 ; 1.2 pF
+xmtr   timer enb   vss   vss   sg13_lv_nmos  w=0.3u l=1u   ; long, little leakage at 125 C
+xmth   timer fast  vdd   vdd   sg13_lv_pmos  w=0.3u l=1u   ; latches timer high once slow
+xmen1  enb   en    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmep1  enb   en    vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
+xmfn1  fast  timer vss   vss   sg13_lv_nmos  w=0.3u l=1u   ; long, small crowbar on the slow ramp
+xmfp1  fast  timer vdd   vdd   sg13_lv_pmos  w=0.6u l=1u
+xmsn1  slow  fast  vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmsp1  slow  fast  vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
 
 * ============================================================================
 * Range flags
@@ -160,5 +190,14 @@ xmis   qob   qo    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u ; minimum inverters 
 xmps   qob   qo    vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
 xmio2  amp_set qob vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
 xmpo2  amp_set qob vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
+
+* ============================================================================
+* Wire loads
+* ============================================================================
+
+Cw_vtail vtail vss  8f                                     ; wire estimate, 50 um of Metal3 to the tail gate
+Cw_vota  vota  vss  3f                                     ; wire estimate, 20 um of Metal2 to xrfl and the bypass
+Cw_vfil  vfil  vss  3f                                     ; wire estimate, 20 um of Metal2 to xcfl
+Cw_timer timer vss  2f                                     ; wire estimate, 15 um of Metal1
 
 .ends aac

@@ -39,7 +39,7 @@ KICK_PER_VOLT  = 45e-3        # kick that starts the tank near a given peak, A p
 # take 5 to 40 ns to bleed it off through their bias resistors, so they are
 # preset short of their DC value by the jump that a settled run shows. The
 # varactor gates bleed theirs in about 1.5 ns, so their jump is read early.
-LOOP_NODES     = ("vtail", "xaac.de")
+LOOP_NODES     = ("vtail", "xaac.de", "xaac.vota")
 BIAS_NODES     = ("xvco.vbc",)
 CHARGE_NODES   = ("vbvar", "xvco.vtc")
 GATE_NODES     = ("xvco.gp", "xvco.gn", "xvco.hp", "xvco.hn")
@@ -47,8 +47,15 @@ GATE_NODES     = ("xvco.gp", "xvco.gn", "xvco.hp", "xvco.hn")
 # The tail device's gate takes a step of about 10 mV through its overlap
 # capacitance as the emitters rise with the swing, so vtail is preset short of its
 # settled value by the step that a run shows over START_STEP.
-STEP_NODES     = ("vtail",)
+STEP_NODES     = ("vtail", "xaac.vota")
 START_STEP     = (0.1e-9, 0.4e-9)
+
+# The amplitude loop stays fast for about 15 us after en, through the trim
+# search, and then filters vtail. Every preset start holds the mode timer low,
+# as in the trim search, unless its preset names it, and a run of the filtered
+# loop (after_start) sets the timer high and the filter cap at vtail.
+MODE_NODE      = "xaac.timer"
+FILTER_NODE    = "xaac.vfil"
 
 SAVE = ["v(tp)", "v(tn)", "v(vtail)", "v(vctrl)", "v(vctrl_set)", "v(amp_lo)", "v(amp_hi)",
         "i(vvcc)", "i(vvdd)", "i(vdivider)", "i(vcp_sense)"]
@@ -175,6 +182,8 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
               f"Ikick tn tp pwl(0 0 {before}{start + 10e-12:.4e} {kick:g} {start + 30e-12:.4e} 0)"]
     if enable_at is None:
         held = {tail_node: vtail_preset if vtail is None else vtail, "vctrl": points[0]}
+        if has_node(MODE_NODE, corner_):
+            held[MODE_NODE] = 0.0
         for node, value in (preset or {}).items():
             node = node.lower()
             if node in ("tp", "tn"):
@@ -189,6 +198,34 @@ def deck(band: int, vctrl=0.6, trim: int = TRIM_DEFAULT, temp: float | None = No
 # ============================================================================
 # Preset start
 # ============================================================================
+
+def has_node(node: str, corner_: spice.Corner | None = None) -> bool:
+    """Whether a node inside xvco or xaac (xaac.timer) is in the corner's netlist."""
+    corner_ = corner_ or spice.corner()
+    cells = netlist.subcircuits(corner_.netlist.read_text())
+    instance, _, inner = node.rpartition(".")
+    cell = cells.get({"xvco": "vco", "xaac": "aac"}.get(instance, ""))
+    return bool(cell) and inner in {n for d in cell.devices for n in d.nodes}
+
+
+def after_start(preset: dict, means: dict, corner_: spice.Corner | None = None) -> dict:
+    """preset changed to start the amplitude loop in its filtered mode.
+
+    The filter holds vtail, so vtail, the OTA output and the filter cap start at
+    their settled means (means, from the same windows with step=False) instead
+    of short of them by the start-up step. Unchanged when the aac has no timer.
+    """
+    corner_ = corner_ or spice.corner()
+    if not has_node(MODE_NODE, corner_):
+        return dict(preset)
+    changed = dict(preset)
+    for node in STEP_NODES:
+        if node in means:
+            changed[node] = means[node]
+    changed[FILTER_NODE] = means["vtail"]
+    changed[MODE_NODE] = corner_.vdd
+    return changed
+
 
 def preset_nodes(corner_: spice.Corner | None = None) -> tuple:
     """The preset nodes that the corner's netlist holds, as vector names v(...).

@@ -262,3 +262,52 @@ def test_run_takes_its_largest_step(corner, monkeypatch, step):
     assert points[0].frequency == pytest.approx(16e9, rel=1e-3)
     assert points[0].amplitude == pytest.approx(0.15, rel=0.02)
 
+
+
+# ============================================================================
+# Loop mode presets
+# ============================================================================
+
+FILTERED = NETLIST.replace("xcdb dbias vss cap_cmim w=15u l=15u\n",
+                           "xcdb dbias vss cap_cmim w=15u l=15u\n"
+                           "xmnd vota na vss vss sg13_lv_nmos w=2u l=2u\n"
+                           "xmfn vtail slow vfil vss sg13_lv_nmos w=2u l=0.13u\n"
+                           "xmtr timer enb vss vss sg13_lv_nmos w=0.3u l=1u\n")
+
+
+@pytest.fixture
+def filtered(corner):
+    corner.netlist.write_text(FILTERED)
+    return corner
+
+
+def test_deck_holds_the_timer_low_unless_preset(filtered, corner):
+    ic = [line for line in oscillator.deck(3, corner_=filtered).splitlines() if line.startswith(".ic")][0]
+    assert "v(xaac.timer)=0.0000" in ic
+    text = oscillator.deck(3, preset={"xaac.timer": 1.2}, corner_=filtered)
+    ic = [line for line in text.splitlines() if line.startswith(".ic")][0]
+    assert "v(xaac.timer)=1.2000" in ic and "v(xaac.timer)=0.0000" not in ic
+
+
+def test_deck_without_a_timer_names_none(corner):
+    assert "timer" not in oscillator.deck(3, corner_=corner)
+
+
+def test_preset_nodes_take_the_ota_output(filtered):
+    assert "v(xaac.vota)" in oscillator.preset_nodes(filtered)
+
+
+def test_after_start_presets_the_filtered_loop(filtered):
+    preset = {"vtail": 0.790, "xaac.vota": 0.791, "xaac.de": 0.40, "vbvar": 0.96}
+    means = {"vtail": 0.803, "xaac.vota": 0.805}
+    changed = oscillator.after_start(preset, means, filtered)
+    assert changed["vtail"] == 0.803 and changed["xaac.vota"] == 0.805
+    assert changed["xaac.vfil"] == 0.803
+    assert changed["xaac.timer"] == pytest.approx(1.2)
+    assert changed["xaac.de"] == 0.40 and changed["vbvar"] == 0.96
+    assert preset["vtail"] == 0.790
+
+
+def test_after_start_leaves_an_unfiltered_loop_alone(corner):
+    preset = {"vtail": 0.790}
+    assert oscillator.after_start(preset, {"vtail": 0.803}, corner) == preset
