@@ -28,7 +28,7 @@ xrc2   xd    vss   vss   rppd  w=0.5u l=5.4u               ; 2.8 kohm
 xcbc   vbc   vss   cap_cmim    w=20u l=20u
 
 * tail, triode at 0.2 to 0.4 V, set by the amplitude loop
-xmt    e     vtail vss   vss   sg13_lv_nmos  w=60u l=0.13u ng=15
+xmt    e     vtail vss   vss   sg13_lv_nmos  w=60u l=0.16u ng=15 ; above minimum length, less pushing and channel noise
 
 * fixed tank capacitance, centres band 16 at 16 GHz
 xcfix  tp    tn    cap_cmim    w=9.64u l=9.64u
