@@ -98,29 +98,29 @@ xrof   vota  vss   vss   rhigh w=0.5u l=370u               ; 1 Mohm, holds vtail
 * ============================================================================
 
 * Once started, the OTA feeds vtail through xrfl with xcfl on vtail, so the
-* loop crosses unity near 0.15 MHz and the OTA's noise is filtered at 1 MHz
-* offsets. For about 15 us after en, which covers the trim search, the bypass
+* loop crosses unity near 0.13 MHz and the OTA's noise is filtered at 1 MHz
+* offsets. For 10 to 24 us after en, which covers the trim search, the bypass
 * shorts xrfl and xcfl hangs on vtail through xrpc alone. The loop is then as
 * fast as the OTA alone, and xcfl follows vtail so that closing its switch
 * moves vtail by a few mV only.
 xrfl   vota  vtail vss   rhigh w=0.5u l=980u               ; 2.6 Mohm, 10 kHz with xcfl
-xcfl   vfil  vss   cap_cmim    w=63u l=63u                 ; 6 pF
+xcfl   vfil  vss   cap_cmim    w=63u l=63u                 ; 6 pF, xrfl's noise on vtail 2 nV/rtHz at 1 MHz
 xrpc   vtail vfil  vss   rhigh w=0.5u l=111u               ; 300 kohm, xcfl follows in 1.8 us
 xmbn   vota  fast  vtail vss   sg13_lv_nmos  w=4u l=0.13u  ; bypass, under 1 kohm
-xmbp   vota  slow  vtail vdd   sg13_lv_pmos  w=8u l=0.13u
+xmbp   vota  slow  vtail vdd   sg13_lv_pmos  w=8u l=0.13u  ; conducts where xmbn runs out of gate drive
 xmfn   vtail slow  vfil  vss   sg13_lv_nmos  w=2u l=0.13u  ; xcfl switch, under 1 kohm, its noise lands on vtail
-xmfp   vtail fast  vfil  vdd   sg13_lv_pmos  w=8u l=0.13u
+xmfp   vtail fast  vfil  vdd   sg13_lv_pmos  w=8u l=0.13u  ; wide for the same reason
 
 * mode timer, fast while timer is low
 xmtc   timer pb    vdd   vdd   sg13_lv_pmos  w=0.3u l=60u  ; xmp0 over 800, slow 10 to 24 us after en
-xctm   timer vss   cap_cmim    w=28u l=28u                 ; 1.2 pF
+xctm   timer vss   cap_cmim    w=28u l=28u                 ; 1.2 pF, with xmtc past the trim search
 xmtr   timer enb   vss   vss   sg13_lv_nmos  w=0.3u l=1u   ; long, little leakage at 125 C
 xmth   timer fast  vdd   vdd   sg13_lv_pmos  w=0.3u l=1u   ; latches timer high once slow
-xmen1  enb   en    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmen1  enb   en    vss   vss   sg13_lv_nmos  w=0.3u l=0.13u ; minimum inverters
 xmep1  enb   en    vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
 xmfn1  fast  timer vss   vss   sg13_lv_nmos  w=0.3u l=1u   ; long, small crowbar on the slow ramp
-xmfp1  fast  timer vdd   vdd   sg13_lv_pmos  w=0.6u l=1u
-xmsn1  slow  fast  vss   vss   sg13_lv_nmos  w=0.3u l=0.13u
+xmfp1  fast  timer vdd   vdd   sg13_lv_pmos  w=0.6u l=1u   ; long, as xmfn1
+xmsn1  slow  fast  vss   vss   sg13_lv_nmos  w=0.3u l=0.13u ; minimum inverter
 xmsp1  slow  fast  vdd   vdd   sg13_lv_pmos  w=0.6u l=0.13u
 
 * ============================================================================
