@@ -207,6 +207,13 @@ near the target the kept code follows their error. On 2d9b7ae this kept code
 7, one code lower than the settled amplitudes call for. The rows
 amplitude_window_low and amplitude_window_high are met either way.
 
+The stress testbench at tt (-40 and 125 C) and the tuning testbench at tt
+(commit 7767b37, whose blocks are those of c567771) met their rows. The
+largest LV terminal pair was 1.273 V on a varactor, and no aac device was the
+worst. The bands spanned 14.61 to 17.37 GHz with 78 % overlap, and Kvco at
+band 16 was 660, 778 and 337 MHz/V at 0.35, 0.6 and 0.85 V. Neither testbench
+was run on 2d9b7ae for comparison, and neither at slow or fast.
+
 The drift testbench's cpu_s rose by 22 %, but two of its runs (-40 C, active
 and frozen) took the same time on both commits when run again one after the
 other (19.6 against 21.4 s and 17.6 against 17.9 s), and so did the aac
