@@ -9,7 +9,7 @@ CORNER      ?= tt
 BENCH       ?= tuning
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup signoff test unit layout layout-png flow flow-png sim whole quad200 aac-start drift-compensation plots lock clean model-cases
+.PHONY: setup signoff test unit layout layout-png flow flow-png sim whole quad200 crossings aac-start drift-compensation plots lock clean model-cases
 
 # ============================================================================
 # Set-up
@@ -92,6 +92,19 @@ drift-compensation:
 	@for corner in tt slow fast; do \
 	  signoff sim signoff/dolac.toml driftcomp --corner $$corner --out build/drift-compensation/$$corner || exit 1; \
 	done
+
+# The plan review's corner crossings, one bench at a time, e.g. make crossings BENCH=divchain
+CROSSINGS   ?= $(shell $(PYTHON) -m dolac.crossings --names)
+SIM_FLAGS   ?=
+
+crossings:
+	$(PYTHON) -m dolac.crossings build/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim build/crossings/dolac.toml $(BENCH) --corner $$corner $(SIM_FLAGS) \
+	    --out build/crossings/$(BENCH)/$$corner || { echo "crossings: $(BENCH) failed at $$corner"; status=1; }; \
+	done; \
+	exit $$status
 
 quad200:
 	signoff sim signoff/dolac.toml quad --corner slow --samples 200 --out build/signoff/quad200
