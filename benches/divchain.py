@@ -325,6 +325,10 @@ def chip_levels(corner_=None):
 # Search
 # ============================================================================
 
+class Undivided(spice.SpiceError):
+    """The preset run's converter clock does not run at its share of the input."""
+
+
 def start_values(corner_):
     """Running levels of the converter and tspc4 at 16 GHz, and a tspc4 state with its clock low."""
     save = [f"v({node})" for node in LEVELS + STATES + ("ck", "fb")]
@@ -333,6 +337,15 @@ def start_values(corner_):
     t = result["time"]
     half = corner_.vdd / 2
     late = t >= t[-1] - PRESET_LATE
+
+    # converter clock at an eighth of the input
+    window = 2 * PRESET_LATE
+    expected = window * BOTTOM / 8
+    clock = measure.crossings(t, result["v(ck)"], half, True, t[-1] - window)
+    if abs(clock.size - expected) > 1:
+        raise Undivided(f"the converter clock makes {clock.size} rising edges in the last "
+                        f"{window * 1e9:g} ns of the preset run at {BOTTOM / 1e9:g} GHz, "
+                        f"against {expected:g}, so the CML chain does not divide by 8 there")
     levels = {node: float(np.trapezoid(result[f"v({node})"][late], t[late]) / PRESET_LATE)
               for node in LEVELS}
 
@@ -472,7 +485,13 @@ def fmax_near(search, guess, step=LOW_STEP, runs=LOW_RUNS, bottom=BOTTOM, top=TO
 def searches(corner_=None):
     """fmax at the row's drive, then at the window's lowest amplitude from there."""
     corner_ = corner_ or spice.corner()
-    start = start_values(corner_)
+    try:
+        start = start_values(corner_)
+    except Undivided as error:
+        # The start values are copied from a dividing chain, so the searches
+        # start from the operating point instead, which can read fmax low.
+        print(f"note: {error}; the searches start from the operating point")
+        start = None
     row = Search("row", row_peak, corner_, start)
     first = ROW_START.get(corner_.name)
     row_fmax = fmax_halving(row) if first is None else fmax_from(row, first)
@@ -508,10 +527,14 @@ def main(argv=None):
         check(figures)
         return
 
-    # The pool runs one function, so each job names its own.
-    jobs = [((chip_levels,), {}), ((searches,), {})]
-    chip, ((row_fmax, row_log), (low_fmax, low_log)) = spice.pool(run_job, jobs, corner,
-                                                                   workers=WORKERS)
+    # The pool runs one function, so each job names its own. A failed search
+    # still leaves the chip figures printed before the bench stops.
+    jobs = [((chip_levels,), {}), ((searches_or_error,), {})]
+    chip, found = spice.pool(run_job, jobs, corner, workers=WORKERS)
+    if isinstance(found, str):
+        spice.report(chip)
+        raise spice.SpiceError(found)
+    (row_fmax, row_log), (low_fmax, low_log) = found
     for label, log in ((f"{ROW_PEAK} V open circuit", row_log), (f"{WINDOW_LOW} V at the tank", low_log)):
         print(f"fmax search at {label}: " + ", ".join(
             f"{f / 1e9:.2f} GHz {'pass' if ok else 'fail'}" for f, ok in log))
@@ -527,6 +550,13 @@ def check(figures):
     if not figures["chip_divides"]:
         raise spice.SpiceError(f"no division by {RATIO} at 16 GHz at the oscillator's "
                                "amplitude, so the timing figures are missing")
+
+
+def searches_or_error(corner_=None):
+    try:
+        return searches(corner_)
+    except spice.SpiceError as error:
+        return f"fmax searches: {error}"
 
 
 def run_job(task, *args, corner_=None):

@@ -261,3 +261,49 @@ def test_start_values_fail_without_a_state_to_copy(monkeypatch, corner):
     monkeypatch.setattr(divchain, "simulate", lambda *args, **kwargs: preset_run(False))
     with pytest.raises(spice.SpiceError, match="clock-low"):
         divchain.start_values(corner)
+
+
+@pytest.mark.parametrize("period", [1e-9, 0.25e-9])
+def test_start_values_fail_when_the_clock_runs_off_its_share(monkeypatch, corner, period):
+    result = preset_run()
+    t = result["time"]
+    result.vectors["v(ck)"] = np.where((t % period) < period / 2, VDD, 0.0)
+    monkeypatch.setattr(divchain, "simulate", lambda *args, **kwargs: result)
+    with pytest.raises(divchain.Undivided, match="does not divide by 8"):
+        divchain.start_values(corner)
+
+
+def test_start_values_fail_on_a_stopped_clock(monkeypatch, corner):
+    result = preset_run()
+    result.vectors["v(ck)"] = np.zeros_like(result["time"])
+    monkeypatch.setattr(divchain, "simulate", lambda *args, **kwargs: result)
+    with pytest.raises(divchain.Undivided, match="0 rising edges"):
+        divchain.start_values(corner)
+
+
+def test_searches_start_from_the_operating_point_when_the_preset_does_not_divide(monkeypatch, capsys):
+    def undivided(corner_):
+        raise divchain.Undivided("the converter clock makes 1 rising edges")
+
+    starts = []
+
+    def search(label, peak_of, corner_, start):
+        starts.append(start)
+        return FakeSearch(25.1e9, label)
+
+    monkeypatch.setattr(divchain, "start_values", undivided)
+    monkeypatch.setattr(divchain, "Search", search)
+    (row_fmax, _), _ = divchain.searches(named("tt"))
+    assert starts == [None, None]
+    assert row_fmax == divchain.fmax_halving(FakeSearch(25.1e9))
+    assert "operating point" in capsys.readouterr().out
+
+
+def test_other_preset_failures_still_stop_the_searches(monkeypatch):
+    def stuck(corner_):
+        raise spice.SpiceError("no clock-low phase with fb low in the preset run")
+
+    monkeypatch.setattr(divchain, "start_values", stuck)
+    with pytest.raises(spice.SpiceError, match="clock-low"):
+        divchain.searches(named("tt"))
+    assert divchain.searches_or_error(named("tt")).startswith("fmax searches: no clock-low")
