@@ -234,11 +234,14 @@ def lock_ripple(skew: float, insertion: float) -> dict:
     # The fb chain adds its own delay, so the source is moved by the skew measured at the pins.
     stop = LOCK_CYCLES * PERIOD
     start = stop - LOCK_MEASURE * PERIOD
+    # The pfd starts reset. Its reset loop has a balanced operating point, which
+    # at slow and -40 C left up and dn at half vdd, so both pump halves conducted
+    # until the first edges and the charge was still moving at the end of the run.
     body = SUPPLIES + bias("") + clocks("", skew - insertion) + f"""
 xpfd   ref fb up upb dn dnb vddp 0 pfd
 xcp    up upb dn dnb 0 vctrl vpreset ib_cp vddp 0 cp
 xlpf   vctrl 0 lpf
-.ic v(vctrl)={VCTRL_START} v(xlpf.mid)={VCTRL_START}
+.ic v(vctrl)={VCTRL_START} v(xlpf.mid)={VCTRL_START} v(up)=0 v(dn)=0
 """ + tran(stop)
     result = spice.run("lock", body, save=["v(vctrl)", "v(ref)", "v(fb)", "i(vpump)"],
                        options=TRAN_OPTIONS)
@@ -362,9 +365,15 @@ def main() -> None:
     figures.update(capacitance)
     offset_figures, skew = offsets([first, second])
     figures.update(offset_figures)
-    figures.update(lock_ripple(skew, insertion))
     figures.update(held)
     figures["kvco_mhz_per_v"] = gain / 1e6
+
+    # A lock run that fails still leaves the other figures printed before the bench stops.
+    try:
+        figures.update(lock_ripple(skew, insertion))
+    except spice.SpiceError:
+        spice.report(figures)
+        raise
     figures["ref_dbc"] = measure.spur_dbc(figures["ripple_mv"] / 1e3, gain, F_REF)
     spice.report(figures)
 

@@ -4,7 +4,11 @@
 import numpy as np
 import pytest
 
-from dolac import measure
+from dolac import measure, spice
+
+from benchload import load_bench
+
+spur = load_bench("spur")
 
 PERIOD = 2e-9
 VDD    = 1.2
@@ -77,3 +81,43 @@ def test_overlap_refuses_bad_input():
         measure.time_both_above(t, up, up, VDD / 2, start=t[-1])
     with pytest.raises(ValueError):
         measure.time_both_above(t, up, up, float("nan"))
+
+
+# ============================================================================
+# Lock run and the bench's report
+# ============================================================================
+
+
+def test_lock_run_starts_with_the_pfd_reset(monkeypatch):
+    bodies = []
+
+    def run(name, body, **kwargs):
+        bodies.append(body)
+        raise spice.SpiceError("stop after the deck")
+
+    monkeypatch.setattr(spur.spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="stop after"):
+        spur.lock_ripple(40e-12, 30e-12)
+    ic = [line for line in bodies[0].splitlines() if line.startswith(".ic")]
+    assert ic == [".ic v(vctrl)=0.6 v(xlpf.mid)=0.6 v(up)=0 v(dn)=0"]
+
+
+def test_failed_lock_run_still_prints_the_other_figures(monkeypatch, capsys):
+    offset = {0.6: (30e-12, -1e-15, 200e-12)}
+    later = {0.6: (40e-12, 1e-15, 210e-12)}
+    results = [2e9, offset, later, {"hold_error_mv": 1.5}, 30e-12,
+               {"mismatch_pct_020": 1.0}, {"cvctrl_ff_060": 50.0}]
+    monkeypatch.setattr(spur.spice, "pool", lambda *args, **kwargs: results)
+
+    def unsettled(skew, insertion):
+        raise spice.SpiceError("lock: the run has not settled")
+
+    monkeypatch.setattr(spur, "lock_ripple", unsettled)
+    monkeypatch.setattr(spur.sys, "argv", ["spur.py"])
+    with pytest.raises(spice.SpiceError, match="not settled"):
+        spur.main()
+    out = capsys.readouterr().out
+    assert "overlap_ps = 205\n" in out
+    assert "offset_ps_060 = 35\n" in out
+    assert "hold_error_mv = 1.5\n" in out
+    assert "ref_dbc" not in out
