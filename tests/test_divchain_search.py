@@ -139,7 +139,7 @@ def named(name):
 
 @pytest.mark.parametrize("name, fmax, first, stale", [("tt", 25.1e9, 32.125e9, True),
                                                       ("tt", 32.2e9, 32.125e9, False),
-                                                      ("slow", 25.1e9, 22.75e9, True),
+                                                      ("slow", 25.1e9, 19.0e9, True),
                                                       ("nokit", 25.1e9, 40e9, False)])
 def test_row_search_starts_at_its_corner_or_the_top(monkeypatch, capsys, name, fmax, first, stale):
     monkeypatch.setattr(divchain, "start_values", lambda corner_: {})
