@@ -137,8 +137,8 @@ def named(name):
                         header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
 
 
-@pytest.mark.parametrize("name, fmax, first, stale", [("tt", 25.1e9, 32.125e9, True),
-                                                      ("tt", 32.2e9, 32.125e9, False),
+@pytest.mark.parametrize("name, fmax, first, stale", [("tt", 25.1e9, 25.375e9, True),
+                                                      ("tt", 25.4e9, 25.375e9, False),
                                                       ("slow", 25.1e9, 19.0e9, True),
                                                       ("nokit", 25.1e9, 40e9, False)])
 def test_row_search_starts_at_its_corner_or_the_top(monkeypatch, capsys, name, fmax, first, stale):
