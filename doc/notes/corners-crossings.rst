@@ -51,7 +51,7 @@ and 1.174 V. The chain divides by 32 at both ends there (design runs of
 4fea147).
 
 The divchain testbench reads the figures below (design runs of 4fea147, and
-of 35f3811 for the CPU time at tt and fast). At
+of 5e7d129 and 35f3811 for the CPU time at slow and at tt and fast). At
 ss_bcs_passives the testbench exits with its failed search, so the figures
 in parentheses come from its log and are judged by no row.
 
@@ -219,6 +219,7 @@ fmax of these runs (25.375, 19.0 and 28.0 GHz), because the old starts of
 32.125, 22.75 and 33.25 GHz had gone stale and cost up to nine extra runs a
 corner. With those starts the testbench took 243.4, 266.4 and 276.3 CPU s at
 tt, slow and fast in place of 462.7, 345.6 and 489.6 s, with the same figures
-(design runs of 35f3811). The loop testbench at slow
-(design run of 4fea147) meets lock_count and lock_correction, settles in
-340.9 ns, and reads step_agreement 10.1 % and a chain delay of 993 ps.
+(design runs of 5e7d129 at slow and 35f3811 at tt and fast). The loop
+testbench at slow (design run of 4fea147) meets lock_count and
+lock_correction, settles in 340.9 ns, and reads step_agreement 10.1 % and a
+chain delay of 993 ps. It was not run at tt or fast, and jitter was not run.
