@@ -155,3 +155,12 @@ delay reads 928 ps and step_agreement reads 32.4 %. The loop at tt and fast
 and the jitter testbench were not run with the new rail. The loop testbench
 falls back on a power-up run when an operating point fails, and the jitter
 testbench has no such fallback.
+
+6. Setpoint at the crossings
+----------------------------
+
+At ss with bcs passives the rail's setpoint of 2.02 vref lay above what vdd
+of 1.14 V supports, so the rail sat out of regulation and xmp1c read 1.337 V.
+The setpoint is now 1.97 vref (xrsa 118 kohm, 4fea147). The runs, the figures
+at the crossings and at tt, slow and fast, and the lower fmax at fast that it
+costs are in the note on the corner crossings.
