@@ -59,6 +59,7 @@ TAIL_BLOCKS  = ("xbias", "xaac")
 
 REF_EDGE     = 30e-12
 CLOCK_SOURCE = 200
+LOGIC_INPUT  = "4f"              # phase_wide at the logic, synchroniser gate and route
 PFD_STOP     = 12e-9
 
 Q_TANK       = 10
@@ -541,6 +542,8 @@ Vfb       fb_src  0 {clock}
 Rref      ref_src ref {CLOCK_SOURCE:g}
 Rfb       fb_src  fb  {CLOCK_SOURCE:g}
 xpfd      ref fb up upb dn dnb vdd 0 pfd
+xpwin     up dn wide vdd 0 pwin
+Cwide     wide 0 {LOGIC_INPUT}
 xcp       up upb dn dnb 0 vctrl vpreset ib_cp vdd 0 cp
 xlpf      vctrl 0 lpf
 .ic v(vctrl)={VCTRL}

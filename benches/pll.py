@@ -80,6 +80,7 @@ BANK_POINTS      = (0.2, 0.6, 1.0)
 TRIM_CODES       = (0, 15)
 COMPARATOR       = ("v(xaac.sd)", "v(xaac.td)")     # amp_set inputs, detector and reference
 CHAIN_LOAD       = "12f"      # Cw_fb and the pfd's fb gates
+LOGIC_INPUT      = "4f"       # phase_wide at the logic, synchroniser gate and route
 
 # block sweeps of the model
 PUMP_SWEEP       = (0.05, 1.15, 0.025)
@@ -590,6 +591,8 @@ Bfb{s}     fb{s} 0 v = v(vdd) * 0.5 * (1 + tanh(sin(6.283185307 * {F_REF:.6e} * 
 Cvar{s}    node{s} 0 {cvar:.4e}
 Cfbin{s}   fb{s} 0 3f
 xpfd{s}    ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vdd 0 pfd
+xpwin{s}   up{s} dn{s} wide{s} vdd 0 pwin
+Cwide{s}   wide{s} 0 {LOGIC_INPUT}
 xcp{s}     up{s} upb{s} dn{s} dnb{s} 0 out{s} vpreset{s} ib_cp{s} vdd 0 cp
 Vm{s}      out{s} node{s} 0
 xlpf{s}    node{s} 0 lpf
@@ -650,6 +653,7 @@ def detector_run(corner_=None) -> dict:
         body += bias(s) + clocks(s, delay)
         body += f"Vc{s} vset{s} 0 0.6\nVm{s} vset{s} vctrl{s} 0\n"
         body += f"xpfd{s} ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vddp 0 pfd\n"
+        body += f"xpwin{s} up{s} dn{s} wide{s} vddp 0 pwin\nCwide{s} wide{s} 0 {LOGIC_INPUT}\n"
         body += f"xcp{s} up{s} upb{s} dn{s} dnb{s} 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
         save += [f"v(ref{s})", f"v(fb{s})", f"v(up{s})", f"v(dn{s})", f"i(vm{s})"]
     body += f".tran {DETECTOR_STEP:g} {stop:g} 0 {DETECTOR_STEP:g}\n"
@@ -1026,6 +1030,8 @@ Vref   refsrc 0 pulse(0 {{vdd}} {FIRST_FB + REF_LATE:.6e} 30p 30p {period / 2 - 
 Rref   refsrc ref 50
 xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
 xpfd   ref fb up upb dn dnb vdd 0 pfd
+xpwin  up dn wide vdd 0 pwin
+Cwide  wide 0 {LOGIC_INPUT}
 xcp    up upb dn dnb hold vctrl vpreset ib_cp vdd 0 cp
 xlpf   vctrl 0 lpf
 xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
@@ -1110,7 +1116,8 @@ def whole_deck(band: int, vctrl: float, trim: int, ref_delay: float, stop: float
         "Ven en 0 {vdd}",
         f"Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
         "Rref refsrc ref 50",
-        f"xdolac ref {bits} {trims} hold en en oip oin oqp oqn clk fbclk amp_lo amp_hi amp_set vcc vdd 0 dolac",
+        f"xdolac ref {bits} {trims} hold en en oip oin oqp oqn clk fbclk amp_lo amp_hi amp_set phase_wide vcc vdd 0 dolac",
+        f"Cl_wide phase_wide 0 {LOGIC_INPUT}",
         f"Cl_ip oip 0 {LOAD_SERIALIZER}",
         f"Cl_in oin 0 {LOAD_SERIALIZER}",
         f"Cl_qp oqp 0 {LOAD_SERIALIZER}",

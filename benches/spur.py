@@ -40,6 +40,13 @@ KVCO_BAND      = 16
 KVCO_VCTRL     = 0.6
 VCTRL_START    = 0.6
 RANGE_TEMPERATURES = (-40, 125)
+LOGIC_INPUT    = "4f"            # phase_wide at the logic, synchroniser gate and route
+# The window runs ramp fb away from ref by RAMP_STEP a cycle, each way in a run of its own.
+RAMP_START     = 200e-12
+RAMP_STEP      = 40e-12
+RAMP_CYCLES    = 24
+WIDE_READ      = 1.5e-9          # after the earlier edge, past the window's clock and before the next
+LATE_SKEW      = 1e-9
 
 # The overlap is read from interpolated crossings, so the time step is free of it. Against
 # a 2 ps step, a 5 ps step read the pump charge of a cycle 0.01 fC high and the lock ripple
@@ -87,6 +94,12 @@ xfn1{suffix}  fbm{suffix} fbs{suffix} 0 0 sg13_lv_nmos w=1u l=0.13u
 xfp2{suffix}  fb{suffix} fbm{suffix} vdd vdd sg13_lv_pmos w=4u l=0.13u
 xfn2{suffix}  fb{suffix} fbm{suffix} 0 0 sg13_lv_nmos w=2u l=0.13u
 """
+
+
+def window(suffix: str) -> str:
+    """The phase window flag on up and dn, loaded as the logic input."""
+    return (f"xpwin{suffix} up{suffix} dn{suffix} wide{suffix} vddp 0 pwin\n"
+            f"Cwide{suffix} wide{suffix} 0 {LOGIC_INPUT}\n")
 
 
 SUPPLIES = """
@@ -196,7 +209,7 @@ def offset_run(index: int, delay: float, points, corner_: spice.Corner | None = 
         s = tag(volts)
         body += bias(s) + clocks(s, delay)
         body += f"Vc{s} vset{s} 0 {volts}\nVm{s} vset{s} vctrl{s} 0\n"
-        body += f"xpfd{s} ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vddp 0 pfd\n"
+        body += f"xpfd{s} ref{s} fb{s} up{s} upb{s} dn{s} dnb{s} vddp 0 pfd\n" + window(s)
         body += f"xcp{s} up{s} upb{s} dn{s} dnb{s} 0 vctrl{s} vpreset{s} ib_cp{s} vddp 0 cp\n"
         save += [f"v(ref{s})", f"v(fb{s})", f"v(up{s})", f"v(dn{s})", f"i(vm{s})"]
     body += tran(stop)
@@ -239,8 +252,8 @@ xpfd   ref fb up upb dn dnb vddp 0 pfd
 xcp    up upb dn dnb 0 vctrl vpreset ib_cp vddp 0 cp
 xlpf   vctrl 0 lpf
 .ic v(vctrl)={VCTRL_START} v(xlpf.mid)={VCTRL_START}
-""" + tran(stop)
-    result = spice.run("lock", body, save=["v(vctrl)", "v(ref)", "v(fb)", "i(vpump)"],
+""" + window("") + tran(stop)
+    result = spice.run("lock", body, save=["v(vctrl)", "v(ref)", "v(fb)", "i(vpump)", "v(wide)"],
                        options=TRAN_OPTIONS)
     t = result["time"]
     vctrl = result["v(vctrl)"]
@@ -258,12 +271,21 @@ xlpf   vctrl 0 lpf
                                f"{halves[1] * 1e3:.3f} mV over the two halves of the window, "
                                "so the run has not settled")
 
+    # window flag, read once a cycle
+    half = spice.corner().vdd / 2
+    ref_edges = measure.crossings(t, result["v(ref)"], half, rising=True, start=start - PERIOD)
+    reads = ref_edges[ref_edges + WIDE_READ < t[-1]] + WIDE_READ
+    if reads.size < LOCK_MEASURE - 1:
+        raise spice.SpiceError(f"lock: {reads.size} window readings in the measured cycles")
+    wide = measure.flags_at(t, result["v(wide)"], reads, half)
+
     current = -result["i(vpump)"]
     power = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]) * spice.corner().vdd
     drift = (trend[-1] - trend[np.argmax(inside)]) / (t[-1] - start) * PERIOD
     return {"ripple_mv": ripple * 1e3,
             "drift_uv_per_cycle": drift * 1e6,
-            "power_uw": power * 1e6}
+            "power_uw": power * 1e6,
+            "wide_locked": int(np.max(wide))}
 
 
 def fb_insertion(corner_: spice.Corner | None = None) -> float:
@@ -271,7 +293,7 @@ def fb_insertion(corner_: spice.Corner | None = None) -> float:
     corner_ = corner_ or spice.corner()
     body = SUPPLIES + clocks("", 0.0) + """
 xpfd   ref fb up upb dn dnb vddp 0 pfd
-""" + tran(6 * PERIOD)
+""" + window("") + tran(6 * PERIOD)
     result = spice.run("insertion", body, save=["v(ref)", "v(fb)", "v(fbs)"], options=TRAN_OPTIONS,
                        corner_=corner_)
     t = result["time"]
@@ -282,6 +304,53 @@ xpfd   ref fb up upb dn dnb vddp 0 pfd
     if count < 2:
         raise spice.SpiceError("no clock edges in the insertion run")
     return float(np.mean(fb_edges[:count] - ref_edges[:count]))
+
+
+# ============================================================================
+# Phase window
+# ============================================================================
+
+def window_run(sign: int, corner_: spice.Corner | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Skew at the pins and wide, once a cycle, with fb drifting late (sign 1) or early (-1)."""
+    corner_ = corner_ or spice.corner()
+    fb_period = PERIOD + sign * RAMP_STEP
+    stop = PERIOD / 2 + RAMP_CYCLES * PERIOD + WIDE_READ + PERIOD / 4
+    body = SUPPLIES + bias("") + clocks("", sign * RAMP_START, 1 / fb_period) + """
+Vc     vset 0 0.6
+Vm     vset vctrl 0
+xpfd   ref fb up upb dn dnb vddp 0 pfd
+xcp    up upb dn dnb 0 vctrl vpreset ib_cp vddp 0 cp
+""" + window("") + tran(stop, HOLD_STEP)
+    name = "window_late" if sign > 0 else "window_early"
+    result = spice.run(name, body, save=["v(ref)", "v(fb)", "v(wide)"], options=TRAN_OPTIONS,
+                       corner_=corner_)
+    t = result["time"]
+    half = corner_.vdd / 2
+    ref_edges = measure.crossings(t, result["v(ref)"], half, rising=True)
+    fb_edges = measure.crossings(t, result["v(fb)"], half, rising=True)
+    count = min(ref_edges.size, fb_edges.size)
+    earlier = np.minimum(ref_edges[:count], fb_edges[:count])
+    inside = earlier + WIDE_READ < t[-1]
+    if np.count_nonzero(inside) < RAMP_CYCLES - 1:
+        raise spice.SpiceError(f"{name}: {np.count_nonzero(inside)} cycles to read")
+    skews = (fb_edges[:count] - ref_edges[:count])[inside]
+    wide = measure.flags_at(t, result["v(wide)"], earlier[inside] + WIDE_READ, half)
+    # the first cycle starts from the operating point
+    return sign * skews[1:], wide[1:]
+
+
+def window_figures(late, early) -> dict:
+    """Window each way, and whether wide reads high at every skew past LATE_SKEW."""
+    figures = {}
+    past = []
+    for key, (skews, wide) in (("window_ps", late), ("window_early_ps", early)):
+        figures[key] = measure.window_edge(skews, wide) * 1e12
+        beyond = wide[skews >= LATE_SKEW]
+        if beyond.size < 2:
+            raise spice.SpiceError(f"{key}: {beyond.size} readings past {LATE_SKEW * 1e9:g} ns")
+        past.append(int(np.min(beyond)))
+    figures["wide_late"] = min(past)
+    return figures
 
 
 # ============================================================================
@@ -306,7 +375,7 @@ xpfd   ref fb up upb dn dnb vddp 0 pfd
 xcp    up upb dn dnb hold vctrl vpreset ib_cp vddp 0 cp
 xlpf   vctrl 0 lpf
 .ic v(vctrl)={vhold:.6f} v(xlpf.mid)={vhold:.6f}
-""" + tran(HOLD_TIME, HOLD_STEP)
+""" + window("") + tran(HOLD_TIME, HOLD_STEP)
     result = spice.run("hold", body, save=["v(vctrl)", "v(vpreset)", "v(up)", "v(dn)"],
                        options=TRAN_OPTIONS, corner_=corner_)
     t = result["time"]
@@ -354,12 +423,14 @@ def main() -> None:
     # Every run but the lock run is independent, and the longest go first.
     points = OFFSET_POINTS if "--offsets" in sys.argv[1:] else LOCK_POINTS
     jobs = [(kvco, ()), (offset_run, (0, SKEWS[0], points)), (offset_run, (1, SKEWS[1], points)),
+            (window_run, (1,)), (window_run, (-1,)),
             (hold, ()), (fb_insertion, ()), (range_currents, (None,)), (vctrl_capacitance, ())]
-    gain, first, second, held, insertion, currents, capacitance = spice.pool(
+    gain, first, second, late, early, held, insertion, currents, capacitance = spice.pool(
         _dispatch, [((function, args), {}) for function, args in jobs], workers=WORKERS)
 
     figures = dict(currents)
     figures.update(capacitance)
+    figures.update(window_figures(late, early))
     offset_figures, skew = offsets([first, second])
     figures.update(offset_figures)
     figures.update(lock_ripple(skew, insertion))

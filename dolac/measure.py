@@ -537,3 +537,44 @@ def preset_step(target, first, second, gain=(0.2, 1.5), resolution=0.0) -> float
         raise ValueError(f"the mean moves {slope:.2f} V a volt of start value, "
                          f"outside {gain[0]} to {gain[1]}")
     return float(p1 + (target - m1) / slope)
+
+
+# ============================================================================
+# Phase window
+# ============================================================================
+
+def flags_at(t, x, times, level) -> np.ndarray:
+    """x read as 0 or 1 against level at each of times, by linear interpolation."""
+    t, x = _trace(t, x)
+    times = _vector(times, "times")
+    if not np.isfinite(level):
+        raise ValueError(f"level {level} is not finite")
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise ValueError("a reading time lies outside the trace")
+    return (np.interp(times, t, x) > level).astype(int)
+
+
+def window_edge(skews, flags) -> float:
+    """Skew at which a flag first reads high, midway between its last low and first high reading.
+
+    skews are the magnitudes of a ramp, in increasing order, and flags its 0/1
+    readings. The flag must read low at the start and high at the end, and
+    change once, because a reading that flickers has no single window.
+    """
+    skews = _vector(skews, "skews", minimum=2)
+    flags = _vector(flags, "flags", minimum=2)
+    if skews.size != flags.size:
+        raise ValueError(f"{skews.size} skews and {flags.size} flags")
+    if np.any(np.diff(skews) <= 0):
+        raise ValueError("skews do not rise")
+    if not np.all((flags == 0) | (flags == 1)):
+        raise ValueError("flags must be 0 or 1")
+    if flags[0] != 0:
+        raise ValueError(f"flag already high at the first skew ({skews[0]:g})")
+    if flags[-1] != 1:
+        raise ValueError(f"flag never high up to the last skew ({skews[-1]:g})")
+    changes = np.count_nonzero(np.diff(flags))
+    if changes != 1:
+        raise ValueError(f"flag changes {changes} times over the ramp")
+    first = int(np.argmax(flags))
+    return float((skews[first - 1] + skews[first]) / 2)

@@ -533,3 +533,50 @@ def test_vds_min_takes_the_lowest_instant():
 def test_vds_min_refuses_unequal_or_garbled_traces(source):
     with pytest.raises(ValueError):
         measure.vds_min(np.ones(3), source)
+
+
+# ============================================================================
+# Phase window
+# ============================================================================
+
+def test_window_edge_midway_between_readings():
+    skews = np.arange(200e-12, 1100e-12, 40e-12)
+    flags = (skews > 500e-12).astype(int)
+    assert measure.window_edge(skews, flags) == pytest.approx(500e-12, abs=1e-15)
+
+
+def test_window_edge_follows_the_flags_not_the_index():
+    skews = np.array([100, 300, 400, 900, 1000]) * 1e-12
+    assert measure.window_edge(skews, [0, 0, 0, 1, 1]) == pytest.approx(650e-12)
+    assert measure.window_edge(skews, [0, 1, 1, 1, 1]) == pytest.approx(200e-12)
+
+
+@pytest.mark.parametrize("flags", [[1, 1, 1, 1], [0, 0, 0, 0], [0, 1, 0, 1], [1, 0, 0, 0],
+                                   [0, 0.5, 1, 1], [0, 0, 2, 1]])
+def test_window_edge_refuses_flags_without_one_edge(flags):
+    with pytest.raises(ValueError):
+        measure.window_edge([1e-10, 2e-10, 3e-10, 4e-10], flags)
+
+
+@pytest.mark.parametrize("skews", [[4e-10, 3e-10, 2e-10, 1e-10], [1e-10, 1e-10, 2e-10, 3e-10],
+                                   [1e-10, 2e-10, 3e-10], [1e-10, np.nan, 3e-10, 4e-10]])
+def test_window_edge_refuses_garbled_skews(skews):
+    with pytest.raises(ValueError):
+        measure.window_edge(skews, [0, 0, 1, 1])
+
+
+def test_flags_at_reads_a_step_on_either_side():
+    t = np.linspace(0, 10e-9, 1001)
+    x = np.where(t > 4e-9, 1.2, 0.0)
+    flags = measure.flags_at(t, x, [1e-9, 3.9e-9, 4.1e-9, 9e-9], 0.6)
+    assert list(flags) == [0, 0, 1, 1]
+    flags = measure.flags_at(t, 1.2 - x, [1e-9, 3.9e-9, 4.1e-9, 9e-9], 0.6)
+    assert list(flags) == [1, 1, 0, 0]
+
+
+def test_flags_at_refuses_times_outside_the_trace():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.flags_at(t, np.zeros_like(t), [5e-9, 11e-9], 0.6)
+    with pytest.raises(ValueError):
+        measure.flags_at(t, np.zeros_like(t), [], 0.6)

@@ -4,7 +4,7 @@
 
 .subckt dolac ref band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3
 + hold bias_en aac_en outi_p outi_n outq_p outq_n clk fbclk amp_lo amp_hi amp_set
-+ vcc vdd vss
++ phase_wide vcc vdd vss
 
 * ============================================================================
 * Bias
@@ -17,6 +17,7 @@ xbias   bias_en ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd vss  bias
 xpfd    ref fb up upb dn dnb vdd vss                                 pfd
 xcp     up upb dn dnb hold vctrl vpreset ib_cp vdd vss               cp
 xlpf    vctrl vss                                                    lpf
+xpwin   up dn phase_wide vdd vss                                     pwin
 
 * ============================================================================
 * Oscillator and amplitude loop
