@@ -77,3 +77,54 @@ def test_overlap_refuses_bad_input():
         measure.time_both_above(t, up, up, VDD / 2, start=t[-1])
     with pytest.raises(ValueError):
         measure.time_both_above(t, up, up, float("nan"))
+
+
+# ============================================================================
+# Phase window figures
+# ============================================================================
+
+def ramp(window, stop=1.2e-9):
+    skews = np.arange(0.24e-9, stop, 40e-12)
+    return skews, (skews > window).astype(int)
+
+
+def test_window_figures_read_each_side():
+    from benchload import load_bench
+    spur = load_bench("spur")
+    figures = spur.window_figures(ramp(490e-12), ramp(630e-12))
+    assert figures["window_ps"] == pytest.approx(500, abs=1e-6)
+    assert figures["window_early_ps"] == pytest.approx(620, abs=1e-6)
+    assert figures["wide_late"] == 1
+    figures = spur.window_figures(ramp(630e-12), ramp(490e-12))
+    assert figures["window_ps"] == pytest.approx(620, abs=1e-6)
+    assert figures["window_early_ps"] == pytest.approx(500, abs=1e-6)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_window_figures_low_at_1_ns_on_either_side(side):
+    from benchload import load_bench
+    spur = load_bench("spur")
+    sides = [ramp(490e-12, stop=1.3e-9), ramp(490e-12, stop=1.3e-9)]
+    sides[side] = ramp(1.05e-9, stop=1.3e-9)
+    figures = spur.window_figures(*sides)
+    assert figures["wide_late"] == 0
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_window_figures_refuse_a_flickering_flag(side):
+    from benchload import load_bench
+    spur = load_bench("spur")
+    sides = [ramp(490e-12), ramp(490e-12)]
+    skews, wide = sides[side]
+    wide = wide.copy()
+    wide[np.argmax(skews >= 1e-9)] = 0
+    sides[side] = (skews, wide)
+    with pytest.raises(ValueError):
+        spur.window_figures(*sides)
+
+
+def test_window_figures_need_readings_past_1_ns():
+    from benchload import load_bench
+    spur = load_bench("spur")
+    with pytest.raises(spur.spice.SpiceError):
+        spur.window_figures(ramp(490e-12, stop=1.03e-9), ramp(490e-12))

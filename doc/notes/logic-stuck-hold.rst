@@ -23,7 +23,7 @@ falls inside the window lets such a slipping phase still reach the limit,
 while a lone high sample in a good lock decays again.
 
 The logic, the edge model and the cocotb plant carry the detector. Its
-transistors in pfd are not built yet (section 4).
+transistors are the block pwin (section 4).
 
 2. Failure
 ----------
@@ -74,7 +74,7 @@ plus or minus w leaves it after at most 2w of drift, which at w = 500 ps is
 4. Phase window detector
 ------------------------
 
-The detector belongs in pfd as a new output, wide. A flip-flop clocked by the
+The detector reads pfd's up and dn and drives wide. A flip-flop clocked by the
 rising edge of up or dn, delayed by the window w, samples up xor dn. It
 therefore reads high when only one of the two has risen by w after the
 earlier edge, and low when both have risen or the reset has already cleared
@@ -87,9 +87,9 @@ outside. 500 ps, a quarter of the period, is the design value. Its delay
 should charge through rhigh as the reset delay does, so that it moves little
 across the corners.
 
-The ports change as listed below. The transistor part of the detector is
-not built yet, so pfd.spice, top/dolac.spice and the benches that instance
-pfd keep their old port lists until it is.
+The ports change as listed below. The detector was built as a block of its
+own, pwin, on up and dn of pfd, so pfd keeps its port list (Phase window flag
+in pwin, section 1).
 
 =====================  ===================================================  ==========
 level                  ports or interface                                   state
@@ -101,10 +101,11 @@ edge model             Plant.phase_window_s (500 ps), Plant.phase_wide,       bu
                        Sequencer.judge with WIDE_LIMIT 16
 cocotb plant           drives phase_wide from Plant.phase_wide each clk       built
 reset test             drives phase_wide toggling every 2.3 ns                built
-pfd                    ref fb up upb dn dnb wide vdd vss                      not built
-top/dolac.spice        net phase_wide from xpfd to a new top port             not built
-pll, jitter and spur   the wide port on every pfd instance, loaded as the     not built
-benches                logic input
+pwin                   up dn wide vdd vss                                     built
+top/dolac.spice        net phase_wide from xpwin to the top port after        built
+                       amp_set
+pll, jitter and spur   pwin on up and dn of every pfd instance, wide          built
+benches                loaded as the logic input
 =====================  ===================================================  ==========
 
 In the model the plant takes a cycle's verdict at the detector's reset, or
