@@ -83,37 +83,54 @@ reading must change exactly once over the ramp. The bench reads wide_locked
 in every measured cycle of its lock run at the static skew, and wide_late in
 every cycle of the ramps at 1 ns or more.
 
-The spur bench gave the figures below at tt (schematic, commit a3568ca, run
-on the block without the wire loads Cw_ru, Cw_rd and Cw_rst).
+The spur bench gave the figures below (schematic, commit a3568ca). The tt
+run on the committed block and an earlier run without the wire loads Cw_ru,
+Cw_rd and Cw_rst gave the same figures.
 
-==================  ======
-figure              tt
-==================  ======
-window_ps           481.3
-window_early_ps     478.7
-wide_locked         0
-wide_late           1
-==================  ======
+==================  ======  ======  ======
+figure              tt      slow    fast
+==================  ======  ======  ======
+window_ps           481.3   540.9   389.1
+window_early_ps     478.7   579.1   410.9
+wide_locked         0       0       0
+wide_late           1       1       1
+overlap_ps          197.3   237.4   159.4
+hold_error_mv       0.536   3.407   2.716
+ref_dbc             -56.05  -56.14  -57.21
+cpu_s               270.1   276.8   297.7
+==================  ======  ======  ======
 
 The scratch testbench of section 2 gave the windows below, with the block as
 committed in a3568ca (design runs, schematic, 50 ps steps, so each figure is
 within 25 ps).
 
 =========  ========  ===========  ============
-corner     temp (C)  late (ps)    early (ps)
+process    temp (C)  late (ps)    early (ps)
 =========  ========  ===========  ============
 tt         27        475          525
-slow       125       525          525
-fast       -40       375          425
+tt         -40       575          575
+tt         125       375          375
+ss         125       525          525
+ff         -40       375          425
+ss         -40       no edge      no edge
+ff         125       no edge      no edge
 =========  ========  ===========  ============
+
+At tt the window falls from 575 to 375 ps between -40 and 125 C, because
+rhigh's coefficient outweighs the slower gates when hot. The corners pair
+slow with hot and fast with cold, where the two cancel. At ss and -40 C and at
+ff and 125 C the scans over 300 to 800 ps (and 200 to 1000 ps at ss and
+-40 C) found no single change of the flag, and their cause is not yet
+known. A delay resistor with a smaller temperature coefficient, rhigh in
+series with a resistor of positive coefficient, would hold the window at a
+fixed process and is the next step.
 
 4. Effect on the detector and pump
 ----------------------------------
 
 The table below compares the spur bench at tt before the block (commit
-faad1f4) and with it (a3568ca), both on the schematic. The run with pwin
-shared its core with the loop bench, so its CPU time is high by an unknown
-part.
+faad1f4) and with it (a3568ca), both on the schematic. Both runs had core 7
+to themselves, with two workers.
 
 ==================  ==========  ==========
 figure              faad1f4     a3568ca
@@ -122,5 +139,11 @@ overlap_ps          198.09      197.33
 offset_ps_060       8.46        7.37
 ref_dbc             -56.42      -56.05
 hold_error_mv       0.545       0.536
-cpu_s               180.9       303.7
+cpu_s               180.9       270.1
 ==================  ==========  ==========
+
+The two window runs and pwin in every other run of the bench add 89 CPU s.
+The loop bench at tt (a3568ca, schematic) met lock_count and
+lock_correction, with settle_ns 405.2 ns, in 1236 CPU s, shared with other
+runs on its core. Its settling run took about 10 CPU minutes, where the loop
+step agreement note gives 344 s, so pwin about doubles that run.
