@@ -129,8 +129,9 @@ fixed process and is the next step.
 ----------------------------------
 
 The table below compares the spur bench at tt before the block (commit
-faad1f4) and with it (a3568ca), both on the schematic. Both runs had core 7
-to themselves, with two workers.
+faad1f4) and with it (a3568ca), both on the schematic with two workers on
+one core. The a3568ca run shared that core with a scratch run for part of
+its time.
 
 ==================  ==========  ==========
 figure              faad1f4     a3568ca
