@@ -50,6 +50,10 @@ def load(path: Path) -> dict:
     return config
 
 
+def listed(names: list) -> str:
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def sources(config: dict) -> dict:
     """Bench name to the text that says where its figures come from."""
     library = config.get("library", {})
@@ -64,9 +68,9 @@ def sources(config: dict) -> dict:
         if name in MODEL_BENCHES:
             found[name] = MODEL_BENCHES[name]
         elif cells and cells <= drawn:
-            found[name] = "extracted " + ", ".join(sorted(cells))
+            found[name] = "extracted " + listed(sorted(cells))
         elif cells & drawn:
-            found[name] = "schematic, " + ", ".join(sorted(cells & drawn)) + " extracted"
+            found[name] = "schematic, with " + listed(sorted(cells & drawn)) + " extracted"
         else:
             found[name] = "schematic"
     return found
