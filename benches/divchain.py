@@ -44,7 +44,7 @@ WORKERS       = 2
 # Row search start at each corner, the row fmax of the last divchain runs (tt,
 # slow and fast with the regulated tspc4 rail). A start that has gone stale
 # costs runs, and a corner not listed is halved from the top.
-ROW_START     = {"tt": 25.375e9, "slow": 19.0e9, "fast": 28.0e9}
+ROW_START     = {"tt": 25.0e9, "slow": 18.625e9, "fast": 31.0e9}
 
 PRESET_STOP   = 4e-9        # run at 16 GHz that gives the start values of the searches
 PRESET_LATE   = 1e-9        # its last part, averaged

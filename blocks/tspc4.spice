@@ -9,13 +9,11 @@
 * ============================================================================
 
 * The stages run from their own regulated rail, so neither the clock nor the
-* stage nodes ride on vdd. The setpoint is 1.97 times the gate voltage of
+* stage nodes ride on vdd. The setpoint is 2.02 times the gate voltage of
 * xmref at its zero-temperature-coefficient current, which holds it within
-* 40 mV from -40 to 125 C. It follows the NMOS threshold, about 0.98 V at tt,
-* 1.06 V at slow and 0.89 to 0.92 V at fast when idle. At ss with bcs passives
-* it reaches 1.12 to 1.13 V, which vdd at 1.14 V still supports. The loop takes
-* 30 to 120 ns to settle after the divider starts, and the rail dips by about
-* 60 mV meanwhile.
+* 40 mV from -40 to 125 C. It follows the NMOS threshold, about 1.01 V at tt,
+* 1.10 V at slow and 0.93 to 0.97 V at fast. The loop takes 30 to 120 ns to
+* settle after the divider starts, and the rail dips by about 60 mV meanwhile.
 
 * reference
 * The reference is fed from the rail, so nothing would flow at power-up.
@@ -25,8 +23,8 @@ xmref     vref    vref    vss   vss    sg13_lv_nmos  w=1u    l=1u      ; near it
 xrstart   vdd     vref    vss   rhigh  w=0.5u   l=184u  b=0            ; 500 kohm start current
 
 * sense divider
-xrsa      rail    sense   vss   rhigh  w=0.5u   l=43.5u b=0            ; 118 kohm
-xrsb      sense   vss     vss   rhigh  w=0.5u   l=45u   b=0            ; 122 kohm, rail 1.97 vref
+xrsa      rail    sense   vss   rhigh  w=0.5u   l=46u   b=0            ; 125 kohm
+xrsb      sense   vss     vss   rhigh  w=0.5u   l=45u   b=0            ; 122 kohm, rail 2.02 vref
 
 * error amplifier
 xmtail    tail    vref    vss   vss    sg13_lv_nmos  w=0.5u  l=1u      ; 5 uA

@@ -11,6 +11,7 @@ Every run names its corner through dolac.spice. A run that fails, or a tank that
 does not oscillate, raises spice.SpiceError.
 """
 
+import sys
 from dataclasses import dataclass
 from itertools import combinations
 
@@ -379,11 +380,28 @@ def run(band: int, vctrl_points=VCTRL_POINTS, trim: int = TRIM_DEFAULT,
     corner_ = corner_ or spice.corner()
     points = [float(v) for v in vctrl_points]
     stop = settle + len(points) * dwell
-    body = deck(band, points, trim, temp, vtail, vtail_preset, settle=settle, dwell=dwell,
-                preset=preset, kick=kick, held=held, corner_=corner_)
-    body += f".tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
     name = name or f"osc_b{band:02d}_t{trim:02d}" + ("" if temp is None else f"_{temp:+.0f}C")
-    result = simulate(name, body, save=list(dict.fromkeys(SAVE + list(save))), corner_=corner_)
+    save = list(dict.fromkeys(SAVE + list(save)))
+
+    def simulated(preset):
+        body = deck(band, points, trim, temp, vtail, vtail_preset, settle=settle, dwell=dwell,
+                    preset=preset, kick=kick, held=held, corner_=corner_)
+        body += f".tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+        return simulate(name, body, save=save, corner_=corner_)
+
+    # The varactor gate presets once left an operating point from which the
+    # transient could not take its first step (anchor_b16_035 of the tuning bench
+    # at slow, with the drawn bias). Those gates bleed to their own level in about
+    # 1.5 ns, so such a run is made again without them.
+    try:
+        result = simulated(preset)
+    except spice.SpiceError as error:
+        gates = {node for node in (preset or {}) if node.lower() in GATE_NODES}
+        if "Timestep too small" not in str(error) or not gates:
+            raise
+        print(f"note: {name}: no first time step from the varactor gate presets, "
+              "so the run is made again without them", file=sys.stderr)
+        result = simulated({node: value for node, value in preset.items() if node not in gates})
     measured = [_point(result, v, *window(k, settle, dwell, measure_time))
                 for k, v in enumerate(points)]
     return measured, result

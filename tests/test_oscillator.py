@@ -395,3 +395,30 @@ def test_after_start_presets_the_filtered_loop(filtered):
 def test_after_start_leaves_an_unfiltered_loop_alone(corner):
     preset = {"vtail": 0.790}
     assert oscillator.after_start(preset, {"vtail": 0.803}, corner) == preset
+
+
+def test_run_again_without_gate_presets_after_a_failed_first_step(monkeypatch, corner):
+    bodies = []
+    t = np.arange(0, 8e-9, 1e-12)
+    wave = 0.3 * np.sin(2 * np.pi * 16e9 * t)
+
+    def simulate(name, body, save=(), corner_=None):
+        bodies.append(body)
+        if len(bodies) == 1:
+            raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+        return result_of(t, tp=wave / 2, tn=-wave / 2, vtail=np.full(t.size, 0.8))
+
+    monkeypatch.setattr(oscillator, "simulate", simulate)
+    oscillator.run(16, [0.6], preset={"xvco.gp": 0.96, "vtail": 0.81}, corner_=corner)
+    first, second = [[line for line in body.splitlines() if line.startswith(".ic")][0] for body in bodies]
+    assert "v(xvco.gp)=0.9600" in first
+    assert "xvco.gp" not in second and "v(vtail)=0.8100" in second
+
+
+def test_run_raises_other_failures(monkeypatch, corner):
+    def simulate(name, body, save=(), corner_=None):
+        raise spice.SpiceError(f"{name}: ngspice failed (singular matrix)")
+
+    monkeypatch.setattr(oscillator, "simulate", simulate)
+    with pytest.raises(spice.SpiceError, match="singular"):
+        oscillator.run(16, [0.6], preset={"xvco.gp": 0.96}, corner_=corner)
