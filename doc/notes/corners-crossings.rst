@@ -223,3 +223,17 @@ tt, slow and fast in place of 462.7, 345.6 and 489.6 s, with the same figures
 testbench at slow (design run of 4fea147) meets lock_count and
 lock_correction, settles in 340.9 ns, and reads step_agreement 10.1 % and a
 chain delay of 993 ps. It was not run at tt or fast, and jitter was not run.
+
+6. Rail setpoint withdrawn
+--------------------------
+
+With the drawn div2, obuf and bias, the sign-off run of a2a6cd2 failed
+divider_count_ends at tt and -40 C on the 1.97 vref setpoint. The chain's
+2 GHz clock divided exactly, but the 7.7 ns chip run held only three fb
+edges, 32.34 and 32.59 tank cycles apart, while the lower rail was still
+settling, so the count check failed. The same testbench on the 2.02 vref
+setpoint divides there (design run of d558f55, 1.255 V), so the setpoint is
+back at 2.02 vref and the row starts of the divider search at 25.0, 18.625
+and 31.0 GHz, the fmax of the drawn chain. The tspc4 stress at ss with bcs
+passives is again 1.337 V at -40 C, and the 1.97 vref setpoint stands as the
+one recorded attempt at it.

@@ -159,8 +159,10 @@ testbench has no such fallback.
 6. Setpoint at the crossings
 ----------------------------
 
-At ss with bcs passives the rail's setpoint of 2.02 vref lay above what vdd
-of 1.14 V supports, so the rail sat out of regulation and xmp1c read 1.337 V.
-The setpoint is now 1.97 vref (xrsa 118 kohm, 4fea147). The runs, the figures
-at the crossings and at tt, slow and fast, and the lower fmax at fast that it
-costs are in the note on the corner crossings.
+At ss with bcs passives the setpoint of 2.02 vref lies above what vdd of
+1.14 V supports, so the rail sits out of regulation and xmp1c reads 1.337 V.
+A setpoint of 1.97 vref (4fea147) met the stress there, but with the drawn
+div2, obuf and bias the chain's fb periods at tt and -40 C read 32.34 and
+32.59 tank cycles in the short chip run of the sign-off run of a2a6cd2, so the
+setpoint went back to 2.02 vref (d558f55). The note on the corner crossings
+gives the runs.

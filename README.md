@@ -27,6 +27,7 @@ ref 500M ──┬────────────────────�
                                                                          └► tspc4 (countdiv) ─fbclk 125M─► logic
   bias: an rppd-set current and a bandgap current (pump reference, vb_cml), vbvar, vpreset
   tspc4: two toggle stages on a regulated local rail, output buffer on vdd
+  pwin: watches up and dn and gives the logic phase_wide when the phase leaves a window of about 500 ps
 ```
 
 ## Results
