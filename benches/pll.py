@@ -1017,42 +1017,12 @@ def lock_vctrl(fit: model.Fit, band: int, temp: float) -> float:
 # Settling run
 # ============================================================================
 
-def input_gates(cell: str, inputs: tuple, corner_=None) -> str:
-    """The MOS devices of cell whose gate is one of inputs, as the subcircuit CELL_gates.
-
-    They are all that the inputs see of the cell. Its ports are the inputs and
-    the cell's supplies, and its other nets stay inside it.
-    """
-    corner_ = corner_ or spice.corner()
-    text = re.sub(r"\n\+", " ", corner_.netlist.read_text())
-    found = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if found is None:
-        raise spice.SpiceError(f"the netlist has no {cell}")
-    ports = found.group(1).split()
-    supplies = [port for port in ports if port in ("vdd", "vss")]
-    devices, driven = [], set()
-    for line in found.group(2).splitlines():
-        words = line.split(";")[0].split()
-        if len(words) > 5 and words[0].lower().startswith("x") and words[5].startswith("sg13_lv_") \
-                and words[2] in inputs:
-            devices.append(" ".join(words))
-            driven.add(words[2])
-    if driven != set(inputs):
-        raise spice.SpiceError(f"{cell}: not every one of {', '.join(inputs)} drives a gate")
-    return "\n".join([f".subckt {cell}_gates {' '.join(inputs)} {' '.join(supplies)}", *devices,
-                      f".ends {cell}_gates"]) + "\n"
-
-
 def settling_run(curve: dict, cvar: float, delay: float, vctrl: float) -> tuple:
     """Transistor bias, pfd, cp and lpf around the fitted oscillator and divider."""
     # fb is low at t = 0 and its first rising edge is at FIRST_FB
     period = 1 / F_REF
     phase0 = -2 * np.pi * F_REF * FIRST_FB
-    # pwin is placed as its input gates, all that up and dn see of it. Its flag
-    # goes only to the logic, which this run does not hold, and its whole
-    # circuit took the run from about 260 to 730 to 800 CPU s a corner.
-    body = input_gates("pwin", ("up", "dn")) + f"""
+    body = f"""
 Vvdd   vdd 0 {{vdd}}
 Vvcc   vcc 0 {{vcc}}
 Vhold  hold 0 0
@@ -1060,7 +1030,8 @@ Vref   refsrc 0 pulse(0 {{vdd}} {FIRST_FB + REF_LATE:.6e} 30p 30p {period / 2 - 
 Rref   refsrc ref 50
 xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
 xpfd   ref fb up upb dn dnb vdd 0 pfd
-xpwin  up dn vdd 0 pwin_gates
+xpwin  up dn wide vdd 0 pwin
+Cwide  wide 0 {LOGIC_INPUT}
 xcp    up upb dn dnb hold vctrl vpreset ib_cp vdd 0 cp
 xlpf   vctrl 0 lpf
 xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
