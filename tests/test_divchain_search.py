@@ -137,9 +137,9 @@ def named(name):
                         header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
 
 
-@pytest.mark.parametrize("name, fmax, first, stale", [("tt", 25.1e9, 25.375e9, True),
-                                                      ("tt", 25.4e9, 25.375e9, False),
-                                                      ("slow", 25.1e9, 19.0e9, True),
+@pytest.mark.parametrize("name, fmax, first, stale", [("tt", 24.9e9, 25.0e9, True),
+                                                      ("tt", 25.1e9, 25.0e9, False),
+                                                      ("slow", 25.1e9, 18.625e9, True),
                                                       ("nokit", 25.1e9, 40e9, False)])
 def test_row_search_starts_at_its_corner_or_the_top(monkeypatch, capsys, name, fmax, first, stale):
     monkeypatch.setattr(divchain, "start_values", lambda corner_: {})
