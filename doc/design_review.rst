@@ -1245,3 +1245,83 @@ A second run of ``.ci/run`` on a clean clone of 3dab5b9, which adds the
 records of this section and the crossings to 6579c69, gave the same figure
 for every row of dolac and divq and took 27.0 minutes (1620 s), with 158.2
 CPU minutes of ngspice in dolac and 4.6 in divq.
+
+
+9. Routed logic, drawn neighbours and the standing specification
+----------------------------------------------------------------
+
+The changes below were made for the closing review, each with the design runs
+that decided it (schematic unless stated, drawn blocks extracted). The
+sign-off run of a2a6cd2, which the datasheet and the README report, holds
+every one of them but the fixes of d558f55, which the datasheet gives with
+their design runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Part
+     - Change
+     - Runs and figures
+   * - Logic flow
+     - flow/run.sh runs the stock OpenROAD flow on the logic (slow and fast
+       Liberty, 0.1 ns margins, tracks on the cells' grid, clusters of 8),
+       then the kit's fillers. benches/flow.py times the routed block at each
+       Liberty alone with a 5 % derate, runs the kit's DRC deck and
+       run_lvs.py, and reads the power at the typical Liberty.
+     - Design run of 21ee587: setup 0.29 ns, hold 0.11 ns, LVS match, 3.31 mW,
+       1836 cells on 225.5 um square. Two global density markers (Metal2
+       24.9 %, Metal3 29.0 %) after four attempts at utilisation and fill
+       (doc/notes/flow-logic.rst).
+   * - Drawn neighbours
+     - div2, obuf and bias drawn with the kit's PCells (layout/cml.py shared
+       with divq), their wire estimates removed, obuf's 40 um output wire
+       moved to the level above.
+     - Design runs of 8069a63: quadrature_drawn 1.352 deg worst of 20 at slow,
+       now judged as drawn; divider_fmax 25.00, 18.62 and 31.00 GHz.
+   * - Trim in every bench
+     - The oscillator benches search the trim on amp_set as the logic does,
+       from the amplitude testbench's preset and at its trial length, and
+       run the kept code again while vtail still moves. quad keeps code 8.
+     - Design runs of 7a31c7e: stress at slow keeps 5 and 7 at -40 and
+       125 C, as the aac testbench does; its 4.5 ns trials had kept 10 and
+       12.
+   * - Tail noise (R20)
+     - vtail filtered through 2.6 Mohm and 6 pF once a timer from en has run
+       out (10 to 24 us), the tail device at 0.16 um.
+     - jitter at tt, design run of c567771: oscillator -99.80 dBc/Hz at
+       1 MHz (was -94.14), tail path -114.1, amplitude loop unity 0.13 MHz
+       with 93.7 deg (doc/notes/aac-tail-filter.rst).
+   * - Kvco budget
+     - Three attempts at a flatter gain (two varactor pairs, a band-switched
+       share, a wider PMOS pair), none kept.
+     - loop_bandwidth fell to 2.64 and 2.84 MHz at tt, because the flatter
+       oscillator drifts less than vpreset's slope assumes
+       (doc/notes/vco-kvco-budget.rst).
+   * - Lock detection
+     - pwin flags up or dn alone for longer than a window of about 500 ps,
+       and the logic sets lol when the flag wins 16 net cycles in LOCKED.
+     - spur, design runs of a3568ca: window 481, 541 and 389 ps at tt, slow
+       and fast; stuck_hold sets lol 1.15 us after LOCKED (was 315.5 us).
+   * - Crossings
+     - dolac/crossings.py and make crossings; a tspc4 rail of 1.97 vref,
+       withdrawn.
+     - Design runs of 4fea147: tspc4 1.304 V at ss with bcs passives (was
+       1.337), but the chain's count failed at tt and -40 C in the sign-off
+       run of a2a6cd2, so the rail is back at 2.02 vref (d558f55).
+       pfd_overlap 299.2 ps at slow and cold and the divider at ss with bcs
+       passives and 125 C stand as misses (doc/notes/corners-crossings.rst).
+
+The sign-off run of a2a6cd2 took 59 minutes on 8 cores (spec stage 45.9,
+faults 12.8) and 323.8 CPU minutes in dolac and 10.7 in divq, against 26.9
+minutes and 164.5 CPU minutes for 6579c69. The loop bench took 85.6 of them
+(34.9 before), mostly the settling run with the whole pwin (726 to 799 CPU s
+a corner against 255 to 269). Placing only pwin's input gates there
+(30218b9) gave 303 and 302 CPU s at tt and slow with every lock row met, but
+at fast the settling run's operating point failed with the self-heating of
+the drawn bias block's xq2 reading NaN, as the tuning anchor at slow had, so
+it was withdrawn (69071ef).
+The trim search adds three to four oscillator runs to each oscillator bench
+and corner, the flow bench 14.9 minutes, and the extracted div2, obuf and
+bias carry every MOS finger as its own device. The CI aim of 45 minutes is
+not met by that run.
