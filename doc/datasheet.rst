@@ -375,9 +375,10 @@ kvco_budget             Kvco over every band misses 550 to 900 MHz/V. The band l
                         alone spreads it by more than the budget allows, and three
                         attempts at a flatter varactor lowered the loop bandwidth
                         below 3 MHz.
-tail_noise              The free-running oscillator reads about -99.8 dBc/Hz at
-                        1 MHz against the -100 dBc/Hz budget, set by the tank's own
-                        noise after three attempts at the tail path.
+tail_noise              The free-running oscillator reads -99.5 dBc/Hz at 1 MHz
+                        against the -100 dBc/Hz budget (jitter, sign-off run of
+                        a2a6cd2), set by the tank's own noise after three
+                        attempts at the tail path.
 trim_benches            quad runs its mismatch samples at trim code 8.
 corners                 At the crossings of the specification's ranges, pfd_overlap
                         misses at ss and -40 C, and the divider at ss with bcs
