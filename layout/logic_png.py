@@ -9,7 +9,9 @@
 import os
 import sys
 
-import klayout.lay as lay
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import picture  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 GDS = (sys.argv[1] if len(sys.argv) > 1 else
@@ -33,22 +35,4 @@ LAYERS = [
 if not os.path.exists(GDS):
     sys.exit(f"logic_png.py: {GDS} is missing; run make flow first")
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(GDS, True)
-view.max_hier()
-view.clear_layers()
-for (number, datatype), name, colour in LAYERS:
-    props = lay.LayerPropertiesNode()
-    props.source = f"{number}/{datatype}@1"
-    props.name = name
-    props.fill_color = colour
-    props.frame_color = colour
-    props.dither_pattern = 5
-    props.transparent = True
-    view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
-view.save_image(PNG, 560, 560)
-print(f"wrote {os.path.normpath(PNG)} ({os.path.getsize(PNG)} bytes)")
+picture.save(GDS, PNG, LAYERS, (560, 560), texts=False)
