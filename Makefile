@@ -53,12 +53,13 @@ unit:
 # benches leave idle; each log is printed whole when both have ended.
 test: unit layout
 	@mkdir -p build
-	@status=0; \
+	@status=0; start=$$(date +%s); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/signoff-$$name.log 2>&1 & \
 	done; \
 	wait; \
+	echo "sign-off runs: $$(( ($$(date +%s) - start) / 60 )) min of wall time"; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/signoff-$$name.log; \
@@ -70,9 +71,7 @@ test: unit layout
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	echo "---- CPU ----"; \
-	for config in $(CONFIGS); do \
-	  $(PYTHON) -m dolac.cputable build/signoff/$$(basename $$config .toml) || status=1; \
-	done; \
+	$(PYTHON) -m dolac.cputable $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	exit $$status
 
 # ============================================================================
