@@ -46,6 +46,11 @@ WORKERS       = 2
 # costs runs, and a corner not listed is halved from the top.
 ROW_START     = {"tt": 25.0e9, "slow": 18.625e9, "fast": 31.0e9}
 
+# Window search start at each corner, in steps of LOW_STEP above the row's fmax,
+# from the same runs. Its first run then passes and its second fails, in place
+# of a walk up from the row's fmax one step a run.
+WINDOW_ABOVE  = {"tt": 1, "slow": 0, "fast": 2}
+
 PRESET_STOP   = 4e-9        # run at 16 GHz that gives the start values of the searches
 PRESET_LATE   = 1e-9        # its last part, averaged
 
@@ -505,9 +510,13 @@ def searches(corner_=None):
               f"{row_fmax / 1e9:.3f} GHz, so ROW_START for {corner_.name} is stale")
 
     # The window's drive is within 1 % of the row's at 18 GHz and larger above it,
-    # so its search starts at the row's fmax.
+    # so its search starts at or above the row's fmax.
     low = Search("low", window_peak, corner_, start)
-    low_fmax = fmax_near(low, row_fmax)
+    guess = min(row_fmax + WINDOW_ABOVE.get(corner_.name, 0) * LOW_STEP, TOP)
+    low_fmax = fmax_near(low, guess)
+    if abs(low_fmax - guess) > 1e6:
+        print(f"note: window search started at {guess / 1e9:.3f} GHz and ended at "
+              f"{low_fmax / 1e9:.3f} GHz, so WINDOW_ABOVE for {corner_.name} is stale")
     return (row_fmax, row.log), (low_fmax, low.log)
 
 

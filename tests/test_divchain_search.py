@@ -149,7 +149,34 @@ def test_row_search_starts_at_its_corner_or_the_top(monkeypatch, capsys, name, f
     assert row_log[0][0] == first
     assert row_fmax == divchain.fmax_halving(FakeSearch(fmax))
     assert low_fmax == row_fmax
-    assert ("stale" in capsys.readouterr().out) == stale
+    assert ("ROW_START" in capsys.readouterr().out) == stale
+
+
+@pytest.mark.parametrize("name", ["tt", "fast", "slow", "nokit"])
+def test_window_search_stops_at_the_top(monkeypatch, name):
+    monkeypatch.setattr(divchain, "start_values", lambda corner_: {})
+    monkeypatch.setattr(divchain, "ROW_START", {})
+    monkeypatch.setattr(divchain, "Search",
+                        lambda label, peak_of, corner_, start: FakeSearch(45e9, label))
+    (row_fmax, _), (low_fmax, low_log) = divchain.searches(named(name))
+    assert row_fmax == low_fmax == divchain.TOP
+    assert low_log == [(divchain.TOP, True)]
+
+
+@pytest.mark.parametrize("name, runs, stale", [("tt", 2, False), ("slow", 3, True),
+                                               ("fast", 2, True)])
+def test_window_start_saves_the_walk_up(monkeypatch, capsys, name, runs, stale):
+    # row passes to 25.0 GHz, window to 25.6 GHz
+    monkeypatch.setattr(divchain, "start_values", lambda corner_: {})
+    monkeypatch.setattr(divchain, "ROW_START", {name: 25.0e9})
+    monkeypatch.setattr(divchain, "Search",
+                        lambda label, peak_of, corner_, start:
+                        FakeSearch(25.1e9 if label == "row" else 25.6e9, label))
+    (row_fmax, _), (low_fmax, low_log) = divchain.searches(named(name))
+    assert row_fmax == 25.0e9
+    assert low_fmax == 25.5e9
+    assert len(low_log) == runs
+    assert ("WINDOW_ABOVE" in capsys.readouterr().out) == stale
 
 
 # ============================================================================
