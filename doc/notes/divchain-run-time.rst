@@ -95,3 +95,61 @@ running values and the count taken over the last output periods of a run.
 
 The note on the start of the divchain fmax search runs gives the start values
 and the count over the last output periods that replaced this start.
+
+6. Window search start
+----------------------
+
+The window search walked up from the row's fmax by 0.5 GHz a run, so at tt
+and fast its first one and two runs passed and only repeated what the row
+search had shown. It now starts a number of 0.5 GHz steps above the row's
+fmax that is listed for each corner (WINDOW_ABOVE), on the same grid, and
+prints a note that the table is stale when the search ends away from its
+start. The run at each frequency is unchanged, so where the start lies at or
+below the answer the search makes the same last pass and fail as before.
+
+===========  ==========  ====================================
+Corner       Steps       Window search, before and after
+===========  ==========  ====================================
+tt           1           25.0 (pass), 25.5 (pass), 26.0 (fail)
+                         to 25.5 (pass), 26.0 (fail)
+slow         0           unchanged, 18.625 (pass), 19.125 (fail)
+fast         2           31.0, 31.5, 32.0 (pass), 32.5 (fail)
+                         to 32.0 (pass), 32.5 (fail)
+===========  ==========  ====================================
+
+7. Run time at cb473a8
+----------------------
+
+The runs below are signoff sim of the divchain testbench with divq, div2,
+obuf and bias extracted and the other blocks from their schematics. The
+column before holds the design run of cb473a8 and the column after the design
+run of 39644ea, both with two cores, one after the other, while other
+simulations shared the machine. Each cell gives tt, slow and fast in that
+order.
+
+=====================  ==========================  ==========================
+Figure                 before                      after
+=====================  ==========================  ==========================
+fmax_ghz               25 / 18.625 / 31            25 / 18.625 / 31
+fmax_window_low_ghz    25.5 / 18.625 / 32          25.5 / 18.625 / 32
+lv_peak_v              1.2472 / 1.2849 / 1.3089    1.2472 / 1.2849 / 1.3089
+search runs            5 / 4 / 6                   4 / 4 / 4
+ngspice runs           12 / 11 / 13                11 / 11 / 11
+CPU seconds            276.8 / 224.7 / 362.3       285.3 / 291.6 / 345.9
+wall seconds           150 / 128 / 211             151 / 163 / 179
+=====================  ==========================  ==========================
+
+Every figure that the testbench prints is the same to the printed digits at
+every corner. The CPU seconds follow the load of the machine more than the
+run count. At slow both runs made the same 11 ngspice runs, and its search
+runs took 22.5 s each before and 30.0 s after. The saving is therefore given
+in runs: one search run of about 28 s at tt and two of about 32 s at fast.
+
+In these runs a search run takes 22 to 39 s, the preset run 11 to 14 s and
+the chip run 25 to 32 s. The trim search at the start of the chip worker
+takes five oscillator runs, 105 to 125 s, and it is now the larger part of
+the chip worker, which runs beside the search worker. The divlevels
+testbench was not changed. It makes one trim search and one chip run for each
+temperature, and took 128.6 and 152.5 CPU s at tt, 121.5 and 126.0 at slow and
+133.5 and 154.6 at fast (-40 and 125 C, design run of cb473a8), of which the
+chip run is 25 to 32 s.

@@ -124,3 +124,25 @@ every corner and the 20-sample quadrature run before it is made.
 
 The change was made. The note on the clock swing of the divq Q dummy gives
 the runs with it.
+
+7. Run time
+-----------
+
+The fixed-seed mismatch runs of the quad testbench at the slow corner (design
+run of cb473a8, signoff sim, two cores, 20 samples, divq, div2, obuf and bias
+extracted) took the CPU time below. The testbench was not changed.
+
+==========================  ===============  ===============
+Figure                      dolac.toml       divq.toml
+==========================  ===============  ===============
+CPU seconds, 20 samples     582              406
+CPU seconds a sample        26.5 to 46.5     17.6 to 37.2
+samples run again to 2.8 ns 1                2
+worst quadrature error      1.350 deg (6)    1.352 deg
+==========================  ===============  ===============
+
+A sample of the dolac run takes about 10 s for the 3.3 ns oscillator run,
+3 to 4 s for each of the two common-mode preset runs and 11 to 12 s for the
+timed run. The divq run drives the tank at 0.28 V and makes no oscillator
+run. A sample whose window still moves makes the timed run again from rest
+to 2.8 ns, which adds about 17 s.
