@@ -132,14 +132,14 @@ The fixed-seed mismatch runs of the quad testbench at the slow corner (design
 run of cb473a8, signoff sim, two cores, 20 samples, divq, div2, obuf and bias
 extracted) took the CPU time below. The testbench was not changed.
 
-==========================  ===============  ===============
-Figure                      dolac.toml       divq.toml
-==========================  ===============  ===============
-CPU seconds, 20 samples     582              406
-CPU seconds a sample        26.5 to 46.5     17.6 to 37.2
-samples run again to 2.8 ns 1                2
-worst quadrature error      1.350 deg (6)    1.352 deg
-==========================  ===============  ===============
+=============================  ===============  ===============
+Figure                         dolac.toml       divq.toml
+=============================  ===============  ===============
+CPU seconds, 20 samples        582              406
+CPU seconds a sample           26.5 to 46.5     17.6 to 37.2
+samples run again to 2.8 ns    1                2
+worst quadrature error         1.350 deg (6)    1.352 deg (6)
+=============================  ===============  ===============
 
 A sample of the dolac run takes about 10 s for the 3.3 ns oscillator run,
 3 to 4 s for each of the two common-mode preset runs and 11 to 12 s for the
