@@ -1017,12 +1017,37 @@ def lock_vctrl(fit: model.Fit, band: int, temp: float) -> float:
 # Settling run
 # ============================================================================
 
+def input_gates(cell: str, inputs: tuple, corner_=None) -> str:
+    """The MOS devices of cell whose gate is one of inputs, as the subcircuit CELL_gates."""
+    corner_ = corner_ or spice.corner()
+    text = re.sub(r"\n\+", " ", corner_.netlist.read_text())
+    found = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if found is None:
+        raise spice.SpiceError(f"the netlist has no {cell}")
+    supplies = [port for port in found.group(1).split() if port in ("vdd", "vss")]
+    devices, driven = [], set()
+    for line in found.group(2).splitlines():
+        words = line.split(";")[0].split()
+        if len(words) > 5 and words[0].lower().startswith("x") and words[5].startswith("sg13_lv_") \
+                and words[2] in inputs:
+            devices.append(" ".join(words))
+            driven.add(words[2])
+    if driven != set(inputs):
+        raise spice.SpiceError(f"{cell}: not every one of {', '.join(inputs)} drives a gate")
+    return "\n".join([f".subckt {cell}_gates {' '.join(inputs)} {' '.join(supplies)}", *devices,
+                      f".ends {cell}_gates"]) + "\n"
+
+
 def settling_run(curve: dict, cvar: float, delay: float, vctrl: float) -> tuple:
     """Transistor bias, pfd, cp and lpf around the fitted oscillator and divider."""
     # fb is low at t = 0 and its first rising edge is at FIRST_FB
     period = 1 / F_REF
     phase0 = -2 * np.pi * F_REF * FIRST_FB
-    body = f"""
+    # pwin is placed as its input gates, all that up and dn see of it. Its flag
+    # goes only to the logic, which this run does not hold, and the whole circuit
+    # nearly tripled the run's CPU time.
+    body = input_gates("pwin", ("up", "dn")) + f"""
 Vvdd   vdd 0 {{vdd}}
 Vvcc   vcc 0 {{vcc}}
 Vhold  hold 0 0
@@ -1030,8 +1055,7 @@ Vref   refsrc 0 pulse(0 {{vdd}} {FIRST_FB + REF_LATE:.6e} 30p 30p {period / 2 - 
 Rref   refsrc ref 50
 xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
 xpfd   ref fb up upb dn dnb vdd 0 pfd
-xpwin  up dn wide vdd 0 pwin
-Cwide  wide 0 {LOGIC_INPUT}
+xpwin  up dn vdd 0 pwin_gates
 xcp    up upb dn dnb hold vctrl vpreset ib_cp vdd 0 cp
 xlpf   vctrl 0 lpf
 xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u

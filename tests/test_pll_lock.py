@@ -80,3 +80,24 @@ def test_garbled_input_fails(damage):
         c_node = 0.0
     with pytest.raises(ValueError):
         measure.pulse_charges(time, vctrl, vmid, edges, c_node, C_MID, before, after)
+
+
+def test_input_gates_keep_the_devices_that_the_inputs_drive(tmp_path):
+    from benchload import load_bench
+    pll = load_bench("pll")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pwin up dn wide vdd vss\n"
+                       "xi1 upn up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum\n"
+                       "xi2 upn up vss vss sg13_lv_nmos w=0.15u l=0.13u\n"
+                       "xi3 dnn dn vss vss sg13_lv_nmos w=0.15u l=0.13u\n"
+                       "xa1 any upn vdd vdd sg13_lv_pmos w=0.5u l=0.13u\n"
+                       ".ends pwin\n")
+    corner = pll.spice.Corner(name="tt", process="tt", vdd=1.2, vcc=1.5, temp=27.0, seed="1",
+                              header=tmp_path / "h.spice", netlist=netlist, folder=tmp_path)
+    text = pll.input_gates("pwin", ("up", "dn"), corner)
+    assert text.splitlines()[0] == ".subckt pwin_gates up dn vdd vss"
+    assert [line.split()[0] for line in text.splitlines()[1:-1]] == ["xi1", "xi2", "xi3"]
+    with pytest.raises(pll.spice.SpiceError):
+        pll.input_gates("pwin", ("up", "dn", "wide"), corner)
+    with pytest.raises(pll.spice.SpiceError):
+        pll.input_gates("nocell", ("up",), corner)

@@ -129,8 +129,11 @@ bon   outn vss v = v(vcc) - 0.15 - 2 * (v(inp) - v(inn)) / 4
 + vmid=0.6 cvar=100f delay=1n phase0=0
 cvar   vctrl vss {cvar}
 cphi   phi   vss 1
-bphi   vss   phi i = 6.283185307 / {ratio} * ({f0} + {k1} * (v(vctrl) - {vmid})
-+ + {k2} * (v(vctrl) - {vmid})^2 + {k3} * (v(vctrl) - {vmid})^3 - {ratio} * {fref})
+* vctrl is clamped to the rails before the cubic, because dynamic gmin stepping
+* can carry it to 1e149 V, where the cubic overflows and ngspice prints an error.
+bdev   dev   vss   v = min(max(v(vctrl), 0), v(vdd)) - {vmid}
+bphi   vss   phi i = 6.283185307 / {ratio} * ({f0} + {k1} * v(dev) + {k2} * v(dev)^2
++ + {k3} * v(dev)^3 - {ratio} * {fref})
 rphi   phi   vss 1e15
 rdelay phi   phid 1k
 cdelay phid  vss  {delay / 1k}
