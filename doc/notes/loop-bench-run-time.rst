@@ -86,3 +86,42 @@ margins.
 The edge model's own stepping was made about 20 % faster (a ramp from 11.0 to
 9.0 CPU s) by keeping the present band's tables between calls, with the same
 results to the last digit.
+
+4. pwin as its input gates
+--------------------------
+
+The settling run places pwin as the four input gates that up and dn drive,
+because its flag goes only to the logic, which the run does not hold. The
+table gives the CPU seconds that the loop bench printed at fast, extracted
+bias, before (design run of 10065f1) and with the gates (design run of
+c46c8c2), one after the other on the same machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at fast
+     - 10065f1
+     - c46c8c2
+   * - cpu settling, s
+     - 510.3
+     - 285.0
+   * - total_cpu_s
+     - 1216.2
+     - 1018.6
+   * - settle_ns
+     - 358.585
+     - 358.817
+   * - step_mismatch_pct
+     - 5.937
+     - 6.144
+   * - phase_offset_ps
+     - -2.624
+     - -2.895
+
+The lock, step_agreement, lock_count and lock_correction rows are met in
+both. The loop bench with the gates was not run at tt or slow. Before the
+change it printed total_cpu_s of 992.4 at slow (design run of 10065f1, cpu
+settling 506.4 s) and cpu_s of 1232.1 at tt (design run of cb473a8, whose
+benches and blocks equal those of 10065f1, cpu settling 567.6 s). No further
+cut of the bench was tried.
