@@ -497,9 +497,18 @@ def loop_at(fit: Fit, band: int, vctrl: float, temp_c: float) -> noise.Loop:
     kvco = fit.kvco(band, vctrl, temp_c)
     if kvco <= 0:
         raise ValueError(f"band {band} has no gain at {vctrl:.3f} V and {temp_c:g} C")
-    return noise.Loop(icp=(up + down) / 2, r1=r1, c1=c1,
-                      c2=c2 + fit.node_capacitance(vctrl, temp_c),
-                      kvco=kvco, divide=RATIO, delay=fit.loop_delay_s,
+    return open_loop(up, down, (r1, c1, c2), fit.node_capacitance(vctrl, temp_c), kvco,
+                     fit.loop_delay_s, (branch_r, branch_c))
+
+
+def open_loop(up: float, down: float, filter_rc: tuple, node_f: float, kvco: float,
+              delay_s: float, branch: tuple) -> noise.Loop:
+    """The loop of loop_at from block figures: pump currents, filter R1 C1 C2, the vctrl
+    node's capacitance besides C2, Kvco in Hz/V, loop delay and the pump branch R C."""
+    r1, c1, c2 = filter_rc
+    branch_r, branch_c = branch
+    return noise.Loop(icp=(up + down) / 2, r1=r1, c1=c1, c2=c2 + node_f,
+                      kvco=kvco, divide=RATIO, delay=delay_s,
                       branch_r=branch_r, branch_c=branch_c)
 
 
