@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from dolac import measure, model, oscillator, spice
+from dolac import measure, model, noise, oscillator, spice
 
 ROOT             = spice.ROOT
 TOP              = ROOT / "top" / "dolac.spice"
