@@ -26,6 +26,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
