@@ -117,6 +117,11 @@ bias block's HBT reading NaN, so it was withdrawn (69071ef).
 | total_power_mw (goal) | at most 40 | 37.94 |  |  | sum of power and logic_power | met |
 | quadrature_drawn, deg | at most 2 |  | 1.352 |  | quad: extracted bias, div2, divq and obuf | met |
 
+The rows loop_bandwidth_lock and loop_phase_margin_lock, the edge model's open loop at the corner's lock point
+from the gain bench (`benches/gain.py`), came after that run. Its design runs of 7716eae (schematic, with the drawn
+blocks extracted) give 5.62, 4.08 and 7.45 MHz and 62.7, 65.0 and 59.4 deg at tt, slow and fast, and the pump
+mirror fault is aimed at the first of them.
+
 The lock rows are judged by the specification's two-run form, because the whole transistor deck takes about 8 CPU
 seconds a simulated ns. The settling run has the transistor bias, pfd, pwin, cp and lpf around a stand-in for the
 oscillator and dividers that is fitted at the corner (`doc/notes/loop-settling-200ns.rst`), and ten reference
@@ -158,10 +163,13 @@ make test
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which `make test` accepts and prints; `SIGNOFF FAIL` fails the tests and CI. `.ci/run` on a clean
 clone of a2a6cd2 took 59 minutes on 8 cores (spec stage 45.9 minutes, faults 12.8) with 323.8 CPU minutes of
-ngspice and the flow in dolac and 10.7 in divq, against 26.9 minutes and 164.5 CPU minutes for 6579c69, and ended
-SIGNOFF FAIL on the two benches above; it prints the CPU minutes of every bench and corner at its end. The trim
-search in every oscillator bench, pwin in the settling run, the flow and the drawn blocks' extractions account for
-the rise, and the 45-minute aim is not met.
+ngspice and the flow in dolac and 10.7 in divq, and a clean-clone run of 10065f1 on a slower machine took 1 h 52 min
+and 730 CPU minutes. Since then the settling run places pwin as its input gates, the pump mirror fault reruns the
+short gain bench instead of the model bench, and the divchain window search starts nearer its answer
+(`doc/notes/ci-run-time.rst`). No clean-clone run has been made on those commits yet, and from the design runs the
+total stays near 290 CPU minutes, over the aim of 45 minutes and 200 CPU minutes. `.ci/run` prints the time of each
+stage, and `make test` prints the CPU minutes of every bench and corner, the fault reruns included, and the wall time
+of each sign-off check.
 
 `make sim BENCH=tuning CORNER=tt` runs one bench while designing, `make flow` the logic's flow outside sign-off,
 `make crossings BENCH=pump` one bench at the four crossings of the specification's ranges, `make whole` the whole
