@@ -56,6 +56,16 @@ share after the loop bench: 34 searches a CI run.
 * The CPU table counts the fault reruns under fault:NAME and prints the wall
   time of each check, and ``.ci/run`` prints the time of each stage.
 
+The changed benches were run again at every corner before landing
+(``signoff sim``, schematic with the drawn blocks extracted). The loop bench
+met all its rows, with lock at 396.95, 389.16 and 358.82 ns and step_agreement
+at 9.53, 11.41 and 6.14 % at tt, slow and fast (design runs of c1faa64 at tt
+and slow, d3b2779 at fast). The model bench at tt printed all 111 figures equal
+to the digit before and after its block runs moved to dolac/blocks.py (design
+runs of 10065f1 and b5f936c). Under the halved pump mirror the gain bench read
+loop_bandwidth_lock at 3.08, 2.26 and 4.13 MHz at tt, slow and fast, so the
+fault is caught at slow.
+
 4. Attempts that were not kept
 ------------------------------
 
