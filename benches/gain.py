@@ -3,7 +3,6 @@
 # gain.py  open-loop gain of the edge model at lock
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -147,10 +146,7 @@ def main() -> int:
         print(f"gain.py: {error}", file=sys.stderr)
         return 1
     spice.report(figures)
-    for name, seconds in sorted(spice.CPU.runs.items(), key=lambda item: -item[1]):
-        print(f"cpu {name}: {seconds:.1f} s", file=sys.stderr)
-    used = os.times()
-    print(f"total_cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+    spice.report_runs()
     return 0
 
 

@@ -25,7 +25,6 @@ timing  runs the first stop-ns of the whole deck and prints its CPU time.
 import argparse
 import dataclasses
 import math
-import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -39,7 +38,7 @@ from dolac import measure, model, noise, oscillator, spice  # noqa: E402
 from dolac.blocks import (  # noqa: E402
     DETECTOR_AVERAGE, DETECTOR_STEP, F_REF, LOGIC_INPUT, MODEL_DWELL, MODEL_SETTLE, SUPPLIES,
     SWEEP_TEMPS, TOP, TRAN_OPTIONS, bias, chain_delay, charge_nodes, curve_run, detector_run,
-    filter_ac, held_vctrl, mean_over, overlap, pump_node, pump_sweep, sweep_values, tag,
+    filter_ac, held_sweep, held_vctrl, mean_over, overlap, pump_node, pump_sweep, sweep_values, tag,
     temperature_sweep, time_average, top_wire, volts_tag)
 
 ROOT = spice.ROOT
@@ -137,20 +136,6 @@ def tail_constant(time, vtail, final, start, stop) -> float:
     if below.size == 0:
         raise spice.SpiceError("vtail does not settle within its run")
     return float(below[0] * step)
-
-
-def held_sweep(corner_=None) -> dict:
-    """vctrl with bias and pump in hold, over temperature."""
-    body = f"""
-Vvdd   vdd 0 {{vdd}}
-Vvcc   vcc 0 {{vcc}}
-xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
-xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vdd 0 cp
-xlpf   vctrl 0 lpf
-xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
-"""
-    temps, rows = temperature_sweep("model_held", body, "", SWEEP_TEMPS, ["v(vctrl)"], corner_)
-    return {"temps": temps, "vctrl": rows["v(vctrl)"][:, 0]}
 
 
 def flag_sweep(corner_=None) -> dict:
@@ -983,11 +968,7 @@ def main(argv=None) -> int:
         print(f"pll.py {args.mode}: {error}", file=sys.stderr)
         return 1
     spice.report(figures)
-    for name, seconds in sorted(spice.CPU.runs.items(), key=lambda item: -item[1]):
-        print(f"cpu {name}: {seconds:.1f} s", file=sys.stderr)
-    if args.mode in ("model", "loop"):
-        used = os.times()
-        print(f"total_cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+    spice.report_runs(total=args.mode in ("model", "loop"))
     return 0
 
 

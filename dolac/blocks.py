@@ -67,21 +67,28 @@ def volts_tag(volts: float) -> str:
 # Held control voltage
 # ============================================================================
 
-def held_vctrl(temp=None) -> float:
-    """vctrl with the transistor bias and pump in hold, at the corner or at temp."""
-    body = f"""
-Vvdd   vdd 0 {{vdd}}
-Vvcc   vcc 0 {{vcc}}
+HOLD = """
+Vvdd   vdd 0 {vdd}
+Vvcc   vcc 0 {vcc}
 xbias  vdd ib_cp ib_aac vb_cml vbvar vbdet vpreset vcc vdd 0 bias
 xcp    0 vdd 0 vdd vdd vctrl vpreset ib_cp vdd 0 cp
 xlpf   vctrl 0 lpf
 xaacin ib_aac ib_aac 0 0 sg13_lv_nmos w=2u l=1u
-{"" if temp is None else f".temp {temp}"}
-.op
 """
+
+
+def held_vctrl(temp=None) -> float:
+    """vctrl with the transistor bias and pump in hold, at the corner or at temp."""
+    body = HOLD + ("" if temp is None else f".temp {temp}") + "\n.op\n"
     name = "held_vctrl" if temp is None else f"held_vctrl_{temp}"
     result = spice.run(name, body, save=["v(vctrl)", "v(vpreset)"])
     return float(result["v(vctrl)"][0])
+
+
+def held_sweep(corner_=None) -> dict:
+    """vctrl with bias and pump in hold, over temperature."""
+    temps, rows = temperature_sweep("model_held", HOLD, "", SWEEP_TEMPS, ["v(vctrl)"], corner_)
+    return {"temps": temps, "vctrl": rows["v(vctrl)"][:, 0]}
 
 
 # ============================================================================

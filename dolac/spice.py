@@ -273,6 +273,19 @@ def report(figures: dict) -> None:
     print(f"cpu_s = {CPU.total:.1f}")
 
 
+def report_runs(total: bool = True) -> None:
+    """CPU seconds of each run on stderr, largest first, and with total the process's own.
+
+    total_cpu_s counts the bench's Python and every child as well, on stdout
+    beside the figures.
+    """
+    for name, seconds in sorted(CPU.runs.items(), key=lambda item: -item[1]):
+        print(f"cpu {name}: {seconds:.1f} s", file=sys.stderr)
+    if total:
+        used = os.times()
+        print(f"total_cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+
+
 # ============================================================================
 # Parallel workers
 # ============================================================================
